@@ -1,0 +1,147 @@
+// =============================================================================
+// maglock_cosim.sv             Logic under d_cosim with presets and edge tables
+// =============================================================================
+`timescale 1ps / 1fs
+
+module maglock_cosim (
+  input  logic [4:0]  cosim_in,
+  output logic [30:0] cosim_out
+);
+  import maglock_pkg::*;
+
+  logic clk_logic;
+  logic tdc_q;
+  logic ref_edge;
+  logic div_edge;
+  logic out_edge;
+
+  logic [BAND_BITS-1:0]       band;
+  logic [FINE_BITS-1:0]       fine;
+  logic [COARSE_BITS-1:0]     dcdl_coarse;
+  logic [DELAY_FINE_BITS-1:0] dcdl_fine;
+  logic                       inj_en;
+  logic [1:0]                 mod_sel;
+  logic [2:0]                 state;
+  logic                       locked;
+  logic [15:0]                reg_read_data;
+
+  // d_cosim maps the first node of each vector to its most significant bit,
+  // so the nodes are listed in the order of these concatenations. The state
+  // goes to codes.txt only, because the Icarus bridge of d_cosim stalls on a
+  // vector wider than 32 bits.
+  assign {clk_logic, tdc_q, ref_edge, div_edge, out_edge} = cosim_in;
+  assign cosim_out = {band, fine, dcdl_coarse, dcdl_fine, inj_en, mod_sel, locked};
+
+  // ---------------------------------------------------------------------------
+  // Register presets
+  // ---------------------------------------------------------------------------
+  // preset.hex holds one register write a line, the address and the data in
+  // hex (2 0415 writes 0x0415 to FINE). The writes run on a clock of their own
+  // in the first 0.2 ns, ahead of the first rising edge of clk_logic, so that
+  // the codes are in place when the analog starts. clk_logic must not rise at
+  // the hand-over.
+  logic        burst          = 1'b1;
+  logic        burst_clock    = 1'b0;
+  logic        rst_n          = 1'b1;
+  logic        reg_write      = 1'b0;
+  logic [2:0]  reg_address    = '0;
+  logic [15:0] reg_write_data = '0;
+  logic        clk;
+  logic [3:0]  address;
+  logic [15:0] data;
+  integer      file;
+
+  assign clk = burst ? burst_clock : clk_logic;
+
+  initial begin
+    // An initial value is no edge, so reset is pulsed to reach the
+    // asynchronous resets.
+    #1 rst_n = 1'b0;
+    #4 rst_n = 1'b1;
+
+    file = $fopen("preset.hex", "r");
+    if (file == 0)
+      $display("maglock_cosim: cannot read preset.hex, registers keep their reset values");
+    else begin
+      while ($fscanf(file, "%h %h\n", address, data) == 2) begin
+        reg_write      = 1'b1;
+        reg_address    = address[2:0];
+        reg_write_data = data;
+        #5 burst_clock = 1'b1;
+        #5 burst_clock = 1'b0;
+      end
+      $fclose(file);
+    end
+    reg_write = 1'b0;
+
+    // Two more edges let the sequencer take a forced state. The burst ends
+    // with its clock high, so the hand-over to clk_logic adds no rising edge.
+    repeat (2) begin
+      #5 burst_clock = 1'b1;
+      #5 burst_clock = 1'b0;
+    end
+    #5 burst_clock = 1'b1;
+    burst = 1'b0;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Logic
+  // ---------------------------------------------------------------------------
+  maglock_logic logic_core (
+    .clk_logic      (clk),
+    .rst_n          (rst_n),
+    .tdc_q          (tdc_q),
+    .reg_write      (reg_write),
+    .reg_address    (reg_address),
+    .reg_write_data (reg_write_data),
+    .reg_read_data  (reg_read_data),
+    .band           (band),
+    .fine           (fine),
+    .dcdl_coarse    (dcdl_coarse),
+    .dcdl_fine      (dcdl_fine),
+    .inj_en         (inj_en),
+    .mod_sel        (mod_sel),
+    .state          (state),
+    .locked         (locked)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Edge tables
+  // ---------------------------------------------------------------------------
+  // Rising edges in seconds, one a line. Every line is flushed because the
+  // deck reads the tables while the co-simulation is still open.
+  integer ref_file;
+  integer div_file;
+  integer out_file;
+  integer code_file;
+
+  initial begin
+    ref_file  = $fopen("ref_edges.txt", "w");
+    div_file  = $fopen("div_edges.txt", "w");
+    out_file  = $fopen("out_edges.txt", "w");
+    code_file = $fopen("codes.txt", "w");
+  end
+
+  always @(posedge ref_edge) begin
+    $fwrite(ref_file, "%.12e\n", $realtime * 1e-12);
+    $fflush(ref_file);
+  end
+
+  always @(posedge div_edge) begin
+    $fwrite(div_file, "%.12e\n", $realtime * 1e-12);
+    $fflush(div_file);
+  end
+
+  always @(posedge out_edge) begin
+    $fwrite(out_file, "%.12e\n", $realtime * 1e-12);
+    $fflush(out_file);
+  end
+
+  // Codes after each logic update: time, state, band, fine, tdc_q, locked
+  always @(posedge clk_logic) begin
+    #1 $fwrite(code_file, "%.12e %0d %0d %0d %0d %0d\n", $realtime * 1e-12, state, band, fine,
+               tdc_q, locked);
+    $fflush(code_file);
+  end
+
+endmodule

@@ -1,0 +1,254 @@
+# ==============================================================================
+# edges.tcl                    Edge tables, division counts and latency
+# ==============================================================================
+# Usage: tclsh scripts/edges.tcl divider ?DIR?
+#
+# The procedures can also be sourced. Each raises a Tcl error on bad input.
+
+namespace eval edges {}
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+# A wrdata table holds a time and a value on each line. Times may repeat at a
+# breakpoint but never go back.
+proc edges::read_table {path} {
+    if {![file exists $path]} { error "missing table $path" }
+    if {[catch {open $path r} channel]} { error "cannot read $path" }
+    set text [read $channel]
+    close $channel
+
+    set times {}
+    set values {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != 2
+                || ![regexp $number [lindex $fields 0]]
+                || ![regexp $number [lindex $fields 1]]} {
+            error "$path line $line_number is not a time and a value: '$line'"
+        }
+        lassign $fields time value
+        if {[llength $times] > 0 && $time < [lindex $times end]} {
+            error "$path line $line_number goes back in time"
+        }
+        lappend times [expr {double($time)}]
+        lappend values [expr {double($value)}]
+    }
+    if {[llength $times] < 2} { error "$path holds fewer than two rows" }
+    return [list $times $values]
+}
+
+# ------------------------------------------------------------------------------
+# Threshold crossings
+# ------------------------------------------------------------------------------
+# direction is rising, falling or both. Each crossing time is interpolated
+# linearly between the two samples around it.
+proc edges::crossings {times values {threshold 0.0} {direction rising}} {
+    if {$direction ni {rising falling both}} {
+        error "direction must be rising, falling or both, not '$direction'"
+    }
+    set result {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after  [lindex $values $i]
+        set up   [expr {$before < $threshold && $after >= $threshold}]
+        set down [expr {$before >= $threshold && $after < $threshold}]
+        if {($up && $direction ne "falling") || ($down && $direction ne "rising")} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            lappend result [expr {$t0 + ($threshold - $before) * ($t1 - $t0) / ($after - $before)}]
+        }
+    }
+    return $result
+}
+
+proc edges::table_crossings {path {threshold 0.0} {direction rising}} {
+    lassign [read_table $path] times values
+    return [crossings $times $values $threshold $direction]
+}
+
+# ------------------------------------------------------------------------------
+# Counts of input edges in each output period
+# ------------------------------------------------------------------------------
+# Returns one count for each interval from an output edge to the next, with
+# the input edge that coincides with the opening output edge counted in.
+proc edges::count_between {inputs outputs} {
+    if {[llength $outputs] < 2} {
+        error "[llength $outputs] output edges, at least 2 needed for one period"
+    }
+    set counts {}
+    set index 0
+    set total [llength $inputs]
+    while {$index < $total && [lindex $inputs $index] < [lindex $outputs 0]} { incr index }
+    foreach stop [lrange $outputs 1 end] {
+        set count 0
+        while {$index < $total && [lindex $inputs $index] < $stop} {
+            incr count
+            incr index
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+# The first skip periods are start-up. At least need periods must remain,
+# and every one of them must hold exactly expected input edges.
+proc edges::counts_ok {counts expected skip need} {
+    set kept [lrange $counts $skip end]
+    if {[llength $kept] < $need} {
+        error "[llength $kept] periods after start-up, at least $need needed"
+    }
+    foreach count $kept {
+        if {$count != $expected} { return 0 }
+    }
+    return 1
+}
+
+proc edges::mean {numbers} {
+    if {[llength $numbers] == 0} { error "mean of an empty list" }
+    return [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+}
+
+proc edges::worst {numbers} {
+    if {[llength $numbers] == 0} { error "worst of an empty list" }
+    return [tcl::mathfunc::max {*}$numbers]
+}
+
+# ------------------------------------------------------------------------------
+# Latency through a chain of stages
+# ------------------------------------------------------------------------------
+proc edges::latest_before {edges time} {
+    set low 0
+    set high [llength $edges]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $edges $middle] < $time} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    if {$low == 0} { error "no edge before [format %.4g $time] s" }
+    return [lindex $edges [expr {$low - 1}]]
+}
+
+# stages lists the edge lists from the chain input onwards. Going back from an
+# output edge, each stage gives its latest edge before the one found after it.
+# This holds while every stage delay is shorter than its own input period.
+proc edges::launch_time {stages time} {
+    for {set i [expr {[llength $stages] - 1}]} {$i >= 0} {incr i -1} {
+        set time [latest_before [lindex $stages $i] $time]
+    }
+    return $time
+}
+
+# ------------------------------------------------------------------------------
+# Time average of a table between two instants
+# ------------------------------------------------------------------------------
+proc edges::value_at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "[format %.4g $time] s lies outside the table"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $time} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+proc edges::average {times values start stop} {
+    if {$stop <= $start} { error "empty averaging window" }
+    set points [list [list $start [value_at $times $values $start]]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} { lappend points [list $time $value] }
+    }
+    lappend points [list $stop [value_at $times $values $stop]]
+    set area 0.0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] t0 v0
+        lassign [lindex $points $i] t1 v1
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# ------------------------------------------------------------------------------
+# Divider chain figures
+# ------------------------------------------------------------------------------
+# Files come from the divider bench. Every table is a difference already
+# centred on its own threshold, so all crossings are taken at zero.
+proc edges::divider {dir} {
+    set ok 1
+    set figures {}
+    foreach {label name} {f5g 5g f1g2 1g2} {
+        foreach ratio {16 20 24} {
+            set base [file join $dir ${label}_n$ratio]
+            set inputs  [table_crossings ${base}_in.dat]
+            set outputs [table_crossings ${base}_div.dat]
+            set counts [count_between $inputs $outputs]
+            if {![counts_ok $counts $ratio 1 2]} { set ok 0 }
+            lappend figures div_ratio_${name}_n$ratio [mean [lrange $counts 1 end]]
+        }
+    }
+
+    # latency from each ring edge to the divided edge it launches
+    set stages {}
+    foreach stage {in d1 d2 ck} {
+        lappend stages [table_crossings [file join $dir f3g_$stage.dat]]
+    }
+    set outputs [table_crossings [file join $dir f3g_div.dat]]
+    if {[llength $outputs] < 3} {
+        error "[llength $outputs] divided edges at 3.0 GHz, at least 3 needed"
+    }
+    set delays {}
+    foreach time [lrange $outputs 1 end] {
+        lappend delays [expr {$time - [launch_time $stages $time]}]
+    }
+
+    # power over one whole output period after start-up
+    lassign [read_table [file join $dir f3g_power.dat]] times values
+    set power [average $times $values [lindex $outputs 1] [lindex $outputs 2]]
+
+    set result [list div_ok $ok]
+    lappend result {*}$figures
+    lappend result div_delay_ps [expr {[worst $delays] * 1e12}]
+    lappend result div_power_mw [expr {$power * 1e3}]
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+proc edges::main {arguments} {
+    lassign $arguments command dir
+    if {$command ne "divider" || [llength $arguments] > 2} {
+        error "usage: edges.tcl divider ?DIR?"
+    }
+    if {$dir eq ""} { set dir . }
+    foreach {name value} [divider $dir] {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts [format "%s = %.4f" $name $value]
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {edges::main $::argv} message]} {
+        puts stderr "edges.tcl: $message"
+        exit 1
+    }
+}
