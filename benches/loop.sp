@@ -84,6 +84,9 @@ wrdata out_wave.txt adc
 
 * power over the last 8 reference cycles
 let from = $&tstop - 8 * $&tref
+if from < 0
+  let from = 0
+end
 meas tran vcc_current avg i(vcc) from=$&from to=$&tstop
 meas tran vdd_current avg i(vdd) from=$&from to=$&tstop
 let power_mw = -(vcc_current * $&vcc_volts + vdd_current * $&vdd_volts) * 1e3

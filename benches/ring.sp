@@ -2,19 +2,18 @@ ring oscillator tuning bench
 * ==============================================================================
 * ring.sp                  Ring band and fine tuning bench
 * ==============================================================================
-*
-* How the fine step is measured
-* Simulating all 2048 fine codes with ppm resolution would take hours. Inside
-* each level of the bank every step is one unit cell times a smooth divider
-* gain, so the large steps can only sit at the carries. The bench measures by
-* transient, at the band nearest 3.0 GHz, the carries into bit 7 (divider B
-* to direct) at both ends of the code range, and the carry into bit 3
-* (divider C to B) and the LSB step at the top of the range, where a code is
-* worth the most ppm: 127-128, 1919-1920, 2039-2040 and 2046-2047. The
-* carries of the direct bits (8 to 10) join identical unit cells and were
-* left out for time. A small-signal capacitance table was tried and not
-* used, because it misses the ring's own weighting of the divided levels by
-* a few LSB at the carry into bit 7.
+
+* The fine step is measured at the carries only. Inside each level of the
+* bank every step is one unit cell times a smooth divider gain, so the large
+* steps sit at the carries. At the band nearest 3.0 GHz the bench measures
+* the carries into bit 7 at both ends of the code range, the carry into
+* bit 3 and the LSB step at the top of the range, where a code is worth the
+* most ppm: 127-128, 1919-1920, 2039-2040 and 2046-2047. The carries into
+* bits 8 to 10 weigh the same divided section against one direct cell, with
+* the other direct bits between the two states that 127-128 (all in) and
+* 1919-1920 (all out) cover. A small-signal capacitance table misses the
+* ring's own weighting of the divided levels by several LSB at the carry
+* into bit 7, so every code is a transient.
 
 .include header.spice
 .include stdcells.spice
@@ -89,8 +88,8 @@ let npulse = 8
 let ncarry = 9
 compose ccode values 0 127 128 1919 1920 2039 2040 2046 2047
 let cfreq = vector(ncarry)*0
-let cfrom = 3e-9
-let cstop = 7e-9
+let cfrom = 2.5e-9
+let cstop = 6e-9
 let gain = 0
 let power = 0
 let beta = -1
@@ -118,15 +117,17 @@ destroy
 * Band sweep
 * ------------------------------------------------------------------------------
 * Two transients, fine code 2047 and then 0, each walk bands 31 down to 0 as
-* a binary counter. One band step settles far faster than a step of the
-* whole fine bank, which is why the fine code is held through each pass.
-* Counting down never turns bit 4 on, whose load switches are the slowest to
-* turn on (about 2 ns through the level shifter). Segment i holds band 31-i.
+* a binary counter. One band step settles within about 1.2 ns at ss, far
+* faster than a step of the whole fine bank, which is why the fine code is
+* held through each pass. Segment i holds band 31-i.
 * After tsettle the frequency is taken over whole cycles, or over one half
-* cycle where the window holds no whole one (lowest bands).
+* cycle where the window holds no whole one (lowest bands). The window must
+* hold one whole period of band 0 at ss (0.9 ns). The sweep runs at a looser
+* reltol, which moves its frequencies by under 0.1%, and the carry runs go
+* back to the default.
 let tedge = 30e-12
-let tstart = 2e-9
-let tseg = 2.05e-9
+let tstart = 1.5e-9
+let tseg = 2.2e-9
 let tsettle = 1.2e-9
 let tstop = tstart + 32*tseg
 let kick = 0.2e-9
@@ -142,26 +143,27 @@ foreach bit 0 1 2 3 4
   alter vb$bit pulse = [ $&vddv 0 $&delay 30p 30p $&width $&period ]
 end
 
+option reltol=0.003
 foreach pass 2047 0
   let level = vddv*($pass gt 0)
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
     alter vf$bit pwl = [ 0 $&level 1 $&level ]
   end
-  tran 8p $&tstop
+  tran 10p $&tstop
   let band = 0
   while band lt 32
     let wa = tstart + band*tseg + tsettle
     let wb = tstart + (band+1)*tseg
     let t1 = -1
     let t2 = -1
-    meas tran t1 when v(op)=v(on) cross=1 from=$&wa
-    meas tran t2 when v(op)=v(on) cross=2 from=$&wa
+    meas tran t1 when v(op)=v(on) cross=1 from=$&wa > /dev/null
+    meas tran t2 when v(op)=v(on) cross=2 from=$&wa > /dev/null
     let halves = floor((wb - t1)/(t2 - t1))
     let whole = floor(halves/2)
     if whole ge 1
       let last = 1 + 2*whole
       let tn = -1
-      meas tran tn when v(op)=v(on) cross=$&last from=$&wa
+      meas tran tn when v(op)=v(on) cross=$&last from=$&wa > /dev/null
       let freq = whole/(tn - t1)
     else
       let tn = t2
@@ -179,6 +181,7 @@ foreach pass 2047 0
   end
   destroy
 end
+option reltol=0.001
 if bad gt 0
   echo "error: $&bad sweep segments without a whole cycle, no table written"
   quit
@@ -219,8 +222,8 @@ let gain[0] = (fhigh[bandmid] - flow[bandmid])/(ncode - 1)/target[0]*1e6
 * Carry steps at the 3.0 GHz band
 * ------------------------------------------------------------------------------
 * Every code gets its own transient from the operating point with the same
-* time steps and window. The ring warms up during each run, and that drift
-* is then the same for both codes of a pair and drops out of the step.
+* time steps and window, so the start-up is the same for both codes of a
+* pair and drops out of the step.
 let rest = bandmid
 foreach bit 0 1 2 3 4
   let level = vddv*(rest - 2*floor(rest/2))
@@ -240,12 +243,12 @@ while i lt ncarry
   tran 6p $&cstop
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(op)=v(on) rise=1 from=$&cfrom
-  meas tran t2 when v(op)=v(on) rise=2 from=$&cfrom
+  meas tran t1 when v(op)=v(on) rise=1 from=$&cfrom > /dev/null
+  meas tran t2 when v(op)=v(on) rise=2 from=$&cfrom > /dev/null
   let whole = floor((cstop - t1)/(t2 - t1))
   let last = whole + 1
   let tn = -1
-  meas tran tn when v(op)=v(on) rise=$&last from=$&cfrom
+  meas tran tn when v(op)=v(on) rise=$&last from=$&cfrom > /dev/null
   if t1 lt 0 or tn le t1 or whole lt 1
     let bad[0] = bad + 1
   end
@@ -298,18 +301,18 @@ tran 6p $&tstop
 * free-running period and ring power before the first pulse
 let ta = -1
 let tb = -1
-meas tran ta when v(op)=v(on) rise=1 from=2.2n
-meas tran tb when v(op)=v(on) rise=2 from=2.2n
+meas tran ta when v(op)=v(on) rise=1 from=2.2n > /dev/null
+meas tran tb when v(op)=v(on) rise=2 from=2.2n > /dev/null
 let cycles = floor((tfirst - 0.1e-9 - ta)/(tb - ta))
 let rises = cycles + 1
 let tc = -1
-meas tran tc when v(op)=v(on) rise=$&rises from=2.2n
+meas tran tc when v(op)=v(on) rise=$&rises from=2.2n > /dev/null
 let tfree = (tc - ta)/cycles
 let tedge0[0] = tc
 let icc = 0
 let idd = 0
-meas tran icc avg i(vccr) from=2.2n to=3.9n
-meas tran idd avg i(vddr) from=2.2n to=3.9n
+meas tran icc avg i(vccr) from=2.2n to=3.9n > /dev/null
+meas tran idd avg i(vddr) from=2.2n to=3.9n > /dev/null
 let power[0] = -(icc*vccv + idd*vddv)*1e3
 
 let half = vddv/2
@@ -317,7 +320,7 @@ let j = 0
 while j lt npulse
   let rises = j + 2
   let tinj = -1
-  meas tran tinj when v(inj_p)=$&half rise=$&rises
+  meas tran tinj when v(inj_p)=$&half rise=$&rises > /dev/null
   if j = 0
     let dbuf[0] = tinj - tfirst
   end
@@ -325,8 +328,8 @@ while j lt npulse
   let from2 = tinj + 1.2e-9
   let tbefore = -1
   let tafter = -1
-  meas tran tbefore when v(op)=v(on) rise=1 from=$&from1
-  meas tran tafter when v(op)=v(on) rise=1 from=$&from2
+  meas tran tbefore when v(op)=v(on) rise=1 from=$&from1 > /dev/null
+  meas tran tafter when v(op)=v(on) rise=1 from=$&from2 > /dev/null
   let n = floor((tafter - tbefore)/tfree + 0.5)
   let shift[j] = tafter - tbefore - n*tfree
   let ph = tinj - tbefore
@@ -392,7 +395,7 @@ if lock ge 0
     tran 6p $&tstop
     let from2 = tpulse + 1.2e-9
     let tafter = -1
-    meas tran tafter when v(op)=v(on) rise=1 from=$&from2
+    meas tran tafter when v(op)=v(on) rise=1 from=$&from2 > /dev/null
     let n = floor((tafter - tedge0)/tfreev + 0.5)
     let sides[$side] = tafter - tedge0 - n*tfreev
     destroy

@@ -183,6 +183,57 @@ proc nearestCode {coarse fine target} {
     return $best
 }
 
+# code delay_ps at some codes only, rising codes; returns {codes delays}
+proc readSparse {path count} {
+    set codes {}
+    set delays {}
+    foreach row [readLines $path] {
+        lassign $row number line
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            fail "$path line $number: expected code and delay"
+        }
+        lassign $fields code delay
+        if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
+            fail "$path line $number: bad code $code"
+        }
+        if {[llength $codes] && $code <= [lindex $codes end]} {
+            fail "$path line $number: codes must rise"
+        }
+        if {![isNumber $delay] || $delay <= 0} {
+            fail "$path line $number: bad delay $delay"
+        }
+        lappend codes $code
+        lappend delays [expr {double($delay)}]
+    }
+    if {[llength $codes] < 2} {
+        fail "$path holds [llength $codes] codes, at least 2 needed"
+    }
+    return [list $codes $delays]
+}
+
+# Code nearest the target, with the delay between measured codes taken on a
+# straight line. Only codes between the first and last measured one are used.
+proc nearestSparse {codes delays target} {
+    set best {}
+    set bestError Inf
+    for {set i 0} {$i < [llength $codes] - 1} {incr i} {
+        set c0 [lindex $codes $i]
+        set c1 [lindex $codes $i+1]
+        set d0 [lindex $delays $i]
+        set d1 [lindex $delays $i+1]
+        for {set c $c0} {$c <= $c1} {incr c} {
+            set delay [expr {$d0 + ($d1 - $d0) * ($c - $c0) / double($c1 - $c0)}]
+            set error [expr {abs($delay - $target)}]
+            if {$error < $bestError} {
+                set bestError $error
+                set best [list $c $delay]
+            }
+        }
+    }
+    return $best
+}
+
 proc median {values} {
     set sorted [lsort -real $values]
     set count [llength $sorted]
@@ -221,7 +272,7 @@ proc figure {name value} {
 # Command line
 # ------------------------------------------------------------------------------
 if {[llength $argv] < 1} {
-    fail "usage: delay.tcl dcdl|pulse ?--dir DIR? ?--target PS? ?--nominal PS?"
+    fail "usage: delay.tcl dcdl|pulse|preset ?--dir DIR? ?--target PS? ?--nominal PS?"
 }
 set mode [lindex $argv 0]
 set folder .
@@ -273,6 +324,15 @@ switch -- $mode {
             figure preset_fine   $f
             figure preset_delay_ps $delay
         }
+    }
+    preset {
+        if {$target eq ""} {
+            fail "preset needs --target PS"
+        }
+        lassign [readSparse [file join $folder dcdl_preset.txt] $coarseCodes] codes delays
+        lassign [nearestSparse $codes $delays $target] code delay
+        figure preset_coarse   $code
+        figure preset_delay_ps $delay
     }
     pulse {
         set edges [readEdges [file join $folder pulse_edges.txt] {inj_p inj_n}]

@@ -22,7 +22,7 @@ set tref         [expr {1.0 / $fref}]
 set fring        [expr {$n * $fref}]
 set tring        [expr {1.0 / $fring}]
 set settle_time  4e-6
-set start_time   22e-9
+set start_time   32e-9
 set cycles       12
 set judged       10
 set min_error_ps 30.0
@@ -58,7 +58,7 @@ proc build_logic {dir} {
 # Own block measurements
 # ------------------------------------------------------------------------------
 lassign [bench ring_preset] ring_dir ring_figures
-set tuning [runlib::script $ring_dir tuning.tcl ring_tuning.txt --target $fring]
+set tuning [runlib::script $ring_dir tuning.tcl ring_preset.txt --target $fring]
 runlib::require $tuning {preset_band preset_fine} tuning.tcl
 set band [dict get $tuning preset_band]
 set fine [dict get $tuning preset_fine]
@@ -74,19 +74,17 @@ runlib::require $pulse_figures {pulse_delay_ps} "pulse generator bench"
 # would be, a whole number of ring periods before the TDC edge. Calibration
 # will find the code on the loop itself; here it comes from the block delays.
 set fixed_ps [expr {[dict get $divider div_delay_ps] + [dict get $pulse_figures pulse_delay_ps]}]
-lassign [bench dcdl] dcdl_dir dcdl_figures
-set span [runlib::script $dcdl_dir delay.tcl dcdl --dir .]
-runlib::require $span {dcdl_min_ps dcdl_coarse_range_ps} delay.tcl
-set low  [dict get $span dcdl_min_ps]
-set high [expr {$low + [dict get $span dcdl_coarse_range_ps]}]
+lassign [bench dcdl_preset] dcdl_dir dcdl_figures
+set low  [dict get [runlib::script $dcdl_dir delay.tcl preset --dir . --target 0] preset_delay_ps]
+set high [dict get [runlib::script $dcdl_dir delay.tcl preset --dir . --target 1e9] preset_delay_ps]
 set middle [expr {($low + $high) / 2.0}]
 set period_ps [expr {$tring * 1e12}]
 set periods [expr {round(($middle + $fixed_ps) / $period_ps)}]
 set target [expr {$periods * $period_ps - $fixed_ps}]
-set delay [runlib::script $dcdl_dir delay.tcl dcdl --dir . --target $target]
-runlib::require $delay {preset_coarse preset_fine} delay.tcl
+set delay [runlib::script $dcdl_dir delay.tcl preset --dir . --target $target]
+runlib::require $delay {preset_coarse preset_delay_ps} delay.tcl
 set coarse     [dict get $delay preset_coarse]
-set delay_fine [dict get $delay preset_fine]
+set delay_fine 32
 
 set presets [list \
     [format "1 %04x" $band] \
@@ -101,9 +99,16 @@ set presets [list \
 # mid fine code, kf1 and kf2 through fine codes 0, 1024 and 2047.
 proc fit_ring {table band} {
     array set frequency {}
-    foreach {b code hz} [regexp -all -inline {\S+} [runlib::read_file $table]] {
-        if {![string is integer -strict $b]} { continue }
-        set frequency($b,$code) $hz
+    foreach line [split [runlib::read_file $table] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 0]]
+                || ![string is double -strict [lindex $fields 1]]
+                || ![string is double -strict [lindex $fields 2]]} {
+            runlib::fail "$table: cannot read '$line'"
+        }
+        lassign $fields b code hz
+        set frequency([expr {round($b)}],[expr {round($code)}]) $hz
     }
     foreach key [list $band,0 $band,1024 $band,2047] {
         if {![info exists frequency($key)]} { runlib::fail "$table has no entry for band,code $key" }
@@ -130,7 +135,7 @@ proc fit_ring {table band} {
     return [dict create fbase [expr {$fmid - $kb1 * $band}] kb1 $kb1 kf1 $kf1 kf2 $kf2]
 }
 
-set law [fit_ring [file join $ring_dir ring_tuning.txt] $band]
+set law [fit_ring [file join $ring_dir ring_preset.txt] $band]
 set settle_dir [file join $top settle]
 file delete -force $settle_dir
 file mkdir [file join $settle_dir build]
@@ -160,29 +165,59 @@ runlib::require $settle {lock lock_count_errors lock_div_spread_ps} "settling ru
 set settle_error [dict get $model model_initial_error_ps]
 
 # ------------------------------------------------------------------------------
-# Transistor run
+# Transistor runs
 # ------------------------------------------------------------------------------
-set dir [runlib::folder $top loop $header $netlist]
-write_lines [file join $dir preset.hex] $presets
-build_logic $dir
+proc write_params {dir tstop} {
+    global tref start_time tring
+    write_lines [file join $dir loop_params.spice] [list \
+        "* written by scripts/loop.tcl" \
+        ".param tref         = $tref" \
+        ".param tfirst       = $start_time" \
+        ".param tramp        = 4n" \
+        ".param tedge        = 200p" \
+        ".param tstop        = $tstop" \
+        ".param tnoise       = 50p" \
+        ".param inoise_sigma = 1.5u" \
+        ".csparam tstop      = {tstop}" \
+        ".csparam tref       = {tref}" \
+        ".csparam tstep_max  = [expr {$tring / 50.0}]" \
+        ".csparam vcc_volts  = {vcc}" \
+        ".csparam vdd_volts  = {vdd}"]
+}
+
+proc transistor_run {name presets tstop} {
+    global top header netlist root cpu
+    set dir [runlib::folder $top $name $header $netlist]
+    write_lines [file join $dir preset.hex] $presets
+    build_logic $dir
+    write_params $dir $tstop
+    lassign [runlib::ngspice $dir [file join $root benches loop.sp]] text seconds
+    set cpu [expr {$cpu + $seconds}]
+    return [list $dir [runlib::figures $text]]
+}
+
+# The ring bench sees the ring alone, and the whole IP started from zero runs
+# its ring a few percent away from it, which is outside the lock range of the
+# injection. A run with injection off measures the free-running ring at the
+# preset codes over the last 4 ns before the first reference edge, and the
+# fine code is moved by the fine gain of the ring bench.
+set free_presets [lreplace $presets 3 3 "0 00ca"]
+lassign [transistor_run free $free_presets $start_time] free_dir free_figures
+lassign [edges::read_table [file join $free_dir out_wave.txt]] times values
+set free_edges [lmap t [edges::crossings $times $values 0.0 rising] {
+    if {$t < $start_time - 4e-9} continue
+    set t
+}]
+if {[llength $free_edges] < 8} { runlib::fail "the free-running ring gave [llength $free_edges] edges in 4 ns" }
+set free_hz [expr {([llength $free_edges] - 1) / ([lindex $free_edges end] - [lindex $free_edges 0])}]
+set gain [expr {[dict get $law kf1] / 2048.0}]
+set fine_free $fine
+set fine [expr {$fine + round(($fring / $free_hz - 1.0) / $gain)}]
+if {$fine < 0 || $fine > 2047} { runlib::fail "the free-running ring at [format %.4g $free_hz] Hz needs fine code $fine" }
+set presets [lreplace $presets 1 1 [format "2 %04x" $fine]]
+
 set tstop [expr {$start_time + $cycles * $tref}]
-write_lines [file join $dir loop_params.spice] [list \
-    "* written by scripts/loop.tcl" \
-    ".param tref         = $tref" \
-    ".param tfirst       = $start_time" \
-    ".param tramp        = 4n" \
-    ".param tedge        = 200p" \
-    ".param tstop        = $tstop" \
-    ".param tnoise       = 50p" \
-    ".param inoise_sigma = 1.5u" \
-    ".csparam tstop      = {tstop}" \
-    ".csparam tref       = {tref}" \
-    ".csparam tstep_max  = [expr {$tring / 50.0}]" \
-    ".csparam vcc_volts  = {vcc}" \
-    ".csparam vdd_volts  = {vdd}"]
-lassign [runlib::ngspice $dir [file join $root benches loop.sp]] text seconds
-set cpu [expr {$cpu + $seconds}]
-set run [runlib::figures $text]
+lassign [transistor_run loop $presets $tstop] dir run
 runlib::require $run {power_mw} "transistor run"
 
 proc edge_file {dir wave file direction} {
@@ -215,8 +250,9 @@ set lock [expr {[dict get $settle lock] == 1 && abs($settle_error) >= $min_error
                 && [dict get $count lock] == 1 && [dict get $sign sign_errors] == 0}]
 
 runlib::emit [dict create \
-    preset_band $band preset_fine $fine preset_coarse $coarse preset_delay_fine $delay_fine \
-    preset_target_ps [format %.1f $target]]
+    preset_band $band preset_fine_bench $fine_free preset_fine $fine preset_coarse $coarse \
+    preset_delay_fine $delay_fine preset_target_ps [format %.1f $target] \
+    free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]]]
 puts "settle_lock = [dict get $settle lock]"
 puts "settle_initial_error_ps = $settle_error"
 puts "settle_div_spread_ps = [dict get $settle lock_div_spread_ps]"

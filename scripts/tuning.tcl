@@ -207,6 +207,8 @@ proc preset {bands target} {
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+# With --target the script prints the preset alone, so that a short table of
+# a few bands without neighbouring codes can serve the loop bench.
 if {[llength $argv] != 1 && [llength $argv] != 3} { usage }
 set path [lindex $argv 0]
 set target ""
@@ -222,16 +224,17 @@ set bands [read_table $path]
 set lowest  [lindex $bands 0]
 set highest [lindex $bands end]
 
-set figures [list \
-    osc_fmin_ghz       [format %.4f [expr {$freq($lowest,0) / 1e9}]] \
-    osc_fmax_ghz       [format %.4f [expr {$freq($highest,2047) / 1e9}]] \
-    osc_cover_bands    [cover_bands $bands 2.0e9 3.0e9] \
-    osc_band_step_pct  [format %.3f [band_step $bands 2.0e9 3.0e9]] \
-    osc_fine_step_ppm  [format %.2f [fine_step $bands]] \
-    osc_fine_range_pct [format %.3f [fine_range $bands]]]
 if {$target ne ""} {
     lassign [preset $bands $target] band fine
-    lappend figures preset_band $band preset_fine $fine
+    set figures [list preset_band $band preset_fine $fine]
+} else {
+    set figures [list \
+        osc_fmin_ghz       [format %.4f [expr {$freq($lowest,0) / 1e9}]] \
+        osc_fmax_ghz       [format %.4f [expr {$freq($highest,2047) / 1e9}]] \
+        osc_cover_bands    [cover_bands $bands 2.0e9 3.0e9] \
+        osc_band_step_pct  [format %.3f [band_step $bands 2.0e9 3.0e9]] \
+        osc_fine_step_ppm  [format %.2f [fine_step $bands]] \
+        osc_fine_range_pct [format %.3f [fine_range $bands]]]
 }
 foreach {name value} $figures {
     puts "$name = $value"

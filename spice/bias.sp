@@ -44,7 +44,7 @@ xrrep erep vss vss rppd w=1u l=11.4u                                            
 xmnh  vcc nrep vtail vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=2.4p as=2.4p pd=12u ps=12u   $ wide for a low output impedance
 xqpd  vtail vtail epd vss npn13G2 Nx=1 selft=0                                                  $ one unit of pull-down
 xrpd  epd vss vss rppd w=1u l=11.4u
-xcdec vtail vss cap_cmim w=80u l=80u                                                    $ 10 pF against band switching in the ring
+xcdec vtail vss cap_cmim w=36u l=36u                                                    $ 2 pF: 10 pF made the replica loop ring for 100 ns
 xccmp nrep vss cap_cmim w=10u l=10u                                                     $ 150 fF, dominant pole of the replica loop
 
 * ------------------------------------------------------------------------------

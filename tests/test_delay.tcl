@@ -168,5 +168,37 @@ test delay-fail-mode {unknown mode} -body {
     expr {[dict get [delay_run ring --dir [case delay_late]] status] != 0}
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Sparse table for the loop presets
+# ------------------------------------------------------------------------------
+test preset-1 {a target between measured codes takes the interpolated code} -body {
+    set figures [delay_run preset --dir [case delay_preset_ok] --target 1100]
+    list [dict get $figures preset_coarse] [dict get $figures preset_delay_ps]
+} -result {10 1100.000}
+
+test preset-2 {a target past the last code takes the last code} -body {
+    dict get [delay_run preset --dir [case delay_preset_ok] --target 5000] preset_coarse
+} -result 31
+
+test preset-3 {a target below the first code takes code 0} -body {
+    dict get [delay_run preset --dir [case delay_preset_ok] --target 100] preset_coarse
+} -result 0
+
+test preset-4 {codes out of order fail} -body {
+    dict get [delay_run preset --dir [case delay_preset_reverse] --target 900] status
+} -result 1
+
+test preset-5 {a garbled delay fails} -body {
+    dict get [delay_run preset --dir [case delay_preset_garbled] --target 900] status
+} -result 1
+
+test preset-6 {a single code fails} -body {
+    dict get [delay_run preset --dir [case delay_preset_single] --target 900] status
+} -result 1
+
+test preset-7 {no target fails} -body {
+    dict get [delay_run preset --dir [case delay_preset_ok]] status
+} -result 1
+
 cleanupTests
 file delete -force $scratch

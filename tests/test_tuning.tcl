@@ -75,6 +75,15 @@ test tuning-preset-plain {2.5 GHz on 4% bands falls in band 7 at code 1135} -bod
     list [dict get $figures preset_band] [dict get $figures preset_fine]
 } -result {7 1135}
 
+test tuning-preset-short {a three-band table without pairs gives band 15 at code 1229} -body {
+    set figures [tuning tuning_preset_short.txt --target 3.0e9]
+    list [dict get $figures preset_band] [dict get $figures preset_fine]
+} -result {15 1229}
+
+test tuning-preset-alone {the preset run prints no tuning figures} -body {
+    dict keys [tuning tuning_preset_short.txt --target 3.0e9]
+} -result {preset_band preset_fine}
+
 # ------------------------------------------------------------------------------
 # Worst value whatever its place in the file
 # ------------------------------------------------------------------------------
@@ -123,6 +132,10 @@ test tuning-no-top-code {a band without code 2047 fails} -body {
 
 test tuning-no-pair {a table without neighbouring codes has no fine step and fails} -body {
     tuning tuning_nopair.txt
+} -returnCodes error -match glob -result {*no neighbouring fine codes*}
+
+test tuning-short-figures {the short preset table cannot give the fine step and fails} -body {
+    tuning tuning_preset_short.txt
 } -returnCodes error -match glob -result {*no neighbouring fine codes*}
 
 test tuning-target-outside {a target that no band holds fails} -body {

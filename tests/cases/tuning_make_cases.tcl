@@ -107,6 +107,14 @@ write_table tuning_preset_b.txt {
     {1 0 2.95e9} {1 2047 3.25e9}
     {1 1000 3.10e9} {1 1001 3.1001e9}
 }
+# short preset table as the preset bench writes it: bands 14 to 16 at codes
+# 0, 1024 and 2047 with no neighbouring codes, 3.0 GHz nearest the middle
+# of band 15 and above its code 1024 row
+write_table tuning_preset_short.txt {
+    {14 0 2.70e9} {14 1024 2.88e9} {14 2047 3.06e9}
+    {15 0 2.82e9} {15 1024 2.96e9} {15 2047 3.16e9}
+    {16 0 2.94e9} {16 1024 3.12e9} {16 2047 3.32e9}
+}
 
 # inputs that must fail
 set out [open tuning_empty.txt w]

@@ -24,7 +24,9 @@ delay line and a pulse generator.
                                        band, fine, delay code, inj_en, mod_sel
 ```
 
-RESULTS_TABLE
+## 2. Results
+
+RESULTS_BODY
 
 ## 3. Using it
 
