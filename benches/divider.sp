@@ -64,8 +64,8 @@ let vddval = @vdd[dc]
 * ------------------------------------------------------------------------------
 * Count cases: 5.0 and 1.2 GHz, each modulus
 * ------------------------------------------------------------------------------
-* Every case runs long enough for the first output edge, one start-up period
-* and two whole periods.
+* Every case runs four output periods and ten input periods, so that the slow
+* start-up at ss still leaves a start-up period and two whole periods.
 foreach freq 5e9 1.2e9
   foreach mode 0 1 2
     if $mode = 0
@@ -86,7 +86,7 @@ foreach freq 5e9 1.2e9
     alterparam fin = $freq
     reset
     let period = 1/$freq
-    let tstop = (3*ratio+10)*period
+    let tstop = (4*ratio+10)*period
     let tmax = period/12
     tran $&tmax $&tstop
     let half = vddval/2

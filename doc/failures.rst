@@ -109,3 +109,57 @@ because the 10 pF decoupling capacitor made the replica loop of the bias slow
 and underdamped. With 2 pF, vtail settles within 1 mV by 30 ns. The
 transistor run starts the reference at 32 ns. (loop deck and bias settling
 runs at tt)
+
+11. Delay line steps and register clock
+---------------------------------------
+
+A pair of inverters for each coarse step gave 60 to 80 ps a step at tt,
+because one kit inverter is about 22 ps and a mux input adds load. One
+inverter now makes a step, with two chains of opposite polarity side by side,
+and the mux reads whichever chain rises at that tap. The fine bank went
+backwards, because ngspice ignores m on a subcircuit with inner nodes, so the
+multiplier is written on each device. A switch that tied off plates to the
+line node made the step from 31 to 32 1.5 times the LSB through gate
+coupling, so it was removed (the fine node is low at every code change). The
+register was first clocked from the mux output alone and could load while
+late taps were still low, so it is clocked by the AND of the chain end and
+the output. (delay-line bench at tt)
+
+12. Pulse generator width
+-------------------------
+
+A long-channel delay chain made pulses of 257 ps, and a pass-gate branch for
+inj_n could not follow a pulse of about 80 ps, so inj_n never crossed
+mid-rail. Each pulse is now formed in its final NOR or NAND gate.
+(pulse generator bench at tt)
+
+13. Ring band plan over corners
+-------------------------------
+
+The first band plan failed at ff (lowest band at 2.22 GHz) because ff runs
+1.33 times as fast as tt and ss 0.77 times, and with bands linear in current
+the lowest step at ff passes 5% before the top band at ss reaches 3.0 GHz.
+Each band bit now also switches a MIM cell out of every stage, which makes
+the plan convex. The carry into bit 7 of the fine bank moved by 1.3 LSB from
+tt to ss through the loss of the narrow switches, and a fine step at ss went
+down by 24 ppm, so the switches are 0.6 um wide and the divider is trimmed
+again. Switching the slice bases pulled vtail down by 41 mV for about 5 ns and
+made bands read low at ss, so the bases stay on vtail and an NMOS opens each
+slice's emitter resistor. (ring bench at tt, ss and ff; records in
+doc/attempts/ring_1.rst and ring_2.rst)
+
+14. Free-running ring inside the loop
+-------------------------------------
+
+At the fine code that the first ring bench gave for 3.0 GHz (run before
+selft=0 and the bias change), the ring inside the whole IP ran at 3.06 GHz,
+2% fast, which is outside the lock range of the injection, so the count
+alternated between 24 and 25. Which of the changes moved it was not
+separated. With the second ring, the whole IP runs its ring 3.4% faster than
+benches/ring_preset.sp at the same codes (sign-off run at tt). One suspected
+cause is the floating plates of the off fine switches, which the supply ramp
+charges through their MIM capacitors in a run started from zero, where the
+ring bench starts from an operating point. It is not confirmed. The loop bench now runs
+the whole IP with injection off up to the first reference edge, measures the
+free-running ring over its last 4 ns and moves the fine code by the fine gain
+of the ring bench before the transistor run. (loop deck at tt)

@@ -26,7 +26,46 @@ delay line and a pulse generator.
 
 ## 2. Results
 
-RESULTS_BODY
+The table gives the figure of each row of the specification as last
+measured, with the run that made it and whether it comes from the schematic
+or the model. No block is drawn yet, so no figure comes from an extracted
+layout. Rows that are not met or not built stand in `signoff/pending`, which
+gives the reason for each.
+
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 2.0 | 1.445 | 1.107 | 1.919 | benches/ring.sp | schematic |
+| range_high (GHz) | at least 3.0 | 3.994 | 3.112 | 5.316 | benches/ring.sp | schematic |
+| band_overlap (bands) | at least 2 | 4 | 2 | 2 | benches/ring.sp | schematic |
+| fine_step, own row (ppm) | at most 150 | 87.8 | 86.5 | 98.3 | benches/ring.sp | schematic |
+| fine_delay_step (ps) | at most 2.0 | 1.32 | 1.99 | 1.18 | benches/dcdl.sp | schematic |
+| tdc_offset, 20 mismatch samples (ps) | within 5 | mean 0.29, 3 sigma 2.67 | | | benches/tdc.sp | schematic |
+| lock_typical | 1 | LOOP_LOCK | | | loop bench, two-run form | model and schematic |
+| power (mW) | at most 40 | LOOP_POWER | | | loop bench, transistor run | schematic |
+| ref_spur (dBc) | at most -35 | LOOP_SPUR | | | loop bench, transistor run | schematic |
+
+The block figures come from the block benches run while designing, one corner
+at a time, and the loop figures from `signoff sim signoff/maglock.toml loop
+--corner tt`. The sign-off run repeats every one of them at every corner. The
+largest relative band step of the ring within 2.0 to 3.0 GHz is 3.94% at tt,
+3.52% at ss and 4.37% at ff (benches/ring.sp), against the plan's 5%.
+
+### 2.1 Simulation time
+
+The whole loop on transistors was timed at tt on 128 ns (32 ns of start-up
+and 12 reference cycles). It took 1126 CPU seconds, 8.8 CPU seconds a
+simulated nanosecond. A settling run of about 350 ns on transistors would take
+about 50 CPU minutes a corner, over the 30 minutes allowed, so the loop bench
+uses the two-run form. The settling run is the behavioural loop of `model/`
+with its ring law fitted to the corner's own ring bench, started 40 ps off in
+phase with seeded ring noise, and it must meet the lock criterion over its
+last 32 reference cycles. The transistor run starts every block as
+transistors at the preset codes and runs 12 reference cycles after start-up.
+Its last 10 must hold exactly 24 ring cycles each at the converter input, with
+the divided edge within 10 ps of its mean, and every TDC decision and code
+update must have the right sign. `lock` is 1 only when both runs pass. The
+loop bench prints its CPU minutes as loop_cpu_minutes.
+
 
 ## 3. Using it
 
