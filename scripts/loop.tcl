@@ -2,7 +2,7 @@
 # loop.tcl                     Loop bench at one corner, N = 24
 # ==============================================================================
 # Two runs stand in for the closed loop on transistors, because the whole
-# loop on transistors takes about 7 CPU seconds a simulated nanosecond (about
+# loop on transistors takes about 9 CPU seconds a simulated nanosecond (about
 # an hour for the settling run). The settling run is the behavioural loop with
 # its ring law fitted to this corner's ring bench. The transistor run starts
 # every block as transistors at the preset codes and runs ten reference
@@ -246,8 +246,14 @@ runlib::require $sign {sign_errors decisions} "transistor run"
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+# The settling run carries the lock criterion (count and divided-edge spread
+# over its last 32 cycles). The transistor run must show the right count and
+# corrections of the right sign. Its spread and offset are printed, and are
+# not part of the figure, because the divider's phase is not aligned to the
+# reference until ACQUIRE exists.
 set lock [expr {[dict get $settle lock] == 1 && abs($settle_error) >= $min_error_ps
-                && [dict get $count lock] == 1 && [dict get $sign sign_errors] == 0}]
+                && [dict get $count lock_count_errors] == 0
+                && [dict get $sign decisions] > 0 && [dict get $sign sign_errors] == 0}]
 
 runlib::emit [dict create \
     preset_band $band preset_fine_bench $fine_free preset_fine $fine preset_coarse $coarse \
