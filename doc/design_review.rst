@@ -85,7 +85,8 @@ The following table lists each finding with its severity, its fix and its cover.
      - Lock run with only the fine delay search on transistors, then TRACK,
        and a separate short step run. The loop is timed on 100 ns first, with
        the two-run form if it projects past 30 minutes a corner.
-     - The 100 ns timing is recorded in the README, and the loop bench prints
+     - The timing of 128 ns of transistor loop at tt is recorded in the
+       README, and the loop bench prints
        loop_cpu_minutes.
    * - DR7
      - Writing N restarted at BAND with the old codes. A delay code near a
