@@ -46,10 +46,11 @@ gives the reason for each.
 
 The block figures come from the block benches run while designing, one corner
 at a time, and the loop figures from the loop bench in the sign-off run at tt.
-The sign-off run repeats every one of them at every corner. At ss its blocks
-bench stops in the divider bench, which finds no whole output period at
-5 GHz, so the block rows are not measured at ss there and stand in
-`signoff/pending`. In that run the
+The sign-off run repeats every one of them at every corner. At ss the divider
+bench finds no whole output period at 5 GHz, so the block rows are not
+measured at ss there and stand in `signoff/pending`. The last full CI run
+took 41 minutes (2451 s of sign-off); its blocks bench stopped at a 20-minute
+limit that is now 90 minutes, so the next run will take longer. In that run the
 settling run locked from a phase error of -35 ps, and the transistor run held
 exactly 24 ring cycles in each of its last 10 reference periods, with all 10
 TDC decisions and code updates of the right sign. The divided edge of the
