@@ -48,26 +48,32 @@ proc isNumber {text} {
     return $finite
 }
 
+# one 'code delay_ps' row, checked against the code range
+proc readCodeRow {path number line count} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 2} {
+        fail "$path line $number: expected code and delay"
+    }
+    lassign $fields code delay
+    if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
+        fail "$path line $number: bad code $code"
+    }
+    if {![isNumber $delay] || $delay <= 0} {
+        fail "$path line $number: bad delay $delay"
+    }
+    return [list $code [expr {double($delay)}]]
+}
+
 # code delay_ps, one row per code, every code from 0 to count-1 exactly once
 proc readDelays {path count} {
     set delays [dict create]
     foreach row [readLines $path] {
         lassign $row number line
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            fail "$path line $number: expected code and delay"
-        }
-        lassign $fields code delay
-        if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
-            fail "$path line $number: bad code $code"
-        }
-        if {![isNumber $delay] || $delay <= 0} {
-            fail "$path line $number: bad delay $delay"
-        }
+        lassign [readCodeRow $path $number $line $count] code delay
         if {[dict exists $delays $code]} {
             fail "$path line $number: code $code given twice"
         }
-        dict set delays $code [expr {double($delay)}]
+        dict set delays $code $delay
     }
     if {[dict size $delays] != $count} {
         fail "$path holds [dict size $delays] codes, $count needed"
@@ -189,22 +195,12 @@ proc readSparse {path count} {
     set delays {}
     foreach row [readLines $path] {
         lassign $row number line
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            fail "$path line $number: expected code and delay"
-        }
-        lassign $fields code delay
-        if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
-            fail "$path line $number: bad code $code"
-        }
+        lassign [readCodeRow $path $number $line $count] code delay
         if {[llength $codes] && $code <= [lindex $codes end]} {
             fail "$path line $number: codes must rise"
         }
-        if {![isNumber $delay] || $delay <= 0} {
-            fail "$path line $number: bad delay $delay"
-        }
         lappend codes $code
-        lappend delays [expr {double($delay)}]
+        lappend delays $delay
     }
     if {[llength $codes] < 2} {
         fail "$path holds [llength $codes] codes, at least 2 needed"
