@@ -21,9 +21,13 @@ set benches {
     outbuf   {}                                  {outbuf_swing_mv outbuf_rise_ps outbuf_power_mw}
 }
 
+# Names on the command line run those benches alone, for work on one block.
+set only $argv
+
 set all [dict create]
 set cpu 0.0
 foreach {bench script names} $benches {
+    if {[llength $only] && $bench ni $only} continue
     set dir [runlib::folder $top $bench $header $netlist]
     lassign [runlib::ngspice $dir [file join $root benches $bench.sp]] text seconds
     set cpu [expr {$cpu + $seconds}]
