@@ -5,7 +5,6 @@ TDC offset bench
 
 * The sign-off command supplies the corner, the mismatch sample and the cells.
 .include $ROOT/spice/maglock.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tdel  = 0
 .param tedge = 150p

@@ -21,6 +21,7 @@
 .param cw_clk_logic   = 20f    $ refbuf to the logic clock tree root, 100 um
 .param cw_code        = 6f     $ each code bit from the logic to its block, 30 um
 .param cw_vtail       = 40f    $ bias line to every tail, 200 um
+.param cw_outbuf_route = 20f   $ output buffer to the converter clock input, 100 um each
 *
 * inside the blocks
 .param cw_ring_node     = 5f   $ ring stage to stage, 25 um each
