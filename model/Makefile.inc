@@ -28,3 +28,13 @@ model-loop: model-build
 	ln -s .. $(MODEL_RUN)/build
 	ln -s ../../scripts $(MODEL_RUN)/scripts
 	cd $(MODEL_RUN) && ngspice -b ../../model/loop.sp
+
+# ------------------------------------------------------------------------------
+# Phase-domain model: one cold start at a corner
+# ------------------------------------------------------------------------------
+# Runs the block benches of the corner, the fit and the cold start at N. The
+# figures and the folder of the run are printed at the end.
+.PHONY: model-coldstart
+
+model-coldstart:
+	MODEL_N=$(N) signoff sim $(CONFIG) blocks --corner $(CORNER)

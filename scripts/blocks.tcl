@@ -39,5 +39,21 @@ foreach {bench script names} $benches {
     set all [dict merge $all $figures]
 }
 
+# ------------------------------------------------------------------------------
+# Model fit and cold starts
+# ------------------------------------------------------------------------------
+# The name model on the command line runs them after the benches named with
+# it, and MODEL_N picks the ratios (16,20,24 when unset).
+if {![llength $only] || "model" in $only} {
+    set out [open [file join $top block_figures.txt] w]
+    dict for {name value} $all { puts $out "$name = $value" }
+    close $out
+    set ratios [expr {[info exists env(MODEL_N)] && $env(MODEL_N) ne "" ? $env(MODEL_N) : "16,20,24"}]
+    set model [runlib::script $top coldstart.tcl --blocks $top --n $ratios]
+    runlib::require $model {lock_time_us model_beta model_cpu_seconds} "model cold start"
+    set cpu [expr {$cpu + [dict get $model model_cpu_seconds]}]
+    set all [dict merge $all $model]
+}
+
 runlib::emit $all
 puts [format "blocks_cpu_minutes = %.2f" [expr {$cpu / 60.0}]]

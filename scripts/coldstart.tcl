@@ -1,0 +1,254 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# coldstart.tcl                Model fit, cold starts and the settling run
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+set fref      125e6
+set runLength 26.0
+set ringNoise 2.5e-4
+set tdcNoise  0.5
+
+proc fail {message} {
+    puts stderr "coldstart.tcl: $message"
+    exit 1
+}
+
+proc writeLines {path lines} {
+    set out [open $path w]
+    foreach line $lines { puts $out $line }
+    close $out
+}
+
+proc figuresOf {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Lock time from codes.txt
+# ------------------------------------------------------------------------------
+# Columns: time_s state band fine dcdl_coarse dcdl_fine tdc_q locked cal_fail
+# inj_en. The loop is locked from the first line of the last unbroken stretch
+# of TRACK with the lock flag set and cal_fail clear that reaches the end of
+# the run, and that line must have injection on. Injection skips of the
+# background trim do not break the stretch. A run without such a stretch
+# gives the run length.
+proc lockTime {path length} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    set start ""
+    set count 0
+    set number 0
+    set previous -1.0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 10} { fail "$path line $number: expected 10 columns" }
+        lassign $fields time state band fine coarse delay tdc locked failed injection
+        if {![string is double -strict $time] || $time < $previous} { fail "$path line $number: bad time $time" }
+        set previous $time
+        # unknown codes before the first logic edge
+        if {[string match *x* $line]} {
+            if {$count} { fail "$path line $number: unknown value after the first logic edge" }
+            continue
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![string is integer -strict $value]} { fail "$path line $number: bad value $value" }
+        }
+        incr count
+        if {$state == 4 && $locked == 1 && $failed == 0} {
+            if {$start eq "" && $injection == 1} { set start $time }
+        } else {
+            set start ""
+        }
+    }
+    if {$count == 0} { fail "$path holds no logic cycles" }
+    if {$start eq ""} { return [list $length 0] }
+    return [list [expr {$start * 1e6}] 1]
+}
+
+# ------------------------------------------------------------------------------
+# Run folder and one model run
+# ------------------------------------------------------------------------------
+proc runModel {dir build params presets settings} {
+    global root
+    file delete -force $dir
+    file mkdir $dir
+    writeLines [file join $dir .spiceinit] {"set num_threads=1"}
+    writeLines [file join $dir preset.hex] $presets
+    writeLines [file join $dir run.spice] $settings
+    file copy $params [file join $dir model_params.spice]
+    file link -symbolic [file join $dir build] $build
+
+    set here [pwd]
+    cd $dir
+    set status [catch {
+        exec /usr/bin/time -f "%U %S" -o model.cpu ngspice -b [file join $root model phase_loop.sp] > run.log 2>@1
+    } message]
+    cd $here
+    if {$status} { fail "ngspice failed in $dir ($message)" }
+
+    set in [open [file join $dir run.log] r]
+    set log [read $in]
+    close $in
+    foreach line [split $log \n] {
+        # d_cosim cannot take back a step that ngspice rejects after the
+        # Icarus side has moved on; a reversal under 1 ps is let through.
+        if {[regexp {^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$} $line -> from to]
+                && [string is double -strict $from] && [string is double -strict $to]
+                && $from - $to < 1e-12} {
+            continue
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal|fatal error)\b} $line] || [regexp {aborted|too small} $line]} {
+            fail "ngspice reported '[string trim $line]' in $dir"
+        }
+    }
+    set in [open [file join $dir model.cpu] r]
+    set cpu [expr [join [lrange [read $in] end-1 end] +]]
+    close $in
+    return $cpu
+}
+
+proc settings {n length phase0 ringNoise tdcNoise seed} {
+    return [list \
+        "* ==============================================================================" \
+        "* run.spice                    Settings of one model run" \
+        "* ==============================================================================" \
+        [format ".param run_n            = %d" $n] \
+        [format ".param run_tstop        = %.6gu" $length] \
+        [format ".param run_phase0_ps    = %.6g" $phase0] \
+        [format ".param run_ring_noise   = %.6g" $ringNoise] \
+        [format ".param run_tdc_noise_ps = %.6g" $tdcNoise] \
+        ".option seed = $seed" \
+        "vextra  extra_ps 0 pwl(0 0 1 0)" \
+        "voffset offset   0 pwl(0 0 1 0)"]
+}
+
+# Control register: mod_sel in bits 1:0, inj_en 2, start 3, forced state 6:4
+# and its enable 7.
+proc control {n injection start forced state} {
+    set select [dict get {16 0 20 1 24 2} $n]
+    return [expr {$select | ($injection << 2) | ($start << 3) | ($state << 4) | ($forced << 7)}]
+}
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+set blocks ""
+set ratios {16 20 24}
+set mode cold
+set state 3
+set length $runLength
+set phase0 30.0
+set codes ""
+foreach {option value} $argv {
+    switch -- $option {
+        --blocks { set blocks $value }
+        --n      { set ratios [split $value ,] }
+        --mode   { set mode $value }
+        --state  { set state $value }
+        --length { set length $value }
+        --phase  { set phase0 $value }
+        --codes  { set codes $value }
+        default  { fail "unknown option $option" }
+    }
+}
+
+# Lock time of an existing run alone
+if {$codes ne ""} {
+    if {![string is double -strict $length] || $length <= 0} { fail "bad run length $length" }
+    lassign [lockTime $codes $length] time locked
+    puts [format "lock_time_us = %.3f" $time]
+    puts "model_locked = $locked"
+    exit 0
+}
+
+if {$blocks eq ""} { fail "usage: coldstart.tcl --blocks DIR ?--n 16,20,24? ?--mode cold|settle? ?--state 3|4?" }
+if {$mode ni {cold settle}} { fail "unknown mode $mode" }
+foreach n $ratios {
+    if {$n ni {16 20 24}} { fail "N must be 16, 20 or 24, not $n" }
+}
+set top [file join [file normalize $blocks] model]
+file mkdir $top
+puts stderr "coldstart.tcl: model runs in $top"
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+set params [file join $top model_params.spice]
+if {[catch {exec tclsh [file join $here fit.tcl] --blocks $blocks \
+        --figures [file join $blocks block_figures.txt] --out $params 2>@1} output]} {
+    fail "fit failed: $output"
+}
+set fit [figuresOf $output]
+foreach name {model_beta model_preset_coarse_n24 model_preset_fine_n24} {
+    if {![dict exists $fit $name]} { fail "the fit printed no $name" }
+}
+
+# ------------------------------------------------------------------------------
+# Model and logic builds
+# ------------------------------------------------------------------------------
+set build [file join $top build]
+file mkdir $build
+if {[catch {exec openvaf [file join $root model phase.va] -o [file join $build maglock_phase.osdi] 2>@1} message]} {
+    fail "openvaf: $message"
+}
+set sources [lmap name {maglock_pkg maglock_pi maglock_regs maglock_logic} {file join $root rtl $name.sv}]
+lappend sources [file join $root model maglock_cosim.sv]
+if {[catch {exec iverilog -g2012 -s maglock_cosim -o [file join $build maglock_cosim.vvp] {*}$sources 2>@1} message]} {
+    fail "iverilog: $message"
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+set results [dict create]
+set cpuTotal 0.0
+set worst 0.0
+foreach n $ratios {
+    if {$mode eq "cold"} {
+        set dir [file join $top coldstart_n$n]
+        set presets [list [format "0 %04x" [control $n 1 1 0 0]]]
+        set phase 0.0
+    } else {
+        set dir [file join $top settle_n$n]
+        set delayCode [expr {[dict get $fit model_preset_coarse_n24]
+                             | ([dict get $fit model_preset_fine_n24] << 5)}]
+        set presets [list \
+            [format "1 %04x" [dict get $fit model_preset_band_n24]] \
+            [format "2 %04x" [dict get $fit model_preset_ring_fine_n24]] \
+            [format "3 %04x" $delayCode] \
+            [format "0 %04x" [control $n 1 1 1 $state]]]
+        set phase $phase0
+    }
+    set cpu [runModel $dir $build $params $presets [settings $n $length $phase $ringNoise $tdcNoise 1]]
+    lassign [lockTime [file join $dir codes.txt] $length] time locked
+    set cpuTotal [expr {$cpuTotal + $cpu}]
+    set worst [expr {max($worst, $time)}]
+    dict set results lock_time_n${n}_us [format %.3f $time]
+    dict set results model_locked_n$n $locked
+    dict set results model_cpu_n${n}_s [format %.1f $cpu]
+    dict set results model_cpu_per_us_n$n [format %.3f [expr {$cpu / $length}]]
+}
+
+if {$mode eq "cold"} {
+    puts [format "lock_time_us = %.3f" $worst]
+} else {
+    puts [format "settle_time_us = %.3f" $worst]
+}
+dict for {name value} $results { puts "$name = $value" }
+puts [format "model_beta = %.4f" [dict get $fit model_beta]]
+puts [format "model_cpu_seconds = %.1f" $cpuTotal]
