@@ -14,9 +14,10 @@ module maglock_pi
   input  logic [FINE_BITS-1:0] preset,
   input  logic                 enable,
   input  logic                 early,
-  input  logic [1:0]           kp_shift,
+  input  logic [2:0]           kp_shift,
   input  logic [3:0]           ki_shift,
   output logic [FINE_BITS-1:0] code,
+  output logic [FINE_BITS-1:0] average,
   output logic                 at_limit
 );
 
@@ -39,10 +40,10 @@ module maglock_pi
   // Gains
   // ---------------------------------------------------------------------------
   // Ki is 2^-ki_shift codes a decision, held at one fractional LSB for shifts
-  // past FRACTION. Kp is 2^kp_shift codes.
+  // past FRACTION. Kp is off for kp_shift = 0, else 2^(kp_shift - 1) codes.
   assign ki_step = (int'(ki_shift) >= FRACTION) ? (WIDTH+1)'(1)
                                                 : (WIDTH+1)'(1) << (FRACTION - int'(ki_shift));
-  assign kp_step = (FINE_BITS+1)'(1) << kp_shift;
+  assign kp_step = (kp_shift == 3'd0) ? '0 : (FINE_BITS+1)'(1) << (kp_shift - 3'd1);
 
   // ---------------------------------------------------------------------------
   // Integral path, saturating
@@ -84,6 +85,7 @@ module maglock_pi
     end
   end
 
+  assign average  = integral[WIDTH-1:FRACTION];
   assign at_limit = (code == '0) || (code == CODE_MAX[FINE_BITS-1:0]);
 
 endmodule
