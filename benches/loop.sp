@@ -65,12 +65,13 @@ aclk  [clk_logic tdc_q xchip.ref_d xchip.div] [dclk dq dref ddiv] to_digital
 aout  [%vd(adc_p adc_n)] [dout] to_digital_diff
 alog  [dclk dq dref ddiv dout]
 + [db4 db3 db2 db1 db0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
-+  dc4 dc3 dc2 dc1 dc0 dd5 dd4 dd3 dd2 dd1 dd0 dinj dm1 dm0 dlock]
++  dc4 dc3 dc2 dc1 dc0 dd5 dd4 dd3 dd2 dd1 dd0 dinj dm1 dm0 dlock dcal]
 + logic_model
 abit  [db4 db3 db2 db1 db0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
 +      dc4 dc3 dc2 dc1 dc0 dd5 dd4 dd3 dd2 dd1 dd0 dinj dm1 dm0]
 +     [b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 +      c4 c3 c2 c1 c0 d5 d4 d3 d2 d1 d0 inj_en m1 m0] to_analog
+acal  [dcal] [cal_fail] to_analog
 
 .control
 save xchip.ref_d xchip.div adc_p adc_n i(vcc) i(vdd)

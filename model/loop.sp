@@ -83,11 +83,12 @@ atdc  div_edge ref_edge null null tdc_q tdc_qb flop
 .model logic_model d_cosim simulation="ivlng" sim_args=["build/maglock_cosim.vvp"] delay=1e-12
 alogic [clk_logic tdc_q ref_edge div_edge out_edge]
 + [db4 db3 db2 db1 db0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
-+  dc4 dc3 dc2 dc1 dc0 dd5 dd4 dd3 dd2 dd1 dd0 dinj dm1 dm0 dlock]
++  dc4 dc3 dc2 dc1 dc0 dd5 dd4 dd3 dd2 dd1 dd0 dinj dm1 dm0 dlock dcal]
 + logic_model
 
 abits [db4 db3 db2 db1 db0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0 dinj dlock]
 + [b4 b3 b2 b1 b0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 inj_en lock_flag] to_analog
+acal  [dcal] [cal_fail] to_analog
 
 .control
 pre_osdi build/maglock_ring.osdi

@@ -5,7 +5,7 @@
 
 module maglock_cosim (
   input  logic [4:0]  cosim_in,
-  output logic [30:0] cosim_out
+  output logic [31:0] cosim_out
 );
   import maglock_pkg::*;
 
@@ -23,6 +23,7 @@ module maglock_cosim (
   logic [1:0]                 mod_sel;
   logic [2:0]                 state;
   logic                       locked;
+  logic                       cal_fail;
   logic [15:0]                reg_read_data;
 
   // d_cosim maps the first node of each vector to its most significant bit,
@@ -30,7 +31,7 @@ module maglock_cosim (
   // goes to codes.txt only, because the Icarus bridge of d_cosim stalls on a
   // vector wider than 32 bits.
   assign {clk_logic, tdc_q, ref_edge, div_edge, out_edge} = cosim_in;
-  assign cosim_out = {band, fine, dcdl_coarse, dcdl_fine, inj_en, mod_sel, locked};
+  assign cosim_out = {band, fine, dcdl_coarse, dcdl_fine, inj_en, mod_sel, locked, cal_fail};
 
   // ---------------------------------------------------------------------------
   // Register presets
@@ -44,7 +45,7 @@ module maglock_cosim (
   logic        burst_clock    = 1'b0;
   logic        rst_n          = 1'b1;
   logic        reg_write      = 1'b0;
-  logic [2:0]  reg_address    = '0;
+  logic [3:0]  reg_address    = '0;
   logic [15:0] reg_write_data = '0;
   logic        clk;
   logic [3:0]  address;
@@ -65,7 +66,7 @@ module maglock_cosim (
     else begin
       while ($fscanf(file, "%h %h\n", address, data) == 2) begin
         reg_write      = 1'b1;
-        reg_address    = address[2:0];
+        reg_address    = address;
         reg_write_data = data;
         #5 burst_clock = 1'b1;
         #5 burst_clock = 1'b0;
@@ -91,6 +92,7 @@ module maglock_cosim (
     .clk_logic      (clk),
     .rst_n          (rst_n),
     .tdc_q          (tdc_q),
+    .div            (div_edge),
     .reg_write      (reg_write),
     .reg_address    (reg_address),
     .reg_write_data (reg_write_data),
@@ -102,8 +104,58 @@ module maglock_cosim (
     .inj_en         (inj_en),
     .mod_sel        (mod_sel),
     .state          (state),
-    .locked         (locked)
+    .locked         (locked),
+    .cal_fail       (cal_fail)
   );
+
+  // ---------------------------------------------------------------------------
+  // Timed register writes
+  // ---------------------------------------------------------------------------
+  // writes.txt holds one write a line, the time in ns and the address and
+  // data in hex (12000 0 000c writes 0x000c to CONTROL at 12 us). A write is
+  // set up after a rising edge of clk_logic when the next edge is the first at
+  // or after its time, with the period taken from the last two edges.
+  localparam int WRITES_MAX = 64;
+
+  real         write_time [0:WRITES_MAX-1];
+  logic [3:0]  write_address [0:WRITES_MAX-1];
+  logic [15:0] write_value [0:WRITES_MAX-1];
+  integer      write_total = 0;
+  integer      write_next  = 0;
+  integer      write_file;
+  real         write_ns;
+  real         edge_last   = -1.0;
+  real         period_ps   = 8000.0;
+
+  initial begin
+    write_file = $fopen("writes.txt", "r");
+    if (write_file != 0) begin
+      while (write_total < WRITES_MAX
+             && $fscanf(write_file, "%f %h %h\n", write_ns, address, data) == 3) begin
+        write_time[write_total]    = write_ns * 1e3;
+        write_address[write_total] = address;
+        write_value[write_total]   = data;
+        write_total = write_total + 1;
+      end
+      $fclose(write_file);
+    end
+  end
+
+  always @(posedge clk_logic) begin
+    if (!burst) begin
+      if (edge_last >= 0.0)
+        period_ps = $realtime - edge_last;
+      edge_last = $realtime;
+      #1;
+      reg_write = 1'b0;
+      if (write_next < write_total && write_time[write_next] <= $realtime - 1 + period_ps) begin
+        reg_write      = 1'b1;
+        reg_address    = write_address[write_next];
+        reg_write_data = write_value[write_next];
+        write_next     = write_next + 1;
+      end
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Edge tables
@@ -137,10 +189,10 @@ module maglock_cosim (
     $fflush(out_file);
   end
 
-  // Codes after each logic update: time, state, band, fine, tdc_q, locked
+  // Codes after each logic update
   always @(posedge clk_logic) begin
-    #1 $fwrite(code_file, "%.12e %0d %0d %0d %0d %0d\n", $realtime * 1e-12, state, band, fine,
-               tdc_q, locked);
+    #1 $fwrite(code_file, "%.12e %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime * 1e-12,
+               state, band, fine, dcdl_coarse, dcdl_fine, tdc_q, locked, cal_fail, inj_en);
     $fflush(code_file);
   end
 

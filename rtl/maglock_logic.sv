@@ -65,6 +65,7 @@ module maglock_logic
   logic                       n_written;
   logic                       inj_set;
   logic                       inj_cleared;
+  logic                       stop_written;
   logic [BAND_BITS-1:0]       band_preset;
   logic [FINE_BITS-1:0]       fine_preset;
   logic [COARSE_BITS-1:0]     coarse_preset;
@@ -113,6 +114,7 @@ module maglock_logic
     .n_written            (n_written),
     .inj_set              (inj_set),
     .inj_cleared          (inj_cleared),
+    .stop_written         (stop_written),
     .band_preset          (band_preset),
     .fine_preset          (fine_preset),
     .coarse_preset        (coarse_preset),
@@ -475,6 +477,7 @@ module maglock_logic
   logic [1:0]                 skip_pipe;
   logic                       track_trim;
   logic                       jump_pending;
+  logic [3:0]                 track_age;
 
   logic [COUNT_BITS-1:0]      window_counted;
   logic signed [COUNT_BITS:0] window_error;
@@ -590,6 +593,7 @@ module maglock_logic
       trim_up          <= 1'b0;
       trim_down        <= 1'b0;
       jump_pending     <= 1'b0;
+      track_age        <= '0;
     end else begin
       filter_load   <= 1'b0;
       probe_start   <= 1'b0;
@@ -601,7 +605,7 @@ module maglock_logic
       // -----------------------------------------------------------------------
       // Register writes that restart the sequence
       // -----------------------------------------------------------------------
-      if (!start) begin
+      if (!start || stop_written) begin
         enter_reset();
       end else if (n_written && current != STATE_RESET) begin
         enter_band();
@@ -936,6 +940,7 @@ module maglock_logic
     trim_count       <= '0;
     unlocked_windows <= '0;
     jump_pending     <= 1'b0;
+    track_age        <= '0;
     mark             <= 1'b1;
   endtask
 
@@ -1175,6 +1180,7 @@ module maglock_logic
     filter_preset <= fine_held;
     track_trim    <= 1'b0;
     unlocked_windows <= '0;
+    track_age     <= '0;
     mark          <= 1'b1;
   endtask
 
@@ -1193,11 +1199,15 @@ module maglock_logic
     filter_enable <= 1'b1;
     inj_en <= inj_enable && !cal_fail;
 
+    // The count check waits for the first mark and the synchroniser.
+    if (track_age != '1)
+      track_age <= track_age + 1'b1;
+
     if (fine_at_limit) begin
       enter_band();
     end else if (window_end && !window_locked && unlocked_windows == 2'd1) begin
       enter_acquire();
-    end else if (!count_within_two) begin
+    end else if (!count_within_two && track_age == '1) begin
       enter_acquire();
     end else begin
       if (window_end)

@@ -84,6 +84,7 @@ module maglock_regs
   output logic                       n_written,
   output logic                       inj_set,
   output logic                       inj_cleared,
+  output logic                       stop_written,
 
   output logic [BAND_BITS-1:0]       band_preset,
   output logic [FINE_BITS-1:0]       fine_preset,
@@ -176,6 +177,7 @@ module maglock_regs
   assign n_written     = control_write && (write_data[1:0] != control[1:0]);
   assign inj_set       = control_write && write_data[2] && !control[2];
   assign inj_cleared   = control_write && !write_data[2] && control[2];
+  assign stop_written  = control_write && !write_data[3];
 
   // ---------------------------------------------------------------------------
   // Fields

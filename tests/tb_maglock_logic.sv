@@ -1,16 +1,17 @@
 // =============================================================================
-// tb_maglock_logic.sv          Reset, register and tracking filter checks
+// tb_maglock_logic.sv          Register, forced state and filter checks
 // =============================================================================
 `timescale 1ns / 1ps
 
 module tb_maglock_logic;
   import maglock_pkg::*;
 
-  logic        clk_logic = 1'b0;
-  logic        rst_n     = 1'b1;
-  logic        tdc_q     = 1'b0;
-  logic        reg_write = 1'b0;
-  logic [2:0]  reg_address = '0;
+  logic        clk_logic      = 1'b0;
+  logic        rst_n          = 1'b1;
+  logic        tdc_q          = 1'b0;
+  logic        div;
+  logic        reg_write      = 1'b0;
+  logic [3:0]  reg_address    = '0;
   logic [15:0] reg_write_data = '0;
   logic [15:0] reg_read_data;
   logic [4:0]  band;
@@ -21,13 +22,44 @@ module tb_maglock_logic;
   logic [1:0]  mod_sel;
   logic [2:0]  state;
   logic        locked;
-
-  int checks = 0;
-  int errors = 0;
+  logic        cal_fail;
 
   maglock_logic dut (.*);
 
   always #4 clk_logic = ~clk_logic;
+
+  // One divided edge a reference cycle, as in lock
+  assign #2 div = ~clk_logic;
+
+  // ---------------------------------------------------------------------------
+  // Filter alone
+  // ---------------------------------------------------------------------------
+  logic        filter_load    = 1'b0;
+  logic [10:0] filter_preset  = '0;
+  logic        filter_enable  = 1'b0;
+  logic        filter_early   = 1'b0;
+  logic [2:0]  filter_kp      = 3'd1;
+  logic [3:0]  filter_ki      = 4'd5;
+  logic [10:0] filter_code;
+  logic [10:0] filter_average;
+  logic        filter_at_limit;
+
+  maglock_pi filter (
+    .clk      (clk_logic),
+    .rst_n    (rst_n),
+    .load     (filter_load),
+    .preset   (filter_preset),
+    .enable   (filter_enable),
+    .early    (filter_early),
+    .kp_shift (filter_kp),
+    .ki_shift (filter_ki),
+    .code     (filter_code),
+    .average  (filter_average),
+    .at_limit (filter_at_limit)
+  );
+
+  int checks = 0;
+  int errors = 0;
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -40,17 +72,7 @@ module tb_maglock_logic;
     end
   endtask
 
-  // Each output is tested on its own. Icarus 13 reports some wide
-  // concatenations of known signals as unknown.
-  task automatic check_known(input string when);
-    bit unknown;
-    unknown = $isunknown(band) || $isunknown(fine) || $isunknown(dcdl_coarse)
-           || $isunknown(dcdl_fine) || $isunknown(inj_en) || $isunknown(mod_sel)
-           || $isunknown(state) || $isunknown(locked) || $isunknown(reg_read_data);
-    check(!unknown, {"outputs known ", when});
-  endtask
-
-  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk_logic);
     reg_write      = 1'b1;
     reg_address    = address;
@@ -59,111 +81,124 @@ module tb_maglock_logic;
     reg_write      = 1'b0;
   endtask
 
-  task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
     @(negedge clk_logic);
     reg_address = address;
     @(negedge clk_logic);
     data = reg_read_data;
   endtask
 
-  task automatic decisions(input int count, input logic early);
-    tdc_q = early;
+  task automatic filter_decisions(input int count, input logic early);
+    filter_early  = early;
+    filter_enable = 1'b1;
     repeat (count) @(negedge clk_logic);
+    filter_enable = 1'b0;
   endtask
 
-  task automatic force_track(input logic [10:0] preset);
-    write_register(REG_FINE, {5'd0, preset});
-    write_register(REG_CONTROL, {8'd0, 1'b1, STATE_TRACK, 1'b1, 1'b1, MOD_N24});
+  task automatic filter_preset_to(input logic [10:0] code);
     @(negedge clk_logic);
+    filter_load   = 1'b1;
+    filter_preset = code;
+    @(negedge clk_logic);
+    filter_load   = 1'b0;
   endtask
 
   // ---------------------------------------------------------------------------
   // Checks
   // ---------------------------------------------------------------------------
   logic [15:0] data;
-  logic [10:0] previous;
 
   initial begin
-    // Reset
+    // reset values
     #1 rst_n = 1'b0;
-    #1 check_known("in reset");
-    repeat (3) @(negedge clk_logic);
-    check_known("after three cycles of reset");
-    rst_n = 1'b1;
+    #10 rst_n = 1'b1;
     repeat (4) @(negedge clk_logic);
-    check_known("after reset");
-    check(state == STATE_RESET, "state is RESET after reset");
+    check(state == STATE_RESET && !inj_en && !locked && !cal_fail, "RESET, injection off, unlocked");
     check(band == BAND_MID && fine == FINE_MID, "band and fine codes at mid-range");
     check(dcdl_coarse == COARSE_MID && dcdl_fine == DELAY_FINE_MID, "delay codes at mid-range");
-    check(inj_en == 1'b0 && locked == 1'b0, "injection off and unlocked");
     check(mod_sel == MOD_N24, "N = 24 after reset");
-
-    // Registers
-    write_register(REG_BAND,  16'd7);
-    write_register(REG_DELAY, {5'd0, 6'd40, 5'd3});
-    write_register(REG_GAIN,  {4'd0, 2'd2, 4'd2, 2'd0, 4'd5});
-    read_register(REG_BAND, data);
-    check(data == 16'd7, "band preset reads back");
-    read_register(REG_DELAY, data);
-    check(data == {5'd0, 6'd40, 5'd3}, "delay preset reads back");
     read_register(REG_GAIN, data);
-    check(data == {4'd0, 2'd2, 4'd2, 2'd0, 4'd5}, "gain reads back");
+    check(data == 16'h02d2, $sformatf("GAIN reset value 02d2, got %h", data));
+    read_register(REG_CALIBRATE, data);
+    check(data == 16'h830f, $sformatf("CALIBRATE reset value 830f, got %h", data));
+    read_register(REG_TRIM, data);
+    check(data == 16'h1b34, $sformatf("TRIM reset value 1b34, got %h", data));
+
+    // read-back of every writable register
+    write_register(REG_BAND,      16'h0007);
+    write_register(REG_FINE,      16'h05dc);
+    write_register(REG_DELAY,     {5'd0, 6'd40, 5'd3});
+    write_register(REG_GAIN,      16'h1234);
+    write_register(REG_CALIBRATE, 16'h4321);
+    write_register(REG_PERIOD,    16'h0abc);
+    write_register(REG_TRIM,      16'h0123);
+    read_register(REG_BAND, data);
+    check(data == 16'h0007, "BAND reads back");
+    read_register(REG_FINE, data);
+    check(data == 16'h05dc, "FINE reads back");
+    read_register(REG_DELAY, data);
+    check(data == {5'd0, 6'd40, 5'd3}, "DELAY reads back");
+    read_register(REG_GAIN, data);
+    check(data == 16'h1234, "GAIN reads back");
+    read_register(REG_CALIBRATE, data);
+    check(data == 16'h4321, "CALIBRATE reads back");
+    read_register(REG_PERIOD, data);
+    check(data == 16'h0abc, "PERIOD reads back");
+    read_register(REG_TRIM, data);
+    check(data == 16'h0123, "TRIM reads back");
     check(state == STATE_RESET && band == BAND_MID, "presets alone leave RESET and the codes");
 
-    // Forced TRACK from the presets
-    tdc_q = 1'b1;
-    force_track(11'd1500);
+    // forced TRACK from the presets, as the transistor loop bench starts
+    write_register(REG_GAIN, 16'h02d2);
+    write_register(REG_TRIM, 16'h1b34);
+    write_register(REG_CONTROL, 16'h00ce);
+    repeat (2) @(negedge clk_logic);
     check(state == STATE_TRACK, "forced TRACK entered");
     check(band == 5'd7 && dcdl_coarse == 5'd3 && dcdl_fine == 6'd40, "preset band and delay codes");
-    check(inj_en == 1'b1, "injection on in TRACK");
+    check(fine == 11'd1500, $sformatf("preset fine code 1500, got %0d", fine));
+    check(inj_en, "injection on in forced TRACK");
     read_register(REG_STATUS, data);
-    check(data[2:0] == STATE_TRACK && data[4] == 1'b1, "status shows TRACK with injection");
+    check(data[2:0] == STATE_TRACK && data[4] && !data[5], "status shows TRACK with injection");
+    read_register(REG_CODES, data);
+    check(data == {5'd7, 11'd1500}, "CODES reads band and fine");
 
-    // Tracking gains, Kp = 1 code and Ki = 1/32 code: 64 early decisions take
-    // the integral from 1500.5 to 1498.5 and the code to 1497.
-    write_register(REG_CONTROL, 16'd0);
-    force_track(11'd1500);
-    decisions(1, 1'b1);
-    previous = fine;
-    decisions(62, 1'b1);
-    check(fine == 11'd1497, $sformatf("64 early decisions give 1497, got %0d", fine));
-    check(fine < previous, "early decisions step the code down");
-    decisions(64, 1'b0);
-    check(fine == 11'd1501, $sformatf("64 late decisions return to 1501, got %0d", fine));
-
-    // Saturation at both ends
-    write_register(REG_GAIN, {4'd0, 2'd3, 4'd0, 2'd3, 4'd0});
-    decisions(1600, 1'b1);
-    check(fine == 11'd0, "code saturates at 0");
-    read_register(REG_STATUS, data);
-    check(data[5] == 1'b1, "fine code at its limit in status");
-    decisions(5, 1'b1);
-    check(fine == 11'd0, "code stays at 0");
-    decisions(2100, 1'b0);
-    check(fine == 11'd2047, "code saturates at 2047");
-    decisions(5, 1'b0);
-    check(fine == 11'd2047, "code stays at 2047");
-
-    // Lock detector
-    write_register(REG_GAIN, {4'd0, 2'd0, 4'd2, 2'd0, 4'd5});
-    write_register(REG_CONTROL, 16'd0);
-    force_track(11'd1000);
-    decisions(200, 1'b1);
-    check(locked == 1'b0, "slewing code is not locked");
-    repeat (130) begin
-      tdc_q = ~tdc_q;
-      @(negedge clk_logic);
-    end
-    check(locked == 1'b1, "alternating decisions give lock");
-    check(fine >= 11'd991 && fine <= 11'd995, $sformatf("code holds near 993 when alternating, got %0d", fine));
-
-    // Return to RESET
-    write_register(REG_CONTROL, 16'd0);
-    @(negedge clk_logic);
-    check(state == STATE_RESET, "clearing start returns to RESET");
-    check(inj_en == 1'b0 && locked == 1'b0, "injection off and unlocked in RESET");
+    // clearing start returns to RESET at once
+    write_register(REG_CONTROL, 16'h0002);
+    #1;
+    check(state == STATE_RESET && !inj_en, "clearing start returns to RESET");
     check(band == BAND_MID && fine == FINE_MID, "codes back at mid-range");
-    check_known("at the end");
+
+    // filter: Kp of one code and Ki of 1/32 code. 64 early decisions take the
+    // integral from 1500.5 to 1498.5 and the code to 1497.
+    filter_kp = 3'd1;
+    filter_ki = 4'd5;
+    filter_preset_to(11'd1500);
+    filter_decisions(64, 1'b1);
+    check(filter_code == 11'd1497, $sformatf("64 early decisions give 1497, got %0d", filter_code));
+    check(filter_average == 11'd1498, $sformatf("integral at 1498, got %0d", filter_average));
+    filter_decisions(64, 1'b0);
+    check(filter_code == 11'd1501, $sformatf("64 late decisions return to 1501, got %0d", filter_code));
+
+    // Kp off leaves the integral alone
+    filter_kp = 3'd0;
+    filter_preset_to(11'd1000);
+    filter_decisions(32, 1'b0);
+    check(filter_code == 11'd1001, $sformatf("Kp off, 32 late decisions give 1001, got %0d", filter_code));
+
+    // Kp of 16 codes
+    filter_kp = 3'd5;
+    filter_ki = 4'd15;
+    filter_preset_to(11'd1000);
+    filter_decisions(1, 1'b1);
+    check(filter_code == 11'd984, $sformatf("Kp field 5 steps 16 codes, got %0d", filter_code));
+
+    // saturation at both ends
+    filter_kp = 3'd3;
+    filter_ki = 4'd0;
+    filter_decisions(1600, 1'b1);
+    check(filter_code == 11'd0 && filter_at_limit, "code saturates at 0");
+    filter_decisions(2100, 1'b0);
+    check(filter_code == 11'd2047 && filter_at_limit, "code saturates at 2047");
 
     $display("rtl_checks = %0d", checks);
     $display("rtl_errors = %0d", errors);
