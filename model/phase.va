@@ -48,22 +48,23 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
   real tref, now, k, ref_time, p, n, duty, f, fnom, select20, select24;
   real phase, divided, divided_tdc, sampled, wrapped, lambda;
   real inj_start, inj_stop, sample_start, sample_stop;
-  real gate_inj, gate_sample, pull, level, target, enable;
+  real gate_inj, gate_sample, pull, target, enable;
   real next, distance, bound, running;
 
   analog begin
-    tref  = 1.0 / fref;
-    fnom  = nstart * fref;
-    now   = $abstime;
-    k     = floor((now - tref0) / tref);
+    // Reference period k and the time p since its edge
+    tref     = 1.0 / fref;
+    fnom     = nstart * fref;
+    now      = $abstime;
+    k        = floor((now - tref0) / tref);
     ref_time = tref0 + k * tref;
     p        = now - ref_time;
 
     // Divider ratio and counter duty from mod_sel
     select20 = 0.5 * (1 + tanh((V(m0, vss) - vth) / 0.02));
     select24 = 0.5 * (1 + tanh((V(m1, vss) - vth) / 0.02));
-    n    = 16.0 + 4.0 * select20 + 8.0 * select24;
-    duty = duty_n16 + (duty_n20 - duty_n16) * select20 + (duty_n24 - duty_n16) * select24;
+    n        = 16.0 + 4.0 * select20 + 8.0 * select24;
+    duty     = duty_n16 + (duty_n20 - duty_n16) * select20 + (duty_n24 - duty_n16) * select24;
 
     // Free-running ring frequency from the tuning law of the deck, in GHz
     f = 1e9 * max(V(freq, vss), 0.1);
