@@ -139,9 +139,10 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
     // -------------------------------------------------------------------------
     // Time steps
     // -------------------------------------------------------------------------
-    // Each window gets window_steps points. Outside them the step runs to just
-    // past the next event (reference edge, window start, divided edge), so
-    // that the bridges time every edge to within land_ps.
+    // Each window gets its own number of points. Outside them the step runs
+    // to just past the next reference edge or window start, and everywhere to
+    // just past the next divided edge, so that the bridges time every edge to
+    // within land_ps.
     if (k >= 0 && p >= inj_start && p < inj_stop)
       bound = (inj_stop - inj_start) / inj_steps;
     else if (k >= 0 && p >= sample_start && p < sample_stop)
@@ -154,11 +155,11 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
         next = inj_start - p;
       if (sample_start > p && sample_start - p < next)
         next = sample_start - p;
-      distance = (1.0 - (divided_tdc - floor(divided_tdc))) * n / f;
-      if (distance < next)
-        next = distance;
       bound = max(next, 0.0) + land_ps * 1e-12;
     end
+    distance = (1.0 - (divided_tdc - floor(divided_tdc))) * n / f + land_ps * 1e-12;
+    if (distance < bound)
+      bound = distance;
     $bound_step(bound);
   end
 

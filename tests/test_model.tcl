@@ -1,0 +1,113 @@
+# ==============================================================================
+# test_model.tcl               Known answers of the phase-domain model
+# ==============================================================================
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set work  [file join [tcltest::temporaryDirectory] model_test]
+
+# Model and logic builds, and the parameters fitted to the synthetic blocks
+# of fit_ok: beta 0.6, 3.0 GHz at band 21 and fine code 961.
+file delete -force $work
+file mkdir [file join $work build]
+exec openvaf [file join $root model phase.va] -o [file join $work build maglock_phase.osdi] 2>@1
+exec iverilog -g2012 -s maglock_cosim -o [file join $work build maglock_cosim.vvp] \
+    {*}[lmap name {maglock_pkg maglock_pi maglock_regs maglock_logic} {file join $root rtl $name.sv}] \
+    [file join $root model maglock_cosim.sv] 2>@1
+exec tclsh [file join $root scripts fit.tcl] --blocks [file join $cases fit_ok] \
+    --figures [file join $cases fit_ok block_figures.txt] --out [file join $work model_params.spice]
+
+# Forced TRACK at the fitted presets with every code held: Kp off and the
+# smallest Ki in GAIN, trim and loop gain measurement off in TRIM. The
+# fine preset is written one below the code wanted, because the filter
+# starts a preset in the middle of its code and the code reads one higher.
+proc run {name control phase length} {
+    global work root
+    set dir [file join $work $name]
+    file mkdir $dir
+    foreach {file lines} [list \
+        .spiceinit  {"set num_threads=1"} \
+        preset.hex  [list "1 0015" "2 03c0" "3 07ed" "4 078f" "7 0004" [format "0 %04x" $control]] \
+        run.spice   [list ".param run_n = 24" ".param run_tstop = ${length}u" \
+                         ".param run_phase0_ps = $phase" ".param run_ring_noise = 0" \
+                         ".param run_tdc_noise_ps = 0" ".option seed = 1" \
+                         "vextra extra_ps 0 pwl(0 0 1 0)" "voffset offset 0 pwl(0 0 1 0)"]] {
+        set out [open [file join $dir $file] w]
+        foreach line $lines { puts $out $line }
+        close $out
+    }
+    file copy [file join $work model_params.spice] $dir
+    file link -symbolic [file join $dir build] [file join $work build]
+    set here [pwd]
+    cd $dir
+    catch {exec ngspice -b [file join $root model phase_loop.sp] > run.log 2>@1}
+    cd $here
+    return $dir
+}
+
+proc column {path index} {
+    set in [open $path r]
+    set values {}
+    foreach line [split [read $in] \n] {
+        if {[llength $line] > $index} { lappend values [lindex $line $index] }
+    }
+    close $in
+    return $values
+}
+
+# divided edge against the reference edge of each period, in whole ps
+proc errors {dir} {
+    lmap reference [column [file join $dir ref_edges.txt] 0] divided [column [file join $dir div_edges.txt] 0] {
+        if {$divided eq ""} break
+        format %.0f [expr {($divided - $reference) * 1e12}]
+    }
+}
+
+# fraction of early decisions after the first two logic cycles
+proc early {dir} {
+    set decisions [lrange [column [file join $dir codes.txt] 6] 3 end]
+    format %.1f [expr {[tcl::mathop::+ {*}$decisions] / double([llength $decisions])}]
+}
+
+# ------------------------------------------------------------------------------
+# Injection pull
+# ------------------------------------------------------------------------------
+# The phase error is taken from the TDC's decision point, 3 ps after the
+# reference edge in fit_ok, and the delay preset aims the injection there.
+test model-phase-start {the divided edge starts 30 ps after the decision point} -body {
+    lindex [errors [run pull 0xce 30 0.04]] 0
+} -result 33
+
+test model-pull {each injection leaves 1 - beta of the error, 30 to 12 to 4.8 ps} -body {
+    lrange [errors [file join $work pull]] 1 3
+} -result {15 8 5}
+
+test model-no-pull {without injection the error stays} -body {
+    lrange [errors [run free 0xca 30 0.04]] 0 3
+} -result {33 33 33 33}
+
+# ------------------------------------------------------------------------------
+# Divider ratio and duty
+# ------------------------------------------------------------------------------
+# At 3.0 GHz and N = 20 the divided phase moves 0.2 of a period at each
+# reference edge, from 0.05 when the divided edge leads by 333 ps. The TDC
+# reads the level of div, so two of five decisions are early at a duty of
+# 0.4, and three of five would be at 0.5.
+test model-duty-n20 {two of five decisions are early at N = 20} -body {
+    early [run n20 0xc9 -333.3 0.4]
+} -result 0.4
+
+test model-period-n20 {the median divided period at N = 20 is 20 ring cycles} -body {
+    set edges [column [file join $work n20 div_edges.txt] 0]
+    set periods [lsort -real [lmap a [lrange $edges 0 end-1] b [lrange $edges 1 end] {expr {$b - $a}}]]
+    format %.1f [expr {[lindex $periods [expr {[llength $periods] / 2}]] * 1e12}]
+} -result 6666.7
+
+test model-duty-n16 {at N = 16 and a duty of 0.5 every other decision is early} -body {
+    early [run n16 0xc8 -333.3 0.4]
+} -result 0.5
+
+file delete -force $work
+cleanupTests
