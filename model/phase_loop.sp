@@ -2,9 +2,25 @@ maglock phase-domain loop model with co-simulated logic
 * ==============================================================================
 * phase_loop.sp                Phase-domain loop around the co-simulated logic
 * ==============================================================================
-* The run folder holds .spiceinit, preset.hex, model_params.spice from the
-* fit, run.spice with the settings of this run, and a link build to the
-* folder that holds maglock_phase.osdi and maglock_cosim.vvp.
+* The run folder holds .spiceinit, preset.hex (and writes.txt if any),
+* model_params.spice from the fit, run.spice with the settings of this run,
+* and a link build to the folder that holds maglock_phase.osdi and
+* maglock_cosim.vvp. run.spice must define the following.
+*
+*   name               kind      unit     meaning
+*   run_n              .param             divider ratio of the start phase
+*   run_tstop          .param    s        run length
+*   run_phase0_ps      .param    ps       divided edge after the TDC decision
+*                                         point at the first reference edge
+*   run_ring_noise     .param             rms relative frequency noise, one
+*                                         sample a reference period
+*   run_tdc_noise_ps   .param    ps       rms TDC input noise
+*   seed               .option            seed of both noise sources
+*   extra_ps           node      ps       extra injection path delay (PWL)
+*   offset             node               relative frequency offset (PWL)
+*
+* A .func dcdl_coarse_ps or dcdl_fine_ps in run.spice replaces the fitted
+* delay table, because ngspice keeps the last definition of a function.
 
 .include model_params.spice
 .include run.spice

@@ -6,9 +6,11 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
-set fref      125e6
+# A run that never locks gives its length, so the length must exceed the
+# specification's 25 us. The ring noise gives 0.9 ps rms of timing error
+# over one reference period, the figure at the TDC before an injection.
 set runLength 26.0
-set ringNoise 2.5e-4
+set ringNoise 1.1e-4
 set tdcNoise  0.5
 
 proc fail {message} {
@@ -153,9 +155,11 @@ set mode cold
 set state 3
 set length $runLength
 set phase0 30.0
+set seed 1
 set codes ""
 foreach {option value} $argv {
     switch -- $option {
+        --seed   { set seed $value }
         --blocks { set blocks $value }
         --n      { set ratios [split $value ,] }
         --mode   { set mode $value }
@@ -176,8 +180,15 @@ if {$codes ne ""} {
     exit 0
 }
 
-if {$blocks eq ""} { fail "usage: coldstart.tcl --blocks DIR ?--n 16,20,24? ?--mode cold|settle? ?--state 3|4?" }
+if {$blocks eq ""} {
+    fail "usage: coldstart.tcl --blocks DIR ?--n 16,20,24? ?--mode cold|settle? ?--state 3|4? ?--length US? ?--phase PS? ?--seed N?"
+}
 if {$mode ni {cold settle}} { fail "unknown mode $mode" }
+if {$mode eq "settle" && $ratios ne "24"} { fail "the settling run is at N = 24 only" }
+if {$state ni {3 4}} { fail "a forced start is CALIBRATE (3) or TRACK (4), not $state" }
+if {![string is integer -strict $seed] || $seed < 1} { fail "bad seed $seed" }
+if {![string is double -strict $length] || $length <= 0} { fail "bad run length $length" }
+if {![string is double -strict $phase0]} { fail "bad phase error $phase0" }
 foreach n $ratios {
     if {$n ni {16 20 24}} { fail "N must be 16, 20 or 24, not $n" }
 }
@@ -234,7 +245,7 @@ foreach n $ratios {
             [format "0 %04x" [control $n 1 1 1 $state]]]
         set phase $phase0
     }
-    set cpu [runModel $dir $build $params $presets [settings $n $length $phase $ringNoise $tdcNoise 1]]
+    set cpu [runModel $dir $build $params $presets [settings $n $length $phase $ringNoise $tdcNoise $seed]]
     lassign [lockTime [file join $dir codes.txt] $length] time locked
     set cpuTotal [expr {$cpuTotal + $cpu}]
     set worst [expr {max($worst, $time)}]

@@ -23,7 +23,7 @@ exec tclsh [file join $root scripts fit.tcl] --blocks [file join $cases fit_ok] 
 # smallest Ki in GAIN, trim and loop gain measurement off in TRIM. The
 # fine preset is written one below the code wanted, because the filter
 # starts a preset in the middle of its code and the code reads one higher.
-proc run {name control phase length} {
+proc run {name control phase length {extra {}}} {
     global work root
     set dir [file join $work $name]
     file mkdir $dir
@@ -33,7 +33,8 @@ proc run {name control phase length} {
         run.spice   [list ".param run_n = 24" ".param run_tstop = ${length}u" \
                          ".param run_phase0_ps = $phase" ".param run_ring_noise = 0" \
                          ".param run_tdc_noise_ps = 0" ".option seed = 1" \
-                         "vextra extra_ps 0 pwl(0 0 1 0)" "voffset offset 0 pwl(0 0 1 0)"]] {
+                         "voffset offset 0 pwl(0 0 1 0)" \
+                         {*}[expr {[llength $extra] ? $extra : [list "vextra extra_ps 0 pwl(0 0 1 0)"]}]]] {
         set out [open [file join $dir $file] w]
         foreach line $lines { puts $out $line }
         close $out
@@ -87,6 +88,20 @@ test model-pull {each injection leaves 1 - beta of the error, 30 to 12 to 4.8 ps
 test model-no-pull {without injection the error stays} -body {
     lrange [errors [run free 0xca 30 0.04]] 0 3
 } -result {33 33 33 33}
+
+# ------------------------------------------------------------------------------
+# Disturbance hooks
+# ------------------------------------------------------------------------------
+# A later injection pulls the ring edge after it, so the divided edge settles
+# 20 ps later, at 23 ps, from the same start.
+test model-extra-delay {20 ps of extra path delay moves the settled edge by 20 ps} -body {
+    lindex [errors [run extra 0xce 30 0.1 {"vextra extra_ps 0 pwl(0 20 1 20)"}]] end
+} -result 23
+
+test model-table-override {a delay table given after the fit replaces the fitted one} -body {
+    lindex [errors [run override 0xce 30 0.1 {"vextra extra_ps 0 pwl(0 0 1 0)"
+        ".func dcdl_fine_ps(c) {pwl(c, 0, 20, 63, 114.5)}"}]] end
+} -result 23
 
 # ------------------------------------------------------------------------------
 # Divider ratio and duty
