@@ -175,8 +175,9 @@ proc passes {result} {
     if {[llength $result] == 0} {
         return 0
     }
-    lassign $result count_errors spread
-    return [expr {$count_errors == 0 && $spread * 1e12 <= $tolerance}]
+    lassign $result count_errors spread mean
+    return [expr {$count_errors == 0 && $spread * 1e12 <= $tolerance
+                  && abs($mean) * 1e12 <= $tolerance}]
 }
 
 # ------------------------------------------------------------------------------

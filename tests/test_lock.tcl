@@ -152,6 +152,35 @@ test lock-3.9 {skipped divided edge breaks lock} {
 } {0}
 
 # ------------------------------------------------------------------------------
+# Mean of the divided edge against ref_d
+# ------------------------------------------------------------------------------
+test lock-7.1 {mean 9 ps late passes} {
+    lock_div lock_div_mean_late9.txt
+} {1 0 2.000 9.000}
+
+test lock-7.2 {mean 9 ps early passes} {
+    lock_div lock_div_mean_early9.txt
+} {1 0 2.000 -9.000}
+
+test lock-7.3 {mean 11 ps late fails} {
+    lock_div lock_div_mean_late11.txt
+} {0 0 2.000 11.000}
+
+test lock-7.4 {mean 11 ps early fails} {
+    lock_div lock_div_mean_early11.txt
+} {0 0 2.000 -11.000}
+
+test lock-7.5 {first loop's case: divided edge 2.7 ns early over 10 cycles} {
+    lock_figures --n 24 --ref [case lock_ref.txt] --div [case lock_div_early2700.txt] \
+        --out [case lock_out.txt] --window 10
+} {0 0 2.000 -2700.000}
+
+test lock-7.6 {first loop's case with reference and divided tables swapped} {
+    lindex [lock_figures --n 24 --ref [case lock_div_early2700.txt] --div [case lock_ref.txt] \
+        --out [case lock_out.txt] --window 10] 3
+} {2700.000}
+
+# ------------------------------------------------------------------------------
 # Time to lock
 # ------------------------------------------------------------------------------
 proc lock_time {ref div out} {

@@ -98,8 +98,11 @@ write_table lock_out_on_ref.txt [out_edges [counts_with "" 0] 0.0 $shifts]
 # ------------------------------------------------------------------------------
 # Divided edges
 # ------------------------------------------------------------------------------
-proc div_edges {pattern offsets} {
+proc div_edges {pattern offsets {mean ""}} {
     global ref div_offset
+    if {$mean eq ""} {
+        set mean $div_offset
+    }
     set edges {}
     for {set k 0} {$k < [llength $ref]} {incr k} {
         set extra 0.0
@@ -109,7 +112,7 @@ proc div_edges {pattern offsets} {
         if {[dict exists $offsets $k]} {
             set extra [dict get $offsets $k]
         }
-        lappend edges [expr {[lindex $ref $k] + $div_offset + $extra}]
+        lappend edges [expr {[lindex $ref $k] + $mean + $extra}]
     }
     return $edges
 }
@@ -123,6 +126,14 @@ write_table lock_div_early9_last.txt   [div_edges 0 [list $window_last_div -9e-1
 write_table lock_div_pair_first.txt    [div_edges 0 [list $window_first_div 9e-12 $window_last_div -5e-12]]
 write_table lock_div_pair_last.txt     [div_edges 0 [list $window_first_div -5e-12 $window_last_div 9e-12]]
 write_table lock_div_late11_before.txt [div_edges 0 [list 2 11e-12]]
+
+# Mean of the divided edge against ref_d. The first loop's transistor run
+# held its divided edge 2.7 ns before the reference edge.
+write_table lock_div_mean_late9.txt    [div_edges 1 {} 9e-12]
+write_table lock_div_mean_early9.txt   [div_edges 1 {} -9e-12]
+write_table lock_div_mean_late11.txt   [div_edges 1 {} 11e-12]
+write_table lock_div_mean_early11.txt  [div_edges 1 {} -11e-12]
+write_table lock_div_early2700.txt     [div_edges 1 {} -2.7e-9]
 
 # Divider that skips one reference period inside the window
 set skipped [div_edges 0 {}]
