@@ -1,18 +1,20 @@
 # ==============================================================================
 # signs.tcl                    Sign of each TDC decision and code update
 # ==============================================================================
-# For each of the last reference edges, the divided edge nearest to it gives
-# the decision that the TDC should take (1 when the divided edge is early).
-# Edges closer than the margin are not judged. The logic's next row of codes
-# must hold that decision, and its fine code must not move towards the error:
-# down or still after an early decision, up or still after a late one.
 
 proc fail {message} {
-    puts stderr "error: $message"
+    puts stderr "signs.tcl: $message"
     exit 1
 }
 
-proc read_numbers {path columns} {
+proc usage {} {
+    fail "usage: signs.tcl --ref FILE --div FILE --codes FILE --error PS ?--settled CYCLES? ?--writes FILE?"
+}
+
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc read_rows {path columns} {
+    global number_pattern
     if {![file readable $path]} { fail "cannot read $path" }
     set in [open $path r]
     set rows {}
@@ -26,7 +28,7 @@ proc read_numbers {path columns} {
             fail "$path line $number: expected $columns fields, got '$line'"
         }
         foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+            if {![regexp $number_pattern $field]} {
                 close $in
                 fail "$path line $number: '$field' is not a number"
             }
@@ -34,66 +36,165 @@ proc read_numbers {path columns} {
         lappend rows $fields
     }
     close $in
-    if {[llength $rows] == 0} { fail "$path holds no rows" }
     return $rows
 }
 
-array set option {--margin 2.0 --window 10}
+# time_ns address data, the last two in hex
+proc read_writes {path} {
+    global number_pattern
+    if {![file readable $path]} { fail "cannot read $path" }
+    set in [open $path r]
+    set times {}
+    set number 0
+    while {[gets $in line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} { continue }
+        if {[llength $fields] != 3 || ![regexp $number_pattern [lindex $fields 0]]
+                || ![string is xdigit -strict [lindex $fields 1]]
+                || ![string is xdigit -strict [lindex $fields 2]]} {
+            close $in
+            fail "$path line $number: expected 3 fields 'time_ns address data', got '$line'"
+        }
+        lappend times [expr {[lindex $fields 0] * 1e-9}]
+    }
+    close $in
+    return $times
+}
+
+proc read_times {path} {
+    set times [lmap row [read_rows $path 1] {expr {double([lindex $row 0])}}]
+    if {[llength $times] == 0} { fail "$path holds no edges" }
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        if {[lindex $times $i] <= [lindex $times $i-1]} { fail "$path: edge times must rise (entry $i)" }
+    }
+    return $times
+}
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+array set option {--settled 10}
+if {[llength $argv] % 2} { usage }
 foreach {key value} $argv {
-    if {$key ni {--ref --div --codes --window --margin}} { fail "unknown option $key" }
+    if {$key ni {--ref --div --codes --error --settled --writes}} { fail "unknown option $key" }
     set option($key) $value
 }
-foreach key {--ref --div --codes} {
-    if {![info exists option($key)]} {
-        fail "usage: signs.tcl --ref FILE --div FILE --codes FILE ?--window N? ?--margin PS?"
+foreach key {--ref --div --codes --error} {
+    if {![info exists option($key)]} { usage }
+}
+set settled $option(--settled)
+if {![string is integer -strict $settled] || $settled < 2} { fail "--settled must be an integer of at least 2" }
+if {![string is double -strict $option(--error)] || !($option(--error) > 0.0)} {
+    fail "--error must be a positive time in ps"
+}
+set measurement_error [expr {$option(--error) * 1e-12}]
+
+set ref_edges [read_times $option(--ref)]
+set div_edges [read_times $option(--div)]
+
+# time state band fine dcdl_coarse dcdl_fine tdc_q locked cal_fail inj_en
+set codes [read_rows $option(--codes) 10]
+if {[llength $codes] < 2} { fail "$option(--codes) holds fewer than two rows" }
+set code_times [lmap row $codes {expr {double([lindex $row 0])}}]
+
+# Register writes change the fine code outside the loop, so the row that
+# shows each write is not judged as a code update.
+set written {}
+if {[info exists option(--writes)]} {
+    foreach time [read_writes $option(--writes)] {
+        set index [lsearch -sorted -real -bisect $code_times $time]
+        if {$index < 0 || [lindex $code_times $index] < $time} { incr index }
+        lappend written $index
     }
 }
-set window $option(--window)
-set margin [expr {$option(--margin) * 1e-12}]
-if {![string is integer -strict $window] || $window < 1} { fail "--window must be a positive integer" }
 
-set ref_edges [lmap row [read_numbers $option(--ref) 1] {lindex $row 0}]
-set div_edges [lmap row [read_numbers $option(--div) 1] {lindex $row 0}]
-set codes     [read_numbers $option(--codes) 6]
-if {[llength $ref_edges] < $window + 1} {
-    fail "[llength $ref_edges] reference edges, at least [expr {$window + 1}] needed"
+# ------------------------------------------------------------------------------
+# Timing error at each reference edge
+# ------------------------------------------------------------------------------
+if {[llength $ref_edges] < $settled + 1} {
+    fail "[llength $ref_edges] reference edges, at least [expr {$settled + 1}] needed"
 }
 set period [expr {([lindex $ref_edges end] - [lindex $ref_edges 0]) / ([llength $ref_edges] - 1)}]
+set last_code [lindex $code_times end]
 
-# ------------------------------------------------------------------------------
-# Decisions in the window
-# ------------------------------------------------------------------------------
-set errors 0
-set judged 0
-foreach edge [lrange $ref_edges end-[expr {$window - 1}] end] {
+# Edges after the last logic update belong to no judged cycle, because the
+# run ended before the logic took them.
+set cycles {}
+foreach edge $ref_edges {
+    if {$edge >= $last_code} { break }
+    set index [lsearch -sorted -real -bisect $div_edges $edge]
     set nearest {}
-    foreach div $div_edges {
+    foreach candidate [list $index [expr {$index + 1}]] {
+        if {$candidate < 0 || $candidate >= [llength $div_edges]} { continue }
+        set div [lindex $div_edges $candidate]
         if {$nearest eq "" || abs($div - $edge) < abs($nearest - $edge)} { set nearest $div }
     }
     if {$nearest eq "" || abs($nearest - $edge) > $period / 2.0} {
         fail "no divided edge within half a period of the reference edge at $edge"
     }
 
-    # first logic update after this edge and the row before it
-    set after {}
-    set before {}
-    foreach row $codes {
-        set time [lindex $row 0]
-        if {$time <= $edge} { set before $row; continue }
-        if {$time < $edge + $period} { set after $row }
-        break
+    set after [lsearch -sorted -real -bisect $code_times $edge]
+    incr after
+    if {$after >= [llength $codes] || [lindex $code_times $after] >= $edge + $period} {
+        fail "no logic update within a period after the reference edge at $edge"
     }
-    if {$after eq "" || $before eq ""} { fail "no logic update around the reference edge at $edge" }
-
-    set decision [lindex $after 4]
-    set step [expr {[lindex $after 3] - [lindex $before 3]}]
-    if {($decision == 1 && $step > 0) || ($decision == 0 && $step < 0)} { incr errors }
-
-    if {abs($nearest - $edge) < $margin} { continue }
-    incr judged
-    set expected [expr {$nearest < $edge ? 1 : 0}]
-    if {$decision != $expected} { incr errors }
+    lappend cycles [list [expr {$nearest - $edge}] $after]
+}
+if {[llength $cycles] < $settled} {
+    fail "[llength $cycles] reference edges before the last logic update, $settled needed"
 }
 
-puts "sign_errors = $errors"
-puts "decisions = $judged"
+# ------------------------------------------------------------------------------
+# Settled mean and judging margin
+# ------------------------------------------------------------------------------
+# The mean stands in for the TDC's threshold, so its own standard error joins
+# the measurement error in the margin.
+set tail [lrange $cycles end-[expr {$settled - 1}] end]
+set sum 0.0
+foreach cycle $tail { set sum [expr {$sum + [lindex $cycle 0]}] }
+set mean [expr {$sum / $settled}]
+set squares 0.0
+foreach cycle $tail { set squares [expr {$squares + ([lindex $cycle 0] - $mean) ** 2}]}
+set spread [expr {sqrt($squares / ($settled - 1))}]
+set margin [expr {3.0 * sqrt($measurement_error ** 2 + $spread ** 2 / $settled)}]
+
+# ------------------------------------------------------------------------------
+# Decisions and code updates
+# ------------------------------------------------------------------------------
+# An early divided edge (ring fast) must give tdc_q = 1, and the fine code
+# must then step down or stay, because a higher fine code runs the ring faster.
+set decision_errors 0
+set update_errors   0
+set judged          0
+set updates         0
+foreach cycle $cycles {
+    lassign $cycle error after
+    set row [lindex $codes $after]
+    set decision [lindex $row 6]
+    if {$decision ni {0 1}} { fail "tdc_q of '$decision' in the row at [lindex $row 0]" }
+
+    if {abs($error - $mean) > $margin} {
+        incr judged
+        set expected [expr {$error < $mean ? 1 : 0}]
+        if {$decision != $expected} { incr decision_errors }
+    }
+
+    if {$after == 0 || $after in $written} { continue }
+    incr updates
+    set step [expr {[lindex $row 3] - [lindex $codes $after-1 3]}]
+    if {($decision == 1 && $step > 0) || ($decision == 0 && $step < 0)} { incr update_errors }
+}
+
+set ok [expr {$decision_errors == 0 && $update_errors == 0 && $judged >= 4}]
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+puts "sign_decision_errors = $decision_errors"
+puts "sign_update_errors = $update_errors"
+puts "sign_judged = $judged"
+puts "sign_updates = $updates"
+puts [format "sign_mean_ps = %.3f" [expr {$mean * 1e12}]]
+puts [format "sign_margin_ps = %.3f" [expr {$margin * 1e12}]]
+puts "sign_ok = $ok"

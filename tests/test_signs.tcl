@@ -8,64 +8,152 @@ set root   [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts signs.tcl]
 set cases  [file join $root tests cases]
 
-proc signs {prefix args} {
-    set ref   [file join $::cases ${prefix}_ref.txt]
-    set div   [file join $::cases ${prefix}_div.txt]
-    set codes [file join $::cases ${prefix}_codes.txt]
-    set output [exec tclsh $::script --ref $ref --div $div --codes $codes {*}$args]
-    regexp {sign_errors = (\d+)} $output -> errors
-    regexp {decisions = (\d+)} $output -> decisions
-    return [list $errors $decisions]
+proc case {name} {
+    return [file join $::cases $name]
 }
 
-test signs-ok {right decisions and steps give no error} -body {
-    signs signs_ok
-} -result {0 10}
+# decision errors, update errors, judged decisions and the verdict
+proc signs {prefix args} {
+    set output [exec tclsh $::script --ref [case ${prefix}_ref.txt] --div [case ${prefix}_div.txt] \
+        --codes [case ${prefix}_codes.txt] {*}$args]
+    foreach name {sign_decision_errors sign_update_errors sign_judged sign_ok sign_margin_ps sign_mean_ps} {
+        if {![regexp "$name = (\\S+)" $output -> value]} { error "no $name in '$output'" }
+        set figures($name) $value
+    }
+    return [list $figures(sign_decision_errors) $figures(sign_update_errors) \
+                 $figures(sign_judged) $figures(sign_ok)]
+}
 
-test signs-q-first {a wrong decision first in the window} -body {
-    signs signs_q_first
-} -result {1 10}
+proc figure {name prefix args} {
+    set output [exec tclsh $::script --ref [case ${prefix}_ref.txt] --div [case ${prefix}_div.txt] \
+        --codes [case ${prefix}_codes.txt] {*}$args]
+    regexp "$name = (\\S+)" $output -> value
+    return $value
+}
 
-test signs-q-last {a wrong decision last in the window} -body {
-    signs signs_q_last
-} -result {1 10}
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+test signs-1.1 {right decisions around a 3 ps threshold} -body {
+    signs signs_ok --error 1
+} -result {0 0 16 1}
 
-test signs-step-first {a step towards the error first in the window} -body {
-    signs signs_step_first
-} -result {1 10}
+test signs-1.2 {settled mean finds the 3 ps threshold} -body {
+    figure sign_mean_ps signs_ok --error 1
+} -result 3.000
 
-test signs-step-last {a step towards the error last in the window} -body {
-    signs signs_step_last
-} -result {1 10}
+test signs-1.3 {margin is three root-sum-square errors} -body {
+    figure sign_margin_ps signs_ok --error 1
+} -result 5.888
 
-test signs-window {a wrong decision before the window is not counted} -body {
-    signs signs_q_first --window 8
-} -result {0 8}
+test signs-1.4 {twice the measurement error widens the margin} -body {
+    figure sign_margin_ps signs_ok --error 2
+} -result 7.853
 
-test signs-margin {an edge pair inside the margin is not judged} -body {
-    signs signs_close
-} -result {0 9}
+test signs-1.5 {threshold 6 ps early, decisions that look wrong against zero} -body {
+    signs signs_offset_early --error 1
+} -result {0 0 16 1}
 
-test signs-swapped {reference and divided tables swapped flip every decision} -body {
-    set output [exec tclsh $script --ref [file join $cases signs_ok_div.txt] \
-        --div [file join $cases signs_ok_ref.txt] --codes [file join $cases signs_ok_codes.txt]]
-    regexp {sign_errors = (\d+)} $output -> errors
+test signs-1.6 {noise near the threshold flips decisions inside the margin} -body {
+    signs signs_noise --error 1
+} -result {0 0 16 1}
+
+test signs-1.7 {a margin wider than the excursions judges nothing} -body {
+    signs signs_ok --error 3
+} -result {0 0 0 0}
+
+# ------------------------------------------------------------------------------
+# Wrong signs
+# ------------------------------------------------------------------------------
+test signs-2.1 {wrong decision beyond the margin, first judged cycle} -body {
+    signs signs_wrong_first --error 1
+} -result {1 0 16 0}
+
+test signs-2.2 {wrong decision beyond the margin, last judged cycle} -body {
+    signs signs_wrong_last --error 1
+} -result {1 0 16 0}
+
+test signs-2.3 {fine step towards the error, first cycle} -body {
+    signs signs_step_first --error 1
+} -result {0 1 16 0}
+
+test signs-2.4 {fine step towards the error, last cycle} -body {
+    signs signs_step_last --error 1
+} -result {0 1 16 0}
+
+test signs-2.5 {reference and divided tables swapped flip every judged decision} -body {
+    set output [exec tclsh $script --ref [case signs_ok_div.txt] --div [case signs_ok_ref.txt] \
+        --codes [case signs_ok_codes.txt] --error 1]
+    regexp {sign_decision_errors = (\d+)} $output -> errors
     set errors
-} -result 10
+} -result 16
 
-test signs-missing {a missing table fails} -body {
-    exec tclsh $script --ref [file join $cases no_such.txt] --div [file join $cases signs_ok_div.txt] \
-        --codes [file join $cases signs_ok_codes.txt]
+# ------------------------------------------------------------------------------
+# Judged count
+# ------------------------------------------------------------------------------
+test signs-3.1 {first loop's case: 2.7 ns early, decisions of one sign} -body {
+    signs signs_first_loop --error 1
+} -result {0 0 0 0}
+
+test signs-3.2 {three judged decisions are too few} -body {
+    signs signs_three --error 1
+} -result {0 0 3 0}
+
+test signs-3.3 {four judged decisions are enough} -body {
+    signs signs_four --error 1
+} -result {0 0 4 1}
+
+# ------------------------------------------------------------------------------
+# Register writes
+# ------------------------------------------------------------------------------
+test signs-4.1 {a written fine code is not judged as an update} -body {
+    signs signs_write --error 1 --writes [case signs_write_writes.txt]
+} -result {0 0 16 1}
+
+test signs-4.2 {the same jump without its write is a wrong update} -body {
+    signs signs_write --error 1
+} -result {0 1 16 0}
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+proc signs_fail {ref div codes args} {
+    exec tclsh $::script --ref [case $ref] --div [case $div] --codes [case $codes] {*}$args
+}
+
+test signs-5.1 {missing table} -body {
+    signs_fail no_such.txt signs_ok_div.txt signs_ok_codes.txt --error 1
 } -returnCodes error -match glob -result {*cannot read*}
 
-test signs-garbled {a garbled code row fails} -body {
-    exec tclsh $script --ref [file join $cases signs_ok_ref.txt] --div [file join $cases signs_ok_div.txt] \
-        --codes [file join $cases signs_garbled_codes.txt]
+test signs-5.2 {garbled code row} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_garbled_codes.txt --error 1
 } -returnCodes error -match glob -result {*not a number*}
 
-test signs-short {too few reference edges fail} -body {
-    exec tclsh $script --ref [file join $cases signs_short_ref.txt] --div [file join $cases signs_ok_div.txt] \
-        --codes [file join $cases signs_ok_codes.txt]
+test signs-5.3 {code rows of the old six-column format} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_old_codes.txt --error 1
+} -returnCodes error -match glob -result {*expected 10 fields*}
+
+test signs-5.4 {logic update missing inside the run} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_gap_codes.txt --error 1
+} -returnCodes error -match glob -result {*no logic update*}
+
+test signs-5.5 {too few reference edges} -body {
+    signs_fail signs_short_ref.txt signs_ok_div.txt signs_ok_codes.txt --error 1
 } -returnCodes error -match glob -result {*at least 11 needed*}
 
+test signs-5.6 {measurement error not given} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_ok_codes.txt
+} -returnCodes error -match glob -result {*usage*}
+
+test signs-5.7 {measurement error not a number} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_ok_codes.txt --error 1ps
+} -returnCodes error -match glob -result {*positive time*}
+
+test signs-5.8 {garbled write row} -body {
+    signs_fail signs_write_ref.txt signs_write_div.txt signs_write_codes.txt --error 1 \
+        --writes [case signs_garbled_writes.txt]
+} -returnCodes error -match glob -result {*expected 3 fields*}
+
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
