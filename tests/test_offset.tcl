@@ -1,0 +1,90 @@
+# ==============================================================================
+# test_offset.tcl              Tests of the injection offset measurement
+# ==============================================================================
+package require tcltest
+namespace import ::tcltest::*
+
+set root   [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root scripts offset.tcl]
+set cases  [file join $root tests cases]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc offset {out beta args} {
+    set output [exec tclsh $::script --n 24 --ref [case offset_ref.txt] --out [case $out] \
+        --beta $beta {*}$args]
+    if {![regexp {inj_offset_ps = (\S+)} $output -> value]} { error "no figure in '$output'" }
+    return $value
+}
+
+proc near {value expected} {
+    return [expr {abs($value - $expected) < 0.01}]
+}
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+test offset-1.1 {injection 4 ps late with beta 0.5} -body {
+    near [offset offset_late4_out.txt 0.5 --delay 900] 4.0
+} -result 1
+
+test offset-1.2 {injection 3 ps early with beta 0.8} -body {
+    near [offset offset_early3_out.txt 0.8 --delay 900] -3.0
+} -result 1
+
+test offset-1.3 {half the beta doubles the offset} -body {
+    near [offset offset_late4_out.txt 0.25 --delay 900] 8.0
+} -result 1
+
+test offset-1.4 {a delay 100 ps off moves the figure by less than 0.01 ps} -body {
+    near [offset offset_late4_out.txt 0.5 --delay 800] 4.0
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Settled cycles
+# ------------------------------------------------------------------------------
+test offset-2.1 {a 20 ps step before the settled cycles is ignored} -body {
+    near [offset offset_before_out.txt 0.5 --delay 900] 4.0
+} -result 1
+
+test offset-2.2 {a 20 ps step inside them adds 2 ps to the mean step} -body {
+    near [offset offset_inside_out.txt 0.5 --delay 900] 8.0
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+test offset-3.1 {an extra output cycle in a settled period} -body {
+    offset offset_extra_out.txt 0.5 --delay 900
+} -returnCodes error -match glob -result {*25 output edges*}
+
+test offset-3.2 {output table that ends early} -body {
+    offset offset_short_out.txt 0.5 --delay 900
+} -returnCodes error -match glob -result {*output edges*}
+
+test offset-3.3 {garbled output table} -body {
+    offset offset_garbled_out.txt 0.5 --delay 900
+} -returnCodes error -match glob -result {*not a time*}
+
+test offset-3.4 {missing output table} -body {
+    offset no_such.txt 0.5 --delay 900
+} -returnCodes error -match glob -result {*cannot read*}
+
+test offset-3.5 {zero beta} -body {
+    offset offset_late4_out.txt 0 --delay 900
+} -returnCodes error -match glob -result {*above zero*}
+
+test offset-3.6 {delay not given} -body {
+    offset offset_late4_out.txt 0.5
+} -returnCodes error -match glob -result {*missing option --delay*}
+
+test offset-3.7 {wrong divide ratio} -body {
+    exec tclsh $script --n 20 --ref [case offset_ref.txt] --out [case offset_late4_out.txt] \
+        --beta 0.5 --delay 900
+} -returnCodes error -match glob -result {*20 expected*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
