@@ -3,18 +3,42 @@
 # ==============================================================================
 source [file join [file dirname [info script]] timing.tcl]
 
-set usage "offset.tcl --n N --ref FILE --out FILE --beta B --delay PS ?--settled CYCLES? ?--guard EDGES?"
-set options [timing::options $argv {--n --ref --out --beta --delay --settled --guard} \
-    {--n --ref --out --beta --delay} $usage]
+set usage "offset.tcl --n N --ref FILE --out FILE --delay PS (--beta B | --kick TIME_NS PS)\
+ ?--settled CYCLES? ?--guard EDGES?"
+
+# The kick takes a pair of values, so it is split off first.
+set arguments {}
+set kick {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    if {[lindex $argv $i] eq "--kick"} {
+        set kick [lrange $argv [expr {$i + 1}] [expr {$i + 2}]]
+        incr i 2
+        continue
+    }
+    lappend arguments [lindex $argv $i] [lindex $argv [incr i]]
+}
+set options [timing::options $arguments {--n --ref --out --beta --delay --settled --guard} \
+    {--n --ref --out --delay} $usage]
+if {[dict exists $options --beta] == ([llength $kick] > 0)} {
+    timing::fail "give either --beta or --kick (usage: $usage)"
+}
 foreach {key value} {--settled 10 --guard 3} {
     if {![dict exists $options $key]} { dict set options $key $value }
 }
 set n       [timing::integer $options --n 2]
 set settled [timing::integer $options --settled 2]
 set guard   [timing::integer $options --guard 0]
-set beta    [timing::number $options --beta 0.0 1.0]
 set delay   [expr {[timing::number $options --delay] * 1e-12}]
-if {!($beta > 0.0)} { timing::fail "--beta must be above zero" }
+if {[dict exists $options --beta]} {
+    set beta [timing::number $options --beta 0.0 1.0]
+    if {!($beta > 0.0)} { timing::fail "--beta must be above zero" }
+} else {
+    lassign $kick kick_time kick_size
+    foreach value [list $kick_time $kick_size] {
+        if {![regexp $timing::number_pattern $value]} { timing::fail "--kick needs a time in ns and a size in ps" }
+    }
+    if {abs($kick_size) < 5.0} { timing::fail "a kick of $kick_size ps is too small to measure beta" }
+}
 
 set ref_edges [timing::read_times [dict get $options --ref]]
 set out_edges [timing::read_times [dict get $options --out]]
@@ -38,7 +62,8 @@ proc segment {start stop} {
     global out_edges spacing guard first
     set times {}
     set errors {}
-    for {set i $first} {$i < [llength $out_edges]} {incr i} {
+    set begin [expr {max(0, [lsearch -sorted -real -bisect $out_edges $start])}]
+    for {set i $begin} {$i < [llength $out_edges]} {incr i} {
         set time [lindex $out_edges $i]
         if {$time >= $stop - 0.5 * $spacing} { break }
         if {$time <= $start + $guard * $spacing} { continue }
@@ -51,13 +76,29 @@ proc segment {start stop} {
     return [timing::line $times $errors]
 }
 
-for {set k 0} {$k <= $settled} {incr k} {
-    set start [lindex $refs $k]
-    set stop  [lindex $refs [expr {$k + 1}]]
+proc check_count {start stop} {
+    global out_edges n
     set count [expr {[lsearch -sorted -real -bisect $out_edges $stop] - [lsearch -sorted -real -bisect $out_edges $start]}]
     if {$count != $n} {
         timing::fail [format "%d output edges in the reference period at %.6g s, %d expected" $count $start $n]
     }
+}
+
+for {set k 0} {$k <= $settled} {incr k} {
+    check_count [lindex $refs $k] [lindex $refs [expr {$k + 1}]]
+}
+
+# phase step at the injection that follows reference edge k
+proc step_at {edges k} {
+    global delay
+    set previous  [expr {[lindex $edges [expr {$k - 1}]] + $delay}]
+    set injection [expr {[lindex $edges $k] + $delay}]
+    set next      [expr {[lindex $edges [expr {$k + 1}]] + $delay}]
+    lassign [segment $previous $injection] intercept slope
+    set early [expr {$intercept + $slope * $injection}]
+    lassign [segment $injection $next] intercept slope
+    set late  [expr {$intercept + $slope * $injection}]
+    return [expr {$late - $early}]
 }
 
 # ------------------------------------------------------------------------------
@@ -66,18 +107,30 @@ for {set k 0} {$k <= $settled} {incr k} {
 # A positive step delays the ring, so the injection landed after the ring
 # edge that it pulled.
 set steps {}
-set before [segment [expr {[lindex $refs 0] + $delay}] [expr {[lindex $refs 1] + $delay}]]
 for {set k 1} {$k <= $settled} {incr k} {
-    set injection [expr {[lindex $refs $k] + $delay}]
-    set after [segment $injection [expr {[lindex $refs [expr {$k + 1}]] + $delay}]]
-    lassign $before intercept slope
-    set early [expr {$intercept + $slope * $injection}]
-    lassign $after intercept slope
-    set late  [expr {$intercept + $slope * $injection}]
-    lappend steps [expr {$late - $early}]
-    set before $after
+    lappend steps [step_at $refs $k]
 }
 set step [timing::mean $steps]
+
+# ------------------------------------------------------------------------------
+# Beta from a kick
+# ------------------------------------------------------------------------------
+# A reference phase step of known size moves the injection away from the
+# ring, and the injection after it pulls the ring by beta times the offset
+# plus the kick.
+if {[llength $kick]} {
+    set index [lsearch -sorted -real -bisect $ref_edges [expr {$kick_time * 1e-9}]]
+    incr index
+    if {$index < 1 || $index + 1 >= [llength $ref_edges] - $settled - 1} {
+        timing::fail "the kick at $kick_time ns has no whole period on each side before the settled cycles"
+    }
+    check_count [lindex $ref_edges [expr {$index - 1}]] [lindex $ref_edges $index]
+    check_count [lindex $ref_edges $index] [lindex $ref_edges [expr {$index + 1}]]
+    set beta [expr {([step_at $ref_edges $index] - $step) / ($kick_size * 1e-12)}]
+    if {!($beta > 0.05 && $beta <= 1.2)} {
+        timing::fail [format "beta of %.3f from the kick is outside 0.05 to 1.2" $beta]
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -86,3 +139,4 @@ puts [format "inj_offset_ps = %.3f"      [expr {$step / $beta * 1e12}]]
 puts [format "inj_step_ps = %.3f"        [expr {$step * 1e12}]]
 puts [format "inj_step_spread_ps = %.3f" [expr {[timing::spread $steps] * 1e12}]]
 puts "inj_steps = [llength $steps]"
+puts [format "inj_beta = %.4f"           $beta]

@@ -54,6 +54,44 @@ test offset-2.2 {a 20 ps step inside them adds 2 ps to the mean step} -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Beta from a reference phase step
+# ------------------------------------------------------------------------------
+test offset-4.1 {30 ps step moving the ring by 15 ps gives beta 0.5} -body {
+    set output [exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
+        --delay 900 --kick 25 30]
+    regexp {inj_offset_ps = (\S+)} $output -> offset
+    regexp {inj_beta = (\S+)} $output -> beta
+    list [near $offset 4.0] [expr {abs($beta - 0.5) < 0.001}]
+} -result {1 1}
+
+test offset-4.2 {the same move read as a 60 ps step gives beta 0.25} -body {
+    set output [exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
+        --delay 900 --kick 25 60]
+    regexp {inj_offset_ps = (\S+)} $output -> offset
+    regexp {inj_beta = (\S+)} $output -> beta
+    list [near $offset 8.0] [expr {abs($beta - 0.25) < 0.001}]
+} -result {1 1}
+
+test offset-4.3 {a step of the wrong sign fails} -body {
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
+        --delay 900 --kick 25 -30
+} -returnCodes error -match glob -result {*outside 0.05 to 1.2*}
+
+test offset-4.4 {a step inside the settled cycles fails} -body {
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
+        --delay 900 --kick 100 30
+} -returnCodes error -match glob -result {*before the settled cycles*}
+
+test offset-4.5 {beta and a kick together} -body {
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
+        --delay 900 --beta 0.5 --kick 25 30
+} -returnCodes error -match glob -result {*either --beta or --kick*}
+
+test offset-4.6 {neither beta nor a kick} -body {
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] --delay 900
+} -returnCodes error -match glob -result {*either --beta or --kick*}
+
+# ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 test offset-3.1 {an extra output cycle in a settled period} -body {
@@ -77,7 +115,7 @@ test offset-3.5 {zero beta} -body {
 } -returnCodes error -match glob -result {*above zero*}
 
 test offset-3.6 {delay not given} -body {
-    offset offset_late4_out.txt 0.5
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_late4_out.txt] --beta 0.5
 } -returnCodes error -match glob -result {*missing option --delay*}
 
 test offset-3.7 {wrong divide ratio} -body {

@@ -64,6 +64,9 @@ write offset_early3_out.txt  [output -3e-12 0.8]
 write offset_before_out.txt  [output 4e-12 0.5 {3 20e-12}]
 write offset_inside_out.txt  [output 4e-12 0.5 {10 20e-12}]
 write offset_extra_out.txt   [output 4e-12 0.5 {} [expr {12 * 24 + 30}]]
+# Reference phase step of 30 ps before injection 3: with beta 0.5 that
+# injection moves the ring by 15 ps more than the others
+write offset_kick_out.txt    [output 4e-12 0.5 {3 15e-12}]
 write offset_short_out.txt   [lrange [output 4e-12 0.5] 0 200]
 
 set edges [output 4e-12 0.5]
