@@ -20,10 +20,31 @@ maglock transistor loop, forced TRACK from preset codes
 vcc   vcc   0 pwl(0 0 {tramp} {vcc})
 vdd   vdd   0 pwl(0 0 {tramp} {vdd})
 
-* 50 ohm source into 0.5 pF of pad and route
-vref  ref_s  0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref})
+* 50 ohm source into 0.5 pF of pad and route. The run places the first edge
+* on a divided edge, so the source starts silent.
+vref  ref_s  0 pulse(0 {vdd} {10*tstop} {tedge} {tedge} {tref/2-tedge} {tref})
 rref  ref_s  ref_in 50
 cpad  ref_in 0 0.5p
+
+* ------------------------------------------------------------------------------
+* Reference buffer replica
+* ------------------------------------------------------------------------------
+* A copy of the buffer with the loads of its block bench takes one edge at
+* tprobe. Its delay from the source to ref_d places the first reference edge.
+vprobe probe_s  0 pulse(0 {vdd} {tprobe} {tedge} {tedge} {tref/2-tedge} {10*tstop})
+rprobe probe_s  probe_in 50
+cprobe probe_in 0 0.5p
+xprobe probe_in probe_d probe_clk vdd 0 refbuf
+cwire  probe_d  0 {cw_ref_d}
+xptail probe_t  probe_d 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xppre1 vdd probe_d probe_a vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xppre2 vdd probe_d probe_b vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpca   probe_a 0 cap_cmim w=2u l=2u
+xpcb   probe_b 0 cap_cmim w=2u l=2u
+xpgate probe_g probe_d vdd vdd 0 sg13g2_lgcp_1
+xpgb   probe_gb probe_g vdd 0 sg13g2_inv_1
+xproot probe_r probe_clk vdd 0 sg13g2_inv_4
+xpleaf probe_l probe_r vdd 0 sg13g2_inv_8
 
 * ------------------------------------------------------------------------------
 * IP
@@ -73,8 +94,48 @@ abit  [db4 db3 db2 db1 db0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
 +      c4 c3 c2 c1 c0 d5 d4 d3 d2 d1 d0 inj_en m1 m0] to_analog
 
 .control
-save xchip.ref_d xchip.div adc_p adc_n i(vcc) i(vdd)
+save xchip.ref_d xchip.div adc_p adc_n i(vcc) i(vdd) probe_s probe_d
+let half = $&vdd_volts / 2
+stop when time > $&tarm
 tran $&tstep_max $&tstop 0 $&tstep_max uic
+
+* The run with injection off for the free-running ring ends before tarm.
+if $&tarm < $&tstop
+
+  * first reference edge at ref_d on the next divided edge after tfirst
+  meas tran probe_source when v(probe_s)=$&half rise=1
+  meas tran probe_buffer when v(probe_d)=$&half rise=1
+  meas tran div_last when v(xchip.div)=$&half rise=last
+  let first = div_last
+  while first < $&tfirst
+    let first = first + $&tref
+  end
+  let start = first - (probe_buffer - probe_source) - $&tedge / 2
+  alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
+  let probe_delay_ps = (probe_buffer - probe_source) * 1e12
+  let first_ns = first * 1e9
+  echo ref_first_ns = $&first_ns
+  echo probe_delay_ps = $&probe_delay_ps
+
+  * Phase kicks of alternating sign, each a quarter period after the edge
+  * before it, while the reference is high
+  let kick_ns = (first + $&kick_cycle * $&tref) * 1e9
+  echo kick_ns = $&kick_ns
+  let index = 0
+  let size = $&kick
+  while index < $&kick_count
+    let kick_at = first + ($&kick_cycle + index * $&kick_spacing - 0.75) * $&tref
+    delete all
+    stop when time > $&kick_at
+    resume
+    let start = start + size
+    alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
+    let size = -size
+    let index = index + 1
+  end
+  delete all
+  resume
+end
 
 * edge tables for the lock and spur measurements
 let adc = v(adc_p) - v(adc_n)
