@@ -85,7 +85,7 @@ foreach key {--ref --div --codes --error} {
 }
 set settled $option(--settled)
 if {![string is integer -strict $settled] || $settled < 2} { fail "--settled must be an integer of at least 2" }
-if {![string is double -strict $option(--error)] || !($option(--error) > 0.0)} {
+if {![regexp $number_pattern $option(--error)] || !($option(--error) > 0.0)} {
     fail "--error must be a positive time in ps"
 }
 set measurement_error [expr {$option(--error) * 1e-12}]

@@ -149,6 +149,10 @@ test signs-5.7 {measurement error not a number} -body {
     signs_fail signs_ok_ref.txt signs_ok_div.txt signs_ok_codes.txt --error 1ps
 } -returnCodes error -match glob -result {*positive time*}
 
+test signs-5.9 {measurement error of NaN} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_ok_codes.txt --error NaN
+} -returnCodes error -match glob -result {*positive time*}
+
 test signs-5.8 {garbled write row} -body {
     signs_fail signs_write_ref.txt signs_write_div.txt signs_write_codes.txt --error 1 \
         --writes [case signs_garbled_writes.txt]
