@@ -1,4 +1,4 @@
-divider chain bench: div2, div2, cml2cmos and tspc from a CML ring model
+divider chain bench: div2, div2, cml2cmos and tspc at the ring's frequency limits
 * ==============================================================================
 * divider.sp          Divider chain from ring output to counter
 * ==============================================================================
@@ -7,20 +7,28 @@ divider chain bench: div2, div2, cml2cmos and tspc from a CML ring model
 .include stdcells.spice
 .include cells.spice
 
+* ring_fmax_ghz and ring_fmin_ghz of this corner, from the ring bench
+.include divider_params.spice
+
 * ------------------------------------------------------------------------------
 * Case parameters, changed by alterparam in the control block
 * ------------------------------------------------------------------------------
-.param fin    = 5e9
+.param fin    = 3e9
 .param m0code = 0
 .param m1code = 0
 .param swing  = 0.4
-.param edge   = 30p
+
+* The control block reads the ring figures back from these two sources.
+Vfmax   fmax    0   {ring_fmax_ghz}
+Vfmin   fmin    0   {ring_fmin_ghz}
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* The bias block has its own source, so the chain power excludes it.
+* The bias block has its own source, so the chain power excludes it. The
+* dividers and the level converter have their own vcc sources for their power.
 Vcc     vcc     0   {vcc}
+Vccc    vccc    0   {vcc}
 Vdd     vdd     0   {vdd}
 Vbias   vccb    0   {vcc}
 Xbias   vccb 0 vtail  bias
@@ -28,9 +36,11 @@ Xbias   vccb 0 vtail  bias
 * ------------------------------------------------------------------------------
 * Ring output model
 * ------------------------------------------------------------------------------
-* Collector-like swing below vcc behind the 1 kOhm of a ring load.
-Vrp     rp      0   pulse({vcc-swing} {vcc} 0 {edge} {edge} {0.5/fin-edge} {1/fin})
-Vrn     rn      0   pulse({vcc} {vcc-swing} 0 {edge} {edge} {0.5/fin-edge} {1/fin})
+* Collector-like swing below vcc behind the 1 kOhm of a ring load. The
+* three-stage ring gives close to a sine, whose edges at the low band are
+* much slower than those of a square wave.
+Vrp     rp      0   sin({vcc-swing/2} {swing/2} {fin} 0 0 0)
+Vrn     rn      0   sin({vcc-swing/2} {swing/2} {fin} 0 0 180)
 XRrp    rp  ringp 0   rppd w=1u l=3.6u
 XRrn    rn  ringn 0   rppd w=1u l=3.6u
 Cwrp    ringp   0   {cw_ring_out}
@@ -43,7 +53,7 @@ Vm0     m0      0   {m0code*vdd}
 Vm1     m1      0   {m1code*vdd}
 X1      ringp ringn d1p d1n vtail vcc 0             div2
 X2      d1p d1n d2p d2n vtail vcc 0                 div2
-X3      d2p d2n ck vtail vcc vdd 0                  cml2cmos
+X3      d2p d2n ck vtail vccc vdd 0                 cml2cmos
 X4      ck m0 m1 div divb vdd 0                     tspc
 
 * ------------------------------------------------------------------------------
@@ -60,13 +70,28 @@ XMldb   0 divb 0 0  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 .control
 option method=trap
 let vddval = @vdd[dc]
+let fhigh = 1.1e9 * @vfmax[dc]
+let flow = 1e9 * @vfmin[dc]
+let fhigh_ghz = fhigh / 1e9
+let flow_ghz = flow / 1e9
+echo div_f_high_ghz = $&fhigh_ghz
+echo div_f_low_ghz = $&flow_ghz
 
 * ------------------------------------------------------------------------------
-* Count cases: 5.0 and 1.2 GHz, each modulus
+* Count cases: 1.1 times the highest and the lowest ring frequency, each modulus
 * ------------------------------------------------------------------------------
-* Every case runs four output periods and ten input periods, so that the slow
-* start-up at ss still leaves a start-up period and two whole periods.
-foreach freq 5e9 1.2e9
+* The first output edge comes within about four input periods, so 3N + 8
+* input periods hold a start-up period and two whole periods after it.
+*
+* The time step is held to 20 ps at most. With steps of 35 ps and more at the
+* low band, Newton failed to converge in the npn13G2 of the chain and the bias
+* while a latch regenerated, and the run stopped with a time step too small.
+foreach side 1 2
+  if $side = 1
+    let freq = fhigh
+  else
+    let freq = flow
+  end
   foreach mode 0 1 2
     if $mode = 0
       let ratio = 16
@@ -83,50 +108,38 @@ foreach freq 5e9 1.2e9
       alterparam m0code = 0
       alterparam m1code = 1
     end
-    alterparam fin = $freq
+    alterparam fin = $&freq
     reset
-    let period = 1/$freq
-    let tstop = (4*ratio+10)*period
+    let period = 1/freq
+    let tstop = (3*ratio+8)*period
     let tmax = period/12
+    if tmax > 20e-12
+      let tmax = 20e-12
+    end
     tran $&tmax $&tstop
+    if $side = 1
+      set label = high_n$&ratio
+    else
+      set label = low_n$&ratio
+    end
     let half = vddval/2
     let ring = v(ringp)-v(ringn)
+    let first = v(d1p)-v(d1n)
+    let second = v(d2p)-v(d2n)
+    let clock = v(ck)-half
     let out = v(div)-half
-    if $freq = 5e9
-      set label = f5g_n$&ratio
-    else
-      set label = f1g2_n$&ratio
-    end
+    let dividers = -v(vcc)*i(vcc)
+    let counter = -(v(vccc)*i(vccc)+v(vdd)*i(vdd))
     wrdata {$label}_in.dat ring
+    wrdata {$label}_d1.dat first
+    wrdata {$label}_d2.dat second
+    wrdata {$label}_ck.dat clock
     wrdata {$label}_div.dat out
+    wrdata {$label}_div2_power.dat dividers
+    wrdata {$label}_count_power.dat counter
     destroy all
   end
 end
-
-* ------------------------------------------------------------------------------
-* Latency and power at 3.0 GHz, divide by 24
-* ------------------------------------------------------------------------------
-alterparam fin = 3e9
-alterparam m0code = 0
-alterparam m1code = 1
-reset
-let period = 1/3e9
-let tstop = (2*24+10)*period
-let tmax = period/12
-tran $&tmax $&tstop
-let half = vddval/2
-let ring = v(ringp)-v(ringn)
-let first = v(d1p)-v(d1n)
-let second = v(d2p)-v(d2n)
-let clock = v(ck)-half
-let out = v(div)-half
-let power = -(v(vcc)*i(vcc)+v(vdd)*i(vdd))
-wrdata f3g_in.dat ring
-wrdata f3g_d1.dat first
-wrdata f3g_d2.dat second
-wrdata f3g_ck.dat clock
-wrdata f3g_div.dat out
-wrdata f3g_power.dat power
 quit
 .endc
 

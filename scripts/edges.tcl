@@ -189,42 +189,89 @@ proc edges::average {times values start stop} {
 # ------------------------------------------------------------------------------
 # Files come from the divider bench. Every table is a difference already
 # centred on its own threshold, so all crossings are taken at zero.
+proc edges::frequency {edges} {
+    if {[llength $edges] < 2} { error "[llength $edges] input edges, at least 2 needed" }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# High time over period of each whole output period after the first.
+proc edges::duty {rises falls} {
+    set duties {}
+    for {set k 1} {$k < [llength $rises] - 1} {incr k} {
+        set start [lindex $rises $k]
+        set stop  [lindex $rises [expr {$k + 1}]]
+        set inside {}
+        foreach time $falls {
+            if {$time > $start && $time < $stop} { lappend inside $time }
+        }
+        if {[llength $inside] != 1} {
+            error "[llength $inside] falling edges in the output period from [format %.4g $start] s"
+        }
+        lappend duties [expr {([lindex $inside 0] - $start) / ($stop - $start)}]
+    }
+    if {[llength $duties] == 0} { error "no whole output period for the duty" }
+    return $duties
+}
+
+proc edges::nearest {frequencies target} {
+    set best ""
+    dict for {side frequency} $frequencies {
+        if {$best eq "" || abs($frequency - $target) < abs([dict get $frequencies $best] - $target)} {
+            set best $side
+        }
+    }
+    return $best
+}
+
 proc edges::divider {dir} {
+    set ratios {16 20 24}
     set ok 1
     set figures {}
-    foreach {label name} {f5g 5g f1g2 1g2} {
-        foreach ratio {16 20 24} {
-            set base [file join $dir ${label}_n$ratio]
+    set frequencies [dict create]
+    foreach side {high low} {
+        foreach ratio $ratios {
+            set base [file join $dir ${side}_n$ratio]
             set inputs  [table_crossings ${base}_in.dat]
             set outputs [table_crossings ${base}_div.dat]
             set counts [count_between $inputs $outputs]
             if {![counts_ok $counts $ratio 1 2]} { set ok 0 }
-            lappend figures div_ratio_${name}_n$ratio [mean [lrange $counts 1 end]]
+            lappend figures div_ratio_${side}_n$ratio [mean [lrange $counts 1 end]]
+            dict set frequencies $side [frequency $inputs]
         }
     }
 
-    # latency from each ring edge to the divided edge it launches
-    set stages {}
-    foreach stage {in d1 d2 ck} {
-        lappend stages [table_crossings [file join $dir f3g_$stage.dat]]
-    }
-    set outputs [table_crossings [file join $dir f3g_div.dat]]
-    if {[llength $outputs] < 3} {
-        error "[llength $outputs] divided edges at 3.0 GHz, at least 3 needed"
-    }
+    # latency, duty and power from the side nearest the 3.0 GHz band
+    set side [nearest $frequencies 3e9]
     set delays {}
-    foreach time [lrange $outputs 1 end] {
-        lappend delays [expr {$time - [launch_time $stages $time]}]
+    foreach ratio $ratios {
+        set base [file join $dir ${side}_n$ratio]
+        set stages {}
+        foreach stage {in d1 d2 ck} {
+            lappend stages [table_crossings ${base}_$stage.dat]
+        }
+        set rises [table_crossings ${base}_div.dat]
+        set falls [table_crossings ${base}_div.dat 0.0 falling]
+        if {[llength $rises] < 3} {
+            error "[llength $rises] divided edges in ${side}_n$ratio, at least 3 needed"
+        }
+        foreach time [lrange $rises 1 end] {
+            lappend delays [expr {$time - [launch_time $stages $time]}]
+        }
+        lappend figures div_duty_n$ratio [mean [duty $rises $falls]]
     }
 
-    # power over one whole output period after start-up
-    lassign [read_table [file join $dir f3g_power.dat]] times values
-    set power [average $times $values [lindex $outputs 1] [lindex $outputs 2]]
+    # power over one whole output period after start-up at N = 24
+    set base [file join $dir ${side}_n24]
+    set rises [table_crossings ${base}_div.dat]
+    foreach {name table} {div_div2_power_mw div2_power div_count_power_mw count_power} {
+        lassign [read_table ${base}_$table.dat] times values
+        lappend figures $name [expr {[average $times $values [lindex $rises 1] [lindex $rises 2]] * 1e3}]
+    }
 
     set result [list div_ok $ok]
     lappend result {*}$figures
     lappend result div_delay_ps [expr {[worst $delays] * 1e12}]
-    lappend result div_power_mw [expr {$power * 1e3}]
+    lappend result div_delay_f_ghz [expr {[dict get $frequencies $side] / 1e9}]
     return $result
 }
 

@@ -179,40 +179,76 @@ test average-2 {a window outside the table fails} -body {
 # ------------------------------------------------------------------------------
 # Divider figures from the command line
 # ------------------------------------------------------------------------------
-test divider-1 {the good set passes with the exact ratios, latency and power} -body {
+test divider-1 {the good set passes with the exact ratios, latency, duty and power} -body {
     set figures [edges_run divider [case edges_divider_good]]
     list [dict get $figures status] [dict get $figures div_ok] \
-        [dict get $figures div_ratio_5g_n16] [dict get $figures div_ratio_1g2_n24] \
-        [dict get $figures div_delay_ps] [near [dict get $figures div_power_mw] 6.0 0.01]
-} -result {0 1 16.0000 24.0000 295.0000 1}
+        [dict get $figures div_ratio_high_n16] [dict get $figures div_ratio_low_n24] \
+        [dict get $figures div_delay_ps] [dict get $figures div_delay_f_ghz] \
+        [near [dict get $figures div_div2_power_mw] 6.0 0.01] \
+        [near [dict get $figures div_count_power_mw] 1.2 0.01]
+} -result {0 1 16.0000 24.0000 295.0000 4.0000 1 1}
 
-test divider-2 {one wrong period at 1.2 GHz fails the count, late edge found first} -body {
+test divider-2 {the duty at each N is that of its own case} -body {
+    set figures [edges_run divider [case edges_divider_good]]
+    list [near [dict get $figures div_duty_n16] 0.5 0.01] \
+        [near [dict get $figures div_duty_n20] 0.4 0.01] \
+        [near [dict get $figures div_duty_n24] 0.6667 0.01]
+} -result {1 1 1}
+
+test divider-3 {one wrong period at the low frequency fails the count} -body {
     set figures [edges_run divider [case edges_divider_bad]]
     list [dict get $figures status] [dict get $figures div_ok] [dict get $figures div_delay_ps]
 } -result {0 0 295.0000}
 
-test divider-3 {a missing table fails with a message} -body {
-    set figures [edges_run divider [broken_set missing f5g_n20_div.dat]]
+test divider-4 {latency comes from the side nearest 3.0 GHz, high or low} -body {
+    set high [edges_run divider [case edges_divider_good]]
+    set low  [edges_run divider [case edges_divider_near_low]]
+    list [dict get $high div_delay_f_ghz] [dict get $high div_delay_ps] \
+        [dict get $low div_delay_f_ghz] [dict get $low div_delay_ps]
+} -result {4.0000 295.0000 2.5000 295.0000}
+
+test divider-5 {the nearest frequency is found in either order} -body {
+    list [edges::nearest {high 4.4e9 low 1.4e9} 3e9] [edges::nearest {low 1.4e9 high 4.4e9} 3e9] \
+        [edges::nearest {high 5.8e9 low 1.9e9} 3e9] [edges::nearest {low 1.9e9 high 5.8e9} 3e9]
+} -result {high high low low}
+
+test divider-6 {a missing table fails with a message} -body {
+    set figures [edges_run divider [broken_set missing high_n20_div.dat]]
     list [dict get $figures status] [string match "*missing table*" [dict get $figures message]] \
         [dict exists $figures div_ok]
 } -result {1 1 0}
 
-test divider-4 {a garbled table fails} -body {
-    set figures [edges_run divider [broken_set garbled f1g2_n16_in.dat edges_garbled.dat]]
+test divider-7 {a missing stage table of the latency side fails} -body {
+    set figures [edges_run divider [broken_set missing_stage high_n24_d2.dat]]
+    list [dict get $figures status] [string match "*missing table*" [dict get $figures message]]
+} -result {1 1}
+
+test divider-8 {a garbled table fails} -body {
+    set figures [edges_run divider [broken_set garbled low_n16_in.dat edges_garbled.dat]]
     list [dict get $figures status] [string match "*not a time and a value*" [dict get $figures message]]
 } -result {1 1}
 
-test divider-5 {an empty table fails} -body {
-    set figures [edges_run divider [broken_set empty f3g_power.dat edges_empty.dat]]
+test divider-9 {an empty power table fails} -body {
+    set figures [edges_run divider [broken_set empty high_n24_count_power.dat edges_empty.dat]]
     list [dict get $figures status] [string match "*fewer than two rows*" [dict get $figures message]]
 } -result {1 1}
 
-test divider-6 {too few divided edges fail} -body {
-    set figures [edges_run divider [broken_set short f5g_n24_div.dat edges_two_edges.dat]]
+test divider-10 {too few divided edges fail} -body {
+    set figures [edges_run divider [broken_set short low_n24_div.dat edges_two_edges.dat]]
     list [dict get $figures status] [string match "*periods after start-up*" [dict get $figures message]]
 } -result {1 1}
 
-test divider-7 {an unknown command fails} -body {
+test duty-1 {a square wave high for a quarter of each period gives 0.25, not 0.75} -body {
+    set rises [edges::table_crossings [case edges_square_out.dat] 0.0 rising]
+    set falls [edges::table_crossings [case edges_square_out.dat] 0.0 falling]
+    format %.4f [edges::mean [edges::duty $rises $falls]]
+} -result 0.2500
+
+test duty-2 {a period without its falling edge fails} -body {
+    edges::duty {0 1e-9 2e-9 3e-9} {0.5e-9 2.5e-9}
+} -returnCodes error -match glob -result {0 falling edges in the output period*}
+
+test divider-11 {an unknown command fails} -body {
     dict get [edges_run count] status
 } -result 1
 

@@ -56,95 +56,87 @@ write_table [file join $here edges_square_out.dat] [square $rises $falls 0.0 20e
 # ------------------------------------------------------------------------------
 # Divider bench tables
 # ------------------------------------------------------------------------------
-# Count cases: input period 1 ns. The output starts with one short period,
-# then four whole periods of ratio input periods. In the bad set, one period
-# of the 1.2 GHz divide by 20 is one input period long and the next one short.
-proc count_case {dir label ratio bad} {
-    set period 1e-9
-    set total [expr {6 * $ratio + 4}]
-    lassign [periodic $total $period 0.3 0.6] rises falls
-    write_table [file join $dir ${label}_in.dat] [square $rises $falls 0.0 [expr {$total * $period}]]
-    set starts [list 2.5 [expr {2.5 + $ratio - 3}]]
-    for {set k 1} {$k <= 4} {incr k} {
-        set step $ratio
-        if {$bad && $k == 2} { set step [expr {$ratio + 1}] }
-        if {$bad && $k == 3} { set step [expr {$ratio - 1}] }
-        lappend starts [expr {[lindex $starts end] + $step}]
-    }
-    set rises {}
-    set falls {}
-    foreach start $starts {
-        lappend rises [expr {$start * $period}]
-        lappend falls [expr {($start + 0.4 * $ratio) * $period}]
-    }
-    write_table [file join $dir ${label}_div.dat] [square $rises $falls 0.0 [expr {$total * $period}]]
-}
-
-# Latency case at 3.0 GHz: 30 ps, 35 ps, 100 ps and 120 ps per stage, so a
-# divided edge comes 285 ps after its ring edge. One divided edge is 10 ps
-# late (295 ps): the third edge in the good set, the second in the bad set.
-# Power alternates between 5 and 7 mW each half ring period, 6 mW on average.
-proc latency_case {dir late_index} {
-    set period [expr {1e-9 / 3.0}]
-    set count 80
-    set stop [expr {$count * $period}]
-    lassign [periodic $count $period 0.0 0.5] ring_rises ring_falls
-    set ring_rises [lrange $ring_rises 1 end]
-    set ring_falls [lrange $ring_falls 1 end]
-    write_table [file join $dir f3g_in.dat] [square $ring_rises $ring_falls 0.0 $stop]
+# Each case runs 3N + 12 input periods. The chain takes 30, 35, 100 and
+# 120 ps a stage, so a divided edge comes 285 ps after the ring edge that
+# launches it, and the third is late by the case's extra delay. div
+# stays high for 2, 2 and 4 counter clocks at N = 16, 20 and
+# 24 (duty 0.5, 0.4 and 2/3). In the bad case one period is one input period long
+# and the next one short.
+proc chain_case {dir label ratio period extra bad} {
+    set total [expr {3 * $ratio + 12}]
+    set stop [expr {$total * $period}]
+    lassign [periodic $total $period 0.3 0.8] ring_rises ring_falls
+    write_table [file join $dir ${label}_in.dat] [square $ring_rises $ring_falls 0.0 $stop]
 
     set d1_rises {}
     set d1_falls {}
     foreach time $ring_rises index [lsearch -all $ring_rises *] {
         if {$index % 2 == 0} { lappend d1_rises [expr {$time + 30e-12}] } else { lappend d1_falls [expr {$time + 30e-12}] }
     }
-    write_table [file join $dir f3g_d1.dat] [square $d1_rises $d1_falls 0.0 $stop]
+    write_table [file join $dir ${label}_d1.dat] [square $d1_rises $d1_falls 0.0 $stop]
 
     set d2_rises {}
     set d2_falls {}
     foreach time $d1_rises index [lsearch -all $d1_rises *] {
         if {$index % 2 == 0} { lappend d2_rises [expr {$time + 35e-12}] } else { lappend d2_falls [expr {$time + 35e-12}] }
     }
-    write_table [file join $dir f3g_d2.dat] [square $d2_rises $d2_falls 0.0 $stop]
+    write_table [file join $dir ${label}_d2.dat] [square $d2_rises $d2_falls 0.0 $stop]
 
-    set ck_rises {}
-    set ck_falls {}
-    foreach time $d2_rises { lappend ck_rises [expr {$time + 100e-12}] }
-    foreach time $d2_falls { lappend ck_falls [expr {$time + 100e-12}] }
-    write_table [file join $dir f3g_ck.dat] [square $ck_rises $ck_falls 0.0 $stop]
+    set ck_rises [lmap time $d2_rises { expr {$time + 100e-12} }]
+    set ck_falls [lmap time $d2_falls { expr {$time + 100e-12} }]
+    write_table [file join $dir ${label}_ck.dat] [square $ck_rises $ck_falls 0.0 $stop]
 
+    set high [dict get {16 2 20 2 24 4} $ratio]
     set div_rises {}
     set div_falls {}
-    set edge 0
-    foreach time $ck_rises index [lsearch -all $ck_rises *] {
-        if {$index % 6 == 1} {
-            set delay 120e-12
-            if {$edge == $late_index} { set delay 130e-12 }
-            lappend div_rises [expr {$time + $delay}]
-            lappend div_falls [expr {$time + $delay + 6 * $period}]
-            incr edge
+    set index 4
+    for {set edge 0} {$index < $total} {incr edge} {
+        set time [expr {[lindex $ring_rises $index] + 285e-12}]
+        if {$edge == 2} { set time [expr {$time + $extra}] }
+        lappend div_rises $time
+        if {$index + 4 * $high < $total} {
+            lappend div_falls [expr {[lindex $ring_rises [expr {$index + 4 * $high}]] + 285e-12}]
         }
+        set step $ratio
+        if {$bad && $edge == 1} { set step [expr {$ratio + 1}] }
+        if {$bad && $edge == 2} { set step [expr {$ratio - 1}] }
+        incr index $step
     }
-    write_table [file join $dir f3g_div.dat] [square $div_rises $div_falls 0.0 $stop]
+    write_table [file join $dir ${label}_div.dat] [square $div_rises $div_falls 0.0 $stop]
 
-    set rows {}
-    for {set k 0} {$k < 2 * $count} {incr k} {
-        set level [expr {$k % 2 ? 7e-3 : 5e-3}]
-        lappend rows [list [expr {$k * $period / 2}] $level]
-        lappend rows [list [expr {($k + 1) * $period / 2 - 1e-13}] $level]
+    # power alternates each half input period: 5 and 7 mW, 1.0 and 1.4 mW
+    set div2_rows {}
+    set count_rows {}
+    for {set k 0} {$k < 2 * $total} {incr k} {
+        set start [expr {$k * $period / 2}]
+        set end [expr {($k + 1) * $period / 2 - 1e-13}]
+        set div2 [expr {$k % 2 ? 7e-3 : 5e-3}]
+        set count [expr {$k % 2 ? 1.4e-3 : 1.0e-3}]
+        lappend div2_rows [list $start $div2] [list $end $div2]
+        lappend count_rows [list $start $count] [list $end $count]
     }
-    write_table [file join $dir f3g_power.dat] $rows
+    write_table [file join $dir ${label}_div2_power.dat] $div2_rows
+    write_table [file join $dir ${label}_count_power.dat] $count_rows
 }
 
-foreach {name bad late} {edges_divider_good 0 2 edges_divider_bad 1 1} {
+# Sets: the side nearest 3.0 GHz has a divided edge 10 ps late (295 ps), the
+# other side one 40 ps late (325 ps), which must not be taken.
+#   name                  high period  low period  bad side
+foreach {name high_period low_period bad} {
+    edges_divider_good    250e-12      800e-12     {}
+    edges_divider_bad     250e-12      800e-12     low
+    edges_divider_near_low 181.8e-12   400e-12     {}
+} {
     set dir [file join $here $name]
+    file delete -force $dir
     file mkdir $dir
-    foreach label {f5g f1g2} {
+    set near [expr {abs(1.0 / $high_period - 3e9) < abs(1.0 / $low_period - 3e9) ? "high" : "low"}]
+    foreach side {high low} period [list $high_period $low_period] {
+        set extra [expr {$side eq $near ? 10e-12 : 40e-12}]
         foreach ratio {16 20 24} {
-            count_case $dir ${label}_n$ratio $ratio [expr {$bad && $label eq "f1g2" && $ratio == 20}]
+            chain_case $dir ${side}_n$ratio $ratio $period $extra [expr {$side eq $bad && $ratio == 20}]
         }
     }
-    latency_case $dir $late
 }
 
 # ------------------------------------------------------------------------------
