@@ -13,9 +13,12 @@ divider chain bench: div2, div2, cml2cmos and tspc at the ring's frequency limit
 * ------------------------------------------------------------------------------
 * Case parameters, changed by alterparam in the control block
 * ------------------------------------------------------------------------------
+* The modulus steps from 16 to 20 at t20 and to 24 at t24, both set near the
+* middle of an output period, so that each setting is loaded cleanly.
 .param fin    = 3e9
-.param m0code = 0
-.param m1code = 0
+.param t20    = {45/fin}
+.param t24    = {83/fin}
+.param tramp  = 50p
 .param swing  = 0.4
 
 * The control block reads the ring figures back from these two sources.
@@ -49,8 +52,8 @@ Cwrn    ringn   0   {cw_ring_out}
 * ------------------------------------------------------------------------------
 * Chain
 * ------------------------------------------------------------------------------
-Vm0     m0      0   {m0code*vdd}
-Vm1     m1      0   {m1code*vdd}
+Vm0     m0      0   pwl(0 0 {t20} 0 {t20+tramp} {vdd} {t24} {vdd} {t24+tramp} 0)
+Vm1     m1      0   pwl(0 0 {t24} 0 {t24+tramp} {vdd})
 X1      ringp ringn d1p d1n vtail vcc 0             div2
 X2      d1p d1n d2p d2n vtail vcc 0                 div2
 X3      d2p d2n ck vtail vccc vdd 0                 cml2cmos
@@ -78,67 +81,57 @@ echo div_f_high_ghz = $&fhigh_ghz
 echo div_f_low_ghz = $&flow_ghz
 
 * ------------------------------------------------------------------------------
-* Count cases: 1.1 times the highest and the lowest ring frequency, each modulus
+* Count runs: 1.1 times the highest and the lowest ring frequency
 * ------------------------------------------------------------------------------
-* The first output edge comes within about four input periods, so 3N + 8
-* input periods hold a start-up period and two whole periods after it.
+* The first output edge comes about four input periods after the start and
+* the first period is a start-up period. Two periods at each modulus follow,
+* and 148 input periods hold them with a few periods to spare.
 *
-* The time step is held to 20 ps at most. With steps of 35 ps and more at the
-* low band, Newton failed to converge in the npn13G2 of the chain and the bias
-* while a latch regenerated, and the run stopped with a time step too small.
+* The time step is held to 15 ps at most. With steps of 20 ps and more,
+* Newton failed to converge in the npn13G2 of the chain and the bias while a
+* latch regenerated, and the run stopped with a time step too small.
 foreach side 1 2
   if $side = 1
     let freq = fhigh
+    set label = high
   else
     let freq = flow
+    set label = low
   end
-  foreach mode 0 1 2
-    if $mode = 0
-      let ratio = 16
-      alterparam m0code = 0
-      alterparam m1code = 0
-    end
-    if $mode = 1
-      let ratio = 20
-      alterparam m0code = 1
-      alterparam m1code = 0
-    end
-    if $mode = 2
-      let ratio = 24
-      alterparam m0code = 0
-      alterparam m1code = 1
-    end
-    alterparam fin = $&freq
-    reset
-    let period = 1/freq
-    let tstop = (3*ratio+8)*period
-    let tmax = period/12
-    if tmax > 20e-12
-      let tmax = 20e-12
-    end
-    tran $&tmax $&tstop
-    if $side = 1
-      set label = high_n$&ratio
-    else
-      set label = low_n$&ratio
-    end
-    let half = vddval/2
-    let ring = v(ringp)-v(ringn)
-    let first = v(d1p)-v(d1n)
-    let second = v(d2p)-v(d2n)
-    let clock = v(ck)-half
-    let out = v(div)-half
-    let dividers = -v(vcc)*i(vcc)
-    let counter = -(v(vccc)*i(vccc)+v(vdd)*i(vdd))
-    wrdata {$label}_in.dat ring
-    wrdata {$label}_d1.dat first
-    wrdata {$label}_d2.dat second
-    wrdata {$label}_ck.dat clock
-    wrdata {$label}_div.dat out
-    wrdata {$label}_div2_power.dat dividers
-    wrdata {$label}_count_power.dat counter
-    destroy all
+  alterparam fin = $&freq
+  reset
+  let period = 1/freq
+  let tstop = 148*period
+  let tmax = period/12
+  if tmax > 15e-12
+    let tmax = 15e-12
   end
+  tran $&tmax $&tstop
+  let last = time[length(time)-1]
+  if last < 0.999*tstop
+    echo Error: the $label run stopped at $&last s
+    quit
+  end
+  let half = vddval/2
+  let ring = v(ringp)-v(ringn)
+  let first = v(d1p)-v(d1n)
+  let second = v(d2p)-v(d2n)
+  let clock = v(ck)-half
+  let out = v(div)-half
+  let select0 = v(m0)-half
+  let select1 = v(m1)-half
+  let dividers = -v(vcc)*i(vcc)
+  let counter = -(v(vccc)*i(vccc)+v(vdd)*i(vdd))
+  wrdata {$label}_in.dat ring
+  wrdata {$label}_d1.dat first
+  wrdata {$label}_d2.dat second
+  wrdata {$label}_ck.dat clock
+  wrdata {$label}_div.dat out
+  wrdata {$label}_m0.dat select0
+  wrdata {$label}_m1.dat select1
+  wrdata {$label}_div2_power.dat dividers
+  wrdata {$label}_count_power.dat counter
+  destroy all
 end
 quit
 .endc

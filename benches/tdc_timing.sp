@@ -11,7 +11,7 @@ TDC timing bench: decision delay and offset at the corner
 .param tlate  = 0
 .param tedge  = 150p
 .param trf    = 40p
-.param tcycle = 600p
+.param tcycle = 1n
 
 vdd   vdd 0 {vdd}
 
@@ -71,19 +71,20 @@ let half = vddval / 2
 * ------------------------------------------------------------------------------
 * Bracket
 * ------------------------------------------------------------------------------
-* Each search run stops before the clock falls, so only the first decision
-* is read.
-set lo = -50e-12
-set hi = 50e-12
+* Each search run reads the first decision from the latch outputs 300 ps
+* after the edge. Close to the threshold tdc_q takes over 300 ps to follow at
+* tt and more at ss, while the latch outputs have split well before.
+set lo = -40e-12
+set hi = 40e-12
 alterparam tdel = $lo
 reset
-tran 0.5p 400p 0 0.5p
-let decision = v(q)[length(v(q)) - 1] gt half
+tran 0.5p 450p 0 0.5p
+let decision = v(xdut.outp)[length(time) - 1] gt v(xdut.outn)[length(time) - 1]
 set qlo = $&decision
 alterparam tdel = $hi
 reset
-tran 0.5p 400p 0 0.5p
-let decision = v(q)[length(v(q)) - 1] gt half
+tran 0.5p 450p 0 0.5p
+let decision = v(xdut.outp)[length(time) - 1] gt v(xdut.outn)[length(time) - 1]
 set qhi = $&decision
 set bracket = 0
 if $qlo eq 1
@@ -99,14 +100,14 @@ end
 * ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
-* Eight halvings of 100 ps leave an interval of 0.4 ps.
-repeat 8
+* Seven halvings of 80 ps leave an interval of 0.6 ps.
+repeat 7
   let mid = ($lo + $hi) / 2
   set mid = $&mid
   alterparam tdel = $mid
   reset
-  tran 0.5p 400p 0 0.5p
-  let decision = v(q)[length(v(q)) - 1] gt half
+  tran 0.5p 450p 0 0.5p
+  let decision = v(xdut.outp)[length(time) - 1] gt v(xdut.outn)[length(time) - 1]
   if decision eq 1
     set lo = $mid
   else
@@ -115,18 +116,18 @@ repeat 8
 end
 
 * ------------------------------------------------------------------------------
-* Two decisions 3 ps either side of the threshold
+* Two decisions 5 ps either side of the threshold
 * ------------------------------------------------------------------------------
-* The first clock edge finds div 3 ps early and sets tdc_q, the second finds
-* it 3 ps late and clears it. The offset is taken at the pins from the first
+* The first clock edge finds div 5 ps early and sets tdc_q, the second finds
+* it 5 ps late and clears it. The offset is taken at the pins from the first
 * crossing of each signal, before any kickback glitch.
 let mid = ($lo + $hi) / 2
-let early = mid - 3e-12
-let late = mid + 3e-12
+let early = mid - 5e-12
+let late = mid + 5e-12
 alterparam tdel = $&early
 alterparam tlate = $&late
 reset
-tran 0.5p 1.1n 0 0.5p
+tran 0.5p 1.9n 0 0.5p
 let high = 0.9 * vddval
 let low = 0.1 * vddval
 meas tran t_clk1 when v(clk)=$&half rise=1 > /dev/null
@@ -140,7 +141,7 @@ let delay_ps = rise_ps
 if fall_ps gt rise_ps
   let delay_ps = fall_ps
 end
-let offset_ps = (t_diff - t_clk1) * 1e12 + 3
+let offset_ps = (t_diff - t_clk1) * 1e12 + 5
 echo tdc_delay_ps = $&delay_ps
 echo tdc_set_delay_ps = $&rise_ps
 echo tdc_clear_delay_ps = $&fall_ps

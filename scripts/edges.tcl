@@ -223,49 +223,77 @@ proc edges::nearest {frequencies target} {
     return $best
 }
 
+# Modulus of each output period from the select pins at its opening edge.
+proc edges::moduli {edges select0 select1} {
+    lassign $select0 times0 values0
+    lassign $select1 times1 values1
+    set result {}
+    foreach time $edges {
+        set code [expr {([value_at $times0 $values0 $time] > 0) + 2 * ([value_at $times1 $values1 $time] > 0)}]
+        if {$code == 3} { error "both select pins high at [format %.4g $time] s" }
+        lappend result [lindex {16 20 24} $code]
+    }
+    return $result
+}
+
 proc edges::divider {dir} {
     set ratios {16 20 24}
     set ok 1
     set figures {}
     set frequencies [dict create]
     foreach side {high low} {
+        set base [file join $dir $side]
+        set inputs  [table_crossings ${base}_in.dat]
+        set outputs [table_crossings ${base}_div.dat]
+        set counts [count_between $inputs $outputs]
+        set expected [moduli [lrange $outputs 0 end-1] [read_table ${base}_m0.dat] [read_table ${base}_m1.dat]]
+        dict set frequencies $side [frequency $inputs]
+
+        # the first period is start-up, every later one must hold its modulus
         foreach ratio $ratios {
-            set base [file join $dir ${side}_n$ratio]
-            set inputs  [table_crossings ${base}_in.dat]
-            set outputs [table_crossings ${base}_div.dat]
-            set counts [count_between $inputs $outputs]
-            if {![counts_ok $counts $ratio 1 2]} { set ok 0 }
-            lappend figures div_ratio_${side}_n$ratio [mean [lrange $counts 1 end]]
-            dict set frequencies $side [frequency $inputs]
+            set held {}
+            foreach count [lrange $counts 1 end] modulus [lrange $expected 1 end] {
+                if {$modulus == $ratio} { lappend held $count }
+            }
+            if {[llength $held] < 2} {
+                error "[llength $held] periods at N = $ratio in the $side run, at least 2 needed"
+            }
+            foreach count $held {
+                if {$count != $ratio} { set ok 0 }
+            }
+            lappend figures div_ratio_${side}_n$ratio [mean $held]
         }
     }
 
-    # latency, duty and power from the side nearest the 3.0 GHz band
+    # latency, duty and power from the run nearest the 3.0 GHz band
     set side [nearest $frequencies 3e9]
+    set base [file join $dir $side]
+    set stages {}
+    foreach stage {in d1 d2 ck} {
+        lappend stages [table_crossings ${base}_$stage.dat]
+    }
+    set rises [table_crossings ${base}_div.dat]
+    set falls [table_crossings ${base}_div.dat 0.0 falling]
     set delays {}
+    foreach time [lrange $rises 1 end] {
+        lappend delays [expr {$time - [launch_time $stages $time]}]
+    }
+    set expected [moduli [lrange $rises 0 end-1] [read_table ${base}_m0.dat] [read_table ${base}_m1.dat]]
+    set duties [duty $rises $falls]
     foreach ratio $ratios {
-        set base [file join $dir ${side}_n$ratio]
-        set stages {}
-        foreach stage {in d1 d2 ck} {
-            lappend stages [table_crossings ${base}_$stage.dat]
+        set kept {}
+        foreach value $duties modulus [lrange $expected 1 end] {
+            if {$modulus == $ratio} { lappend kept $value }
         }
-        set rises [table_crossings ${base}_div.dat]
-        set falls [table_crossings ${base}_div.dat 0.0 falling]
-        if {[llength $rises] < 3} {
-            error "[llength $rises] divided edges in ${side}_n$ratio, at least 3 needed"
-        }
-        foreach time [lrange $rises 1 end] {
-            lappend delays [expr {$time - [launch_time $stages $time]}]
-        }
-        lappend figures div_duty_n$ratio [mean [duty $rises $falls]]
+        lappend figures div_duty_n$ratio [mean $kept]
     }
 
-    # power over one whole output period after start-up at N = 24
-    set base [file join $dir ${side}_n24]
-    set rises [table_crossings ${base}_div.dat]
+    # power over the first whole period at N = 24
+    set start [lindex $rises [lsearch $expected 24]]
+    set stop  [lindex $rises [expr {[lsearch $expected 24] + 1}]]
     foreach {name table} {div_div2_power_mw div2_power div_count_power_mw count_power} {
         lassign [read_table ${base}_$table.dat] times values
-        lappend figures $name [expr {[average $times $values [lindex $rises 1] [lindex $rises 2]] * 1e3}]
+        lappend figures $name [expr {[average $times $values $start $stop] * 1e3}]
     }
 
     set result [list div_ok $ok]

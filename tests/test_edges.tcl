@@ -195,7 +195,7 @@ test divider-2 {the duty at each N is that of its own case} -body {
         [near [dict get $figures div_duty_n24] 0.6667 0.01]
 } -result {1 1 1}
 
-test divider-3 {one wrong period at the low frequency fails the count} -body {
+test divider-3 {a period of 21 and one of 19 at N = 20 fail the count, not the mean} -body {
     set figures [edges_run divider [case edges_divider_bad]]
     list [dict get $figures status] [dict get $figures div_ok] [dict get $figures div_delay_ps]
 } -result {0 0 295.0000}
@@ -213,29 +213,29 @@ test divider-5 {the nearest frequency is found in either order} -body {
 } -result {high high low low}
 
 test divider-6 {a missing table fails with a message} -body {
-    set figures [edges_run divider [broken_set missing high_n20_div.dat]]
+    set figures [edges_run divider [broken_set missing high_div.dat]]
     list [dict get $figures status] [string match "*missing table*" [dict get $figures message]] \
         [dict exists $figures div_ok]
 } -result {1 1 0}
 
 test divider-7 {a missing stage table of the latency side fails} -body {
-    set figures [edges_run divider [broken_set missing_stage high_n24_d2.dat]]
+    set figures [edges_run divider [broken_set missing_stage high_d2.dat]]
     list [dict get $figures status] [string match "*missing table*" [dict get $figures message]]
 } -result {1 1}
 
 test divider-8 {a garbled table fails} -body {
-    set figures [edges_run divider [broken_set garbled low_n16_in.dat edges_garbled.dat]]
+    set figures [edges_run divider [broken_set garbled low_in.dat edges_garbled.dat]]
     list [dict get $figures status] [string match "*not a time and a value*" [dict get $figures message]]
 } -result {1 1}
 
 test divider-9 {an empty power table fails} -body {
-    set figures [edges_run divider [broken_set empty high_n24_count_power.dat edges_empty.dat]]
+    set figures [edges_run divider [broken_set empty high_count_power.dat edges_empty.dat]]
     list [dict get $figures status] [string match "*fewer than two rows*" [dict get $figures message]]
 } -result {1 1}
 
 test divider-10 {too few divided edges fail} -body {
-    set figures [edges_run divider [broken_set short low_n24_div.dat edges_two_edges.dat]]
-    list [dict get $figures status] [string match "*periods after start-up*" [dict get $figures message]]
+    set figures [edges_run divider [broken_set short low_div.dat edges_two_edges.dat]]
+    list [dict get $figures status] [string match "*periods at N = 16 in the low run*" [dict get $figures message]]
 } -result {1 1}
 
 test duty-1 {a square wave high for a quarter of each period gives 0.25, not 0.75} -body {
@@ -248,7 +248,33 @@ test duty-2 {a period without its falling edge fails} -body {
     edges::duty {0 1e-9 2e-9 3e-9} {0.5e-9 2.5e-9}
 } -returnCodes error -match glob -result {0 falling edges in the output period*}
 
-test divider-11 {an unknown command fails} -body {
+test divider-11 {a missing select pin table fails} -body {
+    set figures [edges_run divider [broken_set missing_select low_m1.dat]]
+    list [dict get $figures status] [string match "*missing table*" [dict get $figures message]]
+} -result {1 1}
+
+test moduli-1 {the select pins give 16, 20 and 24 at the opening edges} -body {
+    set low  {{0 1e-9} {-0.6 -0.6}}
+    set high {{0 1e-9} {0.6 0.6}}
+    list [edges::moduli {0.5e-9} $low $low] [edges::moduli {0.5e-9} $high $low] \
+        [edges::moduli {0.5e-9} $low $high]
+} -result {16 20 24}
+
+test moduli-2 {the modulus follows the pins at each edge, not at the end} -body {
+    lassign [edges::read_table [case edges_divider_good/high_m0.dat]] times values
+    set m0 [list $times $values]
+    lassign [edges::read_table [case edges_divider_good/high_m1.dat]] times values
+    set m1 [list $times $values]
+    # the pins switch at 11.25 and 20.75 ns
+    edges::moduli {1e-9 12e-9 20e-9 21e-9 30e-9} $m0 $m1
+} -result {16 20 20 24 24}
+
+test moduli-3 {both select pins high fail} -body {
+    set high {{0 1e-9} {0.6 0.6}}
+    edges::moduli {0.5e-9} $high $high
+} -returnCodes error -match glob -result {both select pins high*}
+
+test divider-12 {an unknown command fails} -body {
     dict get [edges_run count] status
 } -result 1
 

@@ -56,14 +56,15 @@ write_table [file join $here edges_square_out.dat] [square $rises $falls 0.0 20e
 # ------------------------------------------------------------------------------
 # Divider bench tables
 # ------------------------------------------------------------------------------
-# Each case runs 3N + 12 input periods. The chain takes 30, 35, 100 and
-# 120 ps a stage, so a divided edge comes 285 ps after the ring edge that
-# launches it, and the third is late by the case's extra delay. div
-# stays high for 2, 2 and 4 counter clocks at N = 16, 20 and
-# 24 (duty 0.5, 0.4 and 2/3). In the bad case one period is one input period long
-# and the next one short.
-proc chain_case {dir label ratio period extra bad} {
-    set total [expr {3 * $ratio + 12}]
+# Each run holds 148 input periods. The modulus steps from 16 to 20 after 45
+# periods and to 24 after 83. The chain takes 30, 35, 100 and 120 ps a
+# stage, so a divided edge comes 285 ps after the ring edge that launches it,
+# and the third divided edge is late by the run's extra delay. The first
+# period is a start-up period of 20. div stays high for 2, 2 and 4 counter
+# clocks at N = 16, 20 and 24 (duty 0.5, 0.4 and 2/3). In the bad run the
+# first period at N = 20 is one input period long and the next one short.
+proc chain_case {dir label period extra bad} {
+    set total 148
     set stop [expr {$total * $period}]
     lassign [periodic $total $period 0.3 0.8] ring_rises ring_falls
     write_table [file join $dir ${label}_in.dat] [square $ring_rises $ring_falls 0.0 $stop]
@@ -86,20 +87,30 @@ proc chain_case {dir label ratio period extra bad} {
     set ck_falls [lmap time $d2_falls { expr {$time + 100e-12} }]
     write_table [file join $dir ${label}_ck.dat] [square $ck_rises $ck_falls 0.0 $stop]
 
-    set high [dict get {16 2 20 2 24 4} $ratio]
+    # select pins, as differences from half the supply
+    set switch20 [expr {45 * $period}]
+    set switch24 [expr {83 * $period}]
+    write_table [file join $dir ${label}_m0.dat] [square [list $switch20] [list $switch24] 0.0 $stop]
+    write_table [file join $dir ${label}_m1.dat] [square [list $switch24] {} 0.0 $stop]
+
     set div_rises {}
     set div_falls {}
     set index 4
+    set bad_periods 0
     for {set edge 0} {$index < $total} {incr edge} {
         set time [expr {[lindex $ring_rises $index] + 285e-12}]
+        set ratio [expr {$time < $switch20 ? 16 : $time < $switch24 ? 20 : 24}]
+        set high [dict get {16 2 20 2 24 4} $ratio]
         if {$edge == 2} { set time [expr {$time + $extra}] }
         lappend div_rises $time
         if {$index + 4 * $high < $total} {
             lappend div_falls [expr {[lindex $ring_rises [expr {$index + 4 * $high}]] + 285e-12}]
         }
-        set step $ratio
-        if {$bad && $edge == 1} { set step [expr {$ratio + 1}] }
-        if {$bad && $edge == 2} { set step [expr {$ratio - 1}] }
+        set step [expr {$edge == 0 ? 20 : $ratio}]
+        if {$bad && $ratio == 20 && $bad_periods < 2} {
+            set step [expr {$bad_periods == 0 ? 21 : 19}]
+            incr bad_periods
+        }
         incr index $step
     }
     write_table [file join $dir ${label}_div.dat] [square $div_rises $div_falls 0.0 $stop]
@@ -119,13 +130,13 @@ proc chain_case {dir label ratio period extra bad} {
     write_table [file join $dir ${label}_count_power.dat] $count_rows
 }
 
-# Sets: the side nearest 3.0 GHz has a divided edge 10 ps late (295 ps), the
-# other side one 40 ps late (325 ps), which must not be taken.
-#   name                  high period  low period  bad side
+# The run nearest 3.0 GHz has its late divided edge 10 ps late (295 ps), the
+# other run 40 ps late (325 ps), which must not be taken.
+#   name                   high period  low period  bad run
 foreach {name high_period low_period bad} {
-    edges_divider_good    250e-12      800e-12     {}
-    edges_divider_bad     250e-12      800e-12     low
-    edges_divider_near_low 181.8e-12   400e-12     {}
+    edges_divider_good     250e-12      800e-12     {}
+    edges_divider_bad      250e-12      800e-12     low
+    edges_divider_near_low 181.8e-12    400e-12     {}
 } {
     set dir [file join $here $name]
     file delete -force $dir
@@ -133,9 +144,7 @@ foreach {name high_period low_period bad} {
     set near [expr {abs(1.0 / $high_period - 3e9) < abs(1.0 / $low_period - 3e9) ? "high" : "low"}]
     foreach side {high low} period [list $high_period $low_period] {
         set extra [expr {$side eq $near ? 10e-12 : 40e-12}]
-        foreach ratio {16 20 24} {
-            chain_case $dir ${side}_n$ratio $ratio $period $extra [expr {$side eq $bad && $ratio == 20}]
-        }
+        chain_case $dir $side $period $extra [expr {$side eq $bad}]
     }
 }
 
