@@ -88,8 +88,9 @@ echo div_f_low_ghz = $&flow_ghz
 * and 148 input periods hold them with a few periods to spare.
 *
 * The time step is held to 15 ps at most. With steps of 20 ps and more,
-* Newton failed to converge in the npn13G2 of the chain and the bias while a
-* latch regenerated, and the run stopped with a time step too small.
+* Newton failed to converge in the npn13G2 of the chain and the bias, and
+* the run stopped with a time step too small (schematic, this bench at tt
+* and ss). A run that stops early prints an error.
 foreach side 1 2
   if $side = 1
     let freq = fhigh

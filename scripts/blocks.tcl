@@ -18,7 +18,7 @@ set benches {
     pulsegen {delay.tcl pulse --dir .}           {pulse_width_ps pulse_runts}
     ring     {tuning.tcl ring_tuning.txt}        {osc_fmin_ghz osc_fmax_ghz osc_cover_bands osc_band_step_pct osc_fine_step_ppm}
     divider  {edges.tcl divider .}               {div_f_high_ghz div_f_low_ghz div_ok div_delay_ps div_duty_n16 div_duty_n20 div_duty_n24}
-    tdc_timing {}                                {tdc_delay_ps tdc_nominal_offset_ps}
+    tdcdelay {}                                  {tdc_delay_ps tdc_nominal_offset_ps}
     outbuf   {}                                  {outbuf_swing_mv outbuf_rise_ps outbuf_power_mw}
 }
 
@@ -29,6 +29,7 @@ set benches {
 # of this corner, so the ring bench must have run earlier in the same call.
 proc divider_params {dir figures} {
     set out [open [file join $dir divider_params.spice] w]
+    puts $out "* Ring limits of this corner from the ring bench"
     foreach {name figure} {ring_fmax_ghz osc_fmax_ghz ring_fmin_ghz osc_fmin_ghz} {
         if {![dict exists $figures $figure]} {
             close $out

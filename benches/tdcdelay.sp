@@ -1,6 +1,6 @@
 TDC timing bench: decision delay and offset at the corner
 * ==============================================================================
-* tdc_timing.sp       TDC decision delay and nominal offset
+* tdcdelay.sp         TDC decision delay and nominal offset
 * ==============================================================================
 
 .include header.spice
