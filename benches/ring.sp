@@ -14,10 +14,14 @@ ring oscillator tuning bench
 * 1919-1920 (all out) cover. A small-signal capacitance table misses the
 * ring's own weighting of the divided levels by several LSB at the carry
 * into bit 7, so every code is a transient.
+*
+* Every transient runs at a 10 ps step, so the trapezoidal frequency error
+* (about 0.3% low at 3 GHz) is the same in the sweep and the carry runs.
 
 .include header.spice
 .include stdcells.spice
 .include cells.spice
+.option klu
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -37,6 +41,20 @@ xring inj_p inj_n b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10
 xdiv  op on dp dn vtail vcc 0 div2
 xbuf  op on bp bn vtail vcc 0 outbuf
 
+* converter clock input behind 0.1 mm of route, as in the loop bench
+* The buffer's input capacitance depends on its load, so the ring runs about
+* 2% faster with it (operating-point runs of the ring at tt, schematic).
+rbp1  bp    bp1   4
+cbp1  bp1   0     10f
+rbp2  bp1   adc_p 4
+cbp2  adc_p 0     10f
+cadp  adc_p 0     150f
+rbn1  bn    bn1   4
+cbn1  bn1   0     10f
+rbn2  bn1   adc_n 4
+cbn2  adc_n 0     10f
+cadn  adc_n 0     150f
+
 * ------------------------------------------------------------------------------
 * Injection drive
 * ------------------------------------------------------------------------------
@@ -50,13 +68,13 @@ xinjn inj_n sinjn vdd 0 sg13g2_buf_4
 * ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------
-* The control block turns these into a binary counter (band sweep) or holds
-* them at a preset code.
-vb0  b0  0 pulse(0 0 0 30p 30p 1n 2n)
-vb1  b1  0 pulse(0 0 0 30p 30p 1n 2n)
-vb2  b2  0 pulse(0 0 0 30p 30p 1n 2n)
-vb3  b3  0 pulse(0 0 0 30p 30p 1n 2n)
-vb4  b4  0 pulse(0 0 0 30p 30p 1n 2n)
+* The control block turns these into the sweep schedule or holds them at a
+* preset code.
+vb0  b0  0 pwl(0 0 1 0)
+vb1  b1  0 pwl(0 0 1 0)
+vb2  b2  0 pwl(0 0 1 0)
+vb3  b3  0 pwl(0 0 1 0)
+vb4  b4  0 pwl(0 0 1 0)
 vf0  f0  0 pwl(0 0 1 0)
 vf1  f1  0 pwl(0 0 1 0)
 vf2  f2  0 pwl(0 0 1 0)
@@ -78,32 +96,31 @@ set noaskquit
 * Every analysis opens a plot of its own and is destroyed after use. Vectors
 * made here survive that, and are written by index so that no copy is made
 * in the analysis plot.
-let vddv = 0
-let vccv = 0
-let flow = vector(32)*0
-let fhigh = vector(32)*0
-let bad = 0
-let ncode = 2048
+let vddv   = 0
+let vccv   = 0
+let flow   = vector(32)*0
+let fmid   = vector(32)*0
+let fhigh  = vector(32)*0
+let bad    = 0
+let ncode  = 2048
 let npulse = 8
-let ncarry = 9
-compose ccode values 0 127 128 1919 1920 2039 2040 2046 2047
-let cfreq = vector(ncarry)*0
-let cfrom = 2.5e-9
-let cstop = 6e-9
-let gain = 0
-let power = 0
-let beta = -1
-let phase = vector(npulse)*0
-let shift = vector(npulse)*0
+let ncarry = 10
+compose ccode values 0 127 128 1024 1919 1920 2039 2040 2046 2047
+let cfreq  = vector(ncarry)*0
+let cfrom  = 1.0e-9
+let cstop  = 3.0e-9
+let gain   = 0
+let power  = 0
+let beta   = -1
+let phase  = vector(npulse)*0
+let shift  = vector(npulse)*0
 let tfreev = 0
-let tedge0 = 0
-let dbuf = 0
 let target = vector(3)
 let target[0] = 3.0e9
 let target[1] = 2.5e9
 let target[2] = 2.0e9
-let pband = vector(3)*0 - 1
-let pfine = vector(3)*0 - 1
+let pband  = vector(3)*0 - 1
+let pfine  = vector(3)*0 - 1
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -114,76 +131,167 @@ let vccv[0] = v(vcc)
 destroy
 
 * ------------------------------------------------------------------------------
-* Band sweep
+* Band and fine sweep
 * ------------------------------------------------------------------------------
-* Two transients, fine code 2047 and then 0, each walk bands 31 down to 0 as
-* a binary counter. One band step settles within about 1.2 ns at ss, far
-* faster than a step of the whole fine bank, which is why the fine code is
-* held through each pass. Segment i holds band 31-i.
-* After tsettle the frequency is taken over whole cycles, or over one half
-* cycle where the window holds no whole one (lowest bands). The window must
-* hold one whole period of band 0 at ss (0.9 ns). The sweep runs at a looser
-* reltol, which moves its frequencies by under 0.1%, and the carry runs go
-* back to the default.
-let tedge = 30e-12
-let tstart = 1.5e-9
-let tseg = 2.2e-9
-let tsettle = 1.2e-9
-let tstop = tstart + 32*tseg
-let kick = 0.2e-9
-let k2 = kick + 30e-12
-let k3 = k2 + 80e-12
-let k4 = k3 + 30e-12
+* One transient walks bands 31 down to 0. Each band segment holds three
+* slots at fine codes 2047, 1024 and 0, in reverse order on every other
+* band, so that the fine code never changes together with the band. A band
+* change settles in about 0.9 ns at ss (level shifters) and a fine change
+* in about 0.4 ns. The window shrinks from 0.95 ns at band 0, which must hold
+* one period of band 0 at ss, to 0.4 ns at band 31.
+* The frequency is taken over whole cycles, or over one half cycle where the
+* window holds no whole one. The sweep runs at a looser reltol, which moves
+* its frequencies by under 0.01% at the 10 ps step.
+let tedge   = 30e-12
+let tstart  = 1.5e-9
+let sband   = 0.9e-9
+let sfine   = 0.35e-9
+let wtop    = 0.36e-9
+let wspan   = 0.59e-9
+let kick    = 0.2e-9
+let k2      = kick + 30e-12
+let k3      = k2 + 80e-12
+let k4      = k3 + 30e-12
+let slotcode = vector(96)*0
+let slotband = vector(96)*0
+let slota    = vector(96)*0
+let slotb    = vector(96)*0
+compose order values 2047 1024 0 0 1024 2047
 alter vinjp pwl = [ 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 1 0 ]
 alter vinjn pwl = [ 0 $&vddv $&kick $&vddv $&k2 0 $&k3 0 $&k4 $&vddv 1 $&vddv ]
-foreach bit 0 1 2 3 4
-  let delay = tstart + 2^$bit*tseg
-  let width = 2^$bit*tseg - tedge
-  let period = 2^($bit+1)*tseg
-  alter vb$bit pulse = [ $&vddv 0 $&delay 30p 30p $&width $&period ]
+
+* schedule and code waveforms
+set pw0 = ( 0 $&vddv )
+set pw1 = ( 0 $&vddv )
+set pw2 = ( 0 $&vddv )
+set pw3 = ( 0 $&vddv )
+set pw4 = ( 0 $&vddv )
+set pwlow = ( 0 $&vddv )
+set pwtop = ( 0 $&vddv )
+let tnow = tstart - sband
+let lowlast = 1
+let toplast = 1
+let seg = 0
+while seg lt 32
+  let band = 31 - seg
+  let width = wtop + wspan*(seg/31)^1.5
+  let first = 3*(seg - 2*floor(seg/2))
+  if seg gt 0
+    let ta = tnow
+    let tb = tnow + tedge
+    let rest = band
+    let prev = band + 1
+    let old = vddv*(prev - 2*floor(prev/2))
+    let level = vddv*(rest - 2*floor(rest/2))
+    set pw0 = ( $pw0 $&ta $&old $&tb $&level )
+    let rest = floor(rest/2)
+    let prev = floor(prev/2)
+    let old = vddv*(prev - 2*floor(prev/2))
+    let level = vddv*(rest - 2*floor(rest/2))
+    set pw1 = ( $pw1 $&ta $&old $&tb $&level )
+    let rest = floor(rest/2)
+    let prev = floor(prev/2)
+    let old = vddv*(prev - 2*floor(prev/2))
+    let level = vddv*(rest - 2*floor(rest/2))
+    set pw2 = ( $pw2 $&ta $&old $&tb $&level )
+    let rest = floor(rest/2)
+    let prev = floor(prev/2)
+    let old = vddv*(prev - 2*floor(prev/2))
+    let level = vddv*(rest - 2*floor(rest/2))
+    set pw3 = ( $pw3 $&ta $&old $&tb $&level )
+    let rest = floor(rest/2)
+    let prev = floor(prev/2)
+    let old = vddv*(prev - 2*floor(prev/2))
+    let level = vddv*(rest - 2*floor(rest/2))
+    set pw4 = ( $pw4 $&ta $&old $&tb $&level )
+  end
+  let slot = 0
+  while slot lt 3
+    let index = 3*seg + slot
+    let code = order[first + slot]
+    let low = (code eq 2047)
+    let top = (code ge 1024)
+    if slot gt 0
+      let ta = tnow
+      let tb = tnow + tedge
+      if low ne lowlast
+        let old = vddv*lowlast
+        let level = vddv*low
+        set pwlow = ( $pwlow $&ta $&old $&tb $&level )
+      end
+      if top ne toplast
+        let old = vddv*toplast
+        let level = vddv*top
+        set pwtop = ( $pwtop $&ta $&old $&tb $&level )
+      end
+      let lowlast = low
+      let toplast = top
+      let tnow = tnow + sfine
+    else
+      let tnow = tnow + sband
+    end
+    let slotcode[index] = code
+    let slotband[index] = band
+    let slota[index] = tnow
+    let tnow = tnow + width
+    let slotb[index] = tnow
+    let slot = slot + 1
+  end
+  let seg = seg + 1
 end
+let tstop = tnow
+alter vb0 pwl = [ $pw0 1 0 ]
+alter vb1 pwl = [ $pw1 1 0 ]
+alter vb2 pwl = [ $pw2 1 0 ]
+alter vb3 pwl = [ $pw3 1 0 ]
+alter vb4 pwl = [ $pw4 1 0 ]
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  alter vf$bit pwl = [ $pwlow 1 $&lowlast ]
+end
+let level = vddv*toplast
+alter vf10 pwl = [ $pwtop 1 $&level ]
 
 option reltol=0.003
-foreach pass 2047 0
-  let level = vddv*($pass gt 0)
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10
-    alter vf$bit pwl = [ 0 $&level 1 $&level ]
+tran 10p $&tstop
+let index = 0
+while index lt 96
+  let wa = slota[index]
+  let wb = slotb[index]
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when v(op)=v(on) cross=1 from=$&wa > /dev/null
+  meas tran t2 when v(op)=v(on) cross=2 from=$&wa > /dev/null
+  let halves = floor((wb - t1)/(t2 - t1))
+  let whole = floor(halves/2)
+  if whole ge 1
+    let last = 1 + 2*whole
+    let tn = -1
+    meas tran tn when v(op)=v(on) cross=$&last from=$&wa > /dev/null
+    let freq = whole/(tn - t1)
+  else
+    let tn = t2
+    let freq = 0.5/(t2 - t1)
   end
-  tran 10p $&tstop
-  let band = 0
-  while band lt 32
-    let wa = tstart + band*tseg + tsettle
-    let wb = tstart + (band+1)*tseg
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(op)=v(on) cross=1 from=$&wa > /dev/null
-    meas tran t2 when v(op)=v(on) cross=2 from=$&wa > /dev/null
-    let halves = floor((wb - t1)/(t2 - t1))
-    let whole = floor(halves/2)
-    if whole ge 1
-      let last = 1 + 2*whole
-      let tn = -1
-      meas tran tn when v(op)=v(on) cross=$&last from=$&wa > /dev/null
-      let freq = whole/(tn - t1)
-    else
-      let tn = t2
-      let freq = 0.5/(t2 - t1)
-    end
-    if t1 lt 0 or t2 le t1 or tn gt wb or halves lt 1
-      let bad[0] = bad + 1
-    end
-    if $pass gt 0
-      let fhigh[31 - band] = freq
-    else
-      let flow[31 - band] = freq
-    end
-    let band = band + 1
+  if t1 lt 0 or t2 le t1 or tn gt wb or halves lt 1
+    let bad[0] = bad + 1
   end
-  destroy
+  let band = slotband[index]
+  let code = slotcode[index]
+  if code eq 0
+    let flow[band] = freq
+  end
+  if code eq 1024
+    let fmid[band] = freq
+  end
+  if code eq 2047
+    let fhigh[band] = freq
+  end
+  let index = index + 1
 end
+destroy
 option reltol=0.001
 if bad gt 0
-  echo "error: $&bad sweep segments without a whole cycle, no table written"
+  echo "error: $&bad sweep slots without a half cycle, no table written"
   quit
 end
 
@@ -191,7 +299,7 @@ end
 * Preset bands
 * ------------------------------------------------------------------------------
 * For each target, the band whose fine range holds it nearest the middle, and
-* the fine code by linear interpolation in that band.
+* the fine code interpolated through codes 0, 1024 and 2047 of that band.
 foreach ti 0 1 2
   let best = -1
   let bestd = 1e30
@@ -208,7 +316,11 @@ foreach ti 0 1 2
   end
   let pband[$ti] = best
   if best ge 0
-    let pfine[$ti] = floor((ncode - 1)*(target[$ti] - flow[best])/(fhigh[best] - flow[best]) + 0.5)
+    if target[$ti] le fmid[best]
+      let pfine[$ti] = floor(1024*(target[$ti] - flow[best])/(fmid[best] - flow[best]) + 0.5)
+    else
+      let pfine[$ti] = floor(1024 + 1023*(target[$ti] - fmid[best])/(fhigh[best] - fmid[best]) + 0.5)
+    end
   end
 end
 if pband[0] lt 0
@@ -228,10 +340,8 @@ let rest = bandmid
 foreach bit 0 1 2 3 4
   let level = vddv*(rest - 2*floor(rest/2))
   let rest = floor(rest/2)
-  alter vb$bit pulse = [ $&level $&level 0 30p 30p 1 2 ]
+  alter vb$bit pwl = [ 0 $&level 1 $&level ]
 end
-alter vinjp pwl = [ 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 1 0 ]
-alter vinjn pwl = [ 0 $&vddv $&kick $&vddv $&k2 0 $&k3 0 $&k4 $&vddv 1 $&vddv ]
 let i = 0
 while i lt ncarry
   let rest = ccode[i]
@@ -240,7 +350,7 @@ while i lt ncarry
     let rest = floor(rest/2)
     alter vf$bit pwl = [ 0 $&level 1 $&level ]
   end
-  tran 6p $&cstop
+  tran 10p $&cstop
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(op)=v(on) rise=1 from=$&cfrom > /dev/null
@@ -265,9 +375,10 @@ end
 * Injection strength and power at the 3.0 GHz preset
 * ------------------------------------------------------------------------------
 * After a kick and a free-running stretch, eight single pulses arrive 7 3/8
-* periods apart, so they land at spread phases. Each pulse moves the later
-* edges by s at a phase phi after the last edge before it. The stable point
-* is where s rises through zero, and beta is the slope of s there.
+* periods apart, so they land at phases an eighth of a period apart. Each
+* pulse moves the later edges by s at a phase phi after the last edge before
+* it. The stable point is where s rises through zero, and beta is the slope
+* of s between the two samples on either side of it.
 let rest = pfine[0]
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let level = vddv*(rest - 2*floor(rest/2))
@@ -275,7 +386,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10
   alter vf$bit pwl = [ 0 $&level 1 $&level ]
 end
 let tper = 1/target[0]
-let tfirst = 4e-9
+let tfirst = 3.5e-9
 let spacing = 7.375*tper
 set pwp = ( 0 0 )
 set pwn = ( 0 $&vddv )
@@ -295,8 +406,8 @@ while j lt npulse
 end
 alter vinjp pwl = [ $pwp 1 0 ]
 alter vinjn pwl = [ $pwn 1 $&vddv ]
-let tstop = tfirst + (npulse - 1)*spacing + 2e-9
-tran 6p $&tstop
+let tstop = tfirst + (npulse - 1)*spacing + 1.7e-9
+tran 10p $&tstop
 
 * free-running period and ring power before the first pulse
 let ta = -1
@@ -308,11 +419,10 @@ let rises = cycles + 1
 let tc = -1
 meas tran tc when v(op)=v(on) rise=$&rises from=2.2n > /dev/null
 let tfree = (tc - ta)/cycles
-let tedge0[0] = tc
 let icc = 0
 let idd = 0
-meas tran icc avg i(vccr) from=2.2n to=3.9n > /dev/null
-meas tran idd avg i(vddr) from=2.2n to=3.9n > /dev/null
+meas tran icc avg i(vccr) from=2.2n to=3.4n > /dev/null
+meas tran idd avg i(vddr) from=2.2n to=3.4n > /dev/null
 let power[0] = -(icc*vccv + idd*vddv)*1e3
 
 let half = vddv/2
@@ -321,9 +431,6 @@ while j lt npulse
   let rises = j + 2
   let tinj = -1
   meas tran tinj when v(inj_p)=$&half rise=$&rises > /dev/null
-  if j = 0
-    let dbuf[0] = tinj - tfirst
-  end
   let from1 = tinj - 1.2*tfree
   let from2 = tinj + 1.2e-9
   let tbefore = -1
@@ -361,7 +468,6 @@ while i lt npulse - 1
 end
 
 * rising zero crossing, the last sample wraps round to the first
-let lock = -1
 let j = 0
 while j lt npulse
   let k = j + 1
@@ -372,44 +478,18 @@ while j lt npulse
     let k = 0
   end
   if shift[j] lt 0 and shift[k] ge 0
-    let lock = phase[j] - shift[j]*(pk - phase[j])/(shift[k] - shift[j])
+    let beta[0] = (shift[k] - shift[j])/(pk - phase[j])
   end
   let j = j + 1
-end
-
-* The samples above are too far apart for a slope, so two more runs put a
-* single pulse T/12 either side of the stable point. Both runs follow the
-* first one up to the pulse, so the edge before it is known, and the source
-* is moved earlier by the buffer delay measured there.
-if lock ge 0
-  let delta = tfreev/12
-  let sides = vector(2)*0
-  foreach side 0 1
-    let tpulse = tedge0 + lock + (2*$side - 1)*delta - dbuf
-    let t2 = tpulse + 30e-12
-    let t3 = t2 + 80e-12
-    let t4 = t3 + 30e-12
-    alter vinjp pwl = [ 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 $&tpulse 0 $&t2 $&vddv $&t3 $&vddv $&t4 0 1 0 ]
-    alter vinjn pwl = [ 0 $&vddv $&kick $&vddv $&k2 0 $&k3 0 $&k4 $&vddv $&tpulse $&vddv $&t2 0 $&t3 0 $&t4 $&vddv 1 $&vddv ]
-    let tstop = tpulse + 2e-9
-    tran 6p $&tstop
-    let from2 = tpulse + 1.2e-9
-    let tafter = -1
-    meas tran tafter when v(op)=v(on) rise=1 from=$&from2 > /dev/null
-    let n = floor((tafter - tedge0)/tfreev + 0.5)
-    let sides[$side] = tafter - tedge0 - n*tfreev
-    destroy
-  end
-  let beta[0] = (sides[1] - sides[0])/(2*delta)
 end
 
 * ------------------------------------------------------------------------------
 * Results
 * ------------------------------------------------------------------------------
 * Table columns are band, fine code and frequency in hertz. At the 3.0 GHz
-* band the carry runs, codes 0 and 2047 included, replace the sweep, so that
-* one band is never mixed from two kinds of run.
-let nrow = 62 + ncarry
+* band the carry runs, codes 0, 1024 and 2047 included, replace the sweep,
+* so that one band is never mixed from two kinds of run.
+let nrow = 93 + ncarry
 let tband = vector(nrow)*0
 let tcode = vector(nrow)*0
 let tfreq = vector(nrow)*0
@@ -421,9 +501,12 @@ while band lt 32
     let tcode[row] = 0
     let tfreq[row] = flow[band]
     let tband[row+1] = band
-    let tcode[row+1] = ncode - 1
-    let tfreq[row+1] = fhigh[band]
-    let row = row + 2
+    let tcode[row+1] = 1024
+    let tfreq[row+1] = fmid[band]
+    let tband[row+2] = band
+    let tcode[row+2] = ncode - 1
+    let tfreq[row+2] = fhigh[band]
+    let row = row + 3
   end
   let band = band + 1
 end

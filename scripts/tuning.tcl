@@ -224,10 +224,17 @@ set bands [read_table $path]
 set lowest  [lindex $bands 0]
 set highest [lindex $bands end]
 
+# The loop model fits its ring law through codes 0, 1024 and 2047 of every
+# band, so a full table must hold the middle code as well.
 if {$target ne ""} {
     lassign [preset $bands $target] band fine
     set figures [list preset_band $band preset_fine $fine]
 } else {
+    foreach band $bands {
+        if {![info exists freq($band,1024)]} {
+            fail "$path: band $band has no frequency at fine code 1024"
+        }
+    }
     set figures [list \
         osc_fmin_ghz       [format %.4f [expr {$freq($lowest,0) / 1e9}]] \
         osc_fmax_ghz       [format %.4f [expr {$freq($highest,2047) / 1e9}]] \

@@ -58,6 +58,8 @@ xcp p  ap  cap_cmim w=1.14u l=1.14u m={units}                                   
 xcn n  an  cap_cmim w=1.14u l=1.14u m={units}
 xsp ap g vss vss sg13_lv_nmos w=0.6u l=0.13u m={units} ad=0.20p as=0.20p pd=1.88u ps=1.88u  $ 1.2 kOhm against 25 kOhm of MIM at 3 GHz
 xsn an g vss vss sg13_lv_nmos w=0.6u l=0.13u m={units} ad=0.20p as=0.20p pd=1.88u ps=1.88u
+xdp ap ap vss vss sg13_lv_nmos w=0.15u l=0.13u m={units} ad=0.05p as=0.05p pd=0.97u ps=0.97u  $ clamp and DC path for an off plate
+xdn an an vss vss sg13_lv_nmos w=0.15u l=0.13u m={units} ad=0.05p as=0.05p pd=0.97u ps=0.97u
 .ends ring_fbit
 
 * ------------------------------------------------------------------------------
@@ -85,8 +87,8 @@ xb10 bp bn g10 vss ring_fbit units=8
 * first divider
 xcs1p bp  m1p cap_cmim w=1.14u l=1.14u m=38                                             $ cs1/(cs1+cm1) near 1/4
 xcs1n bn  m1n cap_cmim w=1.14u l=1.14u m=38
-xcm1p m1p vss cap_cmim w=1.14u l=1.14u m=99                                              $ trimmed on the ring for the carry into bit 7
-xcm1n m1n vss cap_cmim w=1.14u l=1.14u m=99
+xcm1p m1p vss cap_cmim w=1.14u l=1.14u m=98                                              $ trimmed on the ring for the carry into bit 7
+xcm1n m1n vss cap_cmim w=1.14u l=1.14u m=98
 xrm1p m1p vss vss rhigh w=0.5u l=10u                                                    $ DC path for the divider node, 27 kOhm against 0.2 kOhm of cm1
 xrm1n m1n vss vss rhigh w=0.5u l=10u
 xb3  m1p m1n g3 vss ring_fbit units=1

@@ -130,6 +130,15 @@ test tuning-no-top-code {a band without code 2047 fails} -body {
     tuning tuning_nocode.txt
 } -returnCodes error -match glob -result {*no frequency at fine code 2047*}
 
+test tuning-no-middle-code {a band without code 1024 fails the full figures} -body {
+    tuning tuning_nomid.txt
+} -returnCodes error -match glob -result {*band 6 has no frequency at fine code 1024*}
+
+test tuning-no-middle-preset {the preset alone does not need code 1024} -body {
+    set figures [tuning tuning_nomid.txt --target 2.5e9]
+    list [dict get $figures preset_band] [dict get $figures preset_fine]
+} -result {7 1135}
+
 test tuning-no-pair {a table without neighbouring codes has no fine step and fails} -body {
     tuning tuning_nopair.txt
 } -returnCodes error -match glob -result {*no neighbouring fine codes*}

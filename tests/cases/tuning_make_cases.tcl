@@ -15,16 +15,22 @@ proc write_table {name rows {reverse 0}} {
 }
 
 # Geometric bands from start with the given steps (one factor a band) and a
-# fine range of range times the band's lowest frequency.
+# fine range of range times the band's lowest frequency. Code 1024 lies on
+# the straight line between codes 0 and 2047.
+proc band_rows {band f range} {
+    return [list [list $band 0 $f] \
+        [list $band 1024 [expr {$f * (1.0 + $range * 1024.0 / 2047.0)}]] \
+        [list $band 2047 [expr {$f * (1.0 + $range)}]]]
+}
+
 proc bands {start steps range} {
-    set rows {}
     set f $start
     set band 0
-    lappend rows [list $band 0 $f] [list $band 2047 [expr {$f * (1.0 + $range)}]]
+    set rows [band_rows $band $f $range]
     foreach step $steps {
         set f [expr {$f * (1.0 + $step)}]
         incr band
-        lappend rows [list $band 0 $f] [list $band 2047 [expr {$f * (1.0 + $range)}]]
+        lappend rows {*}[band_rows $band $f $range]
     }
     return $rows
 }
@@ -137,6 +143,12 @@ write_table tuning_bandorder.txt {
     {2 0 2.05e9} {2 2047 2.5e9}
 }
 write_table tuning_nopair.txt [bands 1.8e9 [repeat 0.04 15] 0.10]
+set rows [lmap row [bands 1.8e9 [repeat 0.04 15] 0.10] {
+    if {[lrange $row 0 1] eq {6 1024}} continue
+    set row
+}]
+add_pair rows 5 1000 100.0
+write_table tuning_nomid.txt $rows
 file copy -force tuning_step4.txt tuning_garbled.txt
 set out [open tuning_garbled.txt a]
 puts $out "3 1024 abc"
