@@ -445,6 +445,9 @@ while j lt npulse
   end
   let phase[j] = ph
   let tfreev[0] = tfree
+  let pps = ph*1e12
+  let sps = shift[j]*1e12
+  echo "injection sample $&pps $&sps"
   let j = j + 1
 end
 destroy

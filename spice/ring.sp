@@ -53,12 +53,21 @@ xpn  tn   pgate vcc vcc sg13_hv_pmos w=0.55u l=0.4u m={units} ad=0.19p as=0.19p 
 * loss of a cell that is in, and that loss weighs the divided bits
 * differently from the direct ones. At 0.6 um the carry into bit 7 moves by
 * about 0.8 LSB over the corners, where 0.3 um moved it by about 1.3 LSB.
+*
+* An off plate has no other DC path, and a 4 ns supply ramp lifted the band
+* plates to 2.64 V and the plates behind the fine bank node to 1.66 V
+* (ring-only ramp run at tt, schematic). A minimum NMOS tied as a diode on
+* every plate clamps it near 0.55 V during a ramp and draws it back to vss
+* through its subthreshold current. It stays off at the 0.2 V swing of a
+* plate, so it adds no loss. A rhigh pull-down of 200 kOhm a unit did the
+* same job, but its parasitic capacitance cut the fine range to 6.4% and
+* one scaled in length broke the binary weights (same run).
 .subckt ring_fbit p n g vss units=1
 xcp p  ap  cap_cmim w=1.14u l=1.14u m={units}                                           $ minimum MIM, about 2.1 fF
 xcn n  an  cap_cmim w=1.14u l=1.14u m={units}
 xsp ap g vss vss sg13_lv_nmos w=0.6u l=0.13u m={units} ad=0.20p as=0.20p pd=1.88u ps=1.88u  $ 1.2 kOhm against 25 kOhm of MIM at 3 GHz
 xsn an g vss vss sg13_lv_nmos w=0.6u l=0.13u m={units} ad=0.20p as=0.20p pd=1.88u ps=1.88u
-xdp ap ap vss vss sg13_lv_nmos w=0.15u l=0.13u m={units} ad=0.05p as=0.05p pd=0.97u ps=0.97u  $ clamp and DC path for an off plate
+xdp ap ap vss vss sg13_lv_nmos w=0.15u l=0.13u m={units} ad=0.05p as=0.05p pd=0.97u ps=0.97u  $ clamp and DC path, about 0.3 fF
 xdn an an vss vss sg13_lv_nmos w=0.15u l=0.13u m={units} ad=0.05p as=0.05p pd=0.97u ps=0.97u
 .ends ring_fbit
 
@@ -87,8 +96,10 @@ xb10 bp bn g10 vss ring_fbit units=8
 * first divider
 xcs1p bp  m1p cap_cmim w=1.14u l=1.14u m=38                                             $ cs1/(cs1+cm1) near 1/4
 xcs1n bn  m1n cap_cmim w=1.14u l=1.14u m=38
-xcm1p m1p vss cap_cmim w=1.14u l=1.14u m=98                                              $ trimmed on the ring for the carry into bit 7
-xcm1n m1n vss cap_cmim w=1.14u l=1.14u m=98
+xcm1p m1p vss cap_cmim w=1.14u l=1.14u m=97                                              $ with xct1p 98.74 units, trimmed for the carry into bit 7
+xcm1n m1n vss cap_cmim w=1.14u l=1.14u m=97
+xct1p m1p vss cap_cmim w=1.52u l=1.52u                                                   $ 1.74 units, one unit moves the carry by about 1.5 LSB
+xct1n m1n vss cap_cmim w=1.52u l=1.52u
 xrm1p m1p vss vss rhigh w=0.5u l=10u                                                    $ DC path for the divider node, 27 kOhm against 0.2 kOhm of cm1
 xrm1n m1n vss vss rhigh w=0.5u l=10u
 xb3  m1p m1n g3 vss ring_fbit units=1
@@ -122,12 +133,12 @@ xb2  m2p m2n g2 vss ring_fbit units=4
 * pair and base load
 xq1  on ip tail vss npn13G2 Nx=1 selft=0                                                $ up to 0.4 mA, well below the Nx=1 knee current
 xq2  op in tail vss npn13G2 Nx=1 selft=0
-xrl1 vcc op vss rppd w=1u l=9.32u                                                       $ 2.44 kOhm, 0.45 V swing at the 184 uA base tail
-xrl2 vcc on vss rppd w=1u l=9.32u
+xrl1 vcc op vss rppd w=1u l=9.55u                                                       $ 2.50 kOhm, 0.45 V swing at the 180 uA base tail
+xrl2 vcc on vss rppd w=1u l=9.55u
 
 * base tail, two bias units with longer resistors
 xqt  tail vtail et vss npn13G2 Nx=2 selft=0
-xrt  et vss vss rppd w=0.5u l=6.0u m=2                                                  $ 3.26 kOhm a unit, 92 uA, sets the lowest band near 1.45 GHz at tt
+xrt  et vss vss rppd w=0.5u l=6.15u m=2                                                 $ 3.34 kOhm a unit, 90 uA, sets the lowest band near 1.43 GHz at tt
 
 * band slices
 xb0  op on tail vtail pg0 bp0 vcc vss ring_slice units=1 weight=1.27                         $ stands in for the missing bit 0 capacitor
