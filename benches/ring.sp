@@ -15,8 +15,8 @@ ring oscillator tuning bench
 * ring's own weighting of the divided levels by several LSB at the carry
 * into bit 7, so every code is a transient.
 *
-* Every transient runs at a 10 ps step, so the trapezoidal frequency error
-* (about 0.3% low at 3 GHz) is the same in the sweep and the carry runs.
+* Every transient runs at a 10 ps step, so the frequency error of the step
+* is the same in the sweep and the carry runs.
 
 .include header.spice
 .include stdcells.spice
@@ -140,8 +140,8 @@ destroy
 * in about 0.4 ns. The window shrinks from 0.95 ns at band 0, which must hold
 * one period of band 0 at ss, to 0.4 ns at band 31.
 * The frequency is taken over whole cycles, or over one half cycle where the
-* window holds no whole one. The sweep runs at a looser reltol, which moves
-* its frequencies by under 0.01% at the 10 ps step.
+* window holds no whole one. The sweep and the injection run use reltol
+* 0.003, the carry runs the default.
 let tedge   = 30e-12
 let tstart  = 1.5e-9
 let sband   = 0.9e-9
@@ -374,11 +374,14 @@ end
 * ------------------------------------------------------------------------------
 * Injection strength and power at the 3.0 GHz preset
 * ------------------------------------------------------------------------------
-* After a kick and a free-running stretch, eight single pulses arrive 7 3/8
-* periods apart, so they land at phases an eighth of a period apart. Each
+* After a kick and a free-running stretch, eight single pulses arrive. Each
 * pulse moves the later edges by s at a phase phi after the last edge before
 * it. The stable point is where s rises through zero, and beta is the slope
-* of s between the two samples on either side of it.
+* of s between the two samples on either side of it. Pulse j comes 7 + j/8
+* periods after the one before, so the phases land an eighth of a period
+* apart both for a weak pulse (phases add up) and for one that resets the
+* phase (beta near 1, as at ff). A fixed spacing lands every pulse of a
+* resetting ring at the same phase.
 let rest = pfine[0]
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let level = vddv*(rest - 2*floor(rest/2))
@@ -387,15 +390,16 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10
 end
 let tper = 1/target[0]
 let tfirst = 3.5e-9
-let spacing = 7.375*tper
 set pwp = ( 0 0 )
 set pwn = ( 0 $&vddv )
+let tnext = tfirst
 let j = -1
 while j lt npulse
   if j lt 0
     let t1 = kick
   else
-    let t1 = tfirst + j*spacing
+    let tnext = tnext + (7 + j/8)*tper*(j gt 0)
+    let t1 = tnext
   end
   let t2 = t1 + 30e-12
   let t3 = t2 + 80e-12
@@ -406,8 +410,10 @@ while j lt npulse
 end
 alter vinjp pwl = [ $pwp 1 0 ]
 alter vinjn pwl = [ $pwn 1 $&vddv ]
-let tstop = tfirst + (npulse - 1)*spacing + 1.7e-9
+let tstop = tnext + 1.7e-9
+option reltol=0.003
 tran 10p $&tstop
+option reltol=0.001
 
 * free-running period and ring power before the first pulse
 let ta = -1
@@ -445,9 +451,6 @@ while j lt npulse
   end
   let phase[j] = ph
   let tfreev[0] = tfree
-  let pps = ph*1e12
-  let sps = shift[j]*1e12
-  echo "injection sample $&pps $&sps"
   let j = j + 1
 end
 destroy

@@ -23,8 +23,8 @@ xdiv  op on dp dn vtail vcc 0 div2
 xbuf  op on bp bn vtail vcc 0 outbuf
 
 * converter clock input behind 0.1 mm of route, as in the loop bench
-* The buffer load moves the ring by about 2% at tt, because the buffer's
-* input capacitance depends on it.
+* The buffer's input capacitance depends on its load, so the ring runs about
+* 2% faster with it (operating-point runs of the ring at tt, schematic).
 rbp1  bp   bp1   4
 cbp1  bp1  0     10f
 rbp2  bp1  adc_p 4
@@ -188,8 +188,10 @@ end
 * target nearest its middle, and the fine code interpolated through codes 0,
 * 1024 and 2047. The ring then runs once from the operating point and once
 * from zero with both supplies and the codes ramped over 4 ns, as the loop
-* bench starts. The bias rings for about 30 ns after the ramp, so the ramp
-* run is read over 36 to 46 ns and the operating-point run over 2 to 12 ns.
+* bench starts. The bias starts near 10 ns and rings for about 25 ns
+* (ring-only ramp run at tt, schematic), so the ramp run is read over 36 to
+* 46 ns and the operating-point run over 2 to 12 ns. The window of the loop
+* bench's first reference edges, 28 to 32 ns, is printed as well.
 * The largest voltage across a 1.2 V device of the ring is taken over both
 * runs: every capacitor switch and slice switch (drain against gate and
 * vss) and the supply and codes of the kit cells.

@@ -59,9 +59,10 @@ xpn  tn   pgate vcc vcc sg13_hv_pmos w=0.55u l=0.4u m={units} ad=0.19p as=0.19p 
 * (ring-only ramp run at tt, schematic). A minimum NMOS tied as a diode on
 * every plate clamps it near 0.55 V during a ramp and draws it back to vss
 * through its subthreshold current. It stays off at the 0.2 V swing of a
-* plate, so it adds no loss. A rhigh pull-down of 200 kOhm a unit did the
-* same job, but its parasitic capacitance cut the fine range to 6.4% and
-* one scaled in length broke the binary weights (same run).
+* plate, so it adds little loss. A rhigh pull-down of 200 kOhm a unit did the
+* same job, but its parasitic capacitance cut the fine range to 6.4%, and
+* one resistor a cell scaled in length broke the binary weights (carry runs
+* at tt, schematic).
 .subckt ring_fbit p n g vss units=1
 xcp p  ap  cap_cmim w=1.14u l=1.14u m={units}                                           $ minimum MIM, about 2.1 fF
 xcn n  an  cap_cmim w=1.14u l=1.14u m={units}
@@ -133,12 +134,12 @@ xb2  m2p m2n g2 vss ring_fbit units=4
 * pair and base load
 xq1  on ip tail vss npn13G2 Nx=1 selft=0                                                $ up to 0.4 mA, well below the Nx=1 knee current
 xq2  op in tail vss npn13G2 Nx=1 selft=0
-xrl1 vcc op vss rppd w=1u l=9.55u                                                       $ 2.50 kOhm, 0.45 V swing at the 180 uA base tail
-xrl2 vcc on vss rppd w=1u l=9.55u
+xrl1 vcc op vss rppd w=1u l=9.65u                                                       $ 2.53 kOhm, 0.45 V swing at the 178 uA base tail
+xrl2 vcc on vss rppd w=1u l=9.65u
 
 * base tail, two bias units with longer resistors
 xqt  tail vtail et vss npn13G2 Nx=2 selft=0
-xrt  et vss vss rppd w=0.5u l=6.15u m=2                                                 $ 3.34 kOhm a unit, 90 uA, sets the lowest band near 1.43 GHz at tt
+xrt  et vss vss rppd w=0.5u l=6.21u m=2                                                 $ 3.37 kOhm a unit, 89 uA, sets the lowest band near 1.42 GHz at tt
 
 * band slices
 xb0  op on tail vtail pg0 bp0 vcc vss ring_slice units=1 weight=1.27                         $ stands in for the missing bit 0 capacitor
