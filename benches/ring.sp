@@ -147,7 +147,7 @@ let tstart  = 1.5e-9
 let sband   = 0.9e-9
 let sfine   = 0.35e-9
 let wtop    = 0.36e-9
-let wspan   = 0.59e-9
+let wspan   = 0.74e-9
 let kick    = 0.2e-9
 let k2      = kick + 30e-12
 let k3      = k2 + 80e-12
