@@ -137,10 +137,11 @@ destroy
 * slots at fine codes 2047, 1024 and 0, in reverse order on every other
 * band, so that the fine code never changes together with the band. A band
 * change settles in about 0.9 ns at ss (level shifters) and a fine change
-* in about 0.4 ns. The window shrinks from 0.95 ns at band 0, which must hold
-* one period of band 0 at ss, to 0.4 ns at band 31.
-* The frequency is taken over whole cycles, or over one half cycle where the
-* window holds no whole one. The sweep and the injection run use reltol
+* in about 0.35 ns. The window grows from 0.36 ns at band 31 to 1.1 ns at
+* band 0, which must hold one period of band 0 at ss, and follows the
+* period of the lowest fine code at ss in between. The frequency is taken
+* over whole cycles, or over one half cycle where the window holds no
+* whole one. The sweep and the injection run use reltol
 * 0.003, the carry runs the default.
 let tedge   = 30e-12
 let tstart  = 1.5e-9
