@@ -273,11 +273,12 @@ while index lt 96
     let tn = t2
     let freq = 0.5/(t2 - t1)
   end
-  if t1 lt 0 or t2 le t1 or tn gt wb or halves lt 1
-    let bad[0] = bad + 1
-  end
   let band = slotband[index]
   let code = slotcode[index]
+  if t1 lt 0 or t2 le t1 or tn gt wb or halves lt 1
+    let bad[0] = bad + 1
+    echo "sweep slot at band $&band code $&code holds no half cycle"
+  end
   if code eq 0
     let flow[band] = freq
   end
