@@ -137,7 +137,7 @@ destroy
 * slots at fine codes 2047, 1024 and 0, in reverse order on every other
 * band, so that the fine code never changes together with the band. A band
 * change settles in about 0.9 ns at ss (level shifters) and a fine change
-* in about 0.35 ns. The window grows from 0.36 ns at band 31 to 1.1 ns at
+* in about 0.35 ns. The window grows from 0.42 ns at band 31 to 1.1 ns at
 * band 0, which must hold one period of band 0 at ss, and follows the
 * period of the lowest fine code at ss in between. The frequency is taken
 * over whole cycles, or over one half cycle where the window holds no
@@ -147,8 +147,8 @@ let tedge   = 30e-12
 let tstart  = 1.5e-9
 let sband   = 0.9e-9
 let sfine   = 0.35e-9
-let wtop    = 0.36e-9
-let wspan   = 0.74e-9
+let wtop    = 0.42e-9
+let wspan   = 0.68e-9
 let kick    = 0.2e-9
 let k2      = kick + 30e-12
 let k3      = k2 + 80e-12
