@@ -136,8 +136,9 @@ destroy
 * One transient walks bands 31 down to 0. Each band segment holds three
 * slots at fine codes 2047, 1024 and 0, in reverse order on every other
 * band, so that the fine code never changes together with the band. A band
-* change settles in about 0.9 ns at ss (level shifters) and a fine change
-* in about 0.35 ns. The window grows from 0.42 ns at band 31 to 1.1 ns at
+* change settles in 0.8 ns and 0.12 ns more for every bit that flips, since
+* at ss the step from band 16 to 15 read band 15 4% high after 0.9 ns. A
+* fine change settles in about 0.35 ns. The window grows from 0.42 ns at band 31 to 1.1 ns at
 * band 0, which must hold one period of band 0 at ss, and follows the
 * period of the lowest fine code at ss in between. The frequency is taken
 * over whole cycles, or over one half cycle where the window holds no
@@ -145,7 +146,9 @@ destroy
 * 0.003, the carry runs the default.
 let tedge   = 30e-12
 let tstart  = 1.5e-9
-let sband   = 0.9e-9
+let sband   = 0.8e-9
+let sflip   = 0.12e-9
+let flips   = 0
 let sfine   = 0.35e-9
 let wtop    = 0.42e-9
 let wspan   = 0.68e-9
@@ -184,26 +187,31 @@ while seg lt 32
     let prev = band + 1
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = (old ne level)
     set pw0 = ( $pw0 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw1 = ( $pw1 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw2 = ( $pw2 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw3 = ( $pw3 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw4 = ( $pw4 $&ta $&old $&tb $&level )
   end
   let slot = 0
@@ -229,7 +237,7 @@ while seg lt 32
       let toplast = top
       let tnow = tnow + sfine
     else
-      let tnow = tnow + sband
+      let tnow = tnow + sband + sflip*flips
     end
     let slotcode[index] = code
     let slotband[index] = band
