@@ -136,14 +136,14 @@ destroy
 * One transient walks bands 31 down to 0. Each band segment holds three
 * slots at fine codes 2047, 1024 and 0, in reverse order on every other
 * band, so that the fine code never changes together with the band. A band
-* change settles in 0.8 ns and 0.12 ns more for every bit that flips, since
-* at ss the step from band 16 to 15 read band 15 4% high after 0.9 ns. A
-* fine change settles in about 0.35 ns. The window grows from 0.42 ns at band 31 to 1.1 ns at
-* band 0, which must hold one period of band 0 at ss, and follows the
-* period of the lowest fine code at ss in between. The frequency is taken
-* over whole cycles, or over one half cycle where the window holds no
-* whole one. The sweep and the injection run use reltol
-* 0.003, the carry runs the default.
+* change settles in 0.8 ns plus 0.12 ns for every bit that flips, because
+* the step from band 16 to 15 read band 15 4% high after a flat 0.9 ns (ring
+* bench at ss, schematic). A fine change settles in about 0.35 ns. The
+* window grows from 0.42 ns at band 31 to 1.1 ns at band 0 and must hold
+* one period of the lowest fine code at ss. The frequency is taken over
+* whole cycles, or over one half cycle where the window holds no whole one.
+* The sweep and the injection run use reltol 0.003, the carry runs the
+* default.
 let tedge   = 30e-12
 let tstart  = 1.5e-9
 let sband   = 0.8e-9
@@ -254,8 +254,9 @@ alter vb1 pwl = [ $pw1 1 0 ]
 alter vb2 pwl = [ $pw2 1 0 ]
 alter vb3 pwl = [ $pw3 1 0 ]
 alter vb4 pwl = [ $pw4 1 0 ]
+let level = vddv*lowlast
 foreach bit 0 1 2 3 4 5 6 7 8 9
-  alter vf$bit pwl = [ $pwlow 1 $&lowlast ]
+  alter vf$bit pwl = [ $pwlow 1 $&level ]
 end
 let level = vddv*toplast
 alter vf10 pwl = [ $pwtop 1 $&level ]
