@@ -15,8 +15,8 @@ ring oscillator tuning bench
 * ring's own weighting of the divided levels by several LSB at the carry
 * into bit 7, so every code is a transient.
 *
-* Every transient runs at a 10 ps step, so the trapezoidal frequency error
-* (about 0.3% low at 3 GHz) is the same in the sweep and the carry runs.
+* Every transient runs at a 10 ps step, so the frequency error of the step
+* is the same in the sweep and the carry runs.
 
 .include header.spice
 .include stdcells.spice
@@ -136,18 +136,22 @@ destroy
 * One transient walks bands 31 down to 0. Each band segment holds three
 * slots at fine codes 2047, 1024 and 0, in reverse order on every other
 * band, so that the fine code never changes together with the band. A band
-* change settles in about 0.9 ns at ss (level shifters) and a fine change
-* in about 0.4 ns. The window shrinks from 0.95 ns at band 0, which must hold
-* one period of band 0 at ss, to 0.4 ns at band 31.
-* The frequency is taken over whole cycles, or over one half cycle where the
-* window holds no whole one. The sweep runs at a looser reltol, which moves
-* its frequencies by under 0.01% at the 10 ps step.
+* change settles in 0.8 ns plus 0.12 ns for every bit that flips, because
+* the step from band 16 to 15 read band 15 4% high after a flat 0.9 ns (ring
+* bench at ss, schematic). A fine change settles in about 0.35 ns. The
+* window grows from 0.42 ns at band 31 to 1.1 ns at band 0 and must hold
+* one period of the lowest fine code at ss. The frequency is taken over
+* whole cycles, or over one half cycle where the window holds no whole one.
+* The sweep and the injection run use reltol 0.003, the carry runs the
+* default.
 let tedge   = 30e-12
 let tstart  = 1.5e-9
-let sband   = 0.9e-9
+let sband   = 0.8e-9
+let sflip   = 0.12e-9
+let flips   = 0
 let sfine   = 0.35e-9
-let wtop    = 0.36e-9
-let wspan   = 0.59e-9
+let wtop    = 0.42e-9
+let wspan   = 0.68e-9
 let kick    = 0.2e-9
 let k2      = kick + 30e-12
 let k3      = k2 + 80e-12
@@ -183,26 +187,31 @@ while seg lt 32
     let prev = band + 1
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = (old ne level)
     set pw0 = ( $pw0 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw1 = ( $pw1 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw2 = ( $pw2 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw3 = ( $pw3 $&ta $&old $&tb $&level )
     let rest = floor(rest/2)
     let prev = floor(prev/2)
     let old = vddv*(prev - 2*floor(prev/2))
     let level = vddv*(rest - 2*floor(rest/2))
+    let flips = flips + (old ne level)
     set pw4 = ( $pw4 $&ta $&old $&tb $&level )
   end
   let slot = 0
@@ -228,7 +237,7 @@ while seg lt 32
       let toplast = top
       let tnow = tnow + sfine
     else
-      let tnow = tnow + sband
+      let tnow = tnow + sband + sflip*flips
     end
     let slotcode[index] = code
     let slotband[index] = band
@@ -245,8 +254,9 @@ alter vb1 pwl = [ $pw1 1 0 ]
 alter vb2 pwl = [ $pw2 1 0 ]
 alter vb3 pwl = [ $pw3 1 0 ]
 alter vb4 pwl = [ $pw4 1 0 ]
+let level = vddv*lowlast
 foreach bit 0 1 2 3 4 5 6 7 8 9
-  alter vf$bit pwl = [ $pwlow 1 $&lowlast ]
+  alter vf$bit pwl = [ $pwlow 1 $&level ]
 end
 let level = vddv*toplast
 alter vf10 pwl = [ $pwtop 1 $&level ]
@@ -272,11 +282,12 @@ while index lt 96
     let tn = t2
     let freq = 0.5/(t2 - t1)
   end
-  if t1 lt 0 or t2 le t1 or tn gt wb or halves lt 1
-    let bad[0] = bad + 1
-  end
   let band = slotband[index]
   let code = slotcode[index]
+  if t1 lt 0 or t2 le t1 or tn gt wb or halves lt 1
+    let bad[0] = bad + 1
+    echo "sweep slot at band $&band code $&code holds no half cycle"
+  end
   if code eq 0
     let flow[band] = freq
   end
@@ -374,11 +385,14 @@ end
 * ------------------------------------------------------------------------------
 * Injection strength and power at the 3.0 GHz preset
 * ------------------------------------------------------------------------------
-* After a kick and a free-running stretch, eight single pulses arrive 7 3/8
-* periods apart, so they land at phases an eighth of a period apart. Each
+* After a kick and a free-running stretch, eight single pulses arrive. Each
 * pulse moves the later edges by s at a phase phi after the last edge before
 * it. The stable point is where s rises through zero, and beta is the slope
-* of s between the two samples on either side of it.
+* of s between the two samples on either side of it. Pulse j comes 7 + j/8
+* periods after the one before, so the phases land an eighth of a period
+* apart both for a weak pulse (phases add up) and for one that resets the
+* phase (beta near 1, as at ff). A fixed spacing lands every pulse of a
+* resetting ring at the same phase.
 let rest = pfine[0]
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let level = vddv*(rest - 2*floor(rest/2))
@@ -387,15 +401,16 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10
 end
 let tper = 1/target[0]
 let tfirst = 3.5e-9
-let spacing = 7.375*tper
 set pwp = ( 0 0 )
 set pwn = ( 0 $&vddv )
+let tnext = tfirst
 let j = -1
 while j lt npulse
   if j lt 0
     let t1 = kick
   else
-    let t1 = tfirst + j*spacing
+    let tnext = tnext + (7 + j/8)*tper*(j gt 0)
+    let t1 = tnext
   end
   let t2 = t1 + 30e-12
   let t3 = t2 + 80e-12
@@ -406,8 +421,10 @@ while j lt npulse
 end
 alter vinjp pwl = [ $pwp 1 0 ]
 alter vinjn pwl = [ $pwn 1 $&vddv ]
-let tstop = tfirst + (npulse - 1)*spacing + 1.7e-9
+let tstop = tnext + 1.7e-9
+option reltol=0.003
 tran 10p $&tstop
+option reltol=0.001
 
 * free-running period and ring power before the first pulse
 let ta = -1
