@@ -478,6 +478,8 @@ module maglock_logic
   logic                       track_trim;
   logic                       jump_pending;
   logic [3:0]                 track_age;
+  logic                       search_preset;
+  logic [1:0]                 return_waits;
 
   logic [COUNT_BITS-1:0]      window_counted;
   logic signed [COUNT_BITS:0] window_error;
@@ -485,6 +487,7 @@ module maglock_logic
   logic signed [FINE_BITS+1:0] count_fine;
   logic [3:0]                 gear_log;
   logic [DELAY_FINE_BITS-1:0] search_trial;
+  logic [DELAY_FINE_BITS-1:0] final_fine;
   logic [6:0]                 ratio_difference;
 
   assign state = current;
@@ -506,6 +509,7 @@ module maglock_logic
                           : 13'(window_error) >>> (gear_log - count_shift);
   assign count_fine       = $signed({2'd0, fine}) - count_correction;
   assign search_trial     = search_result | (6'd1 << search_index);
+  assign final_fine       = probe_is_early ? dcdl_fine + 1'b1 : dcdl_fine;
   assign ratio_difference = (base_fine > search_result) ? {1'b0, base_fine - search_result}
                                                         : {1'b0, search_result - base_fine};
 
@@ -594,6 +598,8 @@ module maglock_logic
       trim_down        <= 1'b0;
       jump_pending     <= 1'b0;
       track_age        <= '0;
+      search_preset    <= 1'b0;
+      return_waits     <= '0;
     end else begin
       filter_load   <= 1'b0;
       probe_start   <= 1'b0;
@@ -613,6 +619,8 @@ module maglock_logic
         enter_acquire();
       end else if (inj_set && current == STATE_TRACK) begin
         enter_calibrate(1'b0);
+      end else if (inj_set && current == STATE_ACQUIRE) begin
+        cal_fail <= 1'b0;
       end else begin
         case (current)
 
@@ -653,9 +661,7 @@ module maglock_logic
                         | (5'd8 >> step);
                 end
               end else begin
-                if (distance(window_counted) < distance(band_tested_count))
-                  band <= band;
-                else
+                if (distance(window_counted) >= distance(band_tested_count))
                   band <= band_tested;
                 enter_acquire();
               end
@@ -795,6 +801,7 @@ module maglock_logic
     filter_load      <= 1'b1;
     filter_preset    <= FINE_MID;
     probe_start      <= 1'b0;
+    search_preset    <= 1'b0;
   endtask
 
   task automatic enter_band();
@@ -814,6 +821,7 @@ module maglock_logic
     filter_load      <= 1'b1;
     filter_preset    <= FINE_MID;
     probe_start      <= 1'b0;
+    search_preset    <= 1'b0;
   endtask
 
   task automatic enter_acquire();
@@ -845,6 +853,7 @@ module maglock_logic
     period_coarse <= period_coarse_preset;
     period_fine   <= period_fine_preset;
     period_measured <= (period_coarse_preset != '0);
+    search_preset   <= 1'b1;
     case (force_state)
       STATE_BAND:      enter_band();
       STATE_ACQUIRE: begin
@@ -887,7 +896,9 @@ module maglock_logic
       period_fine     <= period_fine_preset;
       period_measured <= 1'b0;
     end
-    if (search_bit >= 3'd6) begin
+    // A search from a preset bit serves a forced start only, so that every
+    // start from BAND walks the whole line.
+    if (search_bit >= 3'd6 || !(forced || search_preset)) begin
       phase      <= PHASE_WALK;
       walk_first <= 1'b1;
       dcdl_fine  <= '0;
@@ -977,19 +988,20 @@ module maglock_logic
   // ---------------------------------------------------------------------------
   // An early mean sign puts the injection ahead of the edge of the frequency-
   // locked ring, so the delay code steps up.
+  logic walk_step_up;
+  assign walk_step_up = probe_is_early;
+
   task automatic step_calibrate();
     case (phase)
       PHASE_WALK: begin
         walk_first <= 1'b0;
-        if (walk_first || probe_is_early == walk_up) begin
-          if (walk_first)
-            walk_up <= probe_is_early;
-          if ((walk_first ? probe_is_early : walk_up) ? dcdl_coarse == COARSE_MAX
-                                                       : dcdl_coarse == '0) begin
+        if (walk_first)
+          walk_up <= walk_step_up;
+        if (walk_first || walk_step_up == walk_up) begin
+          if (walk_step_up ? dcdl_coarse == COARSE_MAX : dcdl_coarse == '0) begin
             fail_calibration();
           end else begin
-            dcdl_coarse <= (walk_first ? probe_is_early : walk_up) ? dcdl_coarse + 1'b1
-                                                                   : dcdl_coarse - 1'b1;
+            dcdl_coarse <= walk_step_up ? dcdl_coarse + 1'b1 : dcdl_coarse - 1'b1;
             start_probe(6'(CAL_SETTLE), 7'(CAL_WINDOW));
           end
         end else begin
@@ -1011,31 +1023,45 @@ module maglock_logic
       end
 
       PHASE_FINAL: begin
-        if (probe_is_early)
-          dcdl_fine <= dcdl_fine + 1'b1;
         base_coarse <= dcdl_coarse;
-        base_fine   <= probe_is_early ? dcdl_fine + 1'b1 : dcdl_fine;
+        base_fine   <= final_fine;
+        dcdl_fine   <= final_fine;
+
         // The ratio is measured only where the calibrated code is also
         // reached from the neighbouring coarse tap at the nominal ratio.
-        if (measure_delay && {1'b0, dcdl_fine} + 7'(RATIO_MARGIN) >= {1'b0, ratio_nominal}
-            && dcdl_coarse != COARSE_MAX)
+        if (measure_delay && {1'b0, final_fine} + 7'(RATIO_MARGIN) >= {1'b0, ratio_nominal}
+            && dcdl_coarse != COARSE_MAX) begin
           begin_search(dcdl_coarse + 1'b1, SEARCH_RATIO);
-        else if (measure_delay && {1'b0, dcdl_fine} + {1'b0, ratio_nominal} <= 7'(63 + RATIO_MARGIN)
-                 && dcdl_coarse != '0)
+        end else if (measure_delay && {1'b0, final_fine} + {1'b0, ratio_nominal}
+                                      <= 7'(63 + RATIO_MARGIN) && dcdl_coarse != '0) begin
           begin_search(dcdl_coarse - 1'b1, SEARCH_RATIO);
-        else if (measure_delay)
-          begin_scan();
-        else
+        end else if (measure_delay) begin
+          // the scan starts after one settling probe, once the base is stored
+          phase      <= PHASE_RETURN;
+          search_use <= SEARCH_RATIO;
+          start_probe(6'(SCAN_SETTLE), 7'd0);
+        end else begin
           enter_track(1'b0);
+        end
       end
 
+      // A jump that landed near half a ring period pulls the ring back only
+      // slowly, so the return waits again while the decisions at the
+      // calibrated code are all of one sign.
       PHASE_RETURN: begin
-        if (search_use == SEARCH_RATIO)
-          begin_scan();
-        else if (scan_probing)
-          step_scan();
-        else
-          enter_track(1'b0);
+        if (scan_probing && search_use == SEARCH_TARGET && return_waits != 2'd3
+            && (probe_early == '0 || probe_early == probe_limit)) begin
+          return_waits <= return_waits + 1'b1;
+          start_probe(6'(CAL_SETTLE), 7'(SCAN_WINDOW));
+        end else begin
+          return_waits <= '0;
+          if (search_use == SEARCH_RATIO)
+            begin_scan();
+          else if (scan_probing)
+            step_scan();
+          else
+            enter_track(1'b0);
+        end
       end
 
       PHASE_PERIOD_SCAN: begin
@@ -1045,7 +1071,7 @@ module maglock_logic
         phase        <= PHASE_RETURN;
         search_use   <= SEARCH_TARGET;
         scan_beyond  <= probe_is_early ^ !scan_up;
-        start_probe(6'(SCAN_SETTLE), 7'd0);
+        start_probe(6'(SCAN_SETTLE), 7'(SCAN_WINDOW));
       end
 
       default: fail_calibration();
@@ -1189,10 +1215,13 @@ module maglock_logic
   // ---------------------------------------------------------------------------
   // The trim moves the delay by one fine code when its counter reaches
   // trim_agree net decisions, one a skip, and skips are at least 120 cycles
-  // apart. Its largest slew is therefore one fine code in 4 x 120 = 480
-  // reference cycles (3.84 us) at the reset setting of 4, and one code in
-  // 4 x 184 = 736 cycles (5.9 us) at the mean spacing. With the largest fine
-  // step of 2 ps at the slow corner that is 0.52 ps/us at most.
+  // apart. Its largest slew is therefore one fine code in 8 x 120 = 960
+  // reference cycles (7.68 us) at the reset setting of 8, and one code in
+  // 8 x 184 = 1472 cycles (11.8 us) at the mean spacing. With the largest
+  // fine step of 2 ps at the slow corner that is 0.26 ps/us at most. The
+  // setting of 8 holds the wander of the code at the slow corner's 2 ps step
+  // to about 3 ps (logic bench, case long_track, model), where 4 let it
+  // reach 5.6 ps.
   task automatic step_tracking();
     logic post_skip;
     post_skip = skip_pipe[1];
@@ -1205,13 +1234,16 @@ module maglock_logic
 
     if (fine_at_limit) begin
       enter_band();
-    end else if (window_end && !window_locked && unlocked_windows == 2'd1) begin
+    end else if (window_end && !window_locked && unlocked_windows == 2'd3) begin
       enter_acquire();
     end else if (!count_within_two && track_age == '1) begin
       enter_acquire();
     end else begin
+      // A step of the injection timing, such as a carry at a ratio that was
+      // not measured, biases the decisions until the filter has followed it,
+      // so lock is lost only after four unlocked windows or a cycle slip.
       if (window_end)
-        unlocked_windows <= window_locked ? 2'd0 : 2'd1;
+        unlocked_windows <= window_locked ? 2'd0 : unlocked_windows + 1'b1;
       if (mark_cycles == 8'd127)
         mark <= 1'b1;
 

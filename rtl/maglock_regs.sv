@@ -31,7 +31,7 @@
 //                        15:10    gain reference      20
 //   6        PERIOD      4:0      period, coarse      0
 //                        11:5     period, fine        0
-//   7        TRIM        3:0      skips to agree      4
+//   7        TRIM        3:0      skips to agree      8
 //                        4        trim enable         1
 //                        7:5      gain step k         1
 //                        8        measure loop gain   1
@@ -150,7 +150,7 @@ module maglock_regs
       gain              <= {3'd0, 2'd0, 4'd5, 3'd5, 4'd2};
       calibrate         <= {6'd32, 6'd48, 1'b1, 3'd7};
       period            <= '0;
-      trim              <= {4'd13, 1'b1, 3'd1, 1'b1, 4'd4};
+      trim              <= {4'd13, 1'b1, 3'd1, 1'b1, 4'd8};
     end else if (write) begin
       case (address)
         REG_CONTROL:   control <= write_data[7:0];

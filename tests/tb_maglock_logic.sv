@@ -122,7 +122,7 @@ module tb_maglock_logic;
     read_register(REG_CALIBRATE, data);
     check(data == 16'h830f, $sformatf("CALIBRATE reset value 830f, got %h", data));
     read_register(REG_TRIM, data);
-    check(data == 16'h1b34, $sformatf("TRIM reset value 1b34, got %h", data));
+    check(data == 16'h1b38, $sformatf("TRIM reset value 1b38, got %h", data));
 
     // read-back of every writable register
     write_register(REG_BAND,      16'h0007);
@@ -150,7 +150,7 @@ module tb_maglock_logic;
 
     // forced TRACK from the presets, as the transistor loop bench starts
     write_register(REG_GAIN, 16'h02d2);
-    write_register(REG_TRIM, 16'h1b34);
+    write_register(REG_TRIM, 16'h1b38);
     write_register(REG_CONTROL, 16'h00ce);
     repeat (2) @(negedge clk_logic);
     check(state == STATE_TRACK, "forced TRACK entered");
