@@ -7,6 +7,50 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# ------------------------------------------------------------------------------
+# Figures and checks
+# ------------------------------------------------------------------------------
+proc figures_of {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# A figure that is missing, not a number or not finite fails every test.
+proc passes {value test bound} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        return 0
+    }
+    switch -- $test {
+        equal              { return [expr {$value == $bound}] }
+        at_least           { return [expr {$value >= $bound}] }
+        magnitude          { return [expr {abs($value) <= $bound}] }
+        magnitude_at_least { return [expr {abs($value) >= $bound}] }
+        range              { return [expr {$value >= [lindex $bound 0] && $value <= [lindex $bound 1]}] }
+    }
+    return 0
+}
+
+# Failed checks of one case, each as "case.figure: value, wanted test bound"
+proc failed_checks {case figures checks} {
+    set failed {}
+    foreach {name test bound} $checks {
+        set value missing
+        if {[dict exists $figures $name]} { set value [dict get $figures $name] }
+        if {![passes $value $test $bound]} {
+            lappend failed "$case.$name: $value, wanted $test $bound"
+        }
+    }
+    return $failed
+}
+
+# The tests source this file for the procedures above only.
+if {[info exists logic_procedures_only]} { return }
+
 proc fail {message} {
     puts stderr "error: $message"
     exit 1
@@ -59,16 +103,6 @@ proc simulate {name image args} {
     set text [read $in]
     close $in
     return $text
-}
-
-proc figures_of {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
 }
 
 # reset test
@@ -165,20 +199,6 @@ set cases [list \
     } \
 ]
 
-proc passes {value test bound} {
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-        return 0
-    }
-    switch -- $test {
-        equal              { return [expr {$value == $bound}] }
-        at_least           { return [expr {$value >= $bound}] }
-        magnitude          { return [expr {abs($value) <= $bound}] }
-        magnitude_at_least { return [expr {abs($value) >= $bound}] }
-        range              { return [expr {$value >= [lindex $bound 0] && $value <= [lindex $bound 1]}] }
-    }
-    return 0
-}
-
 set failures 0
 set failed {}
 
@@ -192,13 +212,9 @@ foreach {case checks} $cases {
         if {$name in {case case_end}} continue
         puts "${case}_$name = $value"
     }
-    foreach {name test bound} $checks {
-        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]
-        if {![passes $value $test $bound]} {
-            incr failures
-            lappend failed "$case.$name: $value, wanted $test $bound"
-        }
-    }
+    set misses [failed_checks $case $figures $checks]
+    incr failures [llength $misses]
+    lappend failed {*}$misses
 }
 
 foreach line $failed {
