@@ -53,6 +53,7 @@ if {![llength $only] || "model" in $only} {
     runlib::require $model {lock_time_us model_beta model_cpu_seconds} "model cold start"
     set cpu [expr {$cpu + [dict get $model model_cpu_seconds]}]
     set all [dict merge $all $model]
+    puts stderr "model runs and their code tables in [file join $top model]"
 }
 
 runlib::emit $all
