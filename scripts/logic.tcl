@@ -48,6 +48,43 @@ proc failed_checks {case figures checks} {
     return $failed
 }
 
+# Figures of one model run from its codes.txt: the first time in TRACK with
+# lock and injection and without cal_fail, and the state at the end. Unknown
+# codes are allowed only before the first logic edge.
+proc codes_figures {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    set lock_us -1
+    set count 0
+    set last {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 10} { error "$path line $number: expected 10 columns" }
+        if {[string match *x* $line] || [string match *z* [lrange $fields 1 end]]} {
+            if {$count} { error "$path line $number: unknown value after the first logic edge" }
+            continue
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} { error "$path line $number: bad value $value" }
+        }
+        lassign $fields time state band fine coarse delay tdc locked failed injection
+        incr count
+        if {$lock_us < 0 && $state == 4 && $locked == 1 && $injection == 1 && $failed == 0} {
+            set lock_us [expr {$time * 1e6}]
+        }
+        set last $fields
+    }
+    if {$count == 0} { error "$path holds no logic cycles" }
+    lassign $last time state band fine coarse delay tdc locked failed injection
+    return [dict create lock_us [format %.3f $lock_us] state_end $state locked_end $locked \
+                inj_end $injection cal_fail $failed]
+}
+
 # The tests source this file for the procedures above only.
 if {[info exists logic_procedures_only]} { return }
 
@@ -210,6 +247,128 @@ foreach {case checks} $cases {
     }
     dict for {name value} $figures {
         if {$name in {case case_end}} continue
+        puts "${case}_$name = $value"
+    }
+    set misses [failed_checks $case $figures $checks]
+    incr failures [llength $misses]
+    lappend failed {*}$misses
+}
+
+# ------------------------------------------------------------------------------
+# Cases on the ngspice phase model
+# ------------------------------------------------------------------------------
+# The deck model/phase_loop.sp runs with typical parameters that match the
+# SystemVerilog phase model above: the tuning law of 32 bands from 1.6 to
+# 4.0 GHz with a 14 % fine range, beta of 0.7, a delay line of 35 ps coarse and
+# 0.7 ps fine steps behind 150 ps, and the counter duty at each N.
+set model_dir [file join $dir model]
+set model_build [file join $model_dir build]
+file mkdir $model_build
+if {[catch {exec openvaf [file join $root model phase.va] -o [file join $model_build maglock_phase.osdi] 2>@1} message]} {
+    fail "openvaf: $message"
+}
+set cosim_sources [concat $rtl [list [file join $root model maglock_cosim.sv]]]
+if {[catch {exec iverilog -g2012 -s maglock_cosim -o [file join $model_build maglock_cosim.vvp] \
+        {*}$cosim_sources 2>@1} message]} {
+    fail "iverilog could not build the wrapper: $message"
+}
+
+set model_params {
+    "* Typical parameters of the logic bench"
+    ".param ring_beta        = 0.7"
+    ".param pulse_delay_ps   = 50"
+    ".param div_delay_ps     = 180"
+    ".param div_duty_n16     = 0.5"
+    ".param div_duty_n20     = 0.4"
+    ".param div_duty_n24     = 0.5"
+    ".param tdc_delay_ps     = 25"
+    ".param tdc_offset_ps    = 2"
+    ".func ring_ghz(b, c) {(1.6 + 0.0774 * b) * (1 + 0.14 * (c - 1024) / 2048)}"
+    ".func dcdl_coarse_ps(c) {100 + 35 * c}"
+    ".func dcdl_fine_ps(c) {0.7 * c}"
+}
+
+proc write_lines {path lines} {
+    set out [open $path w]
+    foreach line $lines { puts $out $line }
+    close $out
+}
+
+proc model_run {case n extra} {
+    global root model_dir model_build model_params cpu_seconds
+    set run [file join $model_dir $case]
+    file delete -force $run
+    file mkdir $run
+    write_lines [file join $run .spiceinit] {"set num_threads=1"}
+    write_lines [file join $run model_params.spice] $model_params
+    write_lines [file join $run preset.hex] [list [format "0 %04x" [expr {[dict get {16 0 20 1 24 2} $n] | 0xc}]]]
+    write_lines [file join $run run.spice] [concat [list \
+        [format ".param run_n            = %d" $n] \
+        ".param run_tstop        = 25u" \
+        ".param run_phase0_ps    = 0" \
+        ".param run_ring_noise   = 7e-05" \
+        ".param run_tdc_noise_ps = 0.5" \
+        ".option seed = 1" \
+        "vextra  extra_ps 0 pwl(0 0 1 0)" \
+        "voffset offset   0 pwl(0 0 1 0)"] $extra]
+    file link -symbolic [file join $run build] $model_build
+    set here [pwd]
+    cd $run
+    set status [catch {
+        exec /usr/bin/time -f "%U %S" -o model.cpu ngspice -b [file join $root model phase_loop.sp] > run.log 2>@1
+    } message]
+    cd $here
+    if {$status} { fail "ngspice failed on $case ($message), see [file join $run run.log]" }
+    set in [open [file join $run run.log] r]
+    set log [read $in]
+    close $in
+    foreach line [split $log \n] {
+        # d_cosim cannot take back a step that ngspice rejects after the
+        # Icarus side has moved on, so a reversal under 1 ps is let through.
+        if {[regexp {^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$} $line -> from to]
+                && [string is double -strict $from] && [string is double -strict $to]
+                && $from - $to < 1e-12} {
+            continue
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal|fatal error)\b} $line] || [regexp {aborted|too small} $line]} {
+            fail "ngspice reported '[string trim $line]' in $run"
+        }
+    }
+    set in [open [file join $run model.cpu] r]
+    set cpu_seconds [expr {$cpu_seconds + [expr [join [lrange [read $in] end-1 end] +]]}]
+    close $in
+    if {[catch {codes_figures [file join $run codes.txt]} figures]} {
+        fail "model case $case: $figures"
+    }
+    return $figures
+}
+
+set model_lock_checks {
+    lock_us     range {0.001 25}
+    cal_fail    equal 0
+    state_end   equal 4
+    inj_end     equal 1
+    locked_end  equal 1
+}
+
+set model_cases [list \
+    model_cold_n16 16 {} $model_lock_checks \
+    model_cold_n20 20 {} $model_lock_checks \
+    model_cold_n24 24 {} $model_lock_checks \
+    model_cal_impossible 24 {
+        ".func dcdl_coarse_ps(c) {150 + 3 * c}"
+        ".func dcdl_fine_ps(c) {0.06 * c}"
+    } {
+        cal_fail    equal 1
+        inj_end     equal 0
+        locked_end  equal 1
+        state_end   equal 4
+    } \
+]
+
+foreach {case n extra checks} $model_cases {
+    set figures [model_run $case $n $extra]
+    dict for {name value} $figures {
         puts "${case}_$name = $value"
     }
     set misses [failed_checks $case $figures $checks]

@@ -69,6 +69,35 @@ test bench-2.9 {an unknown test fails} {
     passes 1 below 2
 } {0}
 
+# ------------------------------------------------------------------------------
+# Codes of a model run
+# ------------------------------------------------------------------------------
+set cases [file join $root tests cases]
+
+test bench-3.1 {lock time is the first TRACK line with lock and injection} {
+    codes_figures [file join $cases logic_codes_lock.txt]
+} {lock_us 0.028 state_end 4 locked_end 1 inj_end 1 cal_fail 0}
+
+test bench-3.2 {a run with cal_fail never counts as locked with injection} {
+    codes_figures [file join $cases logic_codes_cal_fail.txt]
+} {lock_us -1.000 state_end 4 locked_end 1 inj_end 0 cal_fail 1}
+
+test bench-3.3 {a short line fails} -body {
+    codes_figures [file join $cases logic_codes_short.txt]
+} -returnCodes error -match glob -result {*line 2: expected 10 columns}
+
+test bench-3.4 {an unknown code after the first logic edge fails} -body {
+    codes_figures [file join $cases logic_codes_unknown.txt]
+} -returnCodes error -match glob -result {*unknown value after the first logic edge}
+
+test bench-3.5 {an empty table fails} -body {
+    codes_figures [file join $cases logic_codes_empty.txt]
+} -returnCodes error -match glob -result {*holds no logic cycles}
+
+test bench-3.6 {a missing table fails} -body {
+    codes_figures [file join $cases logic_codes_none.txt]
+} -returnCodes error -match glob -result {cannot read*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
