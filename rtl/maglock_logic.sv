@@ -1027,13 +1027,13 @@ module maglock_logic
         base_fine   <= final_fine;
         dcdl_fine   <= final_fine;
 
-        // The ratio is measured only where the calibrated code is also
-        // reached from the neighbouring coarse tap at the nominal ratio.
-        if (measure_delay && {1'b0, final_fine} + 7'(RATIO_MARGIN) >= {1'b0, ratio_nominal}
-            && dcdl_coarse != COARSE_MAX) begin
+        // The ratio is searched from the neighbouring coarse tap on the side
+        // of the fine code. It is measured when that tap also reaches the
+        // calibrated delay, which a ratio far from nominal (the slow corner)
+        // makes likely, and otherwise stays at its nominal value.
+        if (measure_delay && final_fine >= 6'd32 && dcdl_coarse != COARSE_MAX) begin
           begin_search(dcdl_coarse + 1'b1, SEARCH_RATIO);
-        end else if (measure_delay && {1'b0, final_fine} + {1'b0, ratio_nominal}
-                                      <= 7'(63 + RATIO_MARGIN) && dcdl_coarse != '0) begin
+        end else if (measure_delay && final_fine < 6'd32 && dcdl_coarse != '0) begin
           begin_search(dcdl_coarse - 1'b1, SEARCH_RATIO);
         end else if (measure_delay) begin
           // the scan starts after one settling probe, once the base is stored

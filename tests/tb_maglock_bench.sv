@@ -125,6 +125,9 @@ module tb_maglock_bench;
 
   task automatic final_figures();
     #20;
+    figure("ratio", dut.ratio);
+    figure("ratio_measured", dut.ratio_measured);
+    figure("period_measured", dut.period_measured);
     figure("state_end", state);
     figure("locked_end", locked);
     figure("inj_end", inj_en);
