@@ -191,18 +191,20 @@ set settle_error [dict get $model model_initial_error_ps]
 # Codes that the settling run ended with
 # ------------------------------------------------------------------------------
 # codes.txt: time state band fine dcdl_coarse dcdl_fine tdc_q locked cal_fail inj_en
+# The row that the logic writes before its reset holds unknowns, so only the
+# last row must be whole.
 proc last_codes {path} {
     set last {}
     foreach line [split [runlib::read_file $path] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} { continue }
         if {[llength $fields] != 10} { runlib::fail "$path: expected 10 fields, got '$line'" }
-        foreach field [lrange $fields 1 end] {
-            if {![string is integer -strict $field]} { runlib::fail "$path: cannot read '$line'" }
-        }
         set last $fields
     }
     if {$last eq ""} { runlib::fail "$path holds no codes" }
+    foreach field [lrange $last 1 end] {
+        if {![string is integer -strict $field]} { runlib::fail "$path: cannot read its last row '$last'" }
+    }
     return [lrange $last 2 5]
 }
 lassign [last_codes [file join $settle_dir codes.txt]] band fine coarse delay_fine

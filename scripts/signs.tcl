@@ -13,7 +13,9 @@ proc usage {} {
 
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-proc read_rows {path columns} {
+# Unknown fields (x or z), which the logic writes before its reset, are kept
+# as they are and fail only where a judged cycle uses them.
+proc read_rows {path columns {unknowns 0}} {
     global number_pattern
     if {![file readable $path]} { fail "cannot read $path" }
     set in [open $path r]
@@ -28,6 +30,7 @@ proc read_rows {path columns} {
             fail "$path line $number: expected $columns fields, got '$line'"
         }
         foreach field $fields {
+            if {$unknowns && [string tolower $field] in {x z}} { continue }
             if {![regexp $number_pattern $field]} {
                 close $in
                 fail "$path line $number: '$field' is not a number"
@@ -94,7 +97,7 @@ set ref_edges [read_times $option(--ref)]
 set div_edges [read_times $option(--div)]
 
 # time state band fine dcdl_coarse dcdl_fine tdc_q locked cal_fail inj_en
-set codes [read_rows $option(--codes) 10]
+set codes [read_rows $option(--codes) 10 1]
 if {[llength $codes] < 2} { fail "$option(--codes) holds fewer than two rows" }
 set code_times [lmap row $codes {expr {double([lindex $row 0])}}]
 
@@ -172,7 +175,9 @@ foreach cycle $cycles {
     lassign $cycle error after
     set row [lindex $codes $after]
     set decision [lindex $row 6]
-    if {$decision ni {0 1}} { fail "tdc_q of '$decision' in the row at [lindex $row 0]" }
+    if {$decision ni {0 1} || ![string is integer -strict [lindex $row 3]]} {
+        fail "unknown decision or fine code in the row at [lindex $row 0]"
+    }
 
     if {abs($error - $mean) > $margin} {
         incr judged
@@ -180,9 +185,10 @@ foreach cycle $cycles {
         if {$decision != $expected} { incr decision_errors }
     }
 
-    if {$after == 0 || $after in $written} { continue }
+    set previous [lindex $codes $after-1 3]
+    if {$after == 0 || $after in $written || ![string is integer -strict $previous]} { continue }
     incr updates
-    set step [expr {[lindex $row 3] - [lindex $codes $after-1 3]}]
+    set step [expr {[lindex $row 3] - $previous}]
     if {($decision == 1 && $step > 0) || ($decision == 0 && $step < 0)} { incr update_errors }
 }
 

@@ -62,6 +62,11 @@ test signs-1.7 {a margin wider than the excursions judges nothing} -body {
     signs signs_ok --error 3
 } -result {0 0 0 0}
 
+test signs-1.8 {a row of unknowns before reset is skipped} -body {
+    exec tclsh $script --ref [case signs_ok_ref.txt] --div [case signs_ok_div.txt] \
+        --codes [case signs_reset_codes.txt] --error 1
+} -match glob -result {*sign_judged = 16*sign_ok = 1}
+
 # ------------------------------------------------------------------------------
 # Wrong signs
 # ------------------------------------------------------------------------------
@@ -152,6 +157,10 @@ test signs-5.7 {measurement error not a number} -body {
 test signs-5.9 {measurement error of NaN} -body {
     signs_fail signs_ok_ref.txt signs_ok_div.txt signs_ok_codes.txt --error NaN
 } -returnCodes error -match glob -result {*positive time*}
+
+test signs-5.10 {unknown fine code in a judged cycle} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_unknown_codes.txt --error 1
+} -returnCodes error -match glob -result {*unknown decision or fine code*}
 
 test signs-5.8 {garbled write row} -body {
     signs_fail signs_write_ref.txt signs_write_div.txt signs_write_codes.txt --error 1 \

@@ -111,9 +111,19 @@ write signs_garbled_writes.txt {"100.0 2"}
 # ------------------------------------------------------------------------------
 # Broken tables
 # ------------------------------------------------------------------------------
-write signs_garbled_codes.txt {"1e-9 4 21 1000 12 32 0 1 0 1" "5e-9 4 21 x 12 32 1 1 0 1"}
+write signs_garbled_codes.txt {"1e-9 4 21 1000 12 32 0 1 0 1" "5e-9 4 21 1O00 12 32 1 1 0 1"}
 write signs_old_codes.txt {"1e-9 4 21 1000 0 0" "6e-9 4 21 999 1 0" "14e-9 4 21 1000 0 0"}
 write signs_short_ref.txt {2e-9 10e-9 18e-9}
+
+# The row before reset holds unknowns, as the logic writes it
+set in [open [file join $here signs_ok_codes.txt] r]
+set lines [split [string trimright [read $in] \n] \n]
+close $in
+write signs_reset_codes.txt [linsert [lrange $lines 1 end] 0 "1.0e-12 x x x x x 0 x 0 x"]
+
+# Unknown fine code in a judged cycle
+set row [lindex $lines 21]
+write signs_unknown_codes.txt [lreplace [lrange $lines 1 end] 20 20 [lreplace $row 3 3 x]]
 
 # A logic update missing in the middle of the run
 set in [open [file join $here signs_ok_codes.txt] r]
