@@ -76,8 +76,16 @@ proc segment {start stop} {
     return [timing::line $times $errors]
 }
 
+# The count boundaries sit half an output period before the first output
+# edge of each period, because an output edge on a reference edge would fall
+# on either side of it on a femtosecond of jitter.
 proc check_count {start stop} {
-    global out_edges n
+    global out_edges n spacing
+    set index [expr {[lsearch -sorted -real -bisect $out_edges $start] + 1}]
+    if {$index >= [llength $out_edges]} { timing::fail [format "no output edge after %.6g s" $start] }
+    set shift [expr {[lindex $out_edges $index] - $start - 0.5 * $spacing}]
+    set start [expr {$start + $shift}]
+    set stop  [expr {$stop + $shift}]
     set count [expr {[lsearch -sorted -real -bisect $out_edges $stop] - [lsearch -sorted -real -bisect $out_edges $start]}]
     if {$count != $n} {
         timing::fail [format "%d output edges in the reference period at %.6g s, %d expected" $count $start $n]

@@ -42,6 +42,10 @@ test offset-1.4 {a delay 100 ps off moves the figure by less than 0.01 ps} -body
     near [offset offset_late4_out.txt 0.5 --delay 800] 4.0
 } -result 1
 
+test offset-1.5 {output edges 1 fs either side of the reference edges count once} -body {
+    near [offset offset_on_ref_out.txt 0.5 --delay 900] 0.0
+} -result 1
+
 # ------------------------------------------------------------------------------
 # Settled cycles
 # ------------------------------------------------------------------------------

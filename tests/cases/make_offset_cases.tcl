@@ -30,7 +30,7 @@ write offset_ref.txt $ref
 # The first two edges after an injection take a quarter and then half of the
 # step. steps holds an extra step at chosen injections, and extra adds an
 # output edge in one period.
-proc output {offset beta {steps {}} {extra ""}} {
+proc output {offset beta {steps {}} {extra ""} {phase 100e-12}} {
     global ref n period spacing delay
     set step  [expr {$beta * $offset}]
     set slope [expr {-$step / $period}]
@@ -40,7 +40,7 @@ proc output {offset beta {steps {}} {extra ""}} {
     set settle 0
     set shift 0.0
     for {set i 0} {$i < ($n * ([llength $ref] + 1))} {incr i} {
-        set grid [expr {[lindex $ref 0] - 2e-9 + 100e-12 + $i * $spacing}]
+        set grid [expr {[lindex $ref 0] - 2e-9 + $phase + $i * $spacing}]
         while {$injection < [llength $ref] && $grid > [lindex $ref $injection] + $delay} {
             set jump $step
             if {[dict exists $steps $injection]} { set jump [expr {$jump + [dict get $steps $injection]}] }
@@ -53,6 +53,8 @@ proc output {offset beta {steps {}} {extra ""}} {
         if {$settle == 0} { set error [expr {$error - 0.75 * $shift}] }
         if {$settle == 1} { set error [expr {$error - 0.5 * $shift}] }
         incr settle
+        # output edges 1 fs either side of the reference edges when phase is 0
+        if {$phase == 0.0 && $i % $n == 6} { set error [expr {(($i / $n) % 2) ? 1e-15 : -1e-15}] }
         lappend edges [expr {$grid + $error}]
         if {$extra ne "" && $i == $extra} { lappend edges [expr {$grid + $error + 0.5 * $spacing}] }
     }
@@ -67,6 +69,7 @@ write offset_extra_out.txt   [output 4e-12 0.5 {} [expr {12 * 24 + 30}]]
 # Reference phase step of 30 ps before injection 3: with beta 0.5 that
 # injection moves the ring by 15 ps more than the others
 write offset_kick_out.txt    [output 4e-12 0.5 {3 15e-12}]
+write offset_on_ref_out.txt  [output 0.0 0.5 {} "" 0.0]
 write offset_short_out.txt   [lrange [output 4e-12 0.5] 0 200]
 
 set edges [output 4e-12 0.5]
