@@ -314,6 +314,9 @@ step measurements {
         --codes codes.txt --error $measurement_error_ps --settled $settled]
     runlib::require $sign {sign_decision_errors sign_update_errors sign_judged sign_ok} "transistor run"
 
+    # Without a seeded or TDC part kbb.tcl gives the spread of the settled
+    # timing error alone. Kbb itself waits for both parts from the noise
+    # budget.
     set spread [runlib::script $dir kbb.tcl --ref ref_edges.txt --div div_edges.txt \
         --seeded 0 --tdc 0 --settled $settled]
     runlib::require $spread {kbb_settled_spread_ps} "transistor run"
