@@ -191,18 +191,20 @@ set settle_error [dict get $model model_initial_error_ps]
 # Codes that the settling run ended with
 # ------------------------------------------------------------------------------
 # codes.txt: time state band fine dcdl_coarse dcdl_fine tdc_q locked cal_fail inj_en
+# The row that the logic writes before its reset holds unknowns, so only the
+# last row must be whole.
 proc last_codes {path} {
     set last {}
     foreach line [split [runlib::read_file $path] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} { continue }
         if {[llength $fields] != 10} { runlib::fail "$path: expected 10 fields, got '$line'" }
-        foreach field [lrange $fields 1 end] {
-            if {![string is integer -strict $field]} { runlib::fail "$path: cannot read '$line'" }
-        }
         set last $fields
     }
     if {$last eq ""} { runlib::fail "$path holds no codes" }
+    foreach field [lrange $last 1 end] {
+        if {![string is integer -strict $field]} { runlib::fail "$path: cannot read its last row '$last'" }
+    }
     return [lrange $last 2 5]
 }
 lassign [last_codes [file join $settle_dir codes.txt]] band fine coarse delay_fine
@@ -285,7 +287,7 @@ set tstop [expr {$start_time + ($cycles + 1.6) * $tref}]
 step transistor {
     lassign [transistor_run loop $presets $tstop [expr {$start_time - 2e-9}]] dir run
 }
-runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns} "transistor run"
+runlib::require $run {power_mw ref_first_ns probe_delay_ps div_period_ns kick_ns} "transistor run"
 set aligned_hz [free_ring_hz $dir [expr {[dict get $run ref_first_ns] * 1e-9}]]
 
 proc edge_file {dir wave file direction} {
@@ -312,6 +314,9 @@ step measurements {
         --codes codes.txt --error $measurement_error_ps --settled $settled]
     runlib::require $sign {sign_decision_errors sign_update_errors sign_judged sign_ok} "transistor run"
 
+    # Without a seeded or TDC part kbb.tcl gives the spread of the settled
+    # timing error alone. Kbb itself waits for both parts from the noise
+    # budget.
     set spread [runlib::script $dir kbb.tcl --ref ref_edges.txt --div div_edges.txt \
         --seeded 0 --tdc 0 --settled $settled]
     runlib::require $spread {kbb_settled_spread_ps} "transistor run"
@@ -331,7 +336,8 @@ runlib::emit [dict create \
     preset_coarse $coarse preset_delay_fine $delay_fine \
     free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]] \
     aligned_ring_ghz [format %.5f [expr {$aligned_hz / 1e9}]] \
-    ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps]]
+    ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps] \
+    start_div_period_ns [dict get $run div_period_ns]]
 puts "settle_lock = [dict get $settle lock]"
 puts "settle_initial_error_ps = $settle_error"
 puts "settle_div_spread_ps = [dict get $settle lock_div_spread_ps]"
