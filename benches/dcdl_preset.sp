@@ -28,14 +28,16 @@ vinj vcc_inj 0 {vdd}
 * ------------------------------------------------------------------------------
 * Code stimulus
 * ------------------------------------------------------------------------------
-* Coarse codes 0 4 8 12 16 20 24 28 31 at fine code 32, each held for two
-* cycles. Code m is written 5.5 ns into cycle 2m-1 and delays the rising edge
-* of cycle 2m+1, which is rise 2m+2 of the line input.
-vc0 c0_src 0 pwl(0 0 126.5n 0 126.6n {vdd})
-vc1 c1_src 0 pwl(0 0 126.5n 0 126.6n {vdd})
-vc2 c2_src 0 pwl(0 0 14.5n 0 14.6n {vdd} 30.5n {vdd} 30.6n 0 46.5n 0 46.6n {vdd} 62.5n {vdd} 62.6n 0 78.5n 0 78.6n {vdd} 94.5n {vdd} 94.6n 0 110.5n 0 110.6n {vdd})
-vc3 c3_src 0 pwl(0 0 30.5n 0 30.6n {vdd} 62.5n {vdd} 62.6n 0 94.5n 0 94.6n {vdd})
-vc4 c4_src 0 pwl(0 0 62.5n 0 62.6n {vdd})
+* Coarse codes 0 4 8 12 16 20 24 28 31 at fine code 32, one cycle each. Code
+* m is written 5.5 ns into cycle m, loaded at the end of the line in cycle
+* m+1 and delays the rising edge of cycle m+2, which is rise m+3 of the line
+* input.
+vc0 c0_src 0 pwl(0 0 69.5n 0 69.6n {vdd})
+vc1 c1_src 0 pwl(0 0 69.5n 0 69.6n {vdd})
+vc2 c2_src 0 pwl(0 0 13.5n 0 13.6n {vdd} 21.5n {vdd} 21.6n 0 29.5n 0 29.6n {vdd} 37.5n {vdd} 37.6n 0 45.5n 0
++ 45.6n {vdd} 53.5n {vdd} 53.6n 0 61.5n 0 61.6n {vdd})
+vc3 c3_src 0 pwl(0 0 21.5n 0 21.6n {vdd} 37.5n {vdd} 37.6n 0 53.5n 0 53.6n {vdd})
+vc4 c4_src 0 pwl(0 0 37.5n 0 37.6n {vdd})
 vf5 f5_src 0 {vdd}
 vf  f_src  0 0
 
@@ -51,19 +53,19 @@ xbf3 f3 f_src  vdd vss sg13g2_buf_1
 xbf4 f4 f_src  vdd vss sg13g2_buf_1
 xbf5 f5 f5_src vdd vss sg13g2_buf_1
 
-.option trtol=2
+.option klu
 
 * ------------------------------------------------------------------------------
 * Run and table
 * ------------------------------------------------------------------------------
 .control
-tran 10p 152n 0 0.5n
+tran 10p 88n 0 0.5n
 let vh = v(vdd)[0] / 2
 compose codes values 0 4 8 12 16 20 24 28 31
 echo "# coarse_code delay_ps at fine code 32" > dcdl_preset.txt
 let m = 0
 while m < 9
-  let k = 2 * m + 2
+  let k = m + 3
   let d = -1
   meas tran d trig v(ref_g) val=$&vh rise=$&k targ v(dly) val=$&vh rise=$&k > /dev/null
   let dps = d * 1e12

@@ -85,6 +85,31 @@ proc readDelays {path count} {
     return $list
 }
 
+# coarse_code fine_code delay_ps, line delays measured at single codes
+proc readChecks {path} {
+    global coarseCodes fineCodes
+    set checks {}
+    foreach row [readLines $path] {
+        lassign $row number line
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            fail "$path line $number: expected coarse code, fine code and delay"
+        }
+        lassign $fields coarse fine delay
+        if {![string is integer -strict $coarse] || $coarse < 0 || $coarse >= $coarseCodes} {
+            fail "$path line $number: bad coarse code $coarse"
+        }
+        if {![string is integer -strict $fine] || $fine < 0 || $fine >= $fineCodes} {
+            fail "$path line $number: bad fine code $fine"
+        }
+        if {![isNumber $delay] || $delay <= 0} {
+            fail "$path line $number: bad delay $delay"
+        }
+        lappend checks [list $coarse $fine [expr {double($delay)}]]
+    }
+    return $checks
+}
+
 # signal edge time_ns; returns a dict signal -> {rise {times} fall {times}}
 proc readEdges {path signals} {
     set edges [dict create]
@@ -137,6 +162,19 @@ proc stepFigures {delays} {
         }
     }
     return [list $largest $reversals]
+}
+
+# largest difference between a measured delay and the tables at its codes
+proc checkError {coarse fine checks} {
+    set largest 0.0
+    foreach check $checks {
+        lassign $check c f measured
+        set table [expr {[lindex $coarse $c] + [lindex $fine $f] - [lindex $fine 0]}]
+        if {abs($measured - $table) > $largest} {
+            set largest [expr {abs($measured - $table)}]
+        }
+    }
+    return $largest
 }
 
 proc countBetween {times low high} {
@@ -297,6 +335,7 @@ switch -- $mode {
         set fine   [readDelays [file join $folder dcdl_fine.txt]   $fineCodes]
         set coarse [readDelays [file join $folder dcdl_coarse.txt] $coarseCodes]
         set edges  [readEdges  [file join $folder dcdl_edges.txt]  {ref_g dly}]
+        set checks [readChecks [file join $folder dcdl_check.txt]]
 
         lassign [stepFigures $fine]   fineStep   fineReversals
         lassign [stepFigures $coarse] coarseStep coarseReversals
@@ -311,7 +350,9 @@ switch -- $mode {
         figure dcdl_coarse_range_ps     $coarseRange
         figure dcdl_coarse_reversals    $coarseReversals
         figure dcdl_fine_over_coarse    [expr {$fineRange / $coarseStep}]
+        figure dcdl_range_ps            [expr {$coarseRange + $fineRange}]
         figure dcdl_min_ps              $minimum
+        figure dcdl_check_error_ps      [checkError $coarse $fine $checks]
         figure dcdl_edge_errors         [edgeErrors $edges ref_g dly]
 
         if {$target ne ""} {

@@ -45,6 +45,26 @@ xc1  node plate cap_cmim w=1.14u l=1.14u m={units}                              
 xmsw plate on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u m={units}    $ 4 kOhm on, 9 ps with the MIM against a 100 ps edge
 .ends dcdl_fine
 
+* The fine stage is a subcircuit of its own, so that the delay-line bench can
+* sweep the fine code on it without the chains.
+.subckt dcdl_fine_stage out mux fon0 fon1 fon2 fon3 fon4 fon5 vdd vss
+xb1  mb   mux  vdd vss dcdl_inv wn=1u wp=2u               $ light load on the mux cell
+xb2  mbb  mb   vdd vss dcdl_inv wn=2u wp=4u               $ fan-out 5 into the bank driver
+xfd  fine mbb  vdd vss dcdl_inv wn=4.8u wp=9.6u           $ sets the fine step, 0.9 ps a unit at tt and 1.6 ps at ss
+xfr  out  fine vdd vss dcdl_inv wn=1u wp=2u               $ pulse generator input and route
+cwo  out vss {cw_dly}
+cwf  fine vss {cw_dcdl_fine}
+
+* Bit k is 2^k copies of one unit, so the bank is binary to the matching of
+* the MIM units.
+xf0  fine fon0 vss dcdl_fine units=1
+xf1  fine fon1 vss dcdl_fine units=2
+xf2  fine fon2 vss dcdl_fine units=4
+xf3  fine fon3 vss dcdl_fine units=8
+xf4  fine fon4 vss dcdl_fine units=16
+xf5  fine fon5 vss dcdl_fine units=32
+.ends dcdl_fine_stage
+
 .subckt dcdl in out c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 vdd vss
 
 * ------------------------------------------------------------------------------
@@ -115,21 +135,7 @@ xm10 mux m8  m9  cq4 vdd vss sg13g2_mux2_1
 * ------------------------------------------------------------------------------
 * Fine stage
 * ------------------------------------------------------------------------------
-xb1  mb   mux  vdd vss dcdl_inv wn=1u wp=2u               $ light load on the mux cell
-xb2  mbb  mb   vdd vss dcdl_inv wn=2u wp=4u               $ fan-out 5 into the bank driver
-xfd  fine mbb  vdd vss dcdl_inv wn=4.8u wp=9.6u           $ sets the fine step, 0.9 ps a unit at tt and 1.6 ps at ss
-xfr  out  fine vdd vss dcdl_inv wn=1u wp=2u               $ pulse generator input and route
-cwo  out vss {cw_dly}
-cwf  fine vss {cw_dcdl_fine}
-
-* Bit k is 2^k copies of one unit, so the bank is binary to the matching of
-* the MIM units.
-xf0  fine fon0 vss dcdl_fine units=1
-xf1  fine fon1 vss dcdl_fine units=2
-xf2  fine fon2 vss dcdl_fine units=4
-xf3  fine fon3 vss dcdl_fine units=8
-xf4  fine fon4 vss dcdl_fine units=16
-xf5  fine fon5 vss dcdl_fine units=32
+xfs  out  mux  fon0 fon1 fon2 fon3 fon4 fon5 vdd vss dcdl_fine_stage
 
 * ------------------------------------------------------------------------------
 * Code register

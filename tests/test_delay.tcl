@@ -64,9 +64,10 @@ test delay-early-1 {largest steps early in the tables} -body {
 test delay-ranges-1 {ranges, minimum and ratio} -body {
     set r [delay_run dcdl --dir [case delay_late]]
     list [dict get $r dcdl_fine_range_ps] [dict get $r dcdl_coarse_range_ps] \
+        [dict get $r dcdl_range_ps] \
         [dict get $r dcdl_min_ps] [near [dict get $r dcdl_fine_over_coarse] [expr {63.7 / 41}] 0.001] \
         [dict get $r dcdl_fine_reversals] [dict get $r dcdl_coarse_reversals]
-} -result {63.700 1091.000 500.000 1 0 0}
+} -result {63.700 1091.000 1154.700 500.000 1 0 0}
 
 test delay-reversed-1 {a code that works backwards shows a negative range} -body {
     set r [delay_run dcdl --dir [case delay_reversed]]
@@ -88,6 +89,23 @@ test delay-target-3 {no preset without a target} -body {
     set r [delay_run dcdl --dir [case delay_late]]
     dict exists $r preset_coarse
 } -result 0
+
+# ------------------------------------------------------------------------------
+# Line delays at single codes against the tables
+# ------------------------------------------------------------------------------
+# Rows off by -1.0, +2.5 and -3.0 ps in one case and -3.0, +2.5 and -1.0 ps
+# in the other.
+test delay-check-1 {largest difference in the last row} -body {
+    dict get [delay_run dcdl --dir [case delay_late]] dcdl_check_error_ps
+} -result 3.000
+
+test delay-check-2 {largest difference in the first row} -body {
+    dict get [delay_run dcdl --dir [case delay_early]] dcdl_check_error_ps
+} -result 3.000
+
+test delay-check-3 {rows that match the tables} -body {
+    dict get [delay_run dcdl --dir [case delay_glitch]] dcdl_check_error_ps
+} -result 0.000
 
 # ------------------------------------------------------------------------------
 # Edge counts
@@ -142,6 +160,8 @@ foreach {name folder pattern} {
     twice     delay_twice       {given twice}
     failed    delay_failed_meas {bad delay}
     edge      delay_bad_edge    {bad edge}
+    nocheck   delay_no_check    {cannot read}
+    checkcode delay_check_garbled {bad fine code 64}
 } {
     test delay-fail-$name "$folder must fail" -body {
         set r [delay_run dcdl --dir [case $folder]]
