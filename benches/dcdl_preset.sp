@@ -53,7 +53,7 @@ xbf3 f3 f_src  vdd vss sg13g2_buf_1
 xbf4 f4 f_src  vdd vss sg13g2_buf_1
 xbf5 f5 f5_src vdd vss sg13g2_buf_1
 
-.option klu
+.option klu trtol=2
 
 * ------------------------------------------------------------------------------
 * Run and table

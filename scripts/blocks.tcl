@@ -14,8 +14,8 @@ set root    $runlib::root
 set benches {
     bias     {}                                  {bias_vtail_v bias_unit_ua bias_drift_pct bias_startup_ok}
     refbuf   {}                                  {refbuf_delay_ps}
-    dcdl     {delay.tcl dcdl --dir .}            {dcdl_fine_step_ps dcdl_coarse_range_ps dcdl_edge_errors}
-    pulsegen {delay.tcl pulse --dir .}           {pulse_width_ps pulse_runts}
+    dcdl     {delay.tcl dcdl --dir .}            {dcdl_fine_step_ps dcdl_coarse_range_ps dcdl_fine_over_coarse dcdl_range_ps dcdl_check_error_ps dcdl_edge_errors}
+    pulsegen {delay.tcl pulse --dir .}           {pulse_width_ps pulse_runts pulse_delay_ps}
     ring     {tuning.tcl ring_tuning.txt}        {osc_fmin_ghz osc_fmax_ghz osc_cover_bands osc_band_step_pct osc_fine_step_ppm}
     divider  {edges.tcl divider .}               {div_ok div_delay_ps}
     outbuf   {}                                  {outbuf_swing_mv outbuf_rise_ps outbuf_power_mw}

@@ -38,11 +38,12 @@ cwn nout vss {cw_dcdl_tap}
 * The plate of an off unit floats, so the unit adds only its series
 * parasitic. The line node is low whenever the code changes, and an off plate
 * then sits at or a little below 0 V, so turning a unit on can only pull the
-* low node further down and never makes an edge. Bit k sets units = 2^k. The multiplier is written on each device because ngspice does
-* not scale a subcircuit with inner nodes by m.
+* low node further down and never makes an edge. Bit k sets units = 2^k. The
+* multiplier is written on each device because ngspice does not scale a
+* subcircuit with inner nodes by m.
 .subckt dcdl_fine node on vss units=1
-xc1  node plate cap_cmim w=1.14u l=1.14u m={units}                                                  $ smallest kit MIM, about 2.1 fF with its edge
-xmsw plate on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u m={units}    $ 4 kOhm on, 9 ps with the MIM against a 100 ps edge
+xc1  node plate cap_cmim w=1.22u l=1.22u m={units}                                                  $ about 2.4 fF with its edge, range 1.3 coarse steps at ff
+xmsw plate on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u m={units}    $ 4 kOhm on, 10 ps with the MIM against a 100 ps edge
 .ends dcdl_fine
 
 * The fine stage is a subcircuit of its own, so that the delay-line bench can
