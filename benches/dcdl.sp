@@ -144,8 +144,8 @@ end
 * circuit without the chains costs a small part of a line cycle per code.
 * The code counts up once a 1.4 ns cycle, 0.6 ns after the input rises and
 * while the fine node is low, and code f delays rise f+3. The time step is
-* held to 5 ps, because a crossing interpolated over a longer step is off by
-* up to 1.4 ps (2 ps step: within 0.06 ps of 5 ps, schematic at tt).
+* held to 5 ps, because the step control alone puts a crossing up to 1.4 ps
+* off. A 2 ps step moves no entry by more than 0.06 ps (schematic at tt).
 circbyline dcdl fine stage
 circbyline .include header.spice
 circbyline .include stdcells.spice

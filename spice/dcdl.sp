@@ -42,7 +42,7 @@ cwn nout vss {cw_dcdl_tap}
 * multiplier is written on each device because ngspice does not scale a
 * subcircuit with inner nodes by m.
 .subckt dcdl_fine node on vss units=1
-xc1  node plate cap_cmim w=1.22u l=1.22u m={units}                                                  $ about 2.4 fF with its edge, range 1.3 coarse steps at ff
+xc1  node plate cap_cmim w=1.22u l=1.22u m={units}                                                  $ about 2.4 fF with its edge, fine range 1.33 coarse steps at ff (delay-line bench, schematic)
 xmsw plate on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u m={units}    $ 4 kOhm on, 10 ps with the MIM against a 100 ps edge
 .ends dcdl_fine
 
@@ -51,7 +51,7 @@ xmsw plate on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28
 .subckt dcdl_fine_stage out mux fon0 fon1 fon2 fon3 fon4 fon5 vdd vss
 xb1  mb   mux  vdd vss dcdl_inv wn=1u wp=2u               $ light load on the mux cell
 xb2  mbb  mb   vdd vss dcdl_inv wn=2u wp=4u               $ fan-out 5 into the bank driver
-xfd  fine mbb  vdd vss dcdl_inv wn=4.8u wp=9.6u           $ sets the fine step, 0.9 ps a unit at tt and 1.6 ps at ss
+xfd  fine mbb  vdd vss dcdl_inv wn=4.8u wp=9.6u           $ sets the fine step, at most 1.19 ps at tt and 1.86 ps at ss (delay-line bench, schematic)
 xfr  out  fine vdd vss dcdl_inv wn=1u wp=2u               $ pulse generator input and route
 cwo  out vss {cw_dly}
 cwf  fine vss {cw_dcdl_fine}
