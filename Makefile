@@ -7,7 +7,7 @@ CONFIG  := signoff/maglock.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all blocks loop tdc model unit signoff test clean
+.PHONY: all blocks loop tdc logic model unit signoff test clean
 
 all: unit
 
@@ -23,14 +23,16 @@ loop:
 tdc:
 	signoff sim $(CONFIG) tdc --corner $(CORNER)
 
+logic:
+	signoff sim $(CONFIG) logic
+
 # ------------------------------------------------------------------------------
 # Behavioural loop
 # ------------------------------------------------------------------------------
 include model/Makefile.inc
 
 model:
-	@[ "$(N)" = 24 ] || { echo "the model runs N = 24 until the sequencer is built"; exit 1; }
-	$(MAKE) --no-print-directory model-loop
+	$(MAKE) --no-print-directory model-coldstart
 
 # ------------------------------------------------------------------------------
 # Tests and the whole sign-off run

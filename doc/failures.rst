@@ -163,3 +163,140 @@ ring bench starts from an operating point. It is not confirmed. The loop bench n
 the whole IP with injection off up to the first reference edge, measures the
 free-running ring over its last 4 ns and moves the fine code by the fine gain
 of the ring bench before the transistor run. (loop deck at tt)
+
+15. Plates of the switched capacitors
+-------------------------------------
+
+An off band plate had no DC path other than its switch, so a 4 ns supply
+ramp lifted the band plates to 2.64 V and the plates behind the fine bank
+node to 1.66 V. A rhigh pull-down of 200 kohm a unit held the plates, but its
+parasitic capacitance cut the fine range to 6.4%, and with one resistor a cell
+scaled in length the carry from 127 to 128 fell by 4500 ppm. A minimum NMOS
+tied as a diode on every plate now clamps it near 0.55 V during the ramp and
+returns it to vss. The carry into bit 7 then dropped to +8 ppm at tt and
+-46 ppm at ss, so the first divider capacitor is trimmed to 98.74 units. (ring
+start runs at tt, carry runs at tt and ss, schematic)
+
+16. Output buffer load on the ring
+----------------------------------
+
+The ring inside the whole IP ran 3.4% faster than the ring bench at the same
+codes. About 1.1% came from the lifted band plates (entry 15) and 2.0 to 2.2%
+from the converter clock input on the output buffer, which the ring bench had
+left unloaded, because the buffer's input capacitance depends on its load.
+The ring benches now carry the loop deck's converter load. The divider chain
+and the vtail route moved the ring by 0.01%. What remains at tt is 0.5% over
+28 to 32 ns, while the bias is still settling, and 0.14% over 36 to 46 ns,
+which was not separated. (whole-IP runs with injection off and ring-only runs
+at tt, band 21, schematic)
+
+17. Band plan after the load change
+-----------------------------------
+
+With the converter load on the output buffer, band 1 at ff rose to 2.03 GHz
+at fine code 0 and the cover of 2.0 GHz fell to one band. The base load and
+tail are now 3.5% weaker. (ring bench at ff and ss, schematic)
+
+18. Band settling in the ring sweep
+-----------------------------------
+
+With a flat band settling time of 0.9 ns the step from band 16 to band 15 read
+band 15 4% high at ss, which broke the band order, and a fixed window of
+0.36 ns missed a half cycle of band 30 at ss. The settling time now grows with
+the number of band bits that flip, and the window is wider at the low bands.
+(ring bench at ss, schematic)
+
+19. Injection strength at ff
+----------------------------
+
+Pulses 7 3/8 ring periods apart all landed at the same phase once each pulse
+had reset the ring's phase, so no zero crossing of the phase shift was found
+and beta was never measured at ff. The pulses are now 7 + j/8 periods apart.
+(ring bench at ff and tt, schematic)
+
+20. Divider bench at ss
+-----------------------
+
+The chain counted exactly at 5 GHz at ss. The 1.2 GHz transients stopped with
+a time step too small in the npn13G2 of the bias, and the short waveform
+tables read as a divider failure, because the bench did not check that each
+run reached its stop time. Steps of 20 ps and more let Newton fail in the kit's
+bipolar model. The bench now limits the step to 15 ps and fails a run that
+ends early. (divider bench at tt and ss, schematic)
+
+21. Initial phase error of the model
+------------------------------------
+
+The first divided edge of the phase model came out at +75 ps where +30 ps was
+set, because the ring integrated the undefined mid-range codes present before
+the presets were written. Both phases are now held on their nominal ramp until
+the first reference edge. (phase model settling run at tt)
+
+22. Time steps of the phase model
+---------------------------------
+
+The first phase-model deck took 219 time steps a reference period. Every
+change of a trrandom source is a breakpoint that restarts the step from about
+1 fs, and a step that ends inside a bounded-step window is rejected and
+restarts small. Both noise sources now change once a reference period, the
+TDC window is 50 ps wide, and the reference is a smooth step inside the model
+rather than a pulse source, which gives about 76 steps a period without
+noise. (phase model runs at tt)
+
+23. Calibration from an inaccurate fine code
+--------------------------------------------
+
+The fine code was frozen for CALIBRATE from the integral of the bang-bang
+loop, which sat 8 to 13 codes off. CALIBRATE absorbed that frequency error as
+5 to 10 ps of injection offset and TRACK lost lock. The fine code is now frozen
+at its mean over the last two lock-detector windows, and ACQUIRE steps its
+bang-bang gains down in three gears (Kp 16, 4 and 1 codes, Ki 1/4, 1/16 and
+1/64), because a fixed Kp of 4 codes wandered over about 25 codes for about
+1000 cycles. (logic bench, reference-rate phase model)
+
+24. Lock detector on a slewing loop
+-----------------------------------
+
+A detector window could hold a balanced count of early and late decisions
+while the loop slewed through its edge. The detector now also needs at least
+8 sign changes in the window. (logic bench, reference-rate phase model)
+
+25. Period scan from a stale base code
+--------------------------------------
+
+The base delay code of the period scan was stored by a non-blocking assignment
+in the cycle that started the scan, so the first jump came from the old code,
+pulled the ring a whole period off, and the period measurement went wrong,
+which left a fast-corner start in cal_fail. The base is now stored before the
+scan starts. A jump near half a period also let the ring return slowly and
+slip a cycle, so the return now waits again, up to three times, while the
+decisions at the calibrated code are all of one sign. (logic bench, fast-corner
+delay steps)
+
+26. Carry at an unmeasured ratio
+--------------------------------
+
+With the nominal coarse-to-fine ratio of 48 against a true 54.6, a carry left
+a 2.7 ps step, two unlocked detector windows followed, and the loop fell back
+to ACQUIRE again and again. Lock is now declared lost after four unlocked
+windows or a count slip. (logic bench, temperature ramp case)
+
+27. Sequence after a write of N
+-------------------------------
+
+The preset start of the calibration search was kept after a write of N, which
+set cal_fail after the change (the case of review finding DR7). The preset
+search now applies to forced starts only. A CONTROL write that cleared start
+also went to BAND before RESET, so a stop now has priority, and a forced
+TRACK left at once because the count check compared against a stale mark
+during the preset burst, so the check now waits 15 cycles. (logic bench and
+RTL sequence tests)
+
+28. Trim wander at the slow-corner step
+---------------------------------------
+
+With a fine delay step of 2 ps and the fine delay code stepping after 4
+agreeing skips, the background trim wandered to 5.6 ps over a long TRACK with
+dither and noise. The code now steps after 8 agreeing skips, which gives a
+worst offset of 2.95 ps in the same case and a largest trim slew of one code
+in 960 reference cycles. (logic bench, long TRACK case)
