@@ -102,18 +102,13 @@ tran $&tstep_max $&tstop 0 $&tstep_max uic
 * The run with injection off for the free-running ring ends before tarm.
 if $&tarm < $&tstop
 
-  * First reference edge at ref_d on the next divided edge after tfirst,
-  * from the divider's own period, because the ring may still be a few
-  * percent away from N times the reference
+  * first reference edge at ref_d on the next divided edge after tfirst
   meas tran probe_source when v(probe_s)=$&half rise=1
   meas tran probe_buffer when v(probe_d)=$&half rise=1
   meas tran div_last when v(xchip.div)=$&half rise=last
-  let early = div_last - $&tref / 4
-  meas tran div_before when v(xchip.div)=$&half rise=last to=$&early
-  let div_period = div_last - div_before
   let first = div_last
   while first < $&tfirst
-    let first = first + div_period
+    let first = first + $&tref
   end
   let start = first - (probe_buffer - probe_source) - $&tedge / 2
   alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
@@ -121,8 +116,6 @@ if $&tarm < $&tstop
   let first_ns = first * 1e9
   echo ref_first_ns = $&first_ns
   echo probe_delay_ps = $&probe_delay_ps
-  let div_period_ns = div_period * 1e9
-  echo div_period_ns = $&div_period_ns
 
   * Phase kicks of alternating sign, each a quarter period after the edge
   * before it, while the reference is high

@@ -287,7 +287,7 @@ set tstop [expr {$start_time + ($cycles + 1.6) * $tref}]
 step transistor {
     lassign [transistor_run loop $presets $tstop [expr {$start_time - 2e-9}]] dir run
 }
-runlib::require $run {power_mw ref_first_ns probe_delay_ps div_period_ns kick_ns} "transistor run"
+runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns} "transistor run"
 set aligned_hz [free_ring_hz $dir [expr {[dict get $run ref_first_ns] * 1e-9}]]
 
 proc edge_file {dir wave file direction} {
@@ -336,8 +336,7 @@ runlib::emit [dict create \
     preset_coarse $coarse preset_delay_fine $delay_fine \
     free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]] \
     aligned_ring_ghz [format %.5f [expr {$aligned_hz / 1e9}]] \
-    ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps] \
-    start_div_period_ns [dict get $run div_period_ns]]
+    ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps]]
 puts "settle_lock = [dict get $settle lock]"
 puts "settle_initial_error_ps = $settle_error"
 puts "settle_div_spread_ps = [dict get $settle lock_div_spread_ps]"
