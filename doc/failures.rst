@@ -300,3 +300,28 @@ agreeing skips, the background trim wandered to 5.6 ps over a long TRACK with
 dither and noise. The code now steps after 8 agreeing skips, which gives a
 worst offset of 2.95 ps in the same case and a largest trim slew of one code
 in 960 reference cycles. (logic bench, long TRACK case)
+
+29. Divided edge of the transistor run off ref_d
+------------------------------------------------
+
+With the transistor run started from the settling run's codes and its first
+reference edge placed on a divided edge, the divided edge settled 40 ps before
+ref_d with a spread of 4.4 ps and no count error, so every decision was early
+and the fine code walked down by about one code in four cycles. The injection
+sets the ring's phase at the delay code that the model chose, and no trim acts
+on transistors, so the model's path-delay error shows as offset. The lock
+measurement now needs the mean divided edge within 10 ps of ref_d, which gives
+lock = 0 for this run. The last steps of the fine delay search must run on
+transistors. (loop bench at tt, transistor run, schematic)
+
+30. Ring and divider start-up in the whole IP
+---------------------------------------------
+
+In the whole IP started from a supply ramp, the free-running ring read 3.39,
+2.99 and 3.11 GHz in 2 ns windows between 14 and 32 ns at one code, and the
+divider gave its first rising edge only at about 30 ns. A 4 ns window before
+the first reference edge therefore sets the fine code only to within several
+codes, and at most one divided edge exists to place the first reference edge
+on. The cause in the ring is the bias still settling. The divider's late start
+is not explained yet. (loop bench at tt, free-running and transistor runs,
+schematic)
