@@ -75,16 +75,28 @@ proc read_table {path} {
             set previous $value
         }
     }
+    return $bands
+}
+
+# Bands not above the band below at fine code 0 or 2047. A band bank out of
+# order is a design fault, so it is counted as a figure and the table is
+# still read, because the band search and the model must show what it does.
+proc band_order_errors {bands} {
+    upvar freq freq
+    set errors 0
     for {set i 1} {$i < [llength $bands]} {incr i} {
         set below [lindex $bands $i-1]
         set band  [lindex $bands $i]
-        foreach code {0 2047} {
-            if {$freq($band,$code) <= $freq($below,$code)} {
-                fail "$path: band $band is not above band $below at fine code $code"
-            }
+        if {$freq($band,0) <= $freq($below,0) || $freq($band,2047) <= $freq($below,2047)} {
+            incr errors
         }
     }
-    return $bands
+    return $errors
+}
+
+proc extreme {bands code which} {
+    upvar freq freq
+    return [tcl::mathfunc::$which {*}[lmap band $bands {set freq($band,$code)}]]
 }
 
 proc codes {band} {
@@ -221,8 +233,6 @@ if {[llength $argv] == 3} {
 }
 
 set bands [read_table $path]
-set lowest  [lindex $bands 0]
-set highest [lindex $bands end]
 
 # The loop model fits its ring law through codes 0, 1024 and 2047 of every
 # band, so a full table must hold the middle code as well.
@@ -236,8 +246,9 @@ if {$target ne ""} {
         }
     }
     set figures [list \
-        osc_fmin_ghz       [format %.4f [expr {$freq($lowest,0) / 1e9}]] \
-        osc_fmax_ghz       [format %.4f [expr {$freq($highest,2047) / 1e9}]] \
+        osc_fmin_ghz       [format %.4f [expr {[extreme $bands 0 min] / 1e9}]] \
+        osc_fmax_ghz       [format %.4f [expr {[extreme $bands 2047 max] / 1e9}]] \
+        osc_band_order_errors [band_order_errors $bands] \
         osc_cover_bands    [cover_bands $bands 2.0e9 3.0e9] \
         osc_band_step_pct  [format %.3f [band_step $bands 2.0e9 3.0e9]] \
         osc_fine_step_ppm  [format %.2f [fine_step $bands]] \

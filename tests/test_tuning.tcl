@@ -118,9 +118,13 @@ test tuning-nonmonotonic-fine {a band that falls with the fine code fails} -body
     tuning tuning_nonmono.txt
 } -returnCodes error -match glob -result {*does not rise with the fine code*}
 
-test tuning-nonmonotonic-band {a band below the one before it fails} -body {
-    tuning tuning_bandorder.txt
-} -returnCodes error -match glob -result {*is not above band*}
+test tuning-band-order {a band below the one before it is counted} -body {
+    list [figure tuning_bandorder.txt osc_band_order_errors] [figure tuning_step4.txt osc_band_order_errors]
+} -result {1 0}
+
+test tuning-band-order-ends {range ends are the extremes of every band, not the end bands} -body {
+    list [figure tuning_bandorder.txt osc_fmin_ghz] [figure tuning_bandorder.txt osc_fmax_ghz]
+} -result {1.9500 2.6000}
 
 test tuning-duplicate {a code given twice fails} -body {
     tuning tuning_duplicate.txt

@@ -137,10 +137,12 @@ write_table tuning_nocode.txt {
     {0 0 2.0e9} {0 2047 2.2e9}
     {1 0 2.1e9} {1 1024 2.2e9}
 }
+# band 2 below band 1, band 1 the highest and band 2 the lowest
 write_table tuning_bandorder.txt {
-    {0 0 2.0e9} {0 2047 2.3e9}
-    {1 0 2.1e9} {1 2047 2.4e9}
-    {2 0 2.05e9} {2 2047 2.5e9}
+    {0 0 2.0e9}  {0 1024 2.15e9} {0 2047 2.3e9}
+    {1 0 2.3e9}  {1 1024 2.45e9} {1 2047 2.6e9}
+    {2 0 1.95e9} {2 1024 2.15e9} {2 2047 2.35e9}
+    {3 0 2.2e9}  {3 1024 2.35e9} {3 1025 2.35025e9} {3 2047 2.5e9}
 }
 write_table tuning_nopair.txt [bands 1.8e9 [repeat 0.04 15] 0.10]
 set rows [lmap row [bands 1.8e9 [repeat 0.04 15] 0.10] {
