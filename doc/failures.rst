@@ -325,3 +325,27 @@ codes, and at most one divided edge exists to place the first reference edge
 on. The cause in the ring is the bias still settling. The divider's late start
 is not explained yet. (loop bench at tt, free-running and transistor runs,
 schematic)
+
+31. Delay-line bench time and fine-step noise
+---------------------------------------------
+
+The first delay-line bench took 15.6 to 20.4 CPU minutes a corner, because it
+ran 104 whole-line cycles and the inverter chains need trtol=2 (with the
+default, the delay at code 30 read 243 ps long at tt). Its fine steps also
+carried about 0.3 ps of interpolation noise, so it read 1.32 ps at tt and
+1.99 ps at ss where a 5 ps time step on the fine stage reads 1.05 and 1.63 ps
+on the same circuit. The fine stage is now its own subcircuit, swept over its
+64 codes with the kit mux in front and the pulse generator behind, and the
+whole line runs one cycle a coarse code plus the worst code changes. The bench
+still takes 5.5 to 6.1 CPU minutes a corner. (delay-line bench at tt, ss and
+ff, old and new circuit, schematic)
+
+32. Fine range of the delay line at ff
+--------------------------------------
+
+The fine range was 1.17 coarse steps at ff, short of 1.25, because the coarse
+step from 30 to 31 is the largest (33.4 ps against a mean of 26.1 ps). The tap
+delays move by about 9 ps with the mux select bits, because a selected mux
+input loads its tap more than an idle one. The fine MIM unit is now 1.22 um
+square, which gives 1.33 coarse steps at ff and a largest fine step of 1.86 ps
+at ss. (delay-line bench at tt, ss and ff, schematic)
