@@ -103,7 +103,6 @@ let fmid   = vector(32)*0
 let fhigh  = vector(32)*0
 let bad    = 0
 let ncode  = 2048
-let npulse = 8
 let ncarry = 10
 compose ccode values 0 127 128 1024 1919 1920 2039 2040 2046 2047
 let cfreq  = vector(ncarry)*0
@@ -112,9 +111,15 @@ let cstop  = 3.0e-9
 let gain   = 0
 let power  = 0
 let beta   = -1
-let phase  = vector(npulse)*0
-let shift  = vector(npulse)*0
-let tfreev = 0
+let asymmetry = 0
+let nfast  = 8
+let nslow  = 2
+let npulse = nfast + nslow + 3
+let tpulse = vector(4)*0
+let middle = vector(4)*0
+let period = vector(4)*0
+let before = vector(4)*0
+let shift  = vector(4)*0
 let target = vector(3)
 let target[0] = 3.0e9
 let target[1] = 2.5e9
@@ -385,33 +390,47 @@ end
 * ------------------------------------------------------------------------------
 * Injection strength and power at the 3.0 GHz preset
 * ------------------------------------------------------------------------------
-* After a kick and a free-running stretch, eight single pulses arrive. Each
-* pulse moves the later edges by s at a phase phi after the last edge before
-* it. The stable point is where s rises through zero, and beta is the slope
-* of s between the two samples on either side of it. Pulse j comes 7 + j/8
-* periods after the one before, so the phases land an eighth of a period
-* apart both for a weak pulse (phases add up) and for one that resets the
-* phase (beta near 1, as at ff). A fixed spacing lands every pulse of a
-* resetting ring at the same phase.
+* The ring at the preset codes is locked by pulses three periods of 3.0 GHz
+* apart, then five pulses come seven periods apart: two more settling
+* pulses, the reference pulse, one pulse dstep late and one dstep early.
+* Between two of these the ring runs free, and the mean of seven crossings
+* from its first rising edge after recovery gives its phase. Taken forward
+* to the next pulse it is the phase before that pulse (e), and the shift s
+* of a pulse is the change of the phase across it. Near the locked point
+* s = c - beta e, so each displaced pulse gives beta against the reference
+* pulse. The five pulses share one spacing, so every window has the same
+* geometry and an error in the period drops out of the differences.
+*
+* Pulses seven periods apart settle too slowly from the phase that the
+* kick leaves. At ss the ring was still 5 ps off the locked point after six
+* of them (injection run of the ring bench alone at ss, schematic), so
+* the close train does most of the settling.
 let rest = pfine[0]
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let level = vddv*(rest - 2*floor(rest/2))
   let rest = floor(rest/2)
   alter vf$bit pwl = [ 0 $&level 1 $&level ]
 end
-let tper = 1/target[0]
-let tfirst = 3.5e-9
-set pwp = ( 0 0 )
-set pwn = ( 0 $&vddv )
-let tnext = tfirst
-let j = -1
+let tper     = 1/target[0]
+let close    = 3*tper
+let spacing  = 7*tper
+let tfirst   = 1.5e-9
+let trecover = 1.0e-9
+let dstep    = 5e-12
+let offset   = vector(npulse)*0
+let offset[npulse-2] = dstep
+let offset[npulse-1] = -dstep
+let tnominal = vector(npulse + 1)*0
+let j = 0
+while j le npulse
+  let tnominal[j] = tfirst + close*min(j, nfast) + spacing*max(j - nfast, 0)
+  let j = j + 1
+end
+set pwp = ( 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 )
+set pwn = ( 0 $&vddv $&kick $&vddv $&k2 0 $&k3 0 $&k4 $&vddv )
+let j = 0
 while j lt npulse
-  if j lt 0
-    let t1 = kick
-  else
-    let tnext = tnext + (7 + j/8)*tper*(j gt 0)
-    let t1 = tnext
-  end
+  let t1 = tnominal[j] + offset[j]
   let t2 = t1 + 30e-12
   let t3 = t2 + 80e-12
   let t4 = t3 + 30e-12
@@ -421,84 +440,95 @@ while j lt npulse
 end
 alter vinjp pwl = [ $pwp 1 0 ]
 alter vinjn pwl = [ $pwn 1 $&vddv ]
-let tstop = tnext + 1.7e-9
-option reltol=0.003
+let tstop = tnominal[npulse]
 tran 10p $&tstop
-option reltol=0.001
 
-* free-running period and ring power before the first pulse
-let ta = -1
-let tb = -1
-meas tran ta when v(op)=v(on) rise=1 from=2.2n > /dev/null
-meas tran tb when v(op)=v(on) rise=2 from=2.2n > /dev/null
-let cycles = floor((tfirst - 0.1e-9 - ta)/(tb - ta))
-let rises = cycles + 1
-let tc = -1
-meas tran tc when v(op)=v(on) rise=$&rises from=2.2n > /dev/null
-let tfree = (tc - ta)/cycles
+* ring power, locked, between the last settling pulse and the reference pulse
+let first = nfast + nslow - 1
+let ta = tnominal[first] + trecover
+let tb = tnominal[first+1]
 let icc = 0
 let idd = 0
-meas tran icc avg i(vccr) from=2.2n to=3.4n > /dev/null
-meas tran idd avg i(vddr) from=2.2n to=3.4n > /dev/null
+meas tran icc avg i(vccr) from=$&ta to=$&tb > /dev/null
+meas tran idd avg i(vddr) from=$&ta to=$&tb > /dev/null
 let power[0] = -(icc*vccv + idd*vddv)*1e3
 
+* pulse times and the free-running windows after them
 let half = vddv/2
-let j = 0
+let j = first
 while j lt npulse
   let rises = j + 2
   let tinj = -1
   meas tran tinj when v(inj_p)=$&half rise=$&rises > /dev/null
-  let from1 = tinj - 1.2*tfree
-  let from2 = tinj + 1.2e-9
-  let tbefore = -1
-  let tafter = -1
-  meas tran tbefore when v(op)=v(on) rise=1 from=$&from1 > /dev/null
-  meas tran tafter when v(op)=v(on) rise=1 from=$&from2 > /dev/null
-  let n = floor((tafter - tbefore)/tfree + 0.5)
-  let shift[j] = tafter - tbefore - n*tfree
-  let ph = tinj - tbefore
-  if ph ge tfree
-    let ph = ph - tfree
+  let wfrom = tinj + trecover
+  let wstop = tnominal[j+1]
+  if j lt npulse - 1
+    let wstop = wstop + offset[j+1]
   end
-  let phase[j] = ph
-  let tfreev[0] = tfree
+  let index = j - first
+  let tpulse[index] = tinj
+  let ta = -1
+  meas tran ta when v(op)=v(on) rise=1 from=$&wfrom > /dev/null
+  let tfrom = ta - tper/4
+  let tsum = 0
+  let tlast = wfrom
+  foreach count 1 2 3 4 5 6 7
+    let tc = -1
+    meas tran tc when v(op)=v(on) cross=$count from=$&tfrom > /dev/null
+    if tc le tlast or tc ge wstop
+      let bad[0] = bad + 1
+    end
+    let tsum = tsum + tc
+    let tlast = tc
+  end
+  if tinj le 0 or ta le wfrom
+    let bad[0] = bad + 1
+  end
+  let middle[index] = tsum/7
+  let period[index] = (tlast - ta)/3
   let j = j + 1
 end
 destroy
+if bad gt 0
+  echo "Error: $&bad missing pulses or ring crossings in the injection windows, beta not measured"
+  quit
+end
+let tfree = mean(period)
 
-* sort by phase
-let i = 0
-while i lt npulse - 1
-  let j = 0
-  while j lt npulse - 1 - i
-    if phase[j] gt phase[j+1]
-      let swap = phase[j]
-      let phase[j] = phase[j+1]
-      let phase[j+1] = swap
-      let swap = shift[j]
-      let shift[j] = shift[j+1]
-      let shift[j+1] = swap
-    end
-    let j = j + 1
-  end
-  let i = i + 1
+* phase before and shift of the reference pulse and the displaced pulses
+let index = 1
+while index lt 4
+  let ahead = middle[index-1] - tpulse[index]
+  let before[index] = ahead - tfree*floor(ahead/tfree + 0.5)
+  let span = middle[index] - middle[index-1]
+  let shift[index] = span - tfree*floor(span/tfree + 0.5)
+  let index = index + 1
+end
+echo "injection pulses: time, ring edge before it and shift in s"
+print tpulse before shift
+
+* Locked, every pulse takes out what the ring gains on the train in one
+* spacing. A reference shift far from that means the ring has not locked.
+let drift = spacing - tfree*floor(spacing/tfree + 0.5)
+let sref = shift[1]
+if abs(sref - drift) gt dstep
+  echo "Error: reference pulse shifted the ring by $&sref s against $&drift s when locked"
+  quit
 end
 
-* rising zero crossing, the last sample wraps round to the first
-let j = 0
-while j lt npulse
-  let k = j + 1
-  let pk = phase[0] + tfreev
-  if k lt npulse
-    let pk = phase[k]
-  else
-    let k = 0
-  end
-  if shift[j] lt 0 and shift[k] ge 0
-    let beta[0] = (shift[k] - shift[j])/(pk - phase[j])
-  end
-  let j = j + 1
+let late  = before[2] - before[1]
+let early = before[3] - before[1]
+let late  = late - tfree*floor(late/tfree + 0.5)
+let early = early - tfree*floor(early/tfree + 0.5)
+if late ge -dstep/2 or early le dstep/2
+  echo "Error: displaced pulses moved the ring edge by $&late and $&early s, beta not measured"
+  quit
 end
+let betalate  = -(shift[2] - shift[1])/late
+let betaearly = -(shift[3] - shift[1])/early
+let beta[0] = (betalate + betaearly)/2
+let asymmetry[0] = 100*abs(betalate - betaearly)/abs(beta)
+echo "beta from the late pulse $&betalate, from the early pulse $&betaearly"
 
 * ------------------------------------------------------------------------------
 * Results
@@ -557,10 +587,13 @@ let x = pfine[2]
 echo "osc_fine_2g0 = $&x"
 echo "osc_fine_gain_ppm = $&gain"
 echo "osc_power_mw = $&power"
-if beta gt 0
+if beta gt 0 and beta lt 2
   echo "osc_beta = $&beta"
 else
-  echo "error: no rising zero crossing of the injection shift, beta not measured"
+  echo "Error: osc_beta $&beta is outside 0 to 2"
+end
+if asymmetry gt 20
+  echo "osc_beta_asymmetry_pct = $&asymmetry"
 end
 quit
 .endc

@@ -10,7 +10,7 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
   electrical freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, error, vss;
 
   // Phases in cycles, each held as its deviation from a nominal ramp
-  electrical phi, psi, hold;
+  electrical phi, psi, hold, held;
 
   // ---------------------------------------------------------------------------
   // Reference and start
@@ -23,7 +23,7 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
   // ---------------------------------------------------------------------------
   // Fitted blocks
   // ---------------------------------------------------------------------------
-  parameter real beta          = 0.7   from [0:0.99];
+  parameter real beta          = 0.7   from (0:2);
   parameter real div_delay_ps  = 200.0 from [0:inf);
   parameter real duty_n16      = 0.5   from (0:1);
   parameter real duty_n20      = 0.4   from (0:1);
@@ -35,8 +35,10 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
   // Windows and levels
   // ---------------------------------------------------------------------------
   parameter real inj_width_ps    = 40.0  from (0:inf);
+  parameter real track_width_ps  = 20.0  from (0:inf);
   parameter real sample_width_ps = 50.0  from (0:inf);
   parameter real inj_steps       = 6.0   from [4:inf);
+  parameter real track_steps     = 8.0   from [4:inf);
   parameter real sample_steps    = 6.0   from [4:inf);
   parameter real land_ps         = 0.05  from (0:inf);
   parameter real vdd             = 1.2   from (0:inf);
@@ -44,11 +46,12 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
   parameter real edge_gain       = 700.0 from (0:inf);
   parameter real tdc_gain        = 1e5   from (0:inf);
   parameter real hold_rate       = 8.0   from (0:inf);
+  parameter real track_rate      = 20.0  from (0:inf);
 
   real tref, now, k, ref_time, p, n, duty, f, fnom, select20, select24;
-  real phase, divided, divided_tdc, sampled, wrapped, lambda;
+  real phase, divided, divided_tdc, sampled, wrapped, lead;
   real inj_start, inj_stop, sample_start, sample_stop;
-  real gate_inj, gate_sample, pull, target, enable;
+  real gate_inj, gate_sample, gate_track, pull, target, enable;
   real next, distance, bound, running;
 
   analog begin
@@ -79,12 +82,13 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
     // -------------------------------------------------------------------------
     // Injection pull
     // -------------------------------------------------------------------------
-    // e = phi(t) - f (t - t_inj) is the ring phase at the injection edge, and
-    // de/dt = -lambda g(t) wrap(e) with the integral of g equal to one leaves
-    // (1 - beta) e after the pulse, for any error within half a cycle.
+    // e = phi(t) - f (t - t_inj) is the ring phase at the injection edge. It
+    // is held on node held during a window just before the injection, and
+    // de/dt = -beta g(t) held with the integral of g equal to one leaves
+    // (1 - beta) e after the pulse. The pull is linear in the held error, so
+    // a beta above one overshoots the edge as the ring does.
     inj_start = 1e-9 * V(delay, vss);
     inj_stop  = inj_start + inj_width_ps * 1e-12;
-    lambda    = -ln(1 - beta);
     enable    = min(max(V(inj_en, vss) / vdd, 0.0), 1.0);
     if (p >= inj_start && p < inj_stop && k >= 0)
       gate_inj = (1 - cos(2 * `M_PI * (p - inj_start) / (inj_stop - inj_start))) / (inj_stop - inj_start);
@@ -92,7 +96,21 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
       gate_inj = 0.0;
     wrapped = atan2(sin(2 * `M_PI * (phase - f * (p - inj_start))),
                     cos(2 * `M_PI * (phase - f * (p - inj_start)))) / (2 * `M_PI);
-    pull = -lambda * gate_inj * enable * wrapped;
+
+    // Time to the injection, wrapped into half a reference period either
+    // side, so that the track window may start in the period before.
+    lead = inj_start - p;
+    if (lead > 0.5 * tref)
+      lead = lead - tref;
+    if (lead < -0.5 * tref)
+      lead = lead + tref;
+    if (lead > 0 && lead <= track_width_ps * 1e-12)
+      gate_track = (1 - cos(2 * `M_PI * lead / (track_width_ps * 1e-12))) / (track_width_ps * 1e-12);
+    else
+      gate_track = 0.0;
+    I(held) <+ ddt(V(held)) + track_rate * gate_track * (V(held) - wrapped);
+    I(held) <+ 1e-15 * V(held);
+    pull = -beta * gate_inj * enable * V(held);
 
     // -------------------------------------------------------------------------
     // Ring and divider
@@ -145,12 +163,16 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
     // within land_ps.
     if (k >= 0 && p >= inj_start && p < inj_stop)
       bound = (inj_stop - inj_start) / inj_steps;
+    else if (lead > 0 && lead <= track_width_ps * 1e-12)
+      bound = min(track_width_ps * 1e-12 / track_steps, lead + land_ps * 1e-12);
     else if (k >= 0 && p >= sample_start && p < sample_stop)
       bound = (sample_stop - sample_start) / sample_steps;
     else begin
       next = tref - p;
       if (k < 0)
         next = tref0 - now;
+      if (lead > track_width_ps * 1e-12 && lead - track_width_ps * 1e-12 < next)
+        next = lead - track_width_ps * 1e-12;
       if (inj_start > p && inj_start - p < next)
         next = inj_start - p;
       if (sample_start > p && sample_start - p < next)

@@ -294,12 +294,13 @@ set coarse [readDelays [file join $blocks dcdl dcdl_coarse.txt] $coarseCount]
 set fine   [readDelays [file join $blocks dcdl dcdl_fine.txt] $delayCount]
 set figures [readFigures $figuresPath]
 
-# A measured beta of one or more would take the ring past the injection edge,
-# which the pull of the model cannot represent, so it is held at 0.99.
+# A beta above one takes the ring past the injection edge, which the model
+# follows. At two or more the locked ring would be unstable, so such a
+# figure is a failed measurement and is never clamped into range.
 set beta [figure $figures osc_beta]
-if {$beta <= 0 || $beta >= 1.5} { fail "osc_beta $beta is outside 0 to 1.5" }
-set clamped [expr {$beta > 0.99}]
-set beta [expr {min($beta, 0.99)}]
+if {!($beta > 0 && $beta < 2)} {
+    fail "osc_beta $beta is outside 0 to 2, the range of a stable injection-locked ring"
+}
 
 set pulse    [figure $figures pulse_delay_ps]
 set divider  [figure $figures div_delay_ps]
@@ -333,7 +334,6 @@ set scalars [list \
 writeParams $output $corner $scalars $grid $table $coarse $fine
 
 puts [format "model_beta = %.4f" $beta]
-puts "model_beta_clamped = $clamped"
 puts [format "model_pulse_delay_ps = %.3f" $pulse]
 puts [format "model_div_delay_ps = %.3f" $divider]
 puts [format "model_tdc_offset_ps = %.3f" $fitted(tdc_nominal_offset_ps)]

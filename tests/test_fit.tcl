@@ -71,6 +71,11 @@ test fit-beta {beta comes from the ring bench} -body {
     dict get [params] ring_beta
 } -result 0.6
 
+test fit-beta-overshoot {a beta above one is taken as measured, not clamped} -body {
+    set figures [fit fit_beta_overshoot]
+    list [dict get [params] ring_beta] [dict get $figures model_beta]
+} -result {1.2 1.2000}
+
 test fit-delay-sign {fine delay steps rise from code 0} -body {
     fit fit_ok
     set table [dict get [params] dcdl_fine_ps]
@@ -115,6 +120,16 @@ test fit-defaults {missing duties and TDC figures take the defaults, and are cou
 test fit-no-ring {a missing ring table fails} -body { fails fit_no_ring } -result 1
 test fit-no-beta {a missing beta fails} -body { fails fit_no_beta } -result 1
 test fit-beta-garbled {a beta that is not a number fails} -body { fails fit_beta_garbled } -result 1
+test fit-beta-two {a beta of two fails} -body { fails fit_beta_two } -result 1
+test fit-beta-high {a beta above two fails} -body { fails fit_beta_high } -result 1
+test fit-beta-zero {a beta of zero fails} -body { fails fit_beta_zero } -result 1
+test fit-beta-negative {a negative beta fails} -body { fails fit_beta_negative } -result 1
+test fit-beta-message {a beta out of range names the range and is not clamped} -body {
+    set folder [file join $::cases fit_beta_high]
+    catch {exec tclsh $::script --blocks $folder --figures [file join $folder block_figures.txt] \
+        --out $::output 2>@1} message
+    string match "*osc_beta 2.305 is outside 0 to 2*" $message
+} -result 1
 test fit-ring-scale {a ring table in GHz instead of Hz fails} -body { fails fit_ring_ghz } -result 1
 test fit-ring-band {a ring table without band 31 fails} -body { fails fit_ring_band_missing } -result 1
 test fit-ring-garbled {a garbled ring line fails} -body { fails fit_ring_garbled } -result 1

@@ -23,7 +23,8 @@ exec tclsh [file join $root scripts fit.tcl] --blocks [file join $cases fit_ok] 
 # smallest Ki in GAIN, trim and loop gain measurement off in TRIM. The
 # fine preset is written one below the code wanted, because the filter
 # starts a preset in the middle of its code and the code reads one higher.
-proc run {name control phase length {extra {}}} {
+# A beta given last replaces the fitted one in the run's parameter file.
+proc run {name control phase length {extra {}} {beta {}}} {
     global work root
     set dir [file join $work $name]
     file mkdir $dir
@@ -40,6 +41,18 @@ proc run {name control phase length {extra {}}} {
         close $out
     }
     file copy [file join $work model_params.spice] $dir
+    if {$beta ne ""} {
+        set path [file join $dir model_params.spice]
+        set in [open $path r]
+        set text [read $in]
+        close $in
+        if {![regsub -line {^\.param\s+ring_beta\s*=.*$} $text ".param ring_beta = $beta" text]} {
+            error "no ring_beta in $path"
+        }
+        set out [open $path w]
+        puts -nonewline $out $text
+        close $out
+    }
     file link -symbolic [file join $dir build] [file join $work build]
     set here [pwd]
     cd $dir
@@ -84,6 +97,17 @@ test model-phase-start {the divided edge starts 30 ps after the decision point} 
 test model-pull {each injection leaves 1 - beta of the error, 30 to 12 to 4.8 ps} -body {
     lrange [errors [file join $work pull]] 1 3
 } -result {15 8 5}
+
+# The same 30 ps error at other strengths. At 0.5 one injection halves it,
+# and at 1.2 the edge overshoots to 6 ps on the other side and comes back at
+# 1.2 ps, so a pull of the wrong sign or twice the size cannot pass.
+test model-pull-half {beta 0.5 leaves 15 ps of 30 ps} -body {
+    lindex [errors [run half 0xce 30 0.04 {} 0.5]] 1
+} -result 18
+
+test model-pull-overshoot {beta 1.2 leaves -6 ps of 30 ps, then 1.2 ps} -body {
+    lrange [errors [run overshoot 0xce 30 0.04 {} 1.2]] 1 2
+} -result {-3 4}
 
 test model-no-pull {without injection the error stays} -body {
     lrange [errors [run free 0xca 30 0.04]] 0 3
