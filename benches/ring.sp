@@ -112,7 +112,7 @@ let gain   = 0
 let power  = 0
 let beta   = -1
 let asymmetry = 0
-let nfast  = 8
+let nfast  = 6
 let nslow  = 2
 let npulse = nfast + nslow + 3
 let tpulse = vector(4)*0
@@ -391,9 +391,9 @@ end
 * Injection strength and power at the 3.0 GHz preset
 * ------------------------------------------------------------------------------
 * The ring at the preset codes is locked by pulses three periods of 3.0 GHz
-* apart, then five pulses come seven periods apart: two more settling
+* apart, then five pulses come six periods apart: two more settling
 * pulses, the reference pulse, one pulse dstep late and one dstep early.
-* Between two of these the ring runs free, and the mean of seven crossings
+* Between two of these the ring runs free, and the mean of five crossings
 * from its first rising edge after recovery gives its phase. Taken forward
 * to the next pulse it is the phase before that pulse (e), and the shift s
 * of a pulse is the change of the phase across it. Near the locked point
@@ -401,10 +401,10 @@ end
 * pulse. The five pulses share one spacing, so every window has the same
 * geometry and an error in the period drops out of the differences.
 *
-* Pulses seven periods apart settle too slowly from the phase that the
-* kick leaves. At ss the ring was still 5 ps off the locked point after six
-* of them (injection run of the ring bench alone at ss, schematic), so
-* the close train does most of the settling.
+* The kick leaves the ring far from the locked point, and pulses seven
+* periods apart still left it 5 ps off after six pulses (injection run of
+* the ring bench alone at ss, schematic), so a close train does most of the
+* settling. The recovery time and five crossings fill the six periods.
 let rest = pfine[0]
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let level = vddv*(rest - 2*floor(rest/2))
@@ -413,9 +413,9 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10
 end
 let tper     = 1/target[0]
 let close    = 3*tper
-let spacing  = 7*tper
-let tfirst   = 1.5e-9
-let trecover = 1.0e-9
+let spacing  = 6*tper
+let tfirst   = 1.0e-9
+let trecover = 0.9e-9
 let dstep    = 5e-12
 let offset   = vector(npulse)*0
 let offset[npulse-2] = dstep
@@ -472,7 +472,7 @@ while j lt npulse
   let tfrom = ta - tper/4
   let tsum = 0
   let tlast = wfrom
-  foreach count 1 2 3 4 5 6 7
+  foreach count 1 2 3 4 5
     let tc = -1
     meas tran tc when v(op)=v(on) cross=$count from=$&tfrom > /dev/null
     if tc le tlast or tc ge wstop
@@ -484,8 +484,8 @@ while j lt npulse
   if tinj le 0 or ta le wfrom
     let bad[0] = bad + 1
   end
-  let middle[index] = tsum/7
-  let period[index] = (tlast - ta)/3
+  let middle[index] = tsum/5
+  let period[index] = (tlast - ta)/2
   let j = j + 1
 end
 destroy

@@ -71,11 +71,12 @@ proc column {path index} {
     return $values
 }
 
-# divided edge against the reference edge of each period, in whole ps
-proc errors {dir} {
+# divided edge against the reference edge of each period, in whole ps or
+# to the number of decimals given
+proc errors {dir {digits 0}} {
     lmap reference [column [file join $dir ref_edges.txt] 0] divided [column [file join $dir div_edges.txt] 0] {
         if {$divided eq ""} break
-        format %.0f [expr {($divided - $reference) * 1e12}]
+        format %.${digits}f [expr {($divided - $reference) * 1e12}]
     }
 }
 
@@ -126,6 +127,21 @@ test model-table-override {a delay table given after the fit replaces the fitted
     lindex [errors [run override 0xce 30 0.1 {"vextra extra_ps 0 pwl(0 0 1 0)"
         ".func dcdl_fine_ps(c) {pwl(c, 0, 20, 63, 114.5)}"}]] end
 } -result 23
+
+# The settled edge of both runs above lies 0.5 ps after a whole ps, because
+# the preset leaves the ring slightly off 3.0 GHz, so the move is read
+# against a run without extra delay to a tenth of a ps.
+test model-extra-shift {20 ps of extra path delay moves the settled edge by 20.0 ps} -body {
+    set plain [lindex [errors [run plain 0xce 30 0.1] 2] end]
+    set extra [lindex [errors [file join $work extra] 2] end]
+    format %.1f [expr {$extra - $plain}]
+} -result 20.0
+
+test model-table-shift {a fine table 20 ps longer moves the settled edge by 20.0 ps} -body {
+    set plain [lindex [errors [file join $work plain] 2] end]
+    set override [lindex [errors [file join $work override] 2] end]
+    format %.1f [expr {$override - $plain}]
+} -result 20.0
 
 # ------------------------------------------------------------------------------
 # Divider ratio and duty
