@@ -295,8 +295,8 @@ set fine   [readDelays [file join $blocks dcdl dcdl_fine.txt] $delayCount]
 set figures [readFigures $figuresPath]
 
 # A beta above one takes the ring past the injection edge, which the model
-# follows. At two or more the locked ring would be unstable, so such a
-# figure is a failed measurement and is never clamped into range.
+# follows. At two or more the locked ring is unstable, so such a figure is a
+# failed measurement and fails the fit rather than being clamped.
 set beta [figure $figures osc_beta]
 if {!($beta > 0 && $beta < 2)} {
     fail "osc_beta $beta is outside 0 to 2, the range of a stable injection-locked ring"
