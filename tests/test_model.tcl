@@ -23,7 +23,8 @@ exec tclsh [file join $root scripts fit.tcl] --blocks [file join $cases fit_ok] 
 # smallest Ki in GAIN, trim and loop gain measurement off in TRIM. The
 # fine preset is written one below the code wanted, because the filter
 # starts a preset in the middle of its code and the code reads one higher.
-proc run {name control phase length {extra {}}} {
+# A beta given last replaces the fitted one in the run's parameter file.
+proc run {name control phase length {extra {}} {beta {}}} {
     global work root
     set dir [file join $work $name]
     file mkdir $dir
@@ -40,6 +41,18 @@ proc run {name control phase length {extra {}}} {
         close $out
     }
     file copy [file join $work model_params.spice] $dir
+    if {$beta ne ""} {
+        set path [file join $dir model_params.spice]
+        set in [open $path r]
+        set text [read $in]
+        close $in
+        if {![regsub -line {^\.param\s+ring_beta\s*=.*$} $text ".param ring_beta = $beta" text]} {
+            error "no ring_beta in $path"
+        }
+        set out [open $path w]
+        puts -nonewline $out $text
+        close $out
+    }
     file link -symbolic [file join $dir build] [file join $work build]
     set here [pwd]
     cd $dir
@@ -58,11 +71,12 @@ proc column {path index} {
     return $values
 }
 
-# divided edge against the reference edge of each period, in whole ps
-proc errors {dir} {
+# divided edge against the reference edge of each period, in whole ps or
+# to the number of decimals given
+proc errors {dir {digits 0}} {
     lmap reference [column [file join $dir ref_edges.txt] 0] divided [column [file join $dir div_edges.txt] 0] {
         if {$divided eq ""} break
-        format %.0f [expr {($divided - $reference) * 1e12}]
+        format %.${digits}f [expr {($divided - $reference) * 1e12}]
     }
 }
 
@@ -85,6 +99,17 @@ test model-pull {each injection leaves 1 - beta of the error, 30 to 12 to 4.8 ps
     lrange [errors [file join $work pull]] 1 3
 } -result {15 8 5}
 
+# The same 30 ps error at other strengths. At 0.5 one injection halves it,
+# and at 1.2 the edge overshoots to 6 ps on the other side and comes back at
+# 1.2 ps, so a pull of the wrong sign or twice the size cannot pass.
+test model-pull-half {beta 0.5 leaves 15 ps of 30 ps} -body {
+    lindex [errors [run half 0xce 30 0.04 {} 0.5]] 1
+} -result 18
+
+test model-pull-overshoot {beta 1.2 leaves -6 ps of 30 ps, then 1.2 ps} -body {
+    lrange [errors [run overshoot 0xce 30 0.04 {} 1.2]] 1 2
+} -result {-3 4}
+
 test model-no-pull {without injection the error stays} -body {
     lrange [errors [run free 0xca 30 0.04]] 0 3
 } -result {33 33 33 33}
@@ -102,6 +127,21 @@ test model-table-override {a delay table given after the fit replaces the fitted
     lindex [errors [run override 0xce 30 0.1 {"vextra extra_ps 0 pwl(0 0 1 0)"
         ".func dcdl_fine_ps(c) {pwl(c, 0, 20, 63, 114.5)}"}]] end
 } -result 23
+
+# The settled edge of both runs above lies 0.5 ps after a whole ps, because
+# the preset leaves the ring slightly off 3.0 GHz, so the move is read
+# against a run without extra delay to a tenth of a ps.
+test model-extra-shift {20 ps of extra path delay moves the settled edge by 20.0 ps} -body {
+    set plain [lindex [errors [run plain 0xce 30 0.1] 2] end]
+    set extra [lindex [errors [file join $work extra] 2] end]
+    format %.1f [expr {$extra - $plain}]
+} -result 20.0
+
+test model-table-shift {a fine table 20 ps longer moves the settled edge by 20.0 ps} -body {
+    set plain [lindex [errors [file join $work plain] 2] end]
+    set override [lindex [errors [file join $work override] 2] end]
+    format %.1f [expr {$override - $plain}]
+} -result 20.0
 
 # ------------------------------------------------------------------------------
 # Divider ratio and duty
