@@ -349,3 +349,19 @@ delays move by about 9 ps with the mux select bits, because a selected mux
 input loads its tap more than an idle one. The fine MIM unit is now 1.22 um
 square, which gives 1.33 coarse steps at ff and a largest fine step of 1.86 ps
 at ss. (delay-line bench at tt, ss and ff, schematic)
+
+33. Injection strength and the model's pull law
+-----------------------------------------------
+
+The ring bench measured beta as a secant over 45 degrees of injection phase on
+a ring away from its locked point, and printed 2.305 at ff, which no stable
+injection-locked ring can have. The model's pull law, a decay with
+lambda = -ln(1 - beta), was undefined for beta of 1 or more. beta is now the
+slope at the locked point, from two pulses displaced by 5 ps either way after
+a close pulse train has locked the ring, and the model holds the error before
+each injection and pulls by beta times the held error, so one injection leaves
+(1 - beta) of it with overshoot above 1. Pulses seven periods apart left the
+ring 5 ps off lock after six pulses at ss, so the train is three periods apart.
+The measured beta is 1.04 at tt, 0.56 at ss and 1.74 at ff, so at ff each
+injection overshoots and leaves -0.74 of the error. (ring bench at tt, ss and
+ff, schematic)
