@@ -57,8 +57,9 @@ The following table lists each finding with its severity, its fix and its cover.
      - Keep the nearer of the two final bands, start ACQUIRE with a
        counting frequency loop, return to BAND on a time-out or a fine code
        at its limit.
-     - Planned: row cold_start at every corner and N (model), and logic
-       bench cases at the band edge at N = 20 and at 8% error.
+     - Row cold_start at tt, ss and ff, worst of N = 16, 20 and 24
+       (model), and logic bench cases at the band edge at N = 20 and at 8%
+       error.
    * - DR4
      - The delay code is frozen in TRACK while the trimmed path holds 0.5 to
        1 ns of CMOS delay that the TDC path lacks. 10 K of warm-up or 1% of
@@ -66,8 +67,9 @@ The following table lists each finding with its severity, its fix and its cover.
      - serious
      - Background trim in TRACK: one injection in 64 is skipped at a
        pseudo-random cycle and the next decision steps the fine delay code.
-     - Planned: logic bench case with a 10 ps path-delay ramp in TRACK,
-       offset held within 2 ps, and a model run with the same ramp.
+     - Logic bench case drift_ramp: a 10 ps path-delay ramp in TRACK at
+       half the trim's mean slew, offset held within 2 ps (reference-rate
+       phase model). No ngspice model run of the ramp.
    * - DR5
      - The logic updates the delay code while the falling reference edge is
        inside the line. A coarse step from 01111 to 10000 can select an
@@ -95,15 +97,16 @@ The following table lists each finding with its severity, its fix and its cover.
      - serious
      - Every entry to BAND loads mid-range fine and delay codes with
        injection off.
-     - Planned: logic bench case changing N from 24 to 16 with the delay
-       code near a limit.
+     - Logic bench case n_change: N changed from 24 to 16 with the coarse
+       delay code at 28, relock with injection on and no cal_fail.
    * - DR8
      - The TDC sees about 0.9 ps rms before injection, so Kbb is near 0.86
        per ps, and with Ki = 2^-6 the crossover falls below 0.5 MHz.
      - serious
      - Ki = 2^-5 nominal, set in TRACK from the measured loop gain.
-     - Planned: rows track_bandwidth and track_peaking at every corner, with
-       Kbb and Ki printed by the loop bench.
+     - Rows track_bandwidth and track_peaking, with Kbb and Ki printed by
+       the loop bench; scripts/kbb.tcl and scripts/track.tcl are built and
+       tested, the rows are not printed yet (signoff/pending).
    * - DR9
      - An extracted ring at 0.45 of its schematic speed needs 1/0.45 of the
        current, and the total reaches 40.7 mW.
@@ -124,8 +127,9 @@ The following table lists each finding with its severity, its fix and its cover.
        code back by the coarse-to-fine ratio measured in CALIBRATE, and the
        coarse range holds the whole drift over temperature. Only the ring's
        fine code at a limit restarts the sequence.
-     - Planned: a model run with a temperature ramp from 25 to 105 C in
-       TRACK, offset held within the row.
+     - Logic bench case temperature: a 145 ps drift with fast-corner
+       delay steps at N = 16 from coarse code 27, offset held within the
+       row (reference-rate phase model).
    * - R2
      - At the slow corner with a 2 ps fine delay step, beta 0.7 and the FTL
        at 1 MHz (about 20 cycles), a trim step followed by a skip only 10
@@ -135,8 +139,9 @@ The following table lists each finding with its severity, its fix and its cover.
      - Skips are spaced by at least several FTL time constants at the lowest
        bandwidth, and the fine delay code steps only after an up/down count
        of several decisions agrees. The remaining wander is budgeted.
-     - Planned: a long model run in TRACK with dither and coupling noise,
-       offset held within the row.
+     - Logic bench case long_track: 800 us of TRACK with the slow corner's
+       delay step and beta, dither and noise, offset held within the row
+       (reference-rate phase model).
    * - R3
      - A 20 ps reference phase step moves the TDC clock and the injection
        together, and the injection alone removes most of the error within
@@ -148,4 +153,7 @@ The following table lists each finding with its severity, its fix and its cover.
        steps with injection on), compares the FTL's recovery over at least
        two time constants, and reports the worse of the two errors as
        model_error_pct.
-     - Planned: the step run of the loop bench.
+     - The phase window (reference kicks of 30 ps) runs in the loop bench's
+       transistor run and scripts/agreement.tcl is built and tested; the
+       frequency window and the model's repeat of the transistor run are not
+       built, so model_agreement stays in signoff/pending.

@@ -8,7 +8,8 @@ reference period, and a digital frequency-tracking loop holds the ring's
 free-running frequency at N times the reference through an 11-bit switched-MIM
 fine bank. A StrongARM bang-bang TDC compares the delayed reference with the
 divided ring edge, and the injection reaches the ring through a coarse-fine
-delay line and a pulse generator.
+delay line and a pulse generator, whose code the calibration sets so that the
+injection lands where the frequency-locked ring's own edge would be.
 
 ## 1. Block diagram
 
@@ -20,92 +21,132 @@ delay line and a pulse generator.
              │                                 │               │     │     │
              │                                 │               │     └─ DIV2 ─ DIV2 ─ CML2CMOS ─ TSPC ÷4/5/6 ─ div
              │                                 │               └─ OUTBUF ─ out_p/n (converter clock)
-             └─ clk_logic ──────────── LOGIC (SystemVerilog, 125 MHz) ◄─ tdc_q
+             └─ clk_logic ──────────── LOGIC (SystemVerilog, 125 MHz) ◄─ tdc_q, div
                                        band, fine, delay code, inj_en, mod_sel
 ```
 
 ## 2. Results
 
-The table gives the figure of each row of the specification as last
-measured, with the run that made it and whether it comes from the schematic
-or the model. No block is drawn yet, so no figure comes from an extracted
-layout. Rows that are not met or not built stand in `signoff/pending`, which
-gives the reason for each.
+The following table gives the figure of each row of the specification at
+each corner, with the run that made it and its source. Every analog figure
+comes from the schematic with estimated wire loads; no block is drawn yet, so
+no figure comes from an extracted layout. Rows that are not met or not built
+stand in `signoff/pending` with their reasons, and CI prints that list.
 
-| Row | Limit | tt | ss | ff | Run | Source |
-|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.0 | 1.445 | 1.107 | 1.919 | benches/ring.sp | schematic |
-| range_high (GHz) | at least 3.0 | 3.994 | 3.112 | 5.316 | benches/ring.sp | schematic |
-| band_overlap (bands) | at least 2 | 4 | 2 | 2 | benches/ring.sp | schematic |
-| fine_step, own row (ppm) | at most 150 | 87.8 | 86.5 | 98.3 | benches/ring.sp | schematic |
-| fine_delay_step (ps) | at most 2.0 | 1.32 | 1.99 | 1.18 | benches/dcdl.sp | schematic |
-| tdc_offset, 20 mismatch samples (ps) | within 5 | mean 0.29, 3 sigma 2.67 | | | benches/tdc.sp | schematic |
-| lock_typical | 1 | 1 | | | loop bench, two-run form | model and schematic |
-| power (mW) | at most 40 | 16.7 | | | loop bench, transistor run | schematic |
-| ref_spur (dBc) | at most -35 | -20.6, unmet | | | loop bench, transistor run | schematic |
+@RESULTS@
 
-The block figures come from the block benches run while designing, one corner
-at a time, and the loop figures from the loop bench in the sign-off run at tt.
-The sign-off run repeats every one of them at every corner. At ss the divider
-bench finds no whole output period at 5 GHz, so the block rows are not
-measured at ss there and stand in `signoff/pending`. The last full CI run
-took 41 minutes (2451 s of sign-off); its blocks bench stopped at a 20-minute
-limit that is now 90 minutes, so the next run will take longer. In that run the
-settling run locked from a phase error of -35 ps, and the transistor run held
-exactly 24 ring cycles in each of its last 10 reference periods, with all 10
-TDC decisions and code updates of the right sign. The divided edge of the
-transistor run sat 2.7 ns before the reference edge and moved by up to 11.1 ps
-from its mean, because nothing aligns the divider's phase before ACQUIRE
-exists. The spur is unmet because the injection offset is not trimmed. The
-largest relative band step of the ring within 2.0 to 3.0 GHz is 3.94% at tt,
-3.52% at ss and 4.37% at ff (benches/ring.sp), against the plan's 5%.
+## 3. Start-up sequence
 
-### 2.1 Simulation time
+The logic runs on clk_logic, half a reference period after each ref_d edge,
+so that no bank switches near an injection. Its sequencer steps through the
+states below from a write of start. Every entry to BAND loads mid-range fine
+and delay codes with injection off.
 
-The whole loop on transistors was timed at tt on 128 ns (32 ns of start-up
-and 12 reference cycles) with the first ring design. It took 1126 CPU seconds,
-8.8 CPU seconds a simulated nanosecond. A settling run of about 350 ns on
-transistors would take about 50 CPU minutes a corner, over the 30 minutes
-allowed, so the loop bench uses the two-run form. The settling run is the
-behavioural loop of `model/` with its ring law fitted to the corner's own ring
-bench, started about 35 ps off in phase with seeded ring noise, and it must
-meet the lock criterion over its last 32 reference cycles. The transistor run
-starts every block as transistors at the preset codes and runs 12 reference
-cycles after start-up. Its last 10 must hold exactly 24 ring cycles each at
-the converter input, and every TDC decision and code update must have the
-right sign. `lock` is 1 only when both runs pass. In the sign-off run at tt
-the transistor run took 1170 CPU seconds and the whole loop bench 32 to 35 CPU
-minutes (loop_cpu_minutes), so even the two-run form is slightly over its
-budget.
+| State | Injection | Action | Leaves when |
+|---|---|---|---|
+| RESET | off | codes mid-range, bias settles | 128 cycles |
+| BAND | off | 5-step binary search of the band from the count of div over 64 cycles (Gray crossing), the nearer of the last two bands kept | 6 counts done |
+| ACQUIRE | off | frequency loop on the count difference of div and reference, then the bang-bang PI on tdc_q in three gears, which aligns the divider's phase | count within one for 32 cycles and the lock detector agrees; BAND on a time-out or a fine code at its limit |
+| CALIBRATE | on | fine code frozen at its mean; coarse delay walk, fine successive approximation, average of 64 signs; coarse-to-fine ratio and ring period measured | done, or cal_fail at a delay code limit |
+| TRACK | on | loop gain measured from a ±k fine step sets Ki; PI with fractional bits; background delay trim | lock lost (ACQUIRE), or fine code at a limit (BAND) |
 
-## 3. Using it
+In TRACK one injection is skipped at pseudo-random cycles never closer than
+120 cycles apart (mean 184 in the logic bench), and the decision after a skip
+goes to an up/down counter of the delay trim. The fine delay code steps after
+8 agreeing skips, so the trim slews by at most one fine delay code in 960
+reference cycles (0.26 ps/us at the slow corner's 2 ps step). It carries into
+the coarse taps by the coarse-to-fine ratio measured in CALIBRATE and jumps by
+one measured ring period near either end of the line. A calibration that
+cannot succeed sets cal_fail and leaves the loop locked as a plain bang-bang
+PLL with injection off. The cold start at the typical corner takes
+2508 reference cycles at N = 24 in the logic bench (RESET 128, BAND 408,
+ACQUIRE 896, CALIBRATE 864, TRACK to lock 212).
 
-Two commands do the whole set-up on a fresh machine with the tools below:
+## 4. Registers
+
+The registers sit in the clk_logic domain. Addresses 0 to 7 are read and
+write, 8 to 15 read only. The following table lists them; the bit fields are
+given in `rtl/maglock_regs.sv`.
+
+| Address | Name | Content |
+|---|---|---|
+| 0 | CONTROL | N (00 = 16, 01 = 20, 10 = 24), inj_en, start, forced state and its enable |
+| 1 | BAND | band preset |
+| 2 | FINE | fine code preset |
+| 3 | DELAY | coarse and fine delay presets |
+| 4 | GAIN | Ki and Kp of ACQUIRE and TRACK |
+| 5 | CALIBRATE | first search bit, ratio and period measurement, nominal ratio, gain reference |
+| 6 | PERIOD | preset ring period in delay codes |
+| 7 | TRIM | skips to agree, trim and loop-gain measurement enables, gain step, count-loop gain |
+| 8 | STATUS | state, locked, inj_en, cal_fail, N, fine code at limit, measured flags |
+| 9 | CODES | band and fine code |
+| 10 | DELAYS | coarse and fine delay codes |
+| 11 | LOOP_GAIN | mean-sign change of the gain measurement and the Ki in use |
+| 12 | RATIO | coarse-to-fine ratio in use |
+| 13 | PERIOD_OUT | ring period in use |
+| 14 | SKIPS | injections skipped in TRACK |
+| 15 | TRIM_OUT | shortest skip spacing and trim counter |
+
+A write of N restarts the sequence at BAND. Setting inj_en moves a locked loop
+to CALIBRATE, and clearing it drops the loop to ACQUIRE. A forced state with
+presets lets a bench start the loop in lock, and a forced CALIBRATE starts its
+search at a given bit from the delay preset.
+
+## 5. Model
+
+The model is a phase-domain loop in ngspice (`model/phase.va` under OpenVAF,
+`model/phase_loop.sp`) with the RTL under d_cosim. The ring's phase and the
+divider's phase are nodes in cycles, so no 3 GHz waveform sets the time step.
+Its tuning law is the ring bench's table over every band at fine codes 0,
+1024 and 2047, and it takes beta, the delay-line tables, the pulse, divider
+and TDC delays and the counter's duty at each N (0.40 at N = 20) from the
+block benches of the same corner (`scripts/fit.tcl`). One injection leaves
+(1 - beta) of the ring's timing error. A 25 us cold start costs about 40 to 50
+CPU seconds. The blocks bench runs the cold start at N = 16, 20 and 24 at
+every corner. `make model N=20 CORNER=ss` runs the block benches of that
+corner, the fit and one cold start, and prints the folder of the model run.
+
+The logic bench (`scripts/logic.tcl`) closes the loops around two models with
+the same equations: the ngspice phase model for the cold starts at each N and
+the calibration that cannot succeed, and a reference-rate phase model in
+SystemVerilog (`tests/maglock_plant.sv`) for the cases that need hundreds of
+microseconds to milliseconds of TRACK (drift ramps, the temperature ramp of
+145 ps, the long run with dither and noise), which the ngspice model cannot
+run within the bench's budget. It prints failures and reset_unknowns, and
+names every failed check on stderr.
+
+## 6. Using it
+
+Two commands do the whole set-up and check on a fresh machine with the tools
+below: `bash .ci/run` installs the packages and runs `make test`. The make
+targets are:
 
 | Command | What it does |
 |---|---|
-| `make loop` | The closed loop on transistors at the typical corner (`CORNER=ss` or `ff` for the others) |
-| `make test` | The unit tests of the measurement scripts and the logic, then the whole sign-off run |
-| `make blocks` | The block benches at one corner |
+| `make test` | The unit tests of the measurements and the logic, then the whole sign-off run |
+| `make loop` | The loop bench at the typical corner (`CORNER=ss` or `ff` for the others) |
+| `make blocks` | The block benches and the model's cold starts at one corner |
+| `make model N=20 CORNER=ss` | One cold start of the model at that N and corner, with the block benches it is fitted to |
+| `make logic` | The logic bench and the reset test |
 | `make tdc` | The TDC offset bench with its mismatch samples |
-| `make model` | The behavioural loop at N = 24 (the model runs N = 24 only until the sequencer is built) |
 
 The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus Verilog,
 Tcl 8.6 with tcllib, the IHP SG13G2 PDK in `$PDK_ROOT`, and the sign-off command
-`signoff`. `signoff run signoff/maglock.toml` runs every bench at the typical,
-slow and fast corners and holds each figure to its limit. Only a last line of
-`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
-failing item is listed in `signoff/pending`, which CI prints.
+`signoff`, which the project uses as it is installed. `signoff run
+signoff/maglock.toml` runs every bench at the typical, slow and fast corners,
+the mismatch samples and the planted faults, and holds each figure to its
+limit. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-## 4. Repository
+## 7. Repository
 
 | Folder | Content |
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and `maglock.sp` with the top level and the table of estimated wire loads |
 | `benches/` | Plain ngspice decks, one a block, and the loop deck |
-| `scripts/` | Tcl bench drivers and measurements |
+| `scripts/` | Tcl bench drivers, measurements, the model fit and the logic bench |
 | `rtl/` | SystemVerilog logic |
-| `model/` | Behavioural loop: Verilog-A ring under OpenVAF, logic under d_cosim |
+| `model/` | Phase-domain model: Verilog-A ring under OpenVAF, logic under d_cosim |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurements and the logic, with own cases in `tests/cases/` |
-| `doc/` | Design review and design failures |
+| `tests/` | Tests of the measurements and the logic, own cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | Design review, design failures and the records of design attempts |
