@@ -157,3 +157,185 @@ The following table lists each finding with its severity, its fix and its cover.
        transistor run and scripts/agreement.tcl is built and tested; the
        frequency window and the model's repeat of the transistor run are not
        built, so model_agreement stays in signoff/pending.
+
+3. Findings on the first loop
+-----------------------------
+
+The first closed loop was read whole after its sign-off run: every block
+netlist, the loop bench, the model, and the waveforms and logs of that run on
+a clean clone. The revised plan was then read by one reader who had no part
+in it and who worked cases by hand without running anything. Every finding was
+checked against the netlists, the run and the plan before it was accepted.
+The following table lists them with their fixes and the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR10
+     - In the first transistor run the divided edge sat 2.7 ns before the
+       reference edge, so every TDC decision was early and the fine code
+       walked one way. The count of 24 came from injection alone, so lock = 1
+       showed injection locking and not the digital loop.
+     - serious
+     - The transistor run starts in lock, with the settling run's codes and
+       the divided edge aligned with ref_d. lock also needs the mean divided
+       edge within 10 ps of ref_d.
+     - Tests of scripts/lock.tcl with the first loop's case (divided
+       edge 2.7 ns early over the judged window), which gives lock = 0, and
+       with mean offsets of 9 and 11 ps either way; the loop bench's lock at
+       every corner.
+   * - DR11
+     - The band capacitors hang on the 2.9 V ring nodes and a set band bit
+       left the plate floating behind an off 1.2 V switch. After a 4 ns
+       supply ramp the plates sat at 2.47 V (0.2 mV from an operating point)
+       and the ring ran at 3.028 GHz against 2.994 GHz, which overstresses
+       the switch and makes the frequency depend on history.
+     - serious
+     - Every switched plate gets a DC path that fixes its bias, and no 1.2 V
+       device sees more than 1.32 V at any instant. The free-running
+       correction run of the loop bench goes once the cause is gone.
+     - benches/ring_preset.sp runs the ring from an operating point and
+       from a 4 ns supply ramp at the preset codes: within 0.07% at tt, ss
+       and ff, with the largest voltage on a 1.2 V device of 1.21, 1.15 and
+       1.27 V. The rest of the 3.4% is recorded in doc/failures.rst (entries
+       15 and 16).
+   * - DR12
+     - The divider bench ran at 5 GHz at every corner. At ss the ring tops
+       out at 3.11 GHz and the chain failed at 5 GHz, so neither the blocks
+       nor the loop bench gave a figure at ss. At ff the ring reaches 5.32 GHz,
+       above the bench.
+     - serious
+     - The chain is driven at 1.1 times the ring's highest frequency and at
+       its lowest, both measured in the same bench run.
+     - The blocks bench prints div_f_high_ghz, div_f_low_ghz and div_ok
+       at tt, ss and ff, and the block rows are measured at ss.
+   * - DR13
+     - The settling run used beta = 0.7 at every corner while the ring bench
+       measured 0.48 at ss and 0.97 at tt, so the model was not fitted at
+       its corner and its loop gain was off by up to two.
+     - moderate
+     - The model takes the beta measured at its corner.
+     - The blocks and loop benches print model_beta beside the ring
+       bench's osc_beta. The fit rejects a beta outside 0 to 2.
+   * - DR14
+     - The blocks bench took over 21 CPU-min a corner, and the first model
+       33 CPU-s a simulated microsecond, about 14 CPU-min for one cold start.
+       With faults rerunning their rows, CI passes its 120-minute cap.
+     - serious
+     - CPU budgets for every bench and a phase-domain model.
+     - Every command bench prints its CPU minutes, and the README records
+       them with the CI wall time. The model costs about 1 CPU-s a simulated
+       microsecond. The blocks bench is still over its budget (signoff/pending,
+       bench_time).
+   * - DR15
+     - A frequency offset of several fine codes at the first injection puts
+       about 6 sigma of timing error at the TDC at ss, so every decision has
+       one sign, the last cycles never settle, a sound loop fails lock and a
+       wrong model passes.
+     - serious
+     - Fine code from the transistor ring's measured frequency, the frequency
+       offset kept near two sigma at the TDC, phase and frequency errors in
+       separate windows, offset read only on settled cycles.
+     - The transistor run starts from the settling run's codes with its
+       first reference edge on a divided edge, and four 30 ps reference kicks
+       form the phase window. The frequency window is not built
+       (signoff/pending, step_run).
+   * - DR16
+     - With the delay code taken from the model, no trim acts on transistors,
+       and the offset reads the model's error over about 1.5 ns of path. In
+       the mismatch samples the TDC of the loop is not the TDC of the block
+       decks.
+     - serious
+     - The last steps of the fine delay search run in the transistor run on
+       the loop's own netlist. Registers let CALIBRATE start from a preset
+       delay code and a lower bit.
+     - Registers for a forced CALIBRATE from a preset delay code and first
+       search bit are built and run in the RTL tests. The search on
+       transistors is not built yet (signoff/pending, transistor_trim).
+   * - DR17
+     - Locked, the timing error sits on the TDC threshold with about 1 ps
+       rms, so judged against zero about 11% of decisions look wrong and lock
+       fails on about 70% of seeds.
+     - serious
+     - Decisions are judged only beyond three measurement errors from the
+       run's own settled mean, and at least four must be judged.
+     - Tests of scripts/signs.tcl with a threshold offset, noise near the
+       threshold, a wrong sign beyond the margin (first and last), and three
+       against four judged decisions.
+   * - DR18
+     - At ff and N = 16 the line may end 50 ps from an end after CALIBRATE.
+       Warming from -40 to 105 C drifts the path 72 to 145 ps, the trim
+       reaches the end and up to 95 ps of offset is left.
+     - serious
+     - Line range of one 2.0 GHz period plus the fixed-path spread at ff,
+       and a jump of one measured ring period when the trim nears an end.
+     - The delay-line bench gives a range of 853 ps at ff against the
+       645 ps needed. Logic bench case temperature (145 ps, fast-corner
+       steps, coarse code 27), offset held within the row with eight carries
+       and one period jump.
+   * - DR19
+     - Kbb from the decisions of one short run rests on about 15 informative
+       decisions, a standard error of a third, so the bandwidth row fails a
+       sound loop or passes a slow one by chance.
+     - serious
+     - Kbb = sqrt(2/pi)/sigma, with sigma built from the known seeded noise,
+       the TDC's own spread and the deterministic spread of the settled
+       cycles.
+     - scripts/kbb.tcl and its tests. The loop bench does not print Kbb
+       yet, because the seeded and TDC parts of sigma wait for the noise
+       budget (signoff/pending).
+   * - DR20
+     - A transistor run of about 180 ns costs 26 to 28 CPU-min, so the loop
+       cannot fit 30 CPU-min with its block measurements and model runs.
+     - moderate
+     - Loop budget of 40 CPU-min a corner or sample, block measurements cut
+       to what the model uses, bench limits set.
+     - loop_cpu_minutes is printed at every corner and sample, and the
+       minutes limit is set on every command bench.
+   * - DR21
+     - One skip in 64 at a spacing of several FTL time constants cannot
+       exist at 0.5 MHz, where one time constant is 40 cycles.
+     - moderate
+     - Skips at least three time constants apart at the lowest bandwidth
+       (120 cycles), one in 128 to 256 on average, and the trim's slew
+       stated with these numbers.
+     - RTL test of the skips over 40,000 cycles (shortest spacing 120,
+       mean 184); the trim's slew of one fine delay code in 960 cycles is
+       stated in the RTL, and the logic bench cases drift_ramp and long_track
+       are sized to it.
+   * - DR22
+     - A model whose divided output has 50% duty lacks the 0.2 bias of the
+       mean sign at N = 20, so the count-loop cases pass whatever the count
+       loop does.
+     - moderate
+     - The model's divided output keeps the counter's duty at each N, fitted
+       from the divider bench.
+     - The divider bench prints the duty at each N (0.40 at N = 20), the
+       fit uses it, and the logic bench starts at the band edge at N = 20.
+   * - DR23
+     - The blocks bench never finished in a sign-off run, because the output
+       buffer bench used a wire parameter missing from the wire table. The
+       block rows stood pending as not measured at ss, which hid that they
+       were measured at no corner.
+     - serious
+     - The route is in the one wire table, the blocks bench runs whole at
+       every corner, and every pending reason is what the last full run
+       showed.
+     - The blocks bench prints every block's figures at tt, ss and ff in
+       the sign-off run.
+   * - DR24
+     - In mismatch sample 2 the first transistor run dropped a ring cycle
+       (lock = 0) while its spur and power were still printed. An offset or
+       spur from a run that is not in lock means nothing.
+     - serious
+     - inj_offset_ps and ref_spur_dbc are printed only from a run whose
+       lock is 1, so an unlocked sample fails its rows.
+     - scripts/loop.tcl prints inj_offset_ps and ref_spur_dbc only when
+       lock is 1, and the mismatch samples print lock beside them.
