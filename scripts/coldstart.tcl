@@ -83,6 +83,58 @@ proc lockTime {path length} {
 }
 
 # ------------------------------------------------------------------------------
+# Divided-edge offset over the last reference periods
+# ------------------------------------------------------------------------------
+# Each of the last window reference edges is paired with its nearest divided
+# edge. Returns the mean offset and the largest deviation from it, in ps.
+proc readEdges {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    set edges {}
+    set number 0
+    set previous -Inf
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        if {![string is double -strict $line] || $line < $previous} { fail "$path line $number: bad edge time '$line'" }
+        set previous $line
+        lappend edges $line
+    }
+    return $edges
+}
+
+proc divSpread {dir window} {
+    set refEdges [readEdges [file join $dir ref_edges.txt]]
+    set divEdges [readEdges [file join $dir div_edges.txt]]
+    if {[llength $refEdges] < $window + 1} {
+        fail "$dir holds [llength $refEdges] reference edges, [expr {$window + 1}] needed"
+    }
+    set refEdges [lrange $refEdges end-[expr {$window - 1}] end]
+    set period [expr {([lindex $refEdges end] - [lindex $refEdges 0]) / ($window - 1)}]
+    set offsets {}
+    foreach edge $refEdges {
+        set index [lsearch -sorted -real -bisect $divEdges $edge]
+        set nearest ""
+        foreach candidate [list $index [expr {$index + 1}]] {
+            if {$candidate < 0 || $candidate >= [llength $divEdges]} { continue }
+            set offset [expr {[lindex $divEdges $candidate] - $edge}]
+            if {$nearest eq "" || abs($offset) < abs($nearest)} { set nearest $offset }
+        }
+        if {$nearest eq "" || abs($nearest) > $period / 2.0} {
+            fail "$dir: no divided edge within half a period of the reference edge at $edge"
+        }
+        lappend offsets $nearest
+    }
+    set mean [expr {[tcl::mathop::+ 0.0 {*}$offsets] / $window}]
+    set spread 0.0
+    foreach offset $offsets { set spread [expr {max($spread, abs($offset - $mean))}] }
+    return [list [expr {$mean * 1e12}] [expr {$spread * 1e12}]]
+}
+
+# ------------------------------------------------------------------------------
 # Run folder and one model run
 # ------------------------------------------------------------------------------
 proc runModel {dir build params presets settings} {
@@ -157,6 +209,8 @@ set length $runLength
 set phase0 30.0
 set seed 1
 set codes ""
+set edges ""
+set window 32
 foreach {option value} $argv {
     switch -- $option {
         --seed   { set seed $value }
@@ -167,6 +221,8 @@ foreach {option value} $argv {
         --length { set length $value }
         --phase  { set phase0 $value }
         --codes  { set codes $value }
+        --edges  { set edges $value }
+        --window { set window $value }
         default  { fail "unknown option $option" }
     }
 }
@@ -180,8 +236,18 @@ if {$codes ne ""} {
     exit 0
 }
 
+if {![string is integer -strict $window] || $window < 2} { fail "bad window $window" }
+
+# Divided-edge offset of an existing run alone
+if {$edges ne ""} {
+    lassign [divSpread $edges $window] mean spread
+    puts [format "settle_mean_offset_ps = %.3f" $mean]
+    puts [format "settle_div_spread_ps = %.3f" $spread]
+    exit 0
+}
+
 if {$blocks eq ""} {
-    fail "usage: coldstart.tcl --blocks DIR ?--n 16,20,24? ?--mode cold|settle? ?--state 3|4? ?--length US? ?--phase PS? ?--seed N?"
+    fail "usage: coldstart.tcl --blocks DIR ?--n 16,20,24? ?--mode cold|settle? ?--state 3|4? ?--length US? ?--phase PS? ?--seed N? ?--window CYCLES?"
 }
 if {$mode ni {cold settle}} { fail "unknown mode $mode" }
 if {$mode eq "settle" && $ratios ne "24"} { fail "the settling run is at N = 24 only" }
@@ -253,6 +319,11 @@ foreach n $ratios {
     dict set results model_locked_n$n $locked
     dict set results model_cpu_n${n}_s [format %.1f $cpu]
     dict set results model_cpu_per_us_n$n [format %.3f [expr {$cpu / $length}]]
+    if {$mode eq "settle"} {
+        lassign [divSpread $dir $window] mean spread
+        dict set results settle_mean_offset_ps [format %.3f $mean]
+        dict set results settle_div_spread_ps [format %.3f $spread]
+    }
 }
 
 if {$mode eq "cold"} {

@@ -3,9 +3,9 @@
 # ==============================================================================
 # Two runs stand in for the closed loop on transistors, because the whole
 # loop on transistors takes about 9 CPU seconds a simulated nanosecond. The
-# settling run is the behavioural loop fitted to this corner's block benches.
-# The transistor run starts in lock from the codes that the settling run
-# ended with.
+# settling run is the phase-domain model fitted to this corner's block
+# benches. The transistor run starts in lock from the codes that the
+# settling run ended with.
 source [file join [file dirname [info script]] runlib.tcl]
 source [file join [file dirname [info script]] edges.tcl]
 
@@ -19,7 +19,7 @@ set fref         125e6
 set tref         [expr {1.0 / $fref}]
 set fring        [expr {$n * $fref}]
 set tring        [expr {1.0 / $fring}]
-set settle_time  4e-6
+set settle_us    14
 set start_time   32e-9
 set min_error_ps 30.0
 
@@ -78,114 +78,56 @@ proc build_logic {dir} {
 # ------------------------------------------------------------------------------
 # Own block measurements
 # ------------------------------------------------------------------------------
-step ring_preset { lassign [bench ring_preset] ring_dir ring_figures }
-set tuning [runlib::script $ring_dir tuning.tcl ring_preset.txt --target $fring]
-runlib::require $tuning {preset_band preset_fine} tuning.tcl
-set band [dict get $tuning preset_band]
-set fine [dict get $tuning preset_fine]
+# The same benches and scripts as the block bench, and the figures the fit
+# needs from each.
+set blocks {
+    ring     {tuning.tcl ring_tuning.txt}  {osc_beta osc_fmin_ghz osc_fmax_ghz}
+    dcdl     {delay.tcl dcdl --dir .}      {dcdl_range_ps dcdl_edge_errors}
+    pulsegen {delay.tcl pulse --dir .}     {pulse_delay_ps pulse_width_ps}
+    divider  {edges.tcl divider .}         {div_ok div_delay_ps div_duty_n16 div_duty_n20 div_duty_n24}
+    tdcdelay {}                            {tdc_delay_ps tdc_nominal_offset_ps}
+}
 
-step divider { lassign [bench divider] divider_dir divider_figures }
-set divider [runlib::script $divider_dir edges.tcl divider .]
-runlib::require $divider {div_ok div_delay_ps} "divider bench"
+# The divider runs at 1.1 times the highest and at the lowest ring frequency
+# of this corner, so the ring bench runs first.
+proc divider_params {dir figures} {
+    set lines [list "* Ring limits of this corner from the ring bench"]
+    foreach {name figure} {ring_fmax_ghz osc_fmax_ghz ring_fmin_ghz osc_fmin_ghz} {
+        lappend lines [format ".param %-14s = %s" $name [dict get $figures $figure]]
+    }
+    write_lines [file join $dir divider_params.spice] $lines
+}
 
-step pulsegen { lassign [bench pulsegen] pulse_dir pulse_figures }
-runlib::require $pulse_figures {pulse_delay_ps} "pulse generator bench"
-
-# The injection must land where the ring edge that launches the divided edge
-# would be, a whole number of ring periods before the TDC edge. Calibration
-# will find the code on the loop itself; here it comes from the block delays.
-set fixed_ps [expr {[dict get $divider div_delay_ps] + [dict get $pulse_figures pulse_delay_ps]}]
-step dcdl_preset { lassign [bench dcdl_preset] dcdl_dir dcdl_figures }
-set low  [dict get [runlib::script $dcdl_dir delay.tcl preset --dir . --target 0] preset_delay_ps]
-set high [dict get [runlib::script $dcdl_dir delay.tcl preset --dir . --target 1e9] preset_delay_ps]
-set middle [expr {($low + $high) / 2.0}]
-set period_ps [expr {$tring * 1e12}]
-set periods [expr {round(($middle + $fixed_ps) / $period_ps)}]
-set target [expr {$periods * $period_ps - $fixed_ps}]
-set delay [runlib::script $dcdl_dir delay.tcl preset --dir . --target $target]
-runlib::require $delay {preset_coarse preset_delay_ps} delay.tcl
-set coarse     [dict get $delay preset_coarse]
-set delay_fine 32
-
-set presets [list \
-    [format "1 %04x" $band] \
-    [format "2 %04x" $fine] \
-    [format "3 %04x" [expr {$coarse | ($delay_fine << 5)}]] \
-    "0 00ce"]
-
-# ------------------------------------------------------------------------------
-# Settling run: behavioural ring fitted to this corner
-# ------------------------------------------------------------------------------
-# The law is fitted around the preset band: kb1 from the neighbouring bands at
-# mid fine code, kf1 and kf2 through fine codes 0, 1024 and 2047.
-proc fit_ring {table band} {
-    array set frequency {}
-    foreach line [split [runlib::read_file $table] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} { continue }
-        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 0]]
-                || ![string is double -strict [lindex $fields 1]]
-                || ![string is double -strict [lindex $fields 2]]} {
-            runlib::fail "$table: cannot read '$line'"
+set figures [dict create]
+foreach {name script names} $blocks {
+    step $name {
+        set dir [runlib::folder $top $name $header $netlist]
+        if {$name eq "divider"} { divider_params $dir $figures }
+        lassign [runlib::ngspice $dir [file join $root benches $name.sp]] text seconds
+        set cpu [expr {$cpu + $seconds}]
+        set found [runlib::figures $text]
+        if {[llength $script]} {
+            set found [dict merge $found [runlib::script $dir {*}$script]]
         }
-        lassign $fields b code hz
-        set frequency([expr {round($b)}],[expr {round($code)}]) $hz
+        runlib::require $found $names "bench $name"
+        set figures [dict merge $figures $found]
     }
-    foreach key [list $band,0 $band,1024 $band,2047] {
-        if {![info exists frequency($key)]} { runlib::fail "$table has no entry for band,code $key" }
-    }
-    set f0   $frequency($band,0)
-    set fmid $frequency($band,1024)
-    set fmax $frequency($band,2047)
-    set lower [expr {$band - 1}]
-    set upper [expr {$band + 1}]
-    if {[info exists frequency($upper,1024)]} {
-        set kb1 [expr {$frequency($upper,1024) - $fmid}]
-    } elseif {[info exists frequency($lower,1024)]} {
-        set kb1 [expr {$fmid - $frequency($lower,1024)}]
-    } else {
-        runlib::fail "$table has no neighbour of band $band at code 1024"
-    }
-    # x = -0.5, 0, +0.5 at codes 0, 1024, 2047 (to 1/2048)
-    set xa [expr {-1024.0 / 2048.0}]
-    set xb [expr {1023.0 / 2048.0}]
-    set ya [expr {$f0 / $fmid - 1.0}]
-    set yb [expr {$fmax / $fmid - 1.0}]
-    set kf2 [expr {($ya / $xa - $yb / $xb) / ($xa - $xb)}]
-    set kf1 [expr {$ya / $xa - $kf2 * $xa}]
-    return [dict create fbase [expr {$fmid - $kb1 * $band}] kb1 $kb1 kf1 $kf1 kf2 $kf2]
 }
+write_lines [file join $top block_figures.txt] [lmap {name value} $figures {format "%s = %s" $name $value}]
 
-set law [fit_ring [file join $ring_dir ring_preset.txt] $band]
-set settle_dir [file join $top settle]
-file delete -force $settle_dir
-file mkdir [file join $settle_dir build]
-write_lines [file join $settle_dir .spiceinit] {"set num_threads=1"}
-write_lines [file join $settle_dir preset.hex] $presets
-write_lines [file join $settle_dir ring_params.spice] [list \
-    "* written by scripts/loop.tcl from the ring bench at $::env(SIGNOFF_CORNER)" \
-    ".param ring_fbase = [dict get $law fbase]" \
-    ".param ring_kb1   = [dict get $law kb1]" \
-    ".param ring_kb2   = 0" \
-    ".param ring_kf1   = [dict get $law kf1]" \
-    ".param ring_kf2   = [dict get $law kf2]" \
-    ".param ring_beta  = 0.7"]
-file link -symbolic [file join $settle_dir scripts] [file join $root scripts]
-if {[catch {exec openvaf [file join $root model ring.va] \
-        -o [file join $settle_dir build maglock_ring.osdi] 2>@1} message]} {
-    runlib::fail "openvaf: $message"
-}
-build_logic [file join $settle_dir build]
+# ------------------------------------------------------------------------------
+# Settling run: phase-domain model fitted to this corner
+# ------------------------------------------------------------------------------
+# A forced CALIBRATE from the fitted presets with the divided edge 30 ps
+# late, through the delay search and into TRACK.
 step settling {
-    lassign [runlib::ngspice $settle_dir [file join $root model loop.sp]] text seconds
-    set cpu [expr {$cpu + $seconds}]
+    set settle [runlib::script $top coldstart.tcl --blocks $top --mode settle --n $n \
+        --state 3 --length $settle_us --phase $min_error_ps]
+    runlib::require $settle {settle_time_us model_locked_n24 model_beta model_cpu_seconds
+        settle_div_spread_ps settle_mean_offset_ps} "settling run"
+    set cpu [expr {$cpu + [dict get $settle model_cpu_seconds]}]
 }
-set model [runlib::figures $text]
-runlib::require $model {model_initial_error_ps} "settling run"
-set settle [runlib::script $settle_dir lock.tcl --n $n \
-    --ref ref_edges.txt --div div_edges.txt --out out_edges.txt]
-runlib::require $settle {lock lock_count_errors lock_div_spread_ps} "settling run"
-set settle_error [dict get $model model_initial_error_ps]
+set settle_dir [file join $top model settle_n$n]
 
 # ------------------------------------------------------------------------------
 # Codes that the settling run ended with
@@ -209,16 +151,41 @@ proc last_codes {path} {
 }
 lassign [last_codes [file join $settle_dir codes.txt]] band fine coarse delay_fine
 
+# Injection path delay at these codes from the delay line tables, with the
+# fine steps taken from fine code 0 as the fit does
+proc delay_table {path} {
+    set table [dict create]
+    foreach line [split [runlib::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]]} {
+            runlib::fail "$path: cannot read '$line'"
+        }
+        dict set table [lindex $line 0] [lindex $line 1]
+    }
+    return $table
+}
+set coarse_table [delay_table [file join $top dcdl dcdl_coarse.txt]]
+set fine_table   [delay_table [file join $top dcdl dcdl_fine.txt]]
+foreach {table code} [list $coarse_table $coarse $fine_table $delay_fine $fine_table 0] {
+    if {![dict exists $table $code]} { runlib::fail "the delay line tables have no code $code" }
+}
+set line_delay_ps [expr {[dict get $coarse_table $coarse] + [dict get $fine_table $delay_fine]
+                         - [dict get $fine_table 0]}]
+
+# Kp field 0 turns Kp off, so GAIN is written for a Kp of one code in TRACK
+# with the reset values elsewhere.
 set presets [list \
     [format "1 %04x" $band] \
     [format "2 %04x" $fine] \
     [format "3 %04x" [expr {$coarse | ($delay_fine << 5)}]] \
+    "4 0ad2" \
     "0 00ce"]
 
 # ------------------------------------------------------------------------------
-# Transistor runs
+# Transistor run
 # ------------------------------------------------------------------------------
-# A run whose tarm lies beyond its end has no reference edge at all.
 proc write_params {dir tstop tarm} {
     global tref start_time tring kick_ps kick_cycle kick_count kick_spacing
     write_lines [file join $dir loop_params.spice] [list \
@@ -256,15 +223,7 @@ proc transistor_run {name presets tstop tarm} {
     return [list $dir [runlib::figures $text]]
 }
 
-# The ring bench sees the ring alone, and the whole IP started from zero runs
-# its ring a few percent away from it, which is outside the lock range of the
-# injection. A run with injection off measures the free-running ring at the
-# settling run's codes over the last 4 ns before the first reference edge,
-# and the fine code is moved by the fine gain of the ring bench.
-set free_presets [lreplace $presets 3 3 "0 00ca"]
-step free {
-    lassign [transistor_run free $free_presets $start_time [expr {2.0 * $start_time}]] free_dir free_figures
-}
+# Ring frequency from the output edges of the last 4 ns before stop
 proc free_ring_hz {dir stop} {
     lassign [edges::read_table [file join $dir out_wave.txt]] times values
     set edges [lmap t [edges::crossings $times $values 0.0 rising] {
@@ -274,12 +233,6 @@ proc free_ring_hz {dir stop} {
     if {[llength $edges] < 8} { runlib::fail "the free-running ring gave [llength $edges] edges in 4 ns" }
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
-set free_hz [free_ring_hz $free_dir $start_time]
-set gain [expr {[dict get $law kf1] / 2048.0}]
-set fine_settled $fine
-set fine [expr {$fine + round(($fring / $free_hz - 1.0) / $gain)}]
-if {$fine < 0 || $fine > 2047} { runlib::fail "the free-running ring at [format %.4g $free_hz] Hz needs fine code $fine" }
-set presets [lreplace $presets 1 1 [format "2 %04x" $fine]]
 
 # The first reference edge lands on a divided edge within a period after
 # start_time, so the run holds one more period than its cycles.
@@ -288,6 +241,10 @@ step transistor {
     lassign [transistor_run loop $presets $tstop [expr {$start_time - 2e-9}]] dir run
 }
 runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns} "transistor run"
+
+# The ring runs free at the preset codes until the first reference edge.
+# Over 28 to 32 ns its bias is still settling.
+set free_hz    [free_ring_hz $dir $start_time]
 set aligned_hz [free_ring_hz $dir [expr {[dict get $run ref_first_ns] * 1e-9}]]
 
 proc edge_file {dir wave file direction} {
@@ -325,21 +282,25 @@ step measurements {
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-# lock needs the settling run locked from a large enough phase error, and
-# the transistor run locked over its last cycles with every judged decision
+# lock needs the settling run locked from its 30 ps start, and the transistor
+# run locked over its last cycles with every judged decision
 # and every code update of the right sign.
-set lock [expr {[dict get $settle lock] == 1 && abs($settle_error) >= $min_error_ps
-                && [dict get $count lock] == 1 && [dict get $sign sign_ok] == 1}]
+set settle_lock [dict get $settle model_locked_n24]
+set lock [expr {$settle_lock == 1 && [dict get $count lock] == 1 && [dict get $sign sign_ok] == 1}]
 
 runlib::emit [dict create \
-    preset_band $band preset_fine_settled $fine_settled preset_fine $fine \
+    osc_beta [dict get $figures osc_beta] model_beta [dict get $settle model_beta] \
+    preset_band $band preset_fine_settled $fine preset_fine $fine \
     preset_coarse $coarse preset_delay_fine $delay_fine \
+    line_delay_ps [format %.3f $line_delay_ps] \
     free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]] \
     aligned_ring_ghz [format %.5f [expr {$aligned_hz / 1e9}]] \
     ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps]]
-puts "settle_lock = [dict get $settle lock]"
-puts "settle_initial_error_ps = $settle_error"
-puts "settle_div_spread_ps = [dict get $settle lock_div_spread_ps]"
+puts "settle_lock = $settle_lock"
+puts "settle_time_us = [dict get $settle settle_time_us]"
+puts "settle_initial_error_ps = $min_error_ps"
+puts "settle_mean_offset_ps = [dict get $settle settle_mean_offset_ps]"
+puts "settle_div_spread_ps = [dict get $settle settle_div_spread_ps]"
 puts "transistor_lock = [dict get $count lock]"
 puts "transistor_count_errors = [dict get $count lock_count_errors]"
 puts "transistor_div_spread_ps = [dict get $count lock_div_spread_ps]"
@@ -352,7 +313,7 @@ puts "lock = $lock"
 # printed only with lock = 1 and their rows fail otherwise.
 if {$lock} {
     set offset [runlib::script $dir offset.tcl --n $n --ref ref_edges.txt --out out_edges.txt \
-        --delay [expr {$target + [dict get $pulse_figures pulse_delay_ps]}] --settled $settled \
+        --delay [expr {$line_delay_ps + [dict get $figures pulse_delay_ps]}] --settled $settled \
         --kick [expr {[dict get $run kick_ns] - $tref / 4.0 * 1e9}] $kick_ps]
     runlib::require $offset {inj_offset_ps inj_beta} offset.tcl
     runlib::emit $offset

@@ -38,3 +38,56 @@ close $out
 set out [open coldstart_old_format.txt w]
 puts $out "8.000000000000e-09 4 21 1042 0 1"
 close $out
+
+# ------------------------------------------------------------------------------
+# Edge tables for the settled offset
+# ------------------------------------------------------------------------------
+# Forty reference edges 8 ns apart. The divided edge is 10 ps late, 2 ps more
+# or less on alternate cycles, with one deviation of 5 ps at the given cycle.
+proc edges {name offsets} {
+    file mkdir $name
+    set ref [open [file join $name ref_edges.txt] w]
+    set div [open [file join $name div_edges.txt] w]
+    set k 0
+    foreach offset $offsets {
+        set edge [expr {2e-9 + $k * 8e-9}]
+        puts $ref [format %.12e $edge]
+        puts $div [format %.12e [expr {$edge + $offset * 1e-12}]]
+        incr k
+    }
+    close $ref
+    close $div
+}
+
+proc offsets {count {cycle -1} {extra 0.0}} {
+    set offsets {}
+    for {set k 0} {$k < $count} {incr k} {
+        set offset [expr {$k % 2 ? 12.0 : 8.0}]
+        if {$k == $cycle} { set offset [expr {$offset + $extra}] }
+        lappend offsets $offset
+    }
+    return $offsets
+}
+
+edges settle_alternate [offsets 40]
+edges settle_late_last [offsets 40 39 5.0]
+edges settle_late_first [offsets 40 8 5.0]
+edges settle_before_window [offsets 40 7 500.0]
+edges settle_short [offsets 20]
+edges settle_far [offsets 40 20 5000.0]
+
+file mkdir settle_no_div
+file copy -force [file join settle_alternate ref_edges.txt] settle_no_div
+
+file mkdir settle_garbled
+file copy -force [file join settle_alternate ref_edges.txt] settle_garbled
+set in [open [file join settle_alternate div_edges.txt] r]
+set lines [split [string trim [read $in]] \n]
+close $in
+set out [open [file join settle_garbled div_edges.txt] w]
+puts $out [join [lreplace $lines 30 30 "2.42e-07 late"] \n]
+close $out
+
+file mkdir settle_swapped
+file copy -force [file join settle_alternate ref_edges.txt] [file join settle_swapped div_edges.txt]
+file copy -force [file join settle_alternate div_edges.txt] [file join settle_swapped ref_edges.txt]
