@@ -20,8 +20,13 @@ set tref         [expr {1.0 / $fref}]
 set fring        [expr {$n * $fref}]
 set tring        [expr {1.0 / $fring}]
 set settle_us    14
-set start_time   32e-9
+set start_time   48e-9
 set min_error_ps 30.0
+
+# The reference is placed from the last divided edge before start_time - 2 ns,
+# and that edge must not be the divider's first. The first divided period
+# after start-up is short (7.75 ns at tt and ss, 7.90 ns at ff, schematic,
+# loop bench), and the first divided edge at ss comes only at 34.5 ns.
 
 # Transistor run in reference cycles from its first edge: four phase kicks
 # of alternating sign two cycles apart, then the settled cycles.
@@ -47,14 +52,6 @@ proc step {name body} {
     set before $cpu
     uplevel 1 $body
     puts stderr [format "loop: %s done, %.1f CPU-s" $name [expr {$cpu - $before}]]
-}
-
-proc bench {name} {
-    global top header netlist root cpu
-    set dir [runlib::folder $top $name $header $netlist]
-    lassign [runlib::ngspice $dir [file join $root benches $name.sp]] text seconds
-    set cpu [expr {$cpu + $seconds}]
-    return [list $dir [runlib::figures $text]]
 }
 
 proc write_lines {path lines} {
@@ -243,7 +240,6 @@ step transistor {
 runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns} "transistor run"
 
 # The ring runs free at the preset codes until the first reference edge.
-# Over 28 to 32 ns its bias is still settling.
 set free_hz    [free_ring_hz $dir $start_time]
 set aligned_hz [free_ring_hz $dir [expr {[dict get $run ref_first_ns] * 1e-9}]]
 
