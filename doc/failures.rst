@@ -307,12 +307,15 @@ in 960 reference cycles. (logic bench, long TRACK case)
 With the transistor run started from the settling run's codes and its first
 reference edge placed on a divided edge, the divided edge settled 40 ps before
 ref_d with a spread of 4.4 ps and no count error, so every decision was early
-and the fine code walked down by about one code in four cycles. The injection
-sets the ring's phase at the delay code that the model chose, and no trim acts
-on transistors, so the model's path-delay error shows as offset. The lock
-measurement now needs the mean divided edge within 10 ps of ref_d, which gives
-lock = 0 for this run. The last steps of the fine delay search must run on
-transistors. (loop bench at tt, transistor run, schematic)
+and the fine code walked down by about one code in four cycles (old model and
+logic). On the phase-domain model and the new logic it settles 57.9 ps early
+at tt and 3.5 ps early at ss, and 87 ps early at ff in a run with beta set to
+0.99. The injection sets the ring's phase at the delay code that the model
+chose, and no trim acts on transistors, so the model's path-delay error shows
+as offset. The lock measurement now needs the mean divided edge within 10 ps
+of ref_d, which gives lock = 0 at tt. The last steps of the fine delay search
+must run on transistors. (loop bench at tt, ss and ff, transistor runs,
+schematic)
 
 30. Ring and divider start-up in the whole IP
 ---------------------------------------------
@@ -365,3 +368,17 @@ ring 5 ps off lock after six pulses at ss, so the train is three periods apart.
 The measured beta is 1.04 at tt, 0.56 at ss and 1.74 at ff, so at ff each
 injection overshoots and leaves -0.74 of the error. (ring bench at tt, ss and
 ff, schematic)
+
+34. Reference placed on the divider's first edge
+------------------------------------------------
+
+The transistor run placed its first reference edge one reference period after
+the last divided edge seen in start-up. The divider's first period after the
+supply ramp is short (7.75 ns at tt and ss, 7.90 ns at ff), so the reference
+landed 250 ps late at tt and the loop settled one ring period off, with the
+divided edge 389 ps before ref_d, and at ss no divided edge existed before
+30 ns. The run now starts at 48 ns and places the reference from the last
+divided edge before 46 ns, and the free-running correction run is gone,
+because its 28 to 32 ns window was still settling. At the settled codes the
+free-running ring is within 0.04% at tt and 0.06% at ss of 3.0 GHz. (loop
+bench at tt and ss, transistor runs, schematic)
