@@ -33,7 +33,69 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-@RESULTS@
+The block figures come from the blocks bench (`scripts/blocks.tcl`) run at
+each corner on the merged design before the sign-off run, and the loop
+figures from development runs of the loop bench at each corner; the sign-off
+run of CI repeats all of them. In the loop development run at ff the fit was
+given beta = 0.99 because the ring bench of that run still measured beta with
+its earlier method; the ring bench now measures 1.74 at ff.
+
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 2.0 | 1.417 | 1.082 | 1.891 | blocks bench, ring | schematic |
+| range_high (GHz) | at least 3.0 | 3.946 | 3.054 | 5.286 | blocks bench, ring | schematic |
+| band_overlap (bands) | at least 2 | 4 | 2 | 2 | blocks bench, ring | schematic |
+| fine_step, own row (ppm) | at most 150 | 97.1 | 79.9 | 101.8 | blocks bench, ring | schematic |
+| fine_delay_step (ps) | at most 2.0 | 1.19 | 1.86 | 0.81 | blocks bench, delay line | schematic |
+| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 23.3 | 23.0 | 23.8 | blocks bench, model cold starts | model |
+| tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.33, 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
+| logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
+| lock_typical, lock_corners | 1 | 0 (edge 57.9 ps early) | 1 (edge 3.5 ps early) | 0 (edge 87 ps early, beta set to 0.99) | loop bench | model and schematic |
+| power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
+| inj_offset (ps) | within 5 | not printed (lock 0) | 36.3, unmet | not printed (lock 0) | loop bench, transistor run | schematic |
+| ref_spur (dBc) | at most -35 | not printed (lock 0) | -31.1, unmet | not printed (lock 0) | loop bench, transistor run | schematic |
+| track_bandwidth, track_peaking, model_agreement | | not printed | not printed | not printed | loop bench | model |
+| jitter, flow rows | | not built | | | | |
+
+
+The transistor run is started from the settling run's codes with its
+reference placed on a divided edge. At tt and ff the divided edge settles
+tens of picoseconds before ref_d, because the delay code comes from the model
+and the last steps of the fine delay search do not run on transistors yet, so
+lock is 0 under the rule that the mean divided edge lies within 10 ps of ref_d.
+At ss the loop locks, but the free-running ring is still 8.7 ps a period away
+from the injection, so the injection offset and the spur are unmet.
+
+Other figures of the blocks bench at tt, ss and ff (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| beta, one injection at the locked point | 1.04 | 0.56 | 1.74 |
+| largest band step within 2.0 to 3.0 GHz (%) | 3.93 | 3.42 | 4.41 |
+| ring from a supply ramp against an operating point (%) | +0.058 | -0.064 | +0.023 |
+| largest voltage on a 1.2 V device of the ring (V) | 1.21 | 1.15 | 1.27 |
+| divider test frequencies (GHz), all counts exact | 4.39, 1.42 | 3.36, 1.08 | 5.81, 1.89 |
+| divider duty at N = 20 | 0.40 | 0.40 | 0.40 |
+| delay line range (ps) and fine range (coarse steps) | 1173, 1.66 | 1661, 1.88 | 853, 1.33 |
+| model cold start at N = 16, 20, 24 (us) | 21.1, 20.4, 23.3 | 23.0, 21.4, 22.8 | 22.5, 22.4, 23.8 |
+
+### 2.1 Simulation time
+
+The following table gives the CPU time of each command bench against its
+budget, from the development runs named above.
+
+| Bench | Budget (CPU-min) | tt | ss | ff |
+|---|---|---|---|---|
+| blocks, with the ring start bench and three cold starts | 8 | about 15.5 | about 14.7 | about 15.3 |
+| loop | 40 | 44.9 | 41.7 | 51.9 |
+| logic (no corners) | 10 | 5.9 | | |
+| model, one cold start of 25 us | 1 | 0.7 to 0.8 | | |
+
+The blocks and loop benches are over their budgets and stand in
+`signoff/pending` (bench_time). The delay-line bench takes 5.5 to 6.1 CPU
+minutes of the blocks bench, and the transistor run 30 to 40 CPU minutes of
+the loop bench. The last CI run on record, of the first loop, took 2551 s on 8 cores.
 
 ## 3. Start-up sequence
 
