@@ -17,39 +17,30 @@ set benches {
     dcdl     {delay.tcl dcdl --dir .}            {dcdl_fine_step_ps dcdl_coarse_range_ps dcdl_fine_over_coarse dcdl_range_ps dcdl_check_error_ps dcdl_edge_errors}
     pulsegen {delay.tcl pulse --dir .}           {pulse_width_ps pulse_runts pulse_delay_ps}
     ring     {tuning.tcl ring_tuning.txt}        {osc_beta osc_fmin_ghz osc_fmax_ghz osc_cover_bands osc_band_step_pct osc_fine_step_ppm}
-    ring_preset {}                               {osc_start_op_ghz osc_start_ramp_ghz osc_start_diff_pct osc_lv_max_v}
     divider  {edges.tcl divider .}               {div_f_high_ghz div_f_low_ghz div_ok div_delay_ps div_duty_n16 div_duty_n20 div_duty_n24}
     tdcdelay {}                                  {tdc_delay_ps tdc_nominal_offset_ps}
     outbuf   {}                                  {outbuf_swing_mv outbuf_rise_ps outbuf_power_mw}
 }
 
-# ------------------------------------------------------------------------------
-# Ring limits for the divider bench
-# ------------------------------------------------------------------------------
-# The divider runs at 1.1 times the highest and at the lowest ring frequency
-# of this corner, so the ring bench must have run earlier in the same call.
-proc divider_params {dir figures} {
-    set out [open [file join $dir divider_params.spice] w]
-    puts $out "* Ring limits of this corner from the ring bench"
-    foreach {name figure} {ring_fmax_ghz osc_fmax_ghz ring_fmin_ghz osc_fmin_ghz} {
-        if {![dict exists $figures $figure]} {
-            close $out
-            runlib::fail "the divider bench needs $figure from the ring bench of this run"
-        }
-        puts $out [format ".param %-14s = %s" $name [dict get $figures $figure]]
-    }
-    close $out
+# The ring start check runs as a bench of its own, because its preset search
+# needs a band plan in order, and a fault of the band bank must still reach
+# the cold starts of this bench.
+set named_only {
+    ring_preset {}                               {osc_start_op_ghz osc_start_ramp_ghz osc_start_diff_pct osc_lv_max_v}
 }
 
 # Names on the command line run those benches alone, for work on one block.
 set only $argv
+foreach {bench script names} $named_only {
+    if {$bench in $only} { lappend benches $bench $script $names }
+}
 
 set all [dict create]
 set cpu 0.0
 foreach {bench script names} $benches {
     if {[llength $only] && $bench ni $only} continue
     set dir [runlib::folder $top $bench $header $netlist]
-    if {$bench eq "divider"} { divider_params $dir $all }
+    if {$bench eq "divider"} { runlib::divider_params $dir $all }
     lassign [runlib::ngspice $dir [file join $root benches $bench.sp]] text seconds
     set cpu [expr {$cpu + $seconds}]
     set figures [runlib::figures $text]

@@ -87,19 +87,11 @@ set blocks {
 
 # The divider runs at 1.1 times the highest and at the lowest ring frequency
 # of this corner, so the ring bench runs first.
-proc divider_params {dir figures} {
-    set lines [list "* Ring limits of this corner from the ring bench"]
-    foreach {name figure} {ring_fmax_ghz osc_fmax_ghz ring_fmin_ghz osc_fmin_ghz} {
-        lappend lines [format ".param %-14s = %s" $name [dict get $figures $figure]]
-    }
-    write_lines [file join $dir divider_params.spice] $lines
-}
-
 set figures [dict create]
 foreach {name script names} $blocks {
     step $name {
         set dir [runlib::folder $top $name $header $netlist]
-        if {$name eq "divider"} { divider_params $dir $figures }
+        if {$name eq "divider"} { runlib::divider_params $dir $figures }
         lassign [runlib::ngspice $dir [file join $root benches $name.sp]] text seconds
         set cpu [expr {$cpu + $seconds}]
         set found [runlib::figures $text]

@@ -85,7 +85,8 @@ proc runlib::ngspice {dir deck {log run.log}} {
         }
         if {[regexp {^\s*(Error|ERROR|Fatal|fatal error)\b} $line]
                 || [regexp {failed!\s*$} $line]
-                || [regexp {no such vector} $line]} {
+                || [regexp {no such vector} $line]
+                || [regexp {simulation\(s\) aborted} $line]} {
             fail "ngspice reported '[string trim $line]' on [file tail $deck], see $logfile"
         }
     }
@@ -134,4 +135,22 @@ proc runlib::emit {figures} {
     dict for {name value} $figures {
         puts "$name = $value"
     }
+}
+
+# ------------------------------------------------------------------------------
+# Ring limits for the divider bench
+# ------------------------------------------------------------------------------
+# The divider runs at 1.1 times the highest and at the lowest ring frequency
+# of this corner, so the ring bench must have run earlier in the same call.
+proc runlib::divider_params {dir figures} {
+    set out [open [file join $dir divider_params.spice] w]
+    puts $out "* Ring limits of this corner from the ring bench"
+    foreach {name figure} {ring_fmax_ghz osc_fmax_ghz ring_fmin_ghz osc_fmin_ghz} {
+        if {![dict exists $figures $figure]} {
+            close $out
+            fail "the divider bench needs $figure from the ring bench of this run"
+        }
+        puts $out [format ".param %-14s = %s" $name [dict get $figures $figure]]
+    }
+    close $out
 }

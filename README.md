@@ -73,8 +73,8 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 |---|---|---|---|
 | beta, one injection at the locked point | 1.04 | 0.56 | 1.74 |
 | largest band step within 2.0 to 3.0 GHz (%) | 3.93 | 3.42 | 4.41 |
-| ring from a supply ramp against an operating point (%) | +0.058 | -0.064 | +0.023 |
-| largest voltage on a 1.2 V device of the ring (V) | 1.21 | 1.15 | 1.27 |
+| ring from a supply ramp against an operating point (%), ringstart bench | +0.058 | -0.064 | +0.023 |
+| largest voltage on a 1.2 V device of the ring (V), ringstart bench | 1.21 | 1.15 | 1.27 |
 | divider test frequencies (GHz), all counts exact | 4.39, 1.42 | 3.36, 1.08 | 5.81, 1.89 |
 | divider duty at N = 20 | 0.40 | 0.40 | 0.40 |
 | delay line range (ps) and fine range (coarse steps) | 1173, 1.66 | 1661, 1.88 | 853, 1.33 |
@@ -87,7 +87,8 @@ budget, from the development runs named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with the ring start bench and three cold starts | 8 | about 15.5 | about 14.7 | about 15.3 |
+| blocks, with three cold starts | 8 | 13.3 | 12.5 | 13.1 |
+| ringstart, the ring from a ramp and from an operating point | | about 2.2 | about 2.1 | about 2.3 |
 | loop | 40 | 44.9 | 41.7 | 51.9 |
 | logic (no corners) | 10 | 5.9 | | |
 | model, one cold start of 25 us | 1 | 0.7 to 0.8 | | |
