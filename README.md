@@ -88,7 +88,7 @@ budget, from the development runs named above.
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
 | blocks, with three cold starts | 8 | 13.3 | 12.5 | 13.1 |
-| ringstart, the ring from a ramp and from an operating point | | about 2.2 | about 2.1 | about 2.3 |
+| ringstart, the ring from a ramp and from an operating point | | 2.3 | 2.4 | 2.6 |
 | loop | 40 | 44.9 | 41.7 | 51.9 |
 | logic (no corners) | 10 | 5.9 | | |
 | model, one cold start of 25 us | 1 | 0.7 to 0.8 | | |
