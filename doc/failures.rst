@@ -308,9 +308,8 @@ With the transistor run started from the settling run's codes and its first
 reference edge placed on a divided edge, the divided edge settled 40 ps before
 ref_d with a spread of 4.4 ps and no count error, so every decision was early
 and the fine code walked down by about one code in four cycles (old model and
-logic). On the phase-domain model and the new logic it settles 57.9 ps early
-at tt and 3.5 ps early at ss, and 87 ps early at ff in a run with beta set to
-0.99. The injection sets the ring's phase at the delay code that the model
+logic). On the phase-domain model and the new logic it settles 58.4 ps early
+at tt, 3.5 ps early at ss and 87.7 ps early at ff (sign-off run). The injection sets the ring's phase at the delay code that the model
 chose, and no trim acts on transistors, so the model's path-delay error shows
 as offset. The lock measurement now needs the mean divided edge within 10 ps
 of ref_d, which gives lock = 0 at tt. The last steps of the fine delay search
@@ -382,3 +381,24 @@ divided edge before 46 ns, and the free-running correction run is gone,
 because its 28 to 32 ns window was still settling. At the settled codes the
 free-running ring is within 0.04% at tt and 0.06% at ss of 3.0 GHz. (loop
 bench at tt and ss, transistor runs, schematic)
+
+35. Ring sweep under mismatch
+-----------------------------
+
+In mismatch sample 2 at tt the ring bench inside the loop bench found no half
+cycle in the sweep slot of band 29 at fine code 0, so it wrote no tuning
+table and the loop bench of that sample stopped before its model fit. The
+cause is not found yet. The slot's window of about 0.45 ns holds several half
+cycles of a ring running near 3.8 GHz, so either the ring had not settled
+after the band step or it had stopped in that slot. Not mended. (loop bench
+of the sign-off run, tt, mismatch sample 2, schematic)
+
+36. Free-running ring of a mismatch sample
+------------------------------------------
+
+In mismatch sample 1 at tt the whole IP's free-running ring ran at 2.967 GHz
+at the codes that the settling run chose from the same sample's ring bench,
+1.1% slow, and the transistor run counted two wrong periods. The ring bench
+and the whole IP are separate decks, and whether their devices draw the same
+mismatch was not checked, so the cause is not found. (loop bench of the
+sign-off run, tt, mismatch sample 1, schematic)

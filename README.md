@@ -33,12 +33,9 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The block figures come from the blocks bench (`scripts/blocks.tcl`) run at
-each corner on the merged design before the sign-off run, and the loop
-figures from development runs of the loop bench at each corner; the sign-off
-run of CI repeats all of them. In the loop development run at ff the fit was
-given beta = 0.99 because the ring bench of that run still measured beta with
-its earlier method; the ring bench now measures 1.74 at ff.
+The block, ring start, TDC and logic figures come from the sign-off run of
+CI on this version (`signoff run signoff/maglock.toml` on a clean clone), and
+the loop figures from the loop bench in the same run.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -51,9 +48,10 @@ its earlier method; the ring bench now measures 1.74 at ff.
 | tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.33, 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
-| lock_typical, lock_corners | 1 | 0 (edge 57.9 ps early) | 1 (edge 3.5 ps early) | 0 (edge 87 ps early, beta set to 0.99) | loop bench | model and schematic |
+| lock_typical, lock_corners | 1 | 0 (edge 58.4 ps early) | 1 (edge 3.5 ps early) | 0 (edge 87.7 ps early) | loop bench | model and schematic |
 | power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
 | inj_offset (ps) | within 5 | not printed (lock 0) | 36.3, unmet | not printed (lock 0) | loop bench, transistor run | schematic |
+| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0; bench stopped) | | | loop bench, transistor run | schematic |
 | ref_spur (dBc) | at most -35 | not printed (lock 0) | -31.1, unmet | not printed (lock 0) | loop bench, transistor run | schematic |
 | track_bandwidth, track_peaking, model_agreement | | not printed | not printed | not printed | loop bench | model |
 | jitter, flow rows | | not built | | | | |
@@ -83,17 +81,18 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 ### 2.1 Simulation time
 
 The following table gives the CPU time of each command bench against its
-budget, from the development runs named above.
+budget, from the runs named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 13.3 | 12.5 | 13.1 |
-| ringstart, the ring from a ramp and from an operating point | | 2.3 | 2.4 | 2.6 |
-| loop | 40 | 44.9 | 41.7 | 51.9 |
-| logic (no corners) | 10 | 5.9 | | |
-| model, one cold start of 25 us | 1 | 0.7 to 0.8 | | |
+| blocks, with three cold starts | 8 | 11.8 | 11.5 | 12.1 |
+| ringstart, the ring from a ramp and from an operating point | | 2.1 | 2.0 | 2.2 |
+| loop | 40 | 40.6 | 37.1 | 47.1 |
+| logic (no corners) | 10 | 6.2 | | |
+| model, one cold start of 25 us | 1 | 0.5 to 0.6 | 0.5 | 0.5 |
 
-The blocks and loop benches are over their budgets and stand in
+In mismatch sample 1 the loop bench took 40.5 CPU minutes, and in sample 2
+it stopped in its ring bench. The blocks and loop benches are over their budgets and stand in
 `signoff/pending` (bench_time). The delay-line bench takes 5.5 to 6.1 CPU
 minutes of the blocks bench, and the transistor run 30 to 40 CPU minutes of
 the loop bench. The last CI run on record, of the first loop, took 2551 s on 8 cores.
@@ -164,7 +163,7 @@ Its tuning law is the ring bench's table over every band at fine codes 0,
 1024 and 2047, and it takes beta, the delay-line tables, the pulse, divider
 and TDC delays and the counter's duty at each N (0.40 at N = 20) from the
 block benches of the same corner (`scripts/fit.tcl`). One injection leaves
-(1 - beta) of the ring's timing error. A 25 us cold start costs about 40 to 50
+(1 - beta) of the ring's timing error. A 25 us cold start costs about 30 to 35
 CPU seconds. The blocks bench runs the cold start at N = 16, 20 and 24 at
 every corner. `make model N=20 CORNER=ss` runs the block benches of that
 corner, the fit and one cold start, and prints the folder of the model run.
