@@ -95,7 +95,11 @@ In mismatch sample 1 the loop bench took 40.5 CPU minutes, and in sample 2
 it stopped in its ring bench. The blocks and loop benches are over their budgets and stand in
 `signoff/pending` (bench_time). The delay-line bench takes 5.5 to 6.1 CPU
 minutes of the blocks bench, and the transistor run 30 to 40 CPU minutes of
-the loop bench. The last CI run on record, of the first loop, took 2551 s on 8 cores.
+the loop bench. The last whole CI run on a clean clone of
+this version took 70 minutes on 8 cores (2833 s for the specification rows and
+1159 s for the planted faults), over the 60 minutes planned. It ended in
+SIGNOFF FAIL on the band-slip fault alone, whose blocks bench stopped at ss,
+so that fault now stands in `signoff/pending` and the CI runs two faults.
 
 ## 3. Start-up sequence
 
