@@ -45,7 +45,7 @@ the loop figures from the loop bench in the same run.
 | fine_step, own row (ppm) | at most 150 | 97.1 | 79.9 | 101.8 | blocks bench, ring | schematic |
 | fine_delay_step (ps) | at most 2.0 | 1.19 | 1.86 | 0.81 | blocks bench, delay line | schematic |
 | cold_start (us), worst of N = 16, 20, 24 | at most 25 | 23.3 | 23.0 | 23.8 | blocks bench, model cold starts | model |
-| tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.33, 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
+| tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.29, 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
 | lock_typical, lock_corners | 1 | 0 (edge 58.4 ps early) | 1 (edge 3.5 ps early) | 0 (edge 87.7 ps early) | loop bench | model and schematic |
