@@ -71,13 +71,17 @@ tran 2p 80n 0 20p
 let vh = v(vdd)[0] / 2
 
 * first pulse, cycle 0, before any change of inj_en
+meas tran t_ref  when v(ref_d)=$&vh rise=1 > /dev/null
+meas tran t_gate when v(ref_g)=$&vh rise=1 > /dev/null
 meas tran t_dly  when v(dly)=$&vh rise=1 > /dev/null
 meas tran t_p    when v(inj_p)=$&vh rise=1 > /dev/null
 meas tran t_n    when v(inj_n)=$&vh fall=1 > /dev/null
 meas tran i_pg   avg i(vpg) from=0 to=8n > /dev/null
+let gate  = (t_gate - t_ref) * 1e12
 let delay = (t_p - t_dly) * 1e12
 let skew  = (t_n - t_p) * 1e12
 let power = -i_pg * v(vdd)[0] * 1e6
+echo pulse_gate_ps = $&gate
 echo pulse_delay_ps = $&delay
 echo pulse_skew_ps = $&skew
 echo pulse_power_uw = $&power

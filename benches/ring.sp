@@ -530,6 +530,14 @@ let beta[0] = (betalate + betaearly)/2
 let asymmetry[0] = 100*abs(betalate - betaearly)/abs(beta)
 echo "beta from the late pulse $&betalate, from the early pulse $&betaearly"
 
+* Landing of the rising edge after the pulse centre, 55 ps after its 50% rise
+* (30 ps edges, 80 ps top), at the phase where a pulse would not move the
+* ring. A pulse of another width lands the edge at the same distance from
+* its own centre.
+let land = before[1] + shift[1]/beta[0] - 55e-12
+let land = land - tfree*floor(land/tfree)
+let landps = land*1e12
+
 * ------------------------------------------------------------------------------
 * Results
 * ------------------------------------------------------------------------------
@@ -589,6 +597,7 @@ echo "osc_fine_gain_ppm = $&gain"
 echo "osc_power_mw = $&power"
 if beta gt 0 and beta lt 2
   echo "osc_beta = $&beta"
+  echo "osc_land_ps = $&landps"
 else
   echo "Error: osc_beta $&beta is outside 0 to 2"
 end

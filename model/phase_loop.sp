@@ -56,9 +56,10 @@ bfreq  freq  0 v = ring_ghz(v(band_code), v(fine_code)) * (1 + v(offset) + v(noi
 * ------------------------------------------------------------------------------
 * Injection path
 * ------------------------------------------------------------------------------
-* delay = dcdl(coarse, fine) + pulse + extra, from the ref_d edge, in ns
+* delay = dcdl(coarse, fine) + inj_path + extra, from the ref_d edge to the
+* counted ring edge, in ns
 bdelay delay 0 v = (dcdl_coarse_ps(v(coarse_code)) + dcdl_fine_ps(v(dfine_code))
-+                  + pulse_delay_ps + v(extra_ps)) * 1e-3
++                  + inj_path_ps + v(extra_ps)) * 1e-3
 
 * ------------------------------------------------------------------------------
 * TDC input noise

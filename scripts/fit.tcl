@@ -248,8 +248,8 @@ proc ringPreset {grid table target} {
 
 # Delay code that puts the injection on a ring edge, nearest the middle of
 # the line. Locked without injection, the divided edge sits at the TDC
-# offset after ref_d and the ring edge div_delay before it, so the path
-# delay must be offset - div_delay - pulse plus a whole number of periods.
+# offset after ref_d and the ring edge div_delay before it, so the line
+# delay must be offset - div_delay - inj_path plus a whole number of periods.
 proc delayPreset {coarse fine period edge} {
     set base [lindex $fine 0]
     set low  [lindex $coarse 0]
@@ -302,10 +302,20 @@ if {!($beta > 0 && $beta < 2)} {
     fail "osc_beta $beta is outside 0 to 2, the range of a stable injection-locked ring"
 }
 
+set gate     [figure $figures pulse_gate_ps]
 set pulse    [figure $figures pulse_delay_ps]
+set width    [figure $figures pulse_width_ps]
+set land     [figure $figures osc_land_ps]
 set divider  [figure $figures div_delay_ps]
-if {$pulse <= 0}   { fail "pulse_delay_ps $pulse is not positive" }
-if {$divider <= 0} { fail "div_delay_ps $divider is not positive" }
+foreach {name value} [list pulse_gate_ps $gate pulse_delay_ps $pulse pulse_width_ps $width \
+        div_delay_ps $divider] {
+    if {$value <= 0} { fail "$name $value is not positive" }
+}
+if {$land < 0} { fail "osc_land_ps $land is negative" }
+
+# Fixed injection path from the ref_d edge to the counted ring edge: the
+# reference gate, the pulse to its centre, and the ring's landing after it
+set path [expr {$gate + $pulse + $width / 2.0 + $land}]
 
 set used 0
 foreach {name value} $defaults {
@@ -324,7 +334,7 @@ if {$fitted(tdc_delay_ps) < 0} { fail "tdc_delay_ps $fitted(tdc_delay_ps) is neg
 
 set scalars [list \
     ring_beta      $beta \
-    pulse_delay_ps $pulse \
+    inj_path_ps    $path \
     div_delay_ps   $divider \
     div_duty_n16   $fitted(div_duty_n16) \
     div_duty_n20   $fitted(div_duty_n20) \
@@ -334,7 +344,7 @@ set scalars [list \
 writeParams $output $corner $scalars $grid $table $coarse $fine
 
 puts [format "model_beta = %.4f" $beta]
-puts [format "model_pulse_delay_ps = %.3f" $pulse]
+puts [format "model_inj_path_ps = %.3f" $path]
 puts [format "model_div_delay_ps = %.3f" $divider]
 puts [format "model_tdc_offset_ps = %.3f" $fitted(tdc_nominal_offset_ps)]
 puts [format "model_dcdl_range_ps = %.3f" [expr {[lindex $coarse end] - [lindex $coarse 0]}]]
@@ -343,7 +353,7 @@ puts "model_ring_codes = [llength $grid]"
 set target [expr {24 * 125e6}]
 lassign [ringPreset $grid $table [expr {$target * 1e-9}]] band code
 lassign [delayPreset $coarse $fine [expr {1e12 / $target}] \
-    [expr {$fitted(tdc_nominal_offset_ps) - $divider - $pulse}]] coarseCode fineCode
+    [expr {$fitted(tdc_nominal_offset_ps) - $divider - $path}]] coarseCode fineCode
 puts "model_preset_band_n24 = $band"
 puts "model_preset_ring_fine_n24 = $code"
 puts "model_preset_coarse_n24 = $coarseCode"

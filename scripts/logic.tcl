@@ -276,7 +276,7 @@ if {[catch {exec iverilog -g2012 -s maglock_cosim -o [file join $model_build mag
 set model_params {
     "* Typical parameters of the logic bench"
     ".param ring_beta        = 0.7"
-    ".param pulse_delay_ps   = 50"
+    ".param inj_path_ps      = 50"
     ".param div_delay_ps     = 180"
     ".param div_duty_n16     = 0.5"
     ".param div_duty_n20     = 0.4"

@@ -78,9 +78,9 @@ proc build_logic {dir} {
 # The same benches and scripts as the block bench, and the figures the fit
 # needs from each.
 set blocks {
-    ring     {tuning.tcl ring_tuning.txt}  {osc_beta osc_fmin_ghz osc_fmax_ghz}
+    ring     {tuning.tcl ring_tuning.txt}  {osc_beta osc_land_ps osc_fmin_ghz osc_fmax_ghz}
     dcdl     {delay.tcl dcdl --dir .}      {dcdl_range_ps dcdl_edge_errors}
-    pulsegen {delay.tcl pulse --dir .}     {pulse_delay_ps pulse_width_ps}
+    pulsegen {delay.tcl pulse --dir .}     {pulse_delay_ps pulse_width_ps pulse_gate_ps}
     divider  {edges.tcl divider .}         {div_ok div_delay_ps div_duty_n16 div_duty_n20 div_duty_n24}
     tdcdelay {}                            {tdc_delay_ps tdc_nominal_offset_ps}
 }
@@ -301,7 +301,8 @@ puts "lock = $lock"
 # printed only with lock = 1 and their rows fail otherwise.
 if {$lock} {
     set offset [runlib::script $dir offset.tcl --n $n --ref ref_edges.txt --out out_edges.txt \
-        --delay [expr {$line_delay_ps + [dict get $figures pulse_delay_ps]}] --settled $settled \
+        --delay [expr {$line_delay_ps + [dict get $figures pulse_gate_ps] + [dict get $figures pulse_delay_ps] \
+            + [dict get $figures pulse_width_ps] / 2.0}] --settled $settled \
         --kick [expr {[dict get $run kick_ns] - $tref / 4.0 * 1e9}] $kick_ps]
     runlib::require $offset {inj_offset_ps inj_beta} offset.tcl
     runlib::emit $offset

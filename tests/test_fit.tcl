@@ -92,11 +92,16 @@ test fit-offset-sign {the TDC offset keeps its sign} -body {
     dict get [params] tdc_offset_ps
 } -result 3
 
-test fit-block-delays {pulse and divider delays are taken as measured} -body {
+test fit-block-delays {divider delay and duty are taken as measured} -body {
     fit fit_ok
     set p [params]
-    list [dict get $p pulse_delay_ps] [dict get $p div_delay_ps] [dict get $p div_duty_n20]
-} -result {140 580 0.4}
+    list [dict get $p div_delay_ps] [dict get $p div_duty_n20]
+} -result {580 0.4}
+
+test fit-injection-path {gate, pulse delay, half the pulse width and the landing add up} -body {
+    set figures [fit fit_ok]
+    list [dict get [params] inj_path_ps] [dict get $figures model_inj_path_ps]
+} -result {473.333 473.333}
 
 test fit-ring-preset {3.0 GHz lies nearest the middle of band 21, at code 961} -body {
     set figures [fit fit_ok]
@@ -130,6 +135,9 @@ test fit-beta-message {a beta out of range names the range and is not clamped} -
         --out $::output 2>@1} message
     string match "*osc_beta 2.305 is outside 0 to 2*" $message
 } -result 1
+test fit-no-land {a missing landing of the ring fails} -body { fails fit_no_land } -result 1
+test fit-no-gate {a missing reference gate delay fails} -body { fails fit_no_gate } -result 1
+test fit-land-negative {a negative landing fails} -body { fails fit_land_negative } -result 1
 test fit-ring-scale {a ring table in GHz instead of Hz fails} -body { fails fit_ring_ghz } -result 1
 test fit-ring-band {a ring table without band 31 fails} -body { fails fit_ring_band_missing } -result 1
 test fit-ring-garbled {a garbled ring line fails} -body { fails fit_ring_garbled } -result 1

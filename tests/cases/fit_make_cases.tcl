@@ -4,7 +4,9 @@
 # Run from tests/cases: tclsh fit_make_cases.tcl
 #
 # Ring law f = (2.0 GHz + 40 MHz band) (1 + 0.12 code / 2047), delay line of
-# 400 ps plus 35 ps a coarse code and 1.5 ps a fine code.
+# 400 ps plus 35 ps a coarse code and 1.5 ps a fine code. The reference
+# gate, half the pulse and the landing add one period of 3.0 GHz to the
+# pulse delay, so the delay preset stays where the model tests expect it.
 
 proc lines {path lines} {
     file mkdir [file dirname $path]
@@ -39,6 +41,9 @@ set figures {
     "osc_beta = 0.6"
     "pulse_delay_ps = 140"
     "div_delay_ps = 580"
+    "pulse_gate_ps = 100"
+    "pulse_width_ps = 90"
+    "osc_land_ps = 188.333"
     "div_duty_n16 = 0.5"
     "div_duty_n20 = 0.4"
     "div_duty_n24 = 0.5"
@@ -63,7 +68,7 @@ proc writeCase {name {ring {}} {coarse {}} {fine {}} {figureLines {}}} {
 # Cases
 # ------------------------------------------------------------------------------
 writeCase fit_ok
-writeCase fit_defaults {} {} {} [lrange $figures 0 2]
+writeCase fit_defaults {} {} {} [lrange $figures 0 5]
 writeCase fit_no_ring none
 writeCase fit_no_beta {} {} {} [lrange $figures 1 end]
 writeCase fit_ring_ghz [ringRows 32 1e-9]
@@ -77,3 +82,6 @@ writeCase fit_beta_two {} {} {} [lreplace $figures 0 0 "osc_beta = 2.0"]
 writeCase fit_beta_high {} {} {} [lreplace $figures 0 0 "osc_beta = 2.305"]
 writeCase fit_beta_zero {} {} {} [lreplace $figures 0 0 "osc_beta = 0"]
 writeCase fit_beta_negative {} {} {} [lreplace $figures 0 0 "osc_beta = -0.5"]
+writeCase fit_no_land {} {} {} [lreplace $figures 5 5]
+writeCase fit_no_gate {} {} {} [lreplace $figures 3 3]
+writeCase fit_land_negative {} {} {} [lreplace $figures 5 5 "osc_land_ps = -20"]
