@@ -58,12 +58,14 @@ cadn  adc_n 0     150f
 * ------------------------------------------------------------------------------
 * Injection drive
 * ------------------------------------------------------------------------------
-* Kit buffers give the pulse the edges and source impedance of the pulse
-* generator. The control block sets the pulse times.
-vinjp sinjp 0 pwl(0 0 1 0)
-vinjn sinjn 0 pwl(0 0 1 0)
-xinjp inj_p sinjp vdd 0 sg13g2_buf_4
-xinjn inj_n sinjn vdd 0 sg13g2_buf_4
+* The pulse generator of the IP makes the pulses from rising edges at dly,
+* through the delay line's output stage, so that beta and the landing are
+* measured with the pulse width and shape of this corner. The control block
+* sets the edge times.
+vdly  sdly  0 pwl(0 0 1 0)
+xdli  dly_b sdly  vdd 0 dcdl_inv wn=1u wp=2u
+xdlo  dly   dly_b vdd 0 dcdl_inv wn=1u wp=2u
+xpg   0 vdd ref_g dly inj_p inj_n vdd 0 pulsegen
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -116,6 +118,7 @@ let nfast  = 6
 let nslow  = 2
 let npulse = nfast + nslow + 3
 let tpulse = vector(4)*0
+let tdly   = vector(4)*0
 let middle = vector(4)*0
 let period = vector(4)*0
 let before = vector(4)*0
@@ -159,15 +162,14 @@ let wtop    = 0.42e-9
 let wspan   = 0.68e-9
 let kick    = 0.2e-9
 let k2      = kick + 30e-12
-let k3      = k2 + 80e-12
+let k3      = k2 + 0.4e-9
 let k4      = k3 + 30e-12
 let slotcode = vector(96)*0
 let slotband = vector(96)*0
 let slota    = vector(96)*0
 let slotb    = vector(96)*0
 compose order values 2047 1024 0 0 1024 2047
-alter vinjp pwl = [ 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 1 0 ]
-alter vinjn pwl = [ 0 $&vddv $&kick $&vddv $&k2 0 $&k3 0 $&k4 $&vddv 1 $&vddv ]
+alter vdly pwl = [ 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 1 0 ]
 
 * schedule and code waveforms
 set pw0 = ( 0 $&vddv )
@@ -426,20 +428,19 @@ while j le npulse
   let tnominal[j] = tfirst + close*min(j, nfast) + spacing*max(j - nfast, 0)
   let j = j + 1
 end
-set pwp = ( 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 )
-set pwn = ( 0 $&vddv $&kick $&vddv $&k2 0 $&k3 0 $&k4 $&vddv )
+* The dly edges lead by about the path from dly to inj_p, 130 to 260 ps.
+let lead = 0.2e-9
+set pwd = ( 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 )
 let j = 0
 while j lt npulse
-  let t1 = tnominal[j] + offset[j]
+  let t1 = tnominal[j] + offset[j] - lead
   let t2 = t1 + 30e-12
-  let t3 = t2 + 80e-12
+  let t3 = t2 + 0.4e-9
   let t4 = t3 + 30e-12
-  set pwp = ( $pwp $&t1 0 $&t2 $&vddv $&t3 $&vddv $&t4 0 )
-  set pwn = ( $pwn $&t1 $&vddv $&t2 0 $&t3 0 $&t4 $&vddv )
+  set pwd = ( $pwd $&t1 0 $&t2 $&vddv $&t3 $&vddv $&t4 0 )
   let j = j + 1
 end
-alter vinjp pwl = [ $pwp 1 0 ]
-alter vinjn pwl = [ $pwn 1 $&vddv ]
+alter vdly pwl = [ $pwd 1 0 ]
 let tstop = tnominal[npulse]
 tran 10p $&tstop
 
@@ -467,6 +468,9 @@ while j lt npulse
   end
   let index = j - first
   let tpulse[index] = tinj
+  let tdlyrise = -1
+  meas tran tdlyrise when v(dly)=$&half rise=$&rises > /dev/null
+  let tdly[index] = tdlyrise
   let ta = -1
   meas tran ta when v(op)=v(on) rise=1 from=$&wfrom > /dev/null
   let tfrom = ta - tper/4
@@ -530,13 +534,12 @@ let beta[0] = (betalate + betaearly)/2
 let asymmetry[0] = 100*abs(betalate - betaearly)/abs(beta)
 echo "beta from the late pulse $&betalate, from the early pulse $&betaearly"
 
-* Landing of the rising edge after the pulse centre, 55 ps after its 50% rise
-* (30 ps edges, 80 ps top), at the phase where a pulse would not move the
-* ring. A pulse of another width lands the edge at the same distance from
-* its own centre.
-let land = before[1] + shift[1]/beta[0] - 55e-12
-let land = land - tfree*floor(land/tfree)
-let landps = land*1e12
+* Landing of the rising edge after the 50% rise of inj_p, at the phase where
+* a pulse would not move the ring
+let landing = before[1] + shift[1]/beta[0]
+let landing = landing - tfree*floor(landing/tfree)
+let landps = landing*1e12
+let pulseps = (tpulse[1] - tdly[1])*1e12
 
 * ------------------------------------------------------------------------------
 * Results
@@ -598,6 +601,7 @@ echo "osc_power_mw = $&power"
 if beta gt 0 and beta lt 2
   echo "osc_beta = $&beta"
   echo "osc_land_ps = $&landps"
+  echo "osc_pulse_delay_ps = $&pulseps"
 else
   echo "Error: osc_beta $&beta is outside 0 to 2"
 end

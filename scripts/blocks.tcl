@@ -16,7 +16,7 @@ set benches {
     refbuf   {}                                  {refbuf_delay_ps}
     dcdl     {delay.tcl dcdl --dir .}            {dcdl_fine_step_ps dcdl_coarse_range_ps dcdl_fine_over_coarse dcdl_range_ps dcdl_check_error_ps dcdl_edge_errors}
     pulsegen {delay.tcl pulse --dir .}           {pulse_width_ps pulse_runts pulse_delay_ps pulse_gate_ps}
-    ring     {tuning.tcl ring_tuning.txt}        {osc_beta osc_land_ps osc_fmin_ghz osc_fmax_ghz osc_cover_bands osc_band_step_pct osc_fine_step_ppm}
+    ring     {tuning.tcl ring_tuning.txt}        {osc_beta osc_land_ps osc_pulse_delay_ps osc_fmin_ghz osc_fmax_ghz osc_cover_bands osc_band_step_pct osc_fine_step_ppm}
     divider  {edges.tcl divider .}               {div_f_high_ghz div_f_low_ghz div_ok div_delay_ps div_duty_n16 div_duty_n20 div_duty_n24}
     tdcdelay {}                                  {tdc_delay_ps tdc_nominal_offset_ps}
     outbuf   {}                                  {outbuf_swing_mv outbuf_rise_ps outbuf_power_mw}

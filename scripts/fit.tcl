@@ -303,19 +303,18 @@ if {!($beta > 0 && $beta < 2)} {
 }
 
 set gate     [figure $figures pulse_gate_ps]
-set pulse    [figure $figures pulse_delay_ps]
-set width    [figure $figures pulse_width_ps]
+set pulse    [figure $figures osc_pulse_delay_ps]
 set land     [figure $figures osc_land_ps]
 set divider  [figure $figures div_delay_ps]
-foreach {name value} [list pulse_gate_ps $gate pulse_delay_ps $pulse pulse_width_ps $width \
-        div_delay_ps $divider] {
+foreach {name value} [list pulse_gate_ps $gate osc_pulse_delay_ps $pulse div_delay_ps $divider] {
     if {$value <= 0} { fail "$name $value is not positive" }
 }
 if {$land < 0} { fail "osc_land_ps $land is negative" }
 
 # Fixed injection path from the ref_d edge to the counted ring edge: the
-# reference gate, the pulse to its centre, and the ring's landing after it
-set path [expr {$gate + $pulse + $width / 2.0 + $land}]
+# reference gate, the pulse into the ring's own injection pair, and the
+# ring's landing after the pulse
+set path [expr {$gate + $pulse + $land}]
 
 set used 0
 foreach {name value} $defaults {

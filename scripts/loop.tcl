@@ -78,7 +78,7 @@ proc build_logic {dir} {
 # The same benches and scripts as the block bench, and the figures the fit
 # needs from each.
 set blocks {
-    ring     {tuning.tcl ring_tuning.txt}  {osc_beta osc_land_ps osc_fmin_ghz osc_fmax_ghz}
+    ring     {tuning.tcl ring_tuning.txt}  {osc_beta osc_land_ps osc_pulse_delay_ps osc_fmin_ghz osc_fmax_ghz}
     dcdl     {delay.tcl dcdl --dir .}      {dcdl_range_ps dcdl_edge_errors}
     pulsegen {delay.tcl pulse --dir .}     {pulse_delay_ps pulse_width_ps pulse_gate_ps}
     divider  {edges.tcl divider .}         {div_ok div_delay_ps div_duty_n16 div_duty_n20 div_duty_n24}

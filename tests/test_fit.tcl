@@ -98,7 +98,7 @@ test fit-block-delays {divider delay and duty are taken as measured} -body {
     list [dict get $p div_delay_ps] [dict get $p div_duty_n20]
 } -result {580 0.4}
 
-test fit-injection-path {gate, pulse delay, half the pulse width and the landing add up} -body {
+test fit-injection-path {gate, pulse delay and the landing add up} -body {
     set figures [fit fit_ok]
     list [dict get [params] inj_path_ps] [dict get $figures model_inj_path_ps]
 } -result {473.333 473.333}

@@ -5,7 +5,7 @@
 #
 # Ring law f = (2.0 GHz + 40 MHz band) (1 + 0.12 code / 2047), delay line of
 # 400 ps plus 35 ps a coarse code and 1.5 ps a fine code. The reference
-# gate, half the pulse and the landing add one period of 3.0 GHz to the
+# gate and the landing add one period of 3.0 GHz to the
 # pulse delay, so the delay preset stays where the model tests expect it.
 
 proc lines {path lines} {
@@ -39,11 +39,11 @@ proc delayRows {count base step {sign 1}} {
 
 set figures {
     "osc_beta = 0.6"
-    "pulse_delay_ps = 140"
+    "osc_pulse_delay_ps = 140"
     "div_delay_ps = 580"
     "pulse_gate_ps = 100"
     "pulse_width_ps = 90"
-    "osc_land_ps = 188.333"
+    "osc_land_ps = 233.333"
     "div_duty_n16 = 0.5"
     "div_duty_n20 = 0.4"
     "div_duty_n24 = 0.5"
