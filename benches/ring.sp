@@ -102,12 +102,17 @@ let flow   = vector(32)*0
 let fmid   = vector(32)*0
 let fhigh  = vector(32)*0
 let bad    = 0
+let misses = 0
+let redo   = vector(32)*0
+compose rcode values 0 1024 2047
 let ncode  = 2048
 let ncarry = 10
 compose ccode values 0 127 128 1024 1919 1920 2039 2040 2046 2047
 let cfreq  = vector(ncarry)*0
 let cfrom  = 1.0e-9
 let cstop  = 3.0e-9
+let rfrom  = 3.0e-9
+let rstop  = 5.0e-9
 let gain   = 0
 let power  = 0
 let beta   = -1
@@ -147,8 +152,8 @@ destroy
 * window grows from 0.42 ns at band 31 to 1.1 ns at band 0 and must hold
 * one period of the lowest fine code at ss. The frequency is taken over
 * whole cycles, or over one half cycle where the window holds no whole one.
-* The sweep and the injection run use reltol 0.003, the carry runs the
-* default.
+* The sweep and the injection run use reltol 0.003, the carry runs and the
+* band reruns the default.
 let tedge   = 30e-12
 let tstart  = 1.5e-9
 let sband   = 0.8e-9
@@ -290,8 +295,9 @@ while index lt 96
   let band = slotband[index]
   let code = slotcode[index]
   if t1 lt 0 or t2 le t1 or tn gt wb or halves lt 1
-    let bad[0] = bad + 1
-    echo "sweep slot at band $&band code $&code holds no half cycle"
+    let misses[0] = misses + 1
+    let redo[band] = 1
+    echo "sweep slot at band $&band code $&code holds no half cycle, band measured again"
   end
   if code eq 0
     let flow[band] = freq
@@ -306,8 +312,68 @@ while index lt 96
 end
 destroy
 option reltol=0.001
+
+* ------------------------------------------------------------------------------
+* Bands measured again at fixed codes
+* ------------------------------------------------------------------------------
+* The windows suit a band plan in order. A band out of order can run too
+* slowly for its window to hold a half cycle, and under mismatch the two
+* half cycles of the ring differ, so the last crossing counted can fall just
+* after the window. Every code of a band with such a slot gets a transient
+* of its own from the operating point, so one band never mixes two kinds of
+* run.
+*
+* Such a run reads whole cycles from 3 to 5 ns, because the ring leaves the
+* operating point slowly. Band 0 at code 0 read 1.1029 GHz over 1 to 3 ns,
+* 1.0808 over 3 to 5 ns and 1.0806 over 5 to 15 ns (fixed-code runs of the
+* ring at ss, schematic).
+let band = 0
+while band lt 32
+  if redo[band] gt 0
+    let rest = band
+    foreach bit 0 1 2 3 4
+      let level = vddv*(rest - 2*floor(rest/2))
+      let rest = floor(rest/2)
+      alter vb$bit pwl = [ 0 $&level 1 $&level ]
+    end
+    foreach ci 0 1 2
+      let code = rcode[$ci]
+      let rest = code
+      foreach bit 0 1 2 3 4 5 6 7 8 9 10
+        let level = vddv*(rest - 2*floor(rest/2))
+        let rest = floor(rest/2)
+        alter vf$bit pwl = [ 0 $&level 1 $&level ]
+      end
+      tran 10p $&rstop
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(op)=v(on) rise=1 from=$&rfrom > /dev/null
+      meas tran t2 when v(op)=v(on) rise=2 from=$&rfrom > /dev/null
+      let whole = floor((rstop - t1)/(t2 - t1))
+      let last = whole + 1
+      let tn = -1
+      meas tran tn when v(op)=v(on) rise=$&last from=$&rfrom > /dev/null
+      if t1 lt 0 or tn le t1 or whole lt 1
+        let bad[0] = bad + 1
+        echo "band $&band code $&code holds no whole cycle in its own run"
+      end
+      let freq = whole/(tn - t1)
+      if code eq 0
+        let flow[band] = freq
+      end
+      if code eq 1024
+        let fmid[band] = freq
+      end
+      if code eq 2047
+        let fhigh[band] = freq
+      end
+      destroy
+    end
+  end
+  let band = band + 1
+end
 if bad gt 0
-  echo "error: $&bad sweep slots without a half cycle, no table written"
+  echo "error: $&bad band reruns without a whole cycle, no table written"
   quit
 end
 
@@ -586,6 +652,7 @@ echo "osc_band_2g0 = $&x"
 let x = pfine[2]
 echo "osc_fine_2g0 = $&x"
 echo "osc_fine_gain_ppm = $&gain"
+echo "osc_sweep_misses = $&misses"
 echo "osc_power_mw = $&power"
 if beta gt 0 and beta lt 2
   echo "osc_beta = $&beta"
