@@ -62,7 +62,6 @@ module maglock_logic
   logic                       start;
   logic                       force_enable;
   logic [2:0]                 force_state;
-  logic [2:0]                 probe_shift;
   logic                       n_written;
   logic                       inj_set;
   logic                       inj_cleared;
@@ -112,7 +111,6 @@ module maglock_logic
     .start                (start),
     .force_enable         (force_enable),
     .force_state          (force_state),
-    .probe_shift          (probe_shift),
     .n_written            (n_written),
     .inj_set              (inj_set),
     .inj_cleared          (inj_cleared),
@@ -784,22 +782,9 @@ module maglock_logic
 
   task automatic start_probe(input logic [5:0] settle, input logic [6:0] window);
     probe_start  <= 1'b1;
-    probe_settle <= shorten_settle(settle);
-    probe_window <= shorten_window(window);
+    probe_settle <= settle;
+    probe_window <= window;
   endtask
-
-  // shortened probes keep at least one cycle of what they had
-  function automatic logic [5:0] shorten_settle(input logic [5:0] value);
-    logic [5:0] shorter;
-    shorter = value >> probe_shift;
-    return (value != '0 && shorter == '0) ? 6'd1 : shorter;
-  endfunction
-
-  function automatic logic [6:0] shorten_window(input logic [6:0] value);
-    logic [6:0] shorter;
-    shorter = value >> probe_shift;
-    return (value != '0 && shorter == '0) ? 7'd1 : shorter;
-  endfunction
 
   task automatic enter_reset();
     current          <= STATE_RESET;

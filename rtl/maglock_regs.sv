@@ -15,7 +15,6 @@
 //                        3        start               0
 //                        6:4      force_state         0
 //                        7        force_enable        0
-//                        10:8     probe shift         0
 //   1        BAND        4:0      band preset         10
 //   2        FINE        10:0     fine preset         400
 //   3        DELAY       4:0      coarse preset       10
@@ -64,9 +63,7 @@
 // locked loop to CALIBRATE, and one that clears it drops the loop to ACQUIRE.
 // Clearing start returns to RESET. Setting start with force_enable enters
 // force_state from the presets, and a forced CALIBRATE starts its search at
-// the first search bit with the delay preset. A probe shift k divides every
-// settling time and sign window by 2^k, at least one cycle each, for short
-// calibrations in test.
+// the first search bit with the delay preset.
 
 module maglock_regs
   import maglock_pkg::*;
@@ -84,7 +81,6 @@ module maglock_regs
   output logic                       start,
   output logic                       force_enable,
   output logic [2:0]                 force_state,
-  output logic [2:0]                 probe_shift,
   output logic                       n_written,
   output logic                       inj_set,
   output logic                       inj_cleared,
@@ -135,7 +131,7 @@ module maglock_regs
   input  logic [4:0]                 trim_count
 );
 
-  logic [10:0] control;
+  logic [7:0]  control;
   logic [15:0] gain;
   logic [15:0] calibrate;
   logic [11:0] period;
@@ -146,7 +142,7 @@ module maglock_regs
   // ---------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      control           <= {3'd0, 1'b0, STATE_RESET, 1'b0, 1'b0, MOD_N24};
+      control           <= {1'b0, STATE_RESET, 1'b0, 1'b0, MOD_N24};
       band_preset       <= BAND_MID;
       fine_preset       <= FINE_MID;
       coarse_preset     <= COARSE_MID;
@@ -157,7 +153,7 @@ module maglock_regs
       trim              <= {4'd13, 1'b1, 3'd1, 1'b1, 4'd8};
     end else if (write) begin
       case (address)
-        REG_CONTROL:   control <= write_data[10:0];
+        REG_CONTROL:   control <= write_data[7:0];
         REG_BAND:      band_preset <= write_data[BAND_BITS-1:0];
         REG_FINE:      fine_preset <= write_data[FINE_BITS-1:0];
         REG_DELAY: begin
@@ -191,7 +187,6 @@ module maglock_regs
   assign start                = control[3];
   assign force_state          = control[6:4];
   assign force_enable         = control[7];
-  assign probe_shift          = control[10:8];
 
   assign ki_acquire           = gain[3:0];
   assign kp_acquire           = gain[6:4];
@@ -219,7 +214,7 @@ module maglock_regs
       read_data <= '0;
     end else begin
       case (address)
-        REG_CONTROL:    read_data <= {5'd0, control};
+        REG_CONTROL:    read_data <= {8'd0, control};
         REG_BAND:       read_data <= {11'd0, band_preset};
         REG_FINE:       read_data <= {5'd0, fine_preset};
         REG_DELAY:      read_data <= {5'd0, delay_fine_preset, coarse_preset};
