@@ -602,7 +602,7 @@ echo "beta from the late pulse $&betalate, from the early pulse $&betaearly"
 
 * Landing of the rising edge after the 50% rise of inj_p, at the phase where
 * a pulse would not move the ring
-let landing = before[1] + shift[1]/beta[0]
+let landing = before[1] + shift[1]/beta
 let landing = landing - tfree*floor(landing/tfree)
 let landps = landing*1e12
 let pulseps = (tpulse[1] - tdly[1])*1e12
