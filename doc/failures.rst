@@ -390,8 +390,9 @@ cycle in the sweep slot of band 29 at fine code 0, so it wrote no tuning
 table and the loop bench of that sample stopped before its model fit. The
 cause is not found yet. The slot's window of about 0.45 ns holds several half
 cycles of a ring running near 3.8 GHz, so either the ring had not settled
-after the band step or it had stopped in that slot. Not mended. (loop bench
-of the sign-off run, tt, mismatch sample 2, schematic)
+after the band step or it had stopped in that slot. The cause was found
+later and is in note 37. (loop bench of the sign-off run, tt, mismatch
+sample 2, schematic)
 
 36. Free-running ring of a mismatch sample
 ------------------------------------------
@@ -402,3 +403,18 @@ at the codes that the settling run chose from the same sample's ring bench,
 and the whole IP are separate decks, and whether their devices draw the same
 mismatch was not checked, so the cause is not found. (loop bench of the
 sign-off run, tt, mismatch sample 1, schematic)
+
+37. Sweep slots without a half cycle
+------------------------------------
+
+The ring bench wrote no tuning table with the band-slip fault at ss and in
+mismatch sample 2 at tt. With the fault, bands 25, 17 and 16 ran at 1.46 to
+1.96 GHz, too slow for windows that are sized for a band plan in order. In
+the mismatch sample, band 29 at code 0 ran at 3.32 GHz with half cycles that
+alternate between 148 and 153 ps, and the crossing that closes the counted
+cycle fell 1 ps after the window. Every band with such a slot is now
+measured again at codes 0, 1024 and 2047 in runs of its own from the
+operating point, read over whole cycles from 3 to 5 ns, and only a band that
+still gives no cycle stops the bench. The healthy ring gives the same table
+as before at tt, ss and ff. (ring bench at ss with the fault and at tt in
+mismatch sample 2, schematic)
