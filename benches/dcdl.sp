@@ -75,10 +75,12 @@ xbf5 f5 f5_src vdd vss sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * The chains need trtol=2. With the default of 7 the line delay comes out 44
 * ps long at coarse code 0 and 240 ps long at code 30 (schematic at tt).
-* With trtol=2 the table is still long against a run held to a 5 ps step, by
-* 4.3 ps at code 0 and 27 ps at code 31 at tt and by 6.3 and 42 ps at ss, and
-* its largest step by 3.1 ps at tt and 4.6 ps at ss (schematic). That run
-* takes 3.5 times the CPU time of this one.
+* With trtol=2 the table is still long against a run held to a 5 ps step
+* (schematic). That run takes 3.5 times the CPU time of this one.
+*   corner   code 0   code 31   largest step
+*   tt       4.3 ps   27 ps     3.1 ps
+*   ss       6.3 ps   42 ps     4.6 ps
+*   ff       2.9 ps   22 ps     5.0 ps
 .control
 tran 10p 296n 0 0.5n
 let vh = v(vdd)[0] / 2
