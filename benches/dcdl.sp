@@ -75,8 +75,9 @@ xbf5 f5 f5_src vdd vss sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * The chains need trtol=2. With the default of 7 the line delay comes out 44
 * ps long at coarse code 0 and 240 ps long at code 30 (schematic at tt).
-* With trtol=2 the table is still long against a run held to a 5 ps step
-* (schematic). That run takes 3.5 times the CPU time of this one.
+* With trtol=2 the delays and the largest coarse step still come out long,
+* by the amounts below, against a run held to a 5 ps step (schematic). That
+* run takes 3.5 times the CPU time of this one.
 *   corner   code 0   code 31   largest step
 *   tt       4.3 ps   27 ps     3.1 ps
 *   ss       6.3 ps   42 ps     4.6 ps
