@@ -77,7 +77,7 @@ xbf5 f5 f5_src vdd vss sg13g2_buf_1
 * ps long at coarse code 0 and 240 ps long at code 30 (schematic at tt).
 * With trtol=2 the delays and the largest coarse step still come out long,
 * by the amounts below, against a run held to a 5 ps step (schematic). That
-* run takes 3.5 times the CPU time of this one.
+* run takes 3.5 times the CPU time of this one at tt.
 *   corner   code 0   code 31   largest step
 *   tt       4.3 ps   27 ps     3.1 ps
 *   ss       6.3 ps   42 ps     4.6 ps
