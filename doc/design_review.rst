@@ -221,9 +221,13 @@ covers each.
        measured 0.48 at ss and 0.97 at tt, so the model was not fitted at
        its corner and its loop gain was off by up to two.
      - moderate
-     - The model takes the beta measured at its corner.
+     - The model takes the beta measured at its corner, with the pulse of
+       the IP's own pulse generator.
      - The blocks and loop benches print model_beta beside the ring
-       bench's osc_beta. The fit rejects a beta outside 0 to 2.
+       bench's osc_beta. The fit rejects a beta outside 0 to 2. The ring
+       bench drives its injection pair through the pulse generator, and
+       also gives the landing of the ring edge after the pulse and the pulse
+       delay into the ring, which the model's injection path takes.
    * - DR14
      - The blocks bench took over 21 CPU-min a corner, and the first model
        33 CPU-s a simulated microsecond, about 14 CPU-min for one cold start.

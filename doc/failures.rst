@@ -418,3 +418,38 @@ operating point, read over whole cycles from 3 to 5 ns, and only a band that
 still gives no cycle stops the bench. The healthy ring gives the same table
 as before at tt, ss and ff. (ring bench at ss with the fault and at tt in
 mismatch sample 2, schematic)
+
+38. Injection path of the model
+-------------------------------
+
+In the sign-off run the transistor run's divided edge settled 58.4 ps before
+ref_d at tt and 87.7 ps before it at ff, at the delay code that put it on
+ref_d in the model, while at ss it landed within 3.5 ps. A run of the whole
+IP with the internal nodes saved (100 ns from the settling run's codes at
+tt, ss and ff, schematic) showed two delays that the model left out: the
+reference gate of the pulse generator from ref_d to the line input (101.5
+ps at tt, 142.7 ps at ss, 74.3 ps at ff), and the ring's landing, the rising
+edge at the divider input about half a ring period after the pulse. At ss
+the two added up to almost a whole ring period, which hid them. The ring
+bench also made its pulses with kit buffers 110 ps wide, against 69 to 131
+ps from the pulse generator, so beta and the landing were measured with the
+wrong pulse (beta 1.74 at ff with that pulse, 1.18 with the pulse
+generator). The ring bench now drives the ring through the pulse generator
+and prints the landing and the pulse delay into the ring, the pulse bench
+prints the gate delay, and the model's fixed path is gate, pulse and
+landing. The landing from the ring bench (173.6 ps at tt) and from the whole
+IP (172 ps) agree within 2 ps. (ring and pulse benches at tt, ss and ff, and
+transistor runs of the loop bench, schematic)
+
+39. Time step of the delay-line tables
+--------------------------------------
+
+The delay line inside the whole IP ran 10.3 ps faster at tt and 17.5 ps
+faster at ss than the delay-line bench's table at the same codes. The table
+comes from one long transient with trtol=2 and a 0.5 ns step limit. The line
+at coarse code 16 and fine code 0 gives 1256.4 ps with a 1 ps step and
+reltol 1e-4, 1257.4 ps with a 5 ps limit, 1258.2 ps with the loop bench's
+6.67 ps limit and 1268.7 to 1269.2 ps with limits of 20 ps to 0.5 ns (line
+bench at tt, schematic), so the table was long by about 1%, up to 27 ps at
+code 31 at tt and 42 ps at ss.
+
