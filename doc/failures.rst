@@ -451,5 +451,22 @@ at coarse code 16 and fine code 0 gives 1256.4 ps with a 1 ps step and
 reltol 1e-4, 1257.4 ps with a 5 ps limit, 1258.2 ps with the loop bench's
 6.67 ps limit and 1268.7 to 1269.2 ps with limits of 20 ps to 0.5 ns (line
 bench at tt, schematic), so the table was long by about 1%, up to 27 ps at
-code 31 at tt and 42 ps at ss.
+code 31 at tt and 42 ps at ss. Not mended: a 5 ps step limit costs the
+delay-line bench 3.5 times its CPU time (20 CPU minutes a corner), and no
+cheaper setting kept the table within 0.5 ps. The model carries the error,
+which partly cancels against the pulse delay into the ring and the divider
+delay, both a few picoseconds short in their benches; the trim on
+transistors is meant to remove the sum.
+
+40. Settling run one ring period off in a mismatch sample
+----------------------------------------------------------
+
+In mismatch sample 2 at tt the settling run on the model ended after 14 us
+with its divided edge 331 ps after ref_d, about one ring period, and did not
+lock, while the transistor run from its codes held lock with the divided
+edge 2.3 ps before ref_d and no count error. A settling run that is not
+locked makes the bench's lock 0, so the sample prints no offset. The model
+was fitted to the sample's own block benches (beta 0.85, band 22 at code
+868, delay codes 17 and 25). The cause is not found, and not mended. (loop
+bench of the sign-off run, tt, mismatch sample 2, model)
 

@@ -19,10 +19,10 @@ model's, and the fine code is still the settling run's.
 2. Results
 ----------
 
-The figures below come from the loop bench run alone at each corner with
-`signoff sim signoff/maglock.toml loop --corner C` at the version that
-entered the band-slip fault again (transistor runs on the schematic,
-settling run on the model).
+The figures below come from the loop bench in the sign-off run of CI at
+each corner, which gave the same figures as the bench run alone at each
+corner with `signoff sim signoff/maglock.toml loop --corner C` (transistor
+runs on the schematic, settling run on the model).
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,13 @@ settling run on the model).
      - 16.7
      - 14.7
      - 19.1
+
+In mismatch sample 1 at tt the transistor run counted two wrong periods,
+with the free-running ring at the settled codes 1.1% slow (2.966 GHz), as in
+attempt 1. In sample 2 the transistor run held lock (divided edge 2.3 ps
+before ref_d, no count error), but the settling run on the model ended one
+ring period off and did not lock, so lock is 0 and neither sample prints an
+offset.
 
 3. Analysis
 -----------

@@ -33,11 +33,10 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The block and loop figures come from the blocks and loop benches run alone
-at each corner on this version (`signoff sim signoff/maglock.toml blocks
---corner C` and the same for loop), which the sign-off run of CI repeats
-exactly. The ring start, TDC and logic figures come from the last sign-off
-run of CI, whose benches have not changed since.
+The figures come from the sign-off run of CI on this version (`signoff run
+signoff/maglock.toml` on a clean clone). The blocks and loop benches run
+alone at each corner (`signoff sim signoff/maglock.toml loop --corner ss`)
+gave the same figures.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -53,7 +52,7 @@ run of CI, whose benches have not changed since.
 | lock_typical, lock_corners | 1 | 1 (edge 0.7 ps late) | 1 (edge 6.2 ps early) | 1 (edge 1.8 ps late) | loop bench | model and schematic |
 | power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
 | inj_offset (ps) | within 5 | 4.86 | 30.4, unmet | 1.82 | loop bench, transistor run | schematic |
-| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0; bench stopped) | | | loop bench, transistor run | schematic |
+| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0 in both samples) | | | loop bench, transistor run | schematic |
 | ref_spur (dBc) | at most -35 | -35.9 | -32.9, unmet | -36.7 | loop bench, transistor run | schematic |
 | track_bandwidth, track_peaking, model_agreement | | not printed | not printed | not printed | loop bench | model |
 | jitter, flow rows | | not built | | | | |
@@ -87,23 +86,27 @@ budget, from the runs named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 15.3 | 15.1 | 15.7 |
-| ringstart, the ring from a ramp and from an operating point | | 2.1 | 2.0 | 2.2 |
-| loop | 40 | 49.6 | 46.2 | 53.8 |
-| logic (no corners) | 10 | 6.2 | | |
+| blocks, with three cold starts | 8 | 14.1 | 13.9 | 14.5 |
+| ringstart, the ring from a ramp and from an operating point | | 2.0 | 2.2 | 2.5 |
+| loop | 40 | 46.7 | 43.1 | 50.6 |
+| logic (no corners) | 10 | 6.0 | | |
 | model, one cold start of 25 us | 1 | 0.5 to 0.6 | 0.5 | 0.5 |
 
-The CPU times depend on the load of the machine: these runs shared its 8
-cores with five to seven other simulations, like the benches of a CI run.
-The blocks and loop benches are over their budgets and stand in
-`signoff/pending` (bench_time). The delay-line bench takes 6.1 to 7.2 CPU
-minutes of the blocks bench and the ring bench 3.7 to 4.7, and the transistor
-run 33 to 40 CPU minutes of the loop bench. The CI wall time of the last
-whole run is given in section 2.2.
+The CPU times depend on the load of the machine, which a CI run fills. In
+mismatch samples 1 and 2 the loop bench took 46.4 and 46.5 CPU minutes. The
+blocks and loop benches are over their budgets and stand in
+`signoff/pending` (bench_time). The delay-line bench takes 5.8 to 6.2 CPU
+minutes of the blocks bench and the ring bench 4.1 to 5.1, and the transistor
+run 31 to 38 CPU minutes of the loop bench.
 
 ### 2.2 CI
 
-The last whole CI run on a clean clone is recorded here with its wall time.
+The last whole CI run (`.ci/run` on a clean clone of this version, with an
+empty HOME) took 84 minutes on 8 cores: 3047 s for the specification rows and
+1864 s for the three planted faults, over the 60 minutes planned and under
+the 120-minute cap. The unit tests gave 345 passed and 0 failed, every fault
+was caught, and the run ended in SIGNOFF OPEN with the rows of
+`signoff/pending` open.
 
 ## 3. Start-up sequence
 
