@@ -467,6 +467,10 @@ lock, while the transistor run from its codes held lock with the divided
 edge 2.3 ps before ref_d and no count error. A settling run that is not
 locked makes the bench's lock 0, so the sample prints no offset. The model
 was fitted to the sample's own block benches (beta 0.85, band 22 at code
-868, delay codes 17 and 25). The cause is not found, and not mended. (loop
-bench of the sign-off run, tt, mismatch sample 2, model)
+868, delay codes 17 and 25). The settling run's code table shows
+CALIBRATE's period scan stepping the coarse code from 17 down to 13 and back
+between 2.5 and 4.5 us, and from 4.8 us on every TDC decision is late, so
+the ring probably slipped one cycle against the divider during the scan and
+the return rule did not catch it. Not mended. (loop bench of the sign-off
+run, tt, mismatch sample 2, model)
 
