@@ -33,10 +33,11 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The figures come from the sign-off run of CI on this version (`signoff run
-signoff/maglock.toml` on a clean clone). The blocks and loop benches run
-alone at each corner (`signoff sim signoff/maglock.toml loop --corner ss`)
-gave the same figures.
+The figures come from the sign-off run of CI at commit e51ef7b (`signoff run
+signoff/maglock.toml` on a clean clone); the commits after it change only
+text. The blocks and loop benches run alone at each corner on the same code
+(`signoff sim signoff/maglock.toml loop --corner ss`) gave the same
+figures.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -90,7 +91,7 @@ budget, from the runs named above.
 | ringstart, the ring from a ramp and from an operating point | | 2.0 | 2.2 | 2.5 |
 | loop | 40 | 46.7 | 43.1 | 50.6 |
 | logic (no corners) | 10 | 6.0 | | |
-| model, one cold start of 25 us | 1 | 0.5 to 0.6 | 0.5 | 0.5 |
+| model, one cold start of 25 us, from the sign-off run before e51ef7b | 1 | 0.5 to 0.6 | 0.5 | 0.5 |
 
 The CPU times depend on the load of the machine, which a CI run fills. In
 mismatch samples 1 and 2 the loop bench took 46.4 and 46.5 CPU minutes. The
@@ -101,7 +102,7 @@ run 31 to 38 CPU minutes of the loop bench.
 
 ### 2.2 CI
 
-The last whole CI run (`.ci/run` on a clean clone of this version, with an
+The last whole CI run (`.ci/run` on a clean clone at e51ef7b, with an
 empty HOME) took 84 minutes on 8 cores: 3047 s for the specification rows and
 1864 s for the three planted faults, over the 60 minutes planned and under
 the 120-minute cap. The unit tests gave 345 passed and 0 failed, every fault
