@@ -28,14 +28,23 @@ set min_error_ps 30.0
 # after start-up is short (7.75 ns at tt and ss, 7.90 ns at ff, schematic,
 # loop bench), and the first divided edge at ss comes only at 34.5 ns.
 
-# Transistor run in reference cycles from its first edge: four phase kicks
-# of alternating sign two cycles apart, then the settled cycles.
-set kick_ps      30.0
-set kick_cycle   2
-set kick_count   4
-set kick_spacing 2
-set settled      10
-set cycles       [expr {$kick_cycle + $kick_count * $kick_spacing + $settled}]
+# Transistor run in reference cycles from its first edge: the phase window
+# with four kicks of alternating sign two cycles apart, the frequency window
+# with a fine-code offset and Ki raised, and the settled cycles at the gains
+# that TRACK chose.
+set kick_ps          30.0
+set kick_cycle       2
+set kick_count       4
+set kick_spacing     2
+set frequency_cycle  [expr {$kick_cycle + $kick_count * $kick_spacing}]
+set frequency_length 8
+set raised_ki        2
+set settled          10
+set cycles           [expr {$frequency_cycle + $frequency_length + $settled}]
+
+# The offset keeps the timing error at the TDC near two sigma of the noise
+# that the model carries (0.88 ps of ring and 0.5 ps of TDC noise).
+set sigma_estimate_ps 1.0
 
 # Edge times come from waveforms at tring/50 steps, interpolated, and the
 # TDC decides within a fraction of a picosecond of its threshold.
@@ -163,14 +172,80 @@ foreach {table code} [list $coarse_table $coarse $fine_table $delay_fine $fine_t
 set line_delay_ps [expr {[dict get $coarse_table $coarse] + [dict get $fine_table $delay_fine]
                          - [dict get $fine_table 0]}]
 
-# Kp field 0 turns Kp off, so GAIN is written for a Kp of one code in TRACK
-# with the reset values elsewhere.
+# Ki that TRACK chose from its loop-gain measurement in the settling run
+# gains.txt: time ki_shift kp_field, a row at the start and at each change
+proc last_gains {path} {
+    set last {}
+    foreach line [split [runlib::read_file $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 0]]
+                || ![string is integer -strict [lindex $fields 1]]
+                || ![string is integer -strict [lindex $fields 2]]} {
+            runlib::fail "$path: cannot read '$line'"
+        }
+        set last $fields
+    }
+    if {$last eq ""} { runlib::fail "$path holds no gains" }
+    return [lrange $last 1 2]
+}
+lassign [last_gains [file join $settle_dir gains.txt]] ki_chosen kp_chosen
+if {$ki_chosen < 1 || $ki_chosen > 12} { runlib::fail "the settling run ended with a Ki shift of $ki_chosen" }
+
+# GAIN holds Ki shift and Kp of ACQUIRE in bits 3:0 and 6:4 (reset values 2
+# and 5), and those of TRACK in bits 10:7 and 12:11. A Kp field k gives
+# 2^(k - 1) codes and 0 turns Kp off.
+proc gain_word {ki kp} {
+    return [format %04x [expr {2 | (5 << 4) | ($ki << 7) | ($kp << 11)}]]
+}
+
+# The phase window runs with a Kp of one code, so that every decision moves
+# the code and its sign can be judged.
 set presets [list \
     [format "1 %04x" $band] \
     [format "2 %04x" $fine] \
     [format "3 %04x" [expr {$coarse | ($delay_fine << 5)}]] \
-    "4 0ad2" \
+    "4 [gain_word $ki_chosen 1]" \
     "0 00ce"]
+
+# Fine gain at the settled codes, from the two points of the ring table that
+# bracket the fine code in the settled band
+proc fine_gain_ppm {path band fine} {
+    set below {}
+    set above {}
+    foreach line [split [runlib::read_file $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != 3} { runlib::fail "$path: cannot read '$line'" }
+        foreach field $fields {
+            if {![string is double -strict $field]} { runlib::fail "$path: cannot read '$line'" }
+        }
+        lassign $fields row_band code hz
+        if {round($row_band) != $band} { continue }
+        if {$code <= $fine && ($below eq "" || $code > [lindex $below 0])} { set below [list $code $hz] }
+        if {$code > $fine && ($above eq "" || $code < [lindex $above 0])} { set above [list $code $hz] }
+    }
+    if {$below eq "" || $above eq ""} { runlib::fail "$path holds no fine codes either side of $fine in band $band" }
+    lassign $below code_low hz_low
+    lassign $above code_high hz_high
+    set slope [expr {($hz_high - $hz_low) / ($code_high - $code_low)}]
+    set hz [expr {$hz_low + $slope * ($fine - $code_low)}]
+    return [expr {1e6 * $slope / $hz}]
+}
+set gain_ppm [fine_gain_ppm [file join $top ring ring_tuning.txt] $band $fine]
+if {!($gain_ppm > 0.0)} { runlib::fail [format "the fine gain at band %d code %d is %.3f ppm" $band $fine $gain_ppm] }
+
+# Frequency window: the fine code is loaded a few codes high and Ki raised,
+# one cycle apart because a cycle takes one register write, and the gains of
+# TRACK return for the settled cycles with Kp off as after a cold start.
+set beta_measured [dict get $figures osc_beta]
+set code_ps [expr {$gain_ppm * 1e-6 * $tref * 1e12 / $beta_measured}]
+set offset_codes [expr {max(1, int(floor(2.0 * $sigma_estimate_ps / $code_ps)))}]
+if {$fine + $offset_codes > 2047} { set offset_codes [expr {-$offset_codes}] }
+set cycle_writes [list \
+    [format "%d 2 %04x" [expr {$frequency_cycle - 1}] [expr {$fine + $offset_codes}]] \
+    "$frequency_cycle 4 [gain_word $raised_ki 0]" \
+    "[expr {$frequency_cycle + $frequency_length - 1}] 4 [gain_word $ki_chosen $kp_chosen]"]
 
 # ------------------------------------------------------------------------------
 # Transistor run
@@ -201,10 +276,11 @@ proc write_params {dir tstop tarm} {
         ".csparam vdd_volts    = {vdd}"]
 }
 
-proc transistor_run {name presets tstop tarm} {
+proc transistor_run {name presets cycle_writes tstop tarm} {
     global top header netlist root cpu
     set dir [runlib::folder $top $name $header $netlist]
     write_lines [file join $dir preset.hex] $presets
+    write_lines [file join $dir cycle_writes.txt] $cycle_writes
     build_logic $dir
     write_params $dir $tstop $tarm
     lassign [runlib::ngspice $dir [file join $root benches loop.sp]] text seconds
@@ -227,7 +303,7 @@ proc free_ring_hz {dir stop} {
 # start_time, so the run holds one more period than its cycles.
 set tstop [expr {$start_time + ($cycles + 1.6) * $tref}]
 step transistor {
-    lassign [transistor_run loop $presets $tstop [expr {$start_time - 2e-9}]] dir run
+    lassign [transistor_run loop $presets $cycle_writes $tstop [expr {$start_time - 2e-9}]] dir run
 }
 runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns} "transistor run"
 
@@ -255,16 +331,94 @@ step measurements {
         --ref ref_edges.txt --div div_edges.txt --out out_edges.txt]
     runlib::require $count {lock lock_count_errors lock_div_spread_ps lock_mean_offset_ps} "transistor run"
 
+    # Each register write is taken at the first logic clock after the
+    # reference edge of its cycle, and the code row it moves is not judged.
+    write_lines [file join $dir writes_timed.txt] [lmap write $cycle_writes {
+        lassign $write cycle address data
+        if {$cycle >= [llength $ref_edges]} { runlib::fail "the run ended before the write of cycle $cycle" }
+        format "%.6f %s %s" [expr {[lindex $ref_edges $cycle] * 1e9}] $address $data
+    }]
     set sign [runlib::script $dir signs.tcl --ref ref_edges.txt --div div_edges.txt \
-        --codes codes.txt --error $measurement_error_ps --settled $settled]
+        --codes codes.txt --error $measurement_error_ps --settled $settled --writes writes_timed.txt]
     runlib::require $sign {sign_decision_errors sign_update_errors sign_judged sign_ok} "transistor run"
 
-    # Without a seeded or TDC part kbb.tcl gives the spread of the settled
-    # timing error alone. Kbb itself waits for both parts from the noise
-    # budget.
-    set spread [runlib::script $dir kbb.tcl --ref ref_edges.txt --div div_edges.txt \
+    # The seeded noise and the TDC's own noise wait for the noise budget, so
+    # the settled spread stands whole for sigma.
+    set kbb [runlib::script $dir kbb.tcl --ref ref_edges.txt --div div_edges.txt \
         --seeded 0 --tdc 0 --settled $settled]
-    runlib::require $spread {kbb_settled_spread_ps} "transistor run"
+    runlib::require $kbb {kbb_per_ps kbb_sigma_ps kbb_seeded_ps kbb_tdc_ps kbb_deterministic_ps
+        kbb_settled_spread_ps} "transistor run"
+}
+
+# ------------------------------------------------------------------------------
+# Tracking transfer function
+# ------------------------------------------------------------------------------
+# Ki and Kp as TRACK chose them in the settling run, with Kbb, the fine gain
+# and beta measured at this corner
+set track_options [list --fref $fref --kbb [dict get $kbb kbb_per_ps] --step $gain_ppm \
+    --beta $beta_measured --ki_log2 [expr {-$ki_chosen}]]
+if {$kp_chosen > 0} { lappend track_options --kp_log2 [expr {$kp_chosen - 1}] }
+lassign [runlib::try_script $dir track.tcl {*}$track_options] done track
+if {!$done} {
+    puts stderr "loop: no tracking figures, $track"
+    set track {}
+}
+
+# ------------------------------------------------------------------------------
+# Model repeat of the transistor run
+# ------------------------------------------------------------------------------
+# The model starts from the same codes and divided-edge offset, takes the
+# same kicks a quarter period after the edge before each, and the same
+# register writes. Its times are moved onto the transistor run's for the
+# comparison.
+set agreement {}
+proc nearest_offset {edges time} {
+    set nearest {}
+    foreach edge $edges {
+        if {$nearest eq "" || abs($edge - $time) < abs($nearest)} { set nearest [expr {$edge - $time}] }
+    }
+    return $nearest
+}
+set first_error_ps [expr {[nearest_offset $div_edges [lindex $ref_edges 0]] * 1e12}]
+set kicks {}
+set size $kick_ps
+for {set index 0} {$index < $kick_count} {incr index} {
+    lappend kicks [expr {$kick_cycle + $index * $kick_spacing - 1}] [expr {$size > 0 ? $kick_ps : 0.0}]
+    set size [expr {-$size}]
+}
+step repeat {
+    write_lines [file join $top repeat_writes.txt] $cycle_writes
+    write_lines [file join $top repeat_presets.hex] $presets
+    lassign [runlib::try_script $top coldstart.tcl --blocks $top --mode repeat --n $n \
+        --presets [file join $top repeat_presets.hex] --cycle_writes [file join $top repeat_writes.txt] \
+        --kicks $kicks --offset $first_error_ps \
+        --length [expr {($cycles + 2.0) * $tref * 1e6 + 0.002}]] done repeat
+    if {!$done} {
+        puts stderr "loop: the model repeat failed, $repeat"
+        set repeat {}
+    } else {
+        set cpu [expr {$cpu + [dict get $repeat model_cpu_seconds]}]
+    }
+}
+if {[dict exists $repeat repeat_first_edge_ns]} {
+    set move [expr {[dict get $repeat repeat_first_edge_ns] * 1e-9 - [lindex $ref_edges 0]}]
+    foreach {table edges} [list ref_moved.txt $ref_edges div_moved.txt $div_edges] {
+        write_lines [file join $dir $table] [lmap t $edges {format %.15e [expr {$t + $move}]}]
+    }
+    set model_first [dict get $repeat repeat_first_edge_ns]
+    set tref_ns [expr {$tref * 1e9}]
+    set repeat_dir [file join $top model repeat_n$n]
+    lassign [runlib::try_script $dir agreement.tcl --ref ref_moved.txt --div div_moved.txt \
+        --model_ref [file join $repeat_dir ref_edges.txt] --model_div [file join $repeat_dir div_edges.txt] \
+        --phase [expr {$model_first + ($kick_cycle - 0.5) * $tref_ns}] \
+                [expr {$model_first + ($frequency_cycle - 0.5) * $tref_ns}] \
+        --frequency [expr {$model_first + ($frequency_cycle - 0.5) * $tref_ns}] \
+                    [expr {$model_first + ($frequency_cycle + $frequency_length - 0.5) * $tref_ns}] \
+        --settled $settled] done agreement
+    if {!$done} {
+        puts stderr "loop: no model agreement, $agreement"
+        set agreement {}
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -283,7 +437,9 @@ runlib::emit [dict create \
     line_delay_ps [format %.3f $line_delay_ps] \
     free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]] \
     aligned_ring_ghz [format %.5f [expr {$aligned_hz / 1e9}]] \
-    ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps]]
+    ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps] \
+    track_ki_shift $ki_chosen track_kp_field $kp_chosen fine_gain_ppm [format %.3f $gain_ppm] \
+    frequency_offset_codes $offset_codes first_error_ps [format %.3f $first_error_ps]]
 puts "settle_lock = $settle_lock"
 puts "settle_time_us = [dict get $settle settle_time_us]"
 puts "settle_initial_error_ps = $min_error_ps"
@@ -294,12 +450,16 @@ puts "transistor_count_errors = [dict get $count lock_count_errors]"
 puts "transistor_div_spread_ps = [dict get $count lock_div_spread_ps]"
 puts "transistor_mean_offset_ps = [dict get $count lock_mean_offset_ps]"
 runlib::emit $sign
-puts "transistor_settled_spread_ps = [dict get $spread kbb_settled_spread_ps]"
+puts "transistor_settled_spread_ps = [dict get $kbb kbb_settled_spread_ps]"
 puts "lock = $lock"
 
-# Offset and spur mean nothing from a run that is not in lock, so they are
-# printed only with lock = 1 and their rows fail otherwise.
+# Offset, spur, Kbb and the comparison with the model mean nothing from a run
+# that is not in lock, so they are printed only with lock = 1 and their rows
+# fail otherwise.
 if {$lock} {
+    runlib::emit $kbb
+    runlib::emit $track
+    runlib::emit $agreement
     set offset [runlib::script $dir offset.tcl --n $n --ref ref_edges.txt --out out_edges.txt \
         --delay [expr {$line_delay_ps + [dict get $figures pulse_gate_ps] + [dict get $figures pulse_delay_ps] \
             + [dict get $figures pulse_width_ps] / 2.0}] --settled $settled \

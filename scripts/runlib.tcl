@@ -131,6 +131,18 @@ proc runlib::script {dir script args} {
     return [figures $output]
 }
 
+# As script, but a failure is returned as {0 message} for the caller to report
+proc runlib::try_script {dir script args} {
+    variable root
+    set path [file join $root scripts $script]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec tclsh $path {*}$args 2>@1} output]
+    cd $here
+    if {$status} { return [list 0 "$script failed: $output"] }
+    return [list 1 [figures $output]]
+}
+
 proc runlib::emit {figures} {
     dict for {name value} $figures {
         puts "$name = $value"
