@@ -4,10 +4,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, error, vss);
+module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, shift, ref, div, tdc, error, vss);
 
-  inout freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, error, vss;
-  electrical freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, error, vss;
+  inout freq, delay, inj_en, m0, m1, tdc_noise, shift, ref, div, tdc, error, vss;
+  electrical freq, delay, inj_en, m0, m1, tdc_noise, shift, ref, div, tdc, error, vss;
 
   // Phases in cycles, each held as its deviation from a nominal ramp
   electrical phi, psi, hold, held;
@@ -48,19 +48,22 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
   parameter real hold_rate       = 8.0   from (0:inf);
   parameter real track_rate      = 20.0  from (0:inf);
 
-  real tref, now, k, ref_time, p, n, duty, f, fnom, select20, select24;
+  real tref, now, moved, k, ref_time, p, n, duty, f, fnom, select20, select24;
   real phase, divided, divided_tdc, sampled, wrapped, lead;
   real inj_start, inj_stop, sample_start, sample_stop;
   real gate_inj, gate_sample, gate_track, pull, target, enable;
   real next, distance, bound, running;
 
   analog begin
-    // Reference period k and the time p since its edge
+    // Reference period k and the time p since its edge. A reference shift
+    // moves the edge, the windows and the TDC sample, never the ring. It is
+    // stepped a quarter period after an edge, so k never jumps with it.
     tref     = 1.0 / fref;
     fnom     = nstart * fref;
     now      = $abstime;
-    k        = floor((now - tref0) / tref);
-    ref_time = tref0 + k * tref;
+    moved    = V(shift, vss) * 1e-12;
+    k        = floor((now - tref0 - moved) / tref);
+    ref_time = tref0 + moved + k * tref;
     p        = now - ref_time;
 
     // Divider ratio and counter duty from mod_sel
@@ -77,7 +80,7 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
     divided = fref * (now - tref0) + V(psi) - fref * (phase0_ps + tdc_offset_ps - div_delay_ps) * 1e-12;
 
     // Reference edge, a smooth step so that it sets no breakpoint
-    V(ref, vss) <+ 0.5 * vdd * (1 + tanh(edge_gain * cos(2 * `M_PI * (fref * (now - tref0) - 0.25))));
+    V(ref, vss) <+ 0.5 * vdd * (1 + tanh(edge_gain * cos(2 * `M_PI * (fref * (now - tref0 - moved) - 0.25))));
 
     // -------------------------------------------------------------------------
     // Injection pull
@@ -170,7 +173,7 @@ module maglock_phase(freq, delay, inj_en, m0, m1, tdc_noise, ref, div, tdc, erro
     else begin
       next = tref - p;
       if (k < 0)
-        next = tref0 - now;
+        next = tref0 + moved - now;
       if (lead > track_width_ps * 1e-12 && lead - track_width_ps * 1e-12 < next)
         next = lead - track_width_ps * 1e-12;
       if (inj_start > p && inj_start - p < next)

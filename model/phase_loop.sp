@@ -18,6 +18,7 @@ maglock phase-domain loop model with co-simulated logic
 *   seed               .option            seed of both noise sources
 *   extra_ps           node      ps       extra injection path delay (PWL)
 *   offset             node               relative frequency offset (PWL)
+*   ref_shift          node      ps       reference edge moved later (PWL)
 *
 * A .func dcdl_coarse_ps or dcdl_fine_ps in run.spice replaces the fitted
 * delay table, because ngspice keeps the last definition of a function.
@@ -76,7 +77,7 @@ vtdcn tdc_noise 0 dc 0 trrandom(2 {tref} {tref0+tref/4} {run_tdc_noise_ps} 0)
 + phase0_ps={run_phase0_ps} beta={ring_beta} div_delay_ps={div_delay_ps}
 + duty_n16={div_duty_n16} duty_n20={div_duty_n20} duty_n24={div_duty_n24}
 + tdc_delay_ps={tdc_delay_ps} tdc_offset_ps={tdc_offset_ps} vdd={vdd}
-nring freq delay inj_en m0 m1 tdc_noise ref_d div tdc error 0 phase_model
+nring freq delay inj_en m0 m1 tdc_noise ref_shift ref_d div tdc error 0 phase_model
 
 * ------------------------------------------------------------------------------
 * Bridges and logic clock

@@ -137,7 +137,7 @@ proc divSpread {dir window} {
 # ------------------------------------------------------------------------------
 # Run folder and one model run
 # ------------------------------------------------------------------------------
-proc runModel {dir build params presets settings} {
+proc runModel {dir build params presets settings {copies {}}} {
     global root
     file delete -force $dir
     file mkdir $dir
@@ -145,6 +145,7 @@ proc runModel {dir build params presets settings} {
     writeLines [file join $dir preset.hex] $presets
     writeLines [file join $dir run.spice] $settings
     file copy $params [file join $dir model_params.spice]
+    dict for {name source} $copies { file copy -force $source [file join $dir $name] }
     file link -symbolic [file join $dir build] $build
 
     set here [pwd]
@@ -176,7 +177,7 @@ proc runModel {dir build params presets settings} {
     return $cpu
 }
 
-proc settings {n length phase0 ringNoise tdcNoise seed} {
+proc settings {n length phase0 ringNoise tdcNoise seed {shift {0 0 1 0}}} {
     return [list \
         "* ==============================================================================" \
         "* run.spice                    Settings of one model run" \
@@ -187,8 +188,9 @@ proc settings {n length phase0 ringNoise tdcNoise seed} {
         [format ".param run_ring_noise   = %.6g" $ringNoise] \
         [format ".param run_tdc_noise_ps = %.6g" $tdcNoise] \
         ".option seed = $seed" \
-        "vextra  extra_ps 0 pwl(0 0 1 0)" \
-        "voffset offset   0 pwl(0 0 1 0)"]
+        "vextra  extra_ps  0 pwl(0 0 1 0)" \
+        "voffset offset    0 pwl(0 0 1 0)" \
+        "vshift  ref_shift 0 pwl($shift)"]
 }
 
 # Control register: mod_sel in bits 1:0, inj_en 2, start 3, forced state 6:4
@@ -196,6 +198,70 @@ proc settings {n length phase0 ringNoise tdcNoise seed} {
 proc control {n injection start forced state} {
     set select [dict get {16 0 20 1 24 2} $n]
     return [expr {$select | ($injection << 2) | ($start << 3) | ($state << 4) | ($forced << 7)}]
+}
+
+# ------------------------------------------------------------------------------
+# Inputs of a repeated transistor run
+# ------------------------------------------------------------------------------
+proc readTable {path columns what} {
+    if {$path eq ""} { fail "the repeat run needs $what" }
+    if {![file readable $path]} { fail "cannot read $what $path" }
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            fail "$path line $number: expected [llength $columns] columns"
+        }
+        foreach field $fields kind $columns {
+            if {($kind eq "hex" && ![regexp {^[0-9a-fA-F]{1,4}$} $field])
+                    || ($kind eq "cycle" && (![string is integer -strict $field] || $field < 0))} {
+                fail "$path line $number: bad value $field"
+            }
+        }
+        lappend rows $fields
+    }
+    if {![llength $rows]} { fail "$path holds no lines" }
+    return $rows
+}
+
+# The shift is a value, not an increment, and each step is a short ramp a
+# quarter period after the edge of its cycle, so the first edge to move is
+# the one after that cycle. A step of a tenth of a period or more could
+# carry a window across the step, which the model does not take.
+set refPeriod  8e-9
+set refStart   2e-9
+set shiftRamp  10e-12
+set shiftLimit 800.0
+
+proc shiftPoints {kicks length} {
+    global refPeriod refStart shiftRamp shiftLimit
+    if {[llength $kicks] == 0 || [llength $kicks] % 2} {
+        fail "--kicks needs CYCLE PS pairs, not '$kicks'"
+    }
+    set points [list 0 0]
+    set level 0.0
+    set last -1
+    foreach {cycle value} $kicks {
+        if {![string is integer -strict $cycle] || $cycle <= $last} {
+            fail "bad kick cycle $cycle, cycles must be whole and rising"
+        }
+        if {![string is double -strict $value] || abs($value) >= $shiftLimit} {
+            fail "bad kick shift $value ps"
+        }
+        set start [expr {$refStart + ($cycle + 0.25) * $refPeriod}]
+        if {$start + $shiftRamp >= $length * 1e-6} { fail "the kick at cycle $cycle is past the run" }
+        lappend points [format %.12g $start] $level [format %.12g [expr {$start + $shiftRamp}]] $value
+        set level $value
+        set last $cycle
+    }
+    return [join $points]
 }
 
 # ------------------------------------------------------------------------------
@@ -211,6 +277,8 @@ set seed 1
 set codes ""
 set edges ""
 set window 32
+set presetFile ""
+set cycleWrites ""
 foreach {option value} $argv {
     switch -- $option {
         --seed   { set seed $value }
@@ -223,6 +291,10 @@ foreach {option value} $argv {
         --codes  { set codes $value }
         --edges  { set edges $value }
         --window { set window $value }
+        --presets      { set presetFile $value }
+        --cycle_writes { set cycleWrites $value }
+        --kicks        { set kicks $value }
+        --offset       { set startOffset $value }
         default  { fail "unknown option $option" }
     }
 }
@@ -247,9 +319,9 @@ if {$edges ne ""} {
 }
 
 if {$blocks eq ""} {
-    fail "usage: coldstart.tcl --blocks DIR ?--n 16,20,24? ?--mode cold|settle? ?--state 3|4? ?--length US? ?--phase PS? ?--seed N? ?--window CYCLES?"
+    fail "usage: coldstart.tcl --blocks DIR ?--n 16,20,24? ?--mode cold|settle|repeat? ?--state 3|4? ?--length US? ?--phase PS? ?--seed N? ?--window CYCLES? ?--presets FILE --kicks {CYCLE PS ...} --offset PS ?--cycle_writes FILE??"
 }
-if {$mode ni {cold settle}} { fail "unknown mode $mode" }
+if {$mode ni {cold settle repeat}} { fail "unknown mode $mode" }
 if {$mode eq "settle" && $ratios ne "24"} { fail "the settling run is at N = 24 only" }
 if {$state ni {3 4}} { fail "a forced start is CALIBRATE (3) or TRACK (4), not $state" }
 if {![string is integer -strict $seed] || $seed < 1} { fail "bad seed $seed" }
@@ -257,6 +329,24 @@ if {![string is double -strict $length] || $length <= 0} { fail "bad run length 
 if {![string is double -strict $phase0]} { fail "bad phase error $phase0" }
 foreach n $ratios {
     if {$n ni {16 20 24}} { fail "N must be 16, 20 or 24, not $n" }
+}
+
+# Repeat inputs are checked before the fit and the builds
+if {$mode eq "repeat"} {
+    if {[lsearch -exact $argv --n] >= 0 && $ratios ne "24"} { fail "the repeat run is at N = 24 only" }
+    set ratios 24
+    if {![info exists kicks]} { fail "the repeat run needs --kicks" }
+    if {![info exists startOffset]} { fail "the repeat run needs --offset" }
+    if {![string is double -strict $startOffset]} { fail "bad start offset $startOffset" }
+    set shift [shiftPoints $kicks $length]
+    set presetRows [readTable $presetFile {hex hex} "a preset file"]
+    foreach row $presetRows {
+        lassign $row address data
+        if {[scan $address %x] == 0 && ([scan $data %x] & 3) != 2} {
+            fail "$presetFile: CONTROL $data does not select N = 24"
+        }
+    }
+    if {$cycleWrites ne ""} { readTable $cycleWrites {cycle hex hex} "a cycle write file" }
 }
 set top [file join [file normalize $blocks] model]
 file mkdir $top
@@ -271,7 +361,7 @@ if {[catch {exec tclsh [file join $here fit.tcl] --blocks $blocks \
     fail "fit failed: $output"
 }
 set fit [figuresOf $output]
-foreach name {model_beta model_preset_coarse_n24 model_preset_fine_n24} {
+foreach name {model_beta model_tdc_offset_ps model_preset_coarse_n24 model_preset_fine_n24} {
     if {![dict exists $fit $name]} { fail "the fit printed no $name" }
 }
 
@@ -287,6 +377,26 @@ set sources [lmap name {maglock_pkg maglock_pi maglock_regs maglock_logic} {file
 lappend sources [file join $root model maglock_cosim.sv]
 if {[catch {exec iverilog -g2012 -s maglock_cosim -o [file join $build maglock_cosim.vvp] {*}$sources 2>@1} message]} {
     fail "iverilog: $message"
+}
+
+# ------------------------------------------------------------------------------
+# Repeat of a transistor run
+# ------------------------------------------------------------------------------
+# The offset is taken at ref_d, and the model's start phase at the TDC
+# decision point, tdc_offset_ps after it.
+if {$mode eq "repeat"} {
+    set dir [file join $top repeat_n24]
+    set copies [dict create preset.hex $presetFile]
+    if {$cycleWrites ne ""} { dict set copies cycle_writes.txt $cycleWrites }
+    set phase [expr {$startOffset - [dict get $fit model_tdc_offset_ps]}]
+    set cpu [runModel $dir $build $params {} \
+        [settings 24 $length $phase $ringNoise $tdcNoise $seed $shift] $copies]
+    set refEdges [readEdges [file join $dir ref_edges.txt]]
+    readEdges [file join $dir div_edges.txt]
+    if {![llength $refEdges]} { fail "$dir holds no reference edges" }
+    puts [format "repeat_first_edge_ns = %.6f" [expr {[lindex $refEdges 0] * 1e9}]]
+    puts [format "model_cpu_seconds = %.1f" $cpu]
+    exit 0
 }
 
 # ------------------------------------------------------------------------------

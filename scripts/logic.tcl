@@ -310,7 +310,8 @@ proc model_run {case n extra} {
         ".param run_tdc_noise_ps = 0.5" \
         ".option seed = 1" \
         "vextra  extra_ps 0 pwl(0 0 1 0)" \
-        "voffset offset   0 pwl(0 0 1 0)"] $extra]
+        "voffset offset   0 pwl(0 0 1 0)" \
+        "vshift ref_shift 0 pwl(0 0 1 0)"] $extra]
     file link -symbolic [file join $run build] $model_build
     set here [pwd]
     cd $run
