@@ -242,7 +242,7 @@ set shiftLimit 800.0
 
 proc shiftPoints {kicks length} {
     global refPeriod refStart shiftRamp shiftLimit
-    if {[llength $kicks] == 0 || [llength $kicks] % 2} {
+    if {[catch {llength $kicks} count] || $count == 0 || $count % 2} {
         fail "--kicks needs CYCLE PS pairs, not '$kicks'"
     }
     set points [list 0 0]

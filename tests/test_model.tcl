@@ -23,8 +23,9 @@ exec tclsh [file join $root scripts fit.tcl] --blocks [file join $cases fit_ok] 
 # smallest Ki in GAIN, trim and loop gain measurement off in TRIM. The
 # fine preset is written one below the code wanted, because the filter
 # starts a preset in the middle of its code and the code reads one higher.
-# A beta given last replaces the fitted one in the run's parameter file.
-proc run {name control phase length {extra {}} {beta {}}} {
+# A beta given replaces the fitted one in the run's parameter file, and the
+# shift is the PWL of the reference shift in ps.
+proc run {name control phase length {extra {}} {beta {}} {shift {0 0 1 0}}} {
     global work root
     set dir [file join $work $name]
     file mkdir $dir
@@ -34,7 +35,7 @@ proc run {name control phase length {extra {}} {beta {}}} {
         run.spice   [list ".param run_n = 24" ".param run_tstop = ${length}u" \
                          ".param run_phase0_ps = $phase" ".param run_ring_noise = 0" \
                          ".param run_tdc_noise_ps = 0" ".option seed = 1" \
-                         "voffset offset 0 pwl(0 0 1 0)" \
+                         "voffset offset 0 pwl(0 0 1 0)" "vshift ref_shift 0 pwl($shift)" \
                          {*}[expr {[llength $extra] ? $extra : [list "vextra extra_ps 0 pwl(0 0 1 0)"]}]]] {
         set out [open [file join $dir $file] w]
         foreach line $lines { puts $out $line }
@@ -142,6 +143,37 @@ test model-table-shift {a fine table 20 ps longer moves the settled edge by 20.0
     set override [lindex [errors [file join $work override] 2] end]
     format %.1f [expr {$override - $plain}]
 } -result 20.0
+
+# ------------------------------------------------------------------------------
+# Reference shift
+# ------------------------------------------------------------------------------
+# The reference moves 30 ps later a quarter period after its fourth edge
+# (cycle 3), from a loop settled at 3.4 ps. The divided edge does not move,
+# so it reads 30 ps early at cycle 4, and each injection then takes 0.6 of
+# what is left: -26.6, -8.6, -1.4 ps. A shift of the wrong sign, twice the
+# size or one that also moved the ring fails here.
+set kick {0 0 28n 0 28.01n 30}
+
+test model-shift-error {a 30 ps later reference reads the divided edge 30 ps early, then decays by 0.4} -body {
+    lrange [errors [run shift 0xce 0 0.1 {} {} $kick]] 3 6
+} -result {3 -27 -9 -1}
+
+test model-shift-decay {the error left after the jump falls by 1 - beta a cycle} -body {
+    set error [errors [file join $work shift] 2]
+    set settled [lindex $error 3]
+    format %.2f [expr {([lindex $error 5] - $settled) / ([lindex $error 4] - $settled)}]
+} -result 0.40
+
+test model-shift-edges {the reference edges after the step move 30 ps, the ones before do not} -body {
+    set edges [column [file join $work shift ref_edges.txt] 0]
+    lmap index {3 4 5} {format %.1f [expr {([lindex $edges $index] - 2e-9 - $index * 8e-9) * 1e12}]}
+} -result {1.0 31.0 31.0}
+
+# A run that starts shifted starts 30 ps early and settles before the shift
+# is taken back at the same instant, after which the edge reads 30 ps late.
+test model-shift-back {a shift back to 0 reads the divided edge 30 ps late} -body {
+    lrange [errors [run back 0xce 0 0.1 {} {} {0 30 28n 30 28.01n 0}]] 0 5
+} -result {-27 -9 -1 1 33 15}
 
 # ------------------------------------------------------------------------------
 # Divider ratio and duty
