@@ -234,7 +234,7 @@ proc readTable {path columns what} {
 # The shift is a value, not an increment, and each step is a short ramp a
 # quarter period after the edge of its cycle, so the first edge to move is
 # the one after that cycle. A step of a tenth of a period or more could
-# carry a window across the step, which the model does not take.
+# sweep a window past the instant of the step, which the model does not take.
 set refPeriod  8e-9
 set refStart   2e-9
 set shiftRamp  10e-12
@@ -252,7 +252,7 @@ proc shiftPoints {kicks length} {
         if {![string is integer -strict $cycle] || $cycle <= $last} {
             fail "bad kick cycle $cycle, cycles must be whole and rising"
         }
-        if {![string is double -strict $value] || abs($value) >= $shiftLimit} {
+        if {![string is double -strict $value] || abs($value - $level) >= $shiftLimit} {
             fail "bad kick shift $value ps"
         }
         set start [expr {$refStart + ($cycle + 0.25) * $refPeriod}]
@@ -281,21 +281,21 @@ set presetFile ""
 set cycleWrites ""
 foreach {option value} $argv {
     switch -- $option {
-        --seed   { set seed $value }
-        --blocks { set blocks $value }
-        --n      { set ratios [split $value ,] }
-        --mode   { set mode $value }
-        --state  { set state $value }
-        --length { set length $value }
-        --phase  { set phase0 $value }
-        --codes  { set codes $value }
-        --edges  { set edges $value }
-        --window { set window $value }
+        --seed         { set seed $value }
+        --blocks       { set blocks $value }
+        --n            { set ratios [split $value ,] }
+        --mode         { set mode $value }
+        --state        { set state $value }
+        --length       { set length $value }
+        --phase        { set phase0 $value }
+        --codes        { set codes $value }
+        --edges        { set edges $value }
+        --window       { set window $value }
         --presets      { set presetFile $value }
         --cycle_writes { set cycleWrites $value }
         --kicks        { set kicks $value }
         --offset       { set startOffset $value }
-        default  { fail "unknown option $option" }
+        default        { fail "unknown option $option" }
     }
 }
 

@@ -152,6 +152,7 @@ test coldstart-repeat-odd {kicks without a pair fail} -body { repeat_fails --pre
 test coldstart-repeat-brace {kicks that are no list fail} -body { repeat_fails --presets $presets --kicks "\{5 30" --offset 0 } -result 1
 test coldstart-repeat-text {a kick of no number fails} -body { repeat_fails --presets $presets --kicks {5 late} --offset 0 } -result 1
 test coldstart-repeat-order {kick cycles out of order fail} -body { repeat_fails --presets $presets --kicks {7 30 5 0} --offset 0 } -result 1
+test coldstart-repeat-step {a step of a tenth of a period fails} -body { repeat_fails --presets $presets --kicks {5 500 7 -300} --offset 0 } -result 1
 test coldstart-repeat-past {a kick past the run fails} -body { repeat_fails --presets $presets --kicks {20 30} --offset 0 } -result 1
 test coldstart-repeat-no-kicks {a run without --kicks fails} -body { repeat_fails --presets $presets --offset 0 } -result 1
 test coldstart-repeat-no-offset {a run without --offset fails} -body { repeat_fails --presets $presets --kicks {5 30} } -result 1
