@@ -141,14 +141,152 @@ module maglock_cosim (
     end
   end
 
+  // ---------------------------------------------------------------------------
+  // Register writes by reference cycle
+  // ---------------------------------------------------------------------------
+  // cycle_writes.txt holds one write a line, the cycle in decimal and the
+  // address and data in hex (40 2 03c4 writes 0x03c4 to FINE at cycle 40).
+  // Cycle 0 is the first rising edge of clk_logic after the preset burst, and
+  // the write of cycle k is set up after edge k, so the logic takes it on edge
+  // k + 1. One write fits a cycle, so cycles must rise strictly and may not
+  // meet a timed write. Any line that does not parse stops the run, because a
+  // dropped write would pass as a run without it.
+  integer      cycle_total = 0;
+  integer      cycle_next  = 0;
+  integer      cycle_now   = -1;
+  integer      cycle_at [0:WRITES_MAX-1];
+  logic [3:0]  cycle_address [0:WRITES_MAX-1];
+  logic [15:0] cycle_value [0:WRITES_MAX-1];
+
+  function automatic bit is_space(input byte character);
+    return character == " " || character == "\t" || character == "\n" || character == "\r";
+  endfunction
+
+  // Value of a token of decimal or hex digits, -1 for any other character or
+  // for more than eight digits
+  function automatic longint token_value(input string token, input bit hex);
+    longint value;
+    byte    character;
+    integer digit;
+    if (token.len() == 0 || token.len() > 8)
+      return -1;
+    value = 0;
+    for (int i = 0; i < token.len(); i++) begin
+      character = token[i];
+      if (character >= "0" && character <= "9")
+        digit = character - "0";
+      else if (hex && character >= "a" && character <= "f")
+        digit = character - "a" + 10;
+      else if (hex && character >= "A" && character <= "F")
+        digit = character - "A" + 10;
+      else
+        return -1;
+      value = value * (hex ? 16 : 10) + digit;
+    end
+    return value;
+  endfunction
+
+  initial begin
+    string  line;
+    string  tokens [$];
+    string  token;
+    integer line_number;
+    integer start;
+    longint cycle;
+    longint cycle_address_value;
+    longint cycle_data_value;
+    integer cycle_file;
+
+    cycle_file  = $fopen("cycle_writes.txt", "r");
+    line_number = 0;
+    if (cycle_file != 0) begin
+      while (!$feof(cycle_file)) begin
+        line = "";
+        if ($fgets(line, cycle_file) == 0)
+          break;
+        line_number = line_number + 1;
+        while (line.len() > 0 && is_space(line[line.len()-1]))
+          line = line.substr(0, line.len() - 2);
+
+        // tokens
+        tokens.delete();
+        start = -1;
+        for (int i = 0; i <= line.len(); i++) begin
+          if (i == line.len() || is_space(line[i])) begin
+            if (start >= 0)
+              tokens.push_back(line.substr(start, i - 1));
+            start = -1;
+          end else if (start < 0) begin
+            start = i;
+          end
+        end
+        if (tokens.size() == 0)
+          continue;
+        token = tokens[0];
+        if (token[0] == "#")
+          continue;
+
+        // fields
+        if (tokens.size() != 3) begin
+          $display("maglock_cosim: cycle_writes.txt line %0d: wanted CYCLE ADDRESS DATA, got '%s'",
+                   line_number, line);
+          $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
+        end
+        cycle               = token_value(tokens[0], 1'b0);
+        cycle_address_value = token_value(tokens[1], 1'b1);
+        cycle_data_value    = token_value(tokens[2], 1'b1);
+        if (cycle < 0 || cycle_address_value < 0 || cycle_address_value > 15
+            || cycle_data_value < 0 || cycle_data_value > 16'hffff) begin
+          $display("maglock_cosim: cycle_writes.txt line %0d: a decimal cycle, a hex address to f and hex data to ffff, got '%s'",
+                   line_number, line);
+          $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
+        end
+        if (cycle_total > 0 && cycle <= cycle_at[cycle_total-1]) begin
+          $display("maglock_cosim: cycle_writes.txt line %0d: cycle %0d does not follow cycle %0d",
+                   line_number, cycle, cycle_at[cycle_total-1]);
+          $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
+        end
+        if (cycle_total == WRITES_MAX) begin
+          $display("maglock_cosim: cycle_writes.txt line %0d: more than %0d writes", line_number,
+                   WRITES_MAX);
+          $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
+        end
+
+        cycle_at[cycle_total]      = cycle;
+        cycle_address[cycle_total] = cycle_address_value[3:0];
+        cycle_value[cycle_total]   = cycle_data_value[15:0];
+        cycle_total = cycle_total + 1;
+      end
+      $fclose(cycle_file);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Write set-up after each logic edge
+  // ---------------------------------------------------------------------------
+  logic timed_due;
+  logic cycle_due;
+
   always @(posedge clk_logic) begin
     if (!burst) begin
+      cycle_now = cycle_now + 1;
       if (edge_last >= 0.0)
         period_ps = $realtime - edge_last;
       edge_last = $realtime;
       #1;
       reg_write = 1'b0;
-      if (write_next < write_total && write_time[write_next] <= $realtime - 1 + period_ps) begin
+      timed_due = write_next < write_total && write_time[write_next] <= $realtime - 1 + period_ps;
+      cycle_due = cycle_next < cycle_total && cycle_at[cycle_next] == cycle_now;
+      if (timed_due && cycle_due) begin
+        $display("maglock_cosim: the write of cycle %0d meets a timed write", cycle_now);
+        $fatal(1, "maglock_cosim: two writes in one cycle");
+      end
+      if (cycle_due) begin
+        reg_write      = 1'b1;
+        reg_address    = cycle_address[cycle_next];
+        reg_write_data = cycle_value[cycle_next];
+        cycle_next     = cycle_next + 1;
+      end else if (timed_due) begin
         reg_write      = 1'b1;
         reg_address    = write_address[write_next];
         reg_write_data = write_value[write_next];
@@ -166,12 +304,14 @@ module maglock_cosim (
   integer div_file;
   integer out_file;
   integer code_file;
+  integer gain_file;
 
   initial begin
     ref_file  = $fopen("ref_edges.txt", "w");
     div_file  = $fopen("div_edges.txt", "w");
     out_file  = $fopen("out_edges.txt", "w");
     code_file = $fopen("codes.txt", "w");
+    gain_file = $fopen("gains.txt", "w");
   end
 
   always @(posedge ref_edge) begin
@@ -194,6 +334,23 @@ module maglock_cosim (
     #1 $fwrite(code_file, "%.12e %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime * 1e-12,
                state, band, fine, dcdl_coarse, dcdl_fine, tdc_q, locked, cal_fail, inj_en);
     $fflush(code_file);
+  end
+
+  // Ki shift in use and Kp field of TRACK, first and on each change
+  logic       gain_logged = 1'b0;
+  logic [3:0] ki_logged;
+  logic [1:0] kp_logged;
+
+  always @(posedge clk_logic) begin
+    #1;
+    if (!burst && (!gain_logged || logic_core.ki_in_use !== ki_logged
+                   || logic_core.kp_track !== kp_logged)) begin
+      gain_logged = 1'b1;
+      ki_logged   = logic_core.ki_in_use;
+      kp_logged   = logic_core.kp_track;
+      $fwrite(gain_file, "%.12e %0d %0d\n", $realtime * 1e-12, ki_logged, kp_logged);
+      $fflush(gain_file);
+    end
   end
 
 endmodule

@@ -66,6 +66,8 @@ module maglock_logic
   logic                       inj_set;
   logic                       inj_cleared;
   logic                       stop_written;
+  logic                       fine_written;
+  logic                       gain_written;
   logic [BAND_BITS-1:0]       band_preset;
   logic [FINE_BITS-1:0]       fine_preset;
   logic [COARSE_BITS-1:0]     coarse_preset;
@@ -115,6 +117,8 @@ module maglock_logic
     .inj_set              (inj_set),
     .inj_cleared          (inj_cleared),
     .stop_written         (stop_written),
+    .fine_written         (fine_written),
+    .gain_written         (gain_written),
     .band_preset          (band_preset),
     .fine_preset          (fine_preset),
     .coarse_preset        (coarse_preset),
@@ -1246,6 +1250,16 @@ module maglock_logic
         unlocked_windows <= window_locked ? 2'd0 : unlocked_windows + 1'b1;
       if (mark_cycles == 8'd127)
         mark <= 1'b1;
+
+      // FINE and GAIN writes
+      if (fine_written) begin
+        filter_load   <= 1'b1;
+        filter_preset <= reg_write_data[FINE_BITS-1:0];
+      end
+      if (gain_written) begin
+        ki_in_use   <= reg_write_data[10:7];
+        ki_measured <= 1'b0;
+      end
 
       if (track_trim) begin
         // skips

@@ -64,6 +64,12 @@
 // Clearing start returns to RESET. Setting start with force_enable enters
 // force_state from the presets, and a forced CALIBRATE starts its search at
 // the first search bit with the delay preset.
+//
+// Writes of FINE and GAIN are presets, except in TRACK once any loop gain
+// measurement is over. There a FINE write loads the tracking filter, which
+// integrates on from the written code, and a GAIN write sets the Ki shift in
+// use to the TRACK field and clears the Ki from loop gain flag. Kp for TRACK
+// follows GAIN in every phase.
 
 module maglock_regs
   import maglock_pkg::*;
@@ -85,6 +91,8 @@ module maglock_regs
   output logic                       inj_set,
   output logic                       inj_cleared,
   output logic                       stop_written,
+  output logic                       fine_written,
+  output logic                       gain_written,
 
   output logic [BAND_BITS-1:0]       band_preset,
   output logic [FINE_BITS-1:0]       fine_preset,
@@ -178,6 +186,8 @@ module maglock_regs
   assign inj_set       = control_write && write_data[2] && !control[2];
   assign inj_cleared   = control_write && !write_data[2] && control[2];
   assign stop_written  = control_write && !write_data[3];
+  assign fine_written  = write && (address == REG_FINE);
+  assign gain_written  = write && (address == REG_GAIN);
 
   // ---------------------------------------------------------------------------
   // Fields

@@ -107,6 +107,7 @@ module tb_maglock_logic;
   // Checks
   // ---------------------------------------------------------------------------
   logic [15:0] data;
+  logic [10:0] fine_before;
 
   initial begin
     // reset values
@@ -162,11 +163,42 @@ module tb_maglock_logic;
     read_register(REG_CODES, data);
     check(data == {5'd7, 11'd1500}, "CODES reads band and fine");
 
+    // FINE and GAIN writes while tracking, every decision late
+    read_register(REG_LOOP_GAIN, data);
+    check(data[11:8] == 4'd5, $sformatf("Ki shift 5 in use from GAIN, got %0d", data[11:8]));
+    write_register(REG_FINE, 16'd1200);
+    @(negedge clk_logic);
+    check(fine == 11'd1200 && state == STATE_TRACK,
+          $sformatf("FINE write in TRACK moves the fine code to 1200, got %0d", fine));
+    fine_before = fine;
+    repeat (64) @(negedge clk_logic);
+    check(fine == fine_before + 11'd2,
+          $sformatf("tracking goes on from 1200, 64 late decisions at Ki 1/32 give 1202, got %0d", fine));
+    write_register(REG_GAIN, 16'h01d2);
+    read_register(REG_LOOP_GAIN, data);
+    check(data[11:8] == 4'd3, $sformatf("GAIN write in TRACK sets Ki shift 3, got %0d", data[11:8]));
+    fine_before = fine;
+    repeat (16) @(negedge clk_logic);
+    check(fine == fine_before + 11'd2,
+          $sformatf("16 late decisions at Ki 1/8 add 2 codes, got %0d", fine - fine_before));
+
     // clearing start returns to RESET at once
     write_register(REG_CONTROL, 16'h0002);
     #1;
     check(state == STATE_RESET && !inj_en, "clearing start returns to RESET");
     check(band == BAND_MID && fine == FINE_MID, "codes back at mid-range");
+
+    // a FINE write in CALIBRATE stays a preset
+    write_register(REG_CONTROL, 16'h00be);
+    repeat (2) @(negedge clk_logic);
+    check(state == STATE_CALIBRATE && fine == 11'd1200, "forced CALIBRATE holds the fine preset");
+    write_register(REG_FINE, 16'd1300);
+    repeat (4) @(negedge clk_logic);
+    check(state == STATE_CALIBRATE && fine == 11'd1200,
+          $sformatf("FINE write in CALIBRATE leaves the fine code at 1200, got %0d", fine));
+    read_register(REG_FINE, data);
+    check(data == 16'd1300, "FINE write in CALIBRATE reads back as the preset");
+    write_register(REG_CONTROL, 16'h0002);
 
     // filter: Kp of one code and Ki of 1/32 code. 64 early decisions take the
     // integral from 1500.5 to 1498.5 and the code to 1497.

@@ -45,6 +45,34 @@ proc errors_of {output} {
     }
 }
 
+set cases_dir [file join $root tests cases]
+set cosim [build cosim [concat $rtl [list [file join $root model maglock_cosim.sv] \
+                                        [file join $root tests tb_maglock_cosim.sv]]]]
+
+# Runs the wrapper testbench in a folder of its own with the named case files
+# (target name and file in tests/cases) and returns its output and gains.txt.
+proc run_cosim {name files} {
+    global build cosim cases_dir
+    set folder [file join $build $name]
+    file mkdir $folder
+    foreach {target source} $files {
+        file copy [file join $cases_dir $source] [file join $folder $target]
+    }
+    set here [pwd]
+    cd $folder
+    set output [run $cosim]
+    cd $here
+    set gains missing
+    if {[file readable [file join $folder gains.txt]]} {
+        set in [open [file join $folder gains.txt] r]
+        set gains [lmap line [split [string trim [read $in]] \n] {
+            list [format %.4e [lindex $line 0]] {*}[lrange $line 1 end]
+        }]
+        close $in
+    }
+    return [list $output $gains]
+}
+
 set unit     [build unit [concat $rtl [list [file join $root tests tb_maglock_logic.sv]]]]
 set reset    [build reset [concat $rtl [list [file join $root tests tb_maglock_reset.sv]]]]
 set sequence [build sequence [concat $rtl [list [file join $root tests maglock_plant.sv] \
@@ -56,6 +84,11 @@ set cases {sequence 12 injection 5 cal_fail 4 skips 6 trim 6}
 foreach {case count} $cases {
     set case_output($case) [run $sequence +case=$case]
 }
+lassign [run_cosim writes {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_writes.txt
+                            writes.txt cosim_writes.txt}] cosim_output cosim_gains
+lassign [run_cosim none {preset.hex cosim_preset.hex}] none_output none_gains
+lassign [run_cosim garbled {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_garbled.txt}] \
+    garbled_output garbled_gains
 file delete -force $build
 
 # ------------------------------------------------------------------------------
@@ -67,7 +100,7 @@ test rtl-1.1 {logic and testbenches compile} {
 
 test rtl-1.2 {every register and filter check ran} {
     figure $unit_output rtl_checks
-} {30}
+} {38}
 
 test rtl-1.3 {no register or filter check failed} {
     errors_of $unit_output
@@ -94,6 +127,34 @@ foreach {case count} $cases {
     } {0}
     incr number
 }
+
+# ------------------------------------------------------------------------------
+# Writes through the co-simulation wrapper
+# ------------------------------------------------------------------------------
+test rtl-4.1 {wrapper testbench compiles} {
+    expr {$cosim ne ""}
+} {1}
+
+test rtl-4.2 {the FINE write of cycle 5 is taken on edge 6} {
+    figure $cosim_output fine_write_edge
+} {6}
+
+test rtl-4.3 {a timed write at 50 ns is still taken on the edge at 57 ns} {
+    figure $cosim_output band_write_edge
+} {7}
+
+test rtl-4.4 {gains logged at edge 0 and when the GAIN write of cycle 8 lands on edge 9} {
+    set cosim_gains
+} {{1.0010e-09 5 0} {7.3001e-08 9 1}}
+
+test rtl-4.5 {without cycle_writes.txt no write lands and the gains are logged once} {
+    list [regexp -line {^fine_write_edge = -1$} $none_output] $none_gains
+} {1 {{1.0010e-09 5 0}}}
+
+test rtl-4.6 {a garbled line of cycle_writes.txt stops the run before any edge} {
+    list [regexp {cycle_writes.txt line 3: .*0x92} $garbled_output] \
+         [regexp {garbled cycle_writes.txt} $garbled_output] [figure $garbled_output fine_write_edge]
+} {1 1 missing}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
