@@ -150,7 +150,9 @@ module maglock_cosim (
   // the write of cycle k is set up after edge k, so the logic takes it on edge
   // k + 1. One write fits a cycle, so cycles must rise strictly and may not
   // meet a timed write. Any line that does not parse stops the run, because a
-  // dropped write would pass as a run without it.
+  // dropped write would pass as a run without it. Under d_cosim ngspice runs
+  // on after $fatal, so each message starts with Error for the run-log checks
+  // of the benches.
   integer      cycle_total = 0;
   integer      cycle_next  = 0;
   integer      cycle_now   = -1;
@@ -159,7 +161,7 @@ module maglock_cosim (
   logic [15:0] cycle_value [0:WRITES_MAX-1];
 
   function automatic bit is_space(input byte character);
-    return character == " " || character == "\t" || character == "\n" || character == "\r";
+    return character == " " || character == 8'd9 || character == 8'd10 || character == 8'd13;
   endfunction
 
   // Value of a token of decimal or hex digits, -1 for any other character or
@@ -190,6 +192,7 @@ module maglock_cosim (
     string  line;
     string  tokens [$];
     string  token;
+    string  problem;
     integer line_number;
     integer start;
     longint cycle;
@@ -227,29 +230,27 @@ module maglock_cosim (
           continue;
 
         // fields
-        if (tokens.size() != 3) begin
-          $display("maglock_cosim: cycle_writes.txt line %0d: wanted CYCLE ADDRESS DATA, got '%s'",
-                   line_number, line);
-          $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
+        problem = "";
+        if (tokens.size() == 3) begin
+          cycle               = token_value(tokens[0], 1'b0);
+          cycle_address_value = token_value(tokens[1], 1'b1);
+          cycle_data_value    = token_value(tokens[2], 1'b1);
         end
-        cycle               = token_value(tokens[0], 1'b0);
-        cycle_address_value = token_value(tokens[1], 1'b1);
-        cycle_data_value    = token_value(tokens[2], 1'b1);
-        if (cycle < 0 || cycle_address_value < 0 || cycle_address_value > 15
-            || cycle_data_value < 0 || cycle_data_value > 16'hffff) begin
-          $display("maglock_cosim: cycle_writes.txt line %0d: a decimal cycle, a hex address to f and hex data to ffff, got '%s'",
-                   line_number, line);
+        if (tokens.size() != 3)
+          problem = $sformatf("wanted CYCLE ADDRESS DATA, got '%s'", line);
+        else if (cycle < 0 || cycle_address_value < 0 || cycle_address_value > 15
+                 || cycle_data_value < 0 || cycle_data_value > 16'hffff)
+          problem = $sformatf("wanted a decimal cycle, hex address to f and data to ffff, got '%s'",
+                              line);
+        else if (cycle_total > 0 && cycle <= cycle_at[cycle_total-1])
+          problem = $sformatf("cycle %0d does not follow cycle %0d", cycle,
+                              cycle_at[cycle_total-1]);
+        else if (cycle_total == WRITES_MAX)
+          problem = $sformatf("more than %0d writes", WRITES_MAX);
+        if (problem != "") begin
+          $display("Error: maglock_cosim: cycle_writes.txt line %0d: %s", line_number, problem);
           $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
-        end
-        if (cycle_total > 0 && cycle <= cycle_at[cycle_total-1]) begin
-          $display("maglock_cosim: cycle_writes.txt line %0d: cycle %0d does not follow cycle %0d",
-                   line_number, cycle, cycle_at[cycle_total-1]);
-          $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
-        end
-        if (cycle_total == WRITES_MAX) begin
-          $display("maglock_cosim: cycle_writes.txt line %0d: more than %0d writes", line_number,
-                   WRITES_MAX);
-          $fatal(1, "maglock_cosim: garbled cycle_writes.txt");
+          break;
         end
 
         cycle_at[cycle_total]      = cycle;
@@ -278,7 +279,7 @@ module maglock_cosim (
       timed_due = write_next < write_total && write_time[write_next] <= $realtime - 1 + period_ps;
       cycle_due = cycle_next < cycle_total && cycle_at[cycle_next] == cycle_now;
       if (timed_due && cycle_due) begin
-        $display("maglock_cosim: the write of cycle %0d meets a timed write", cycle_now);
+        $display("Error: maglock_cosim: the write of cycle %0d meets a timed write", cycle_now);
         $fatal(1, "maglock_cosim: two writes in one cycle");
       end
       if (cycle_due) begin

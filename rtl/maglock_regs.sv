@@ -65,11 +65,10 @@
 // force_state from the presets, and a forced CALIBRATE starts its search at
 // the first search bit with the delay preset.
 //
-// Writes of FINE and GAIN are presets, except in TRACK once any loop gain
-// measurement is over. There a FINE write loads the tracking filter, which
-// integrates on from the written code, and a GAIN write sets the Ki shift in
-// use to the TRACK field and clears the Ki from loop gain flag. Kp for TRACK
-// follows GAIN in every phase.
+// FINE and GAIN hold presets, except in TRACK once any loop gain measurement
+// is over. There a FINE write loads the tracking filter, which integrates on
+// from the written code, and a GAIN write sets the Ki shift in use to its
+// TRACK field and clears STATUS bit 11. Kp for TRACK follows GAIN at once.
 
 module maglock_regs
   import maglock_pkg::*;

@@ -62,7 +62,6 @@ module tb_maglock_cosim;
     #(1000 + 30 * 8000);
     $display("fine_write_edge = %0d", fine_edge);
     $display("band_write_edge = %0d", band_edge);
-    $display("fine_code = %0d", cosim_out[26:16]);
     $finish;
   end
 

@@ -173,10 +173,12 @@ module tb_maglock_logic;
     fine_before = fine;
     repeat (64) @(negedge clk_logic);
     check(fine == fine_before + 11'd2,
-          $sformatf("tracking goes on from 1200, 64 late decisions at Ki 1/32 give 1202, got %0d", fine));
+          $sformatf("tracking goes on from 1200, 64 late decisions at Ki 1/32 give 1202, got %0d",
+                    fine));
     write_register(REG_GAIN, 16'h01d2);
     read_register(REG_LOOP_GAIN, data);
-    check(data[11:8] == 4'd3, $sformatf("GAIN write in TRACK sets Ki shift 3, got %0d", data[11:8]));
+    check(data[11:8] == 4'd3,
+          $sformatf("GAIN write in TRACK sets Ki shift 3, got %0d", data[11:8]));
     fine_before = fine;
     repeat (16) @(negedge clk_logic);
     check(fine == fine_before + 11'd2,

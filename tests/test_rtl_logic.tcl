@@ -152,8 +152,9 @@ test rtl-4.5 {without cycle_writes.txt no write lands and the gains are logged o
 } {1 {{1.0010e-09 5 0}}}
 
 test rtl-4.6 {a garbled line of cycle_writes.txt stops the run before any edge} {
-    list [regexp {cycle_writes.txt line 3: .*0x92} $garbled_output] \
-         [regexp {garbled cycle_writes.txt} $garbled_output] [figure $garbled_output fine_write_edge]
+    list [regexp -line {^Error: maglock_cosim: cycle_writes.txt line 3: .*0x92} $garbled_output] \
+         [regexp {garbled cycle_writes.txt} $garbled_output] \
+         [figure $garbled_output fine_write_edge]
 } {1 1 missing}
 
 set failed $::tcltest::numTests(Failed)
