@@ -146,9 +146,10 @@ module maglock_cosim (
   // ---------------------------------------------------------------------------
   // cycle_writes.txt holds one write a line, the cycle in decimal and the
   // address and data in hex (40 2 03c4 writes 0x03c4 to FINE at cycle 40).
-  // Cycle 0 is the first rising edge of clk_logic after the preset burst, and
-  // the write of cycle k is set up after edge k, so the logic takes it on edge
-  // k + 1. One write fits a cycle, so cycles must rise strictly and may not
+  // Cycle k is the first rising edge of clk_logic after reference edge k,
+  // counted from 0, and the write of cycle k is set up after that edge, so the
+  // logic takes it on the edge of cycle k + 1. A logic edge before the first
+  // reference edge, as the supply ramp of a transistor run gives, has no cycle. One write fits a cycle, so cycles must rise strictly and may not
   // meet a timed write. Any line that does not parse stops the run, because a
   // dropped write would pass as a run without it. Under d_cosim ngspice runs
   // on after $fatal, so each message starts with Error for the run-log checks
@@ -263,14 +264,102 @@ module maglock_cosim (
   end
 
   // ---------------------------------------------------------------------------
+  // Fine code from the free-running ring
+  // ---------------------------------------------------------------------------
+  // correction.txt holds from_ns to_ns expected_hz hz_per_code least_codes.
+  // The rising output edges between the two times give the ring's own
+  // frequency by a least-squares line, and a FINE write at the first
+  // reference edge moves the fine code by its difference from the expected
+  // frequency, when that is at least least_codes. FINE writes of
+  // cycle_writes.txt are moved by the same number of codes.
+  real    correction_from     = -1.0;
+  real    correction_to       = -1.0;
+  real    correction_expected = 0.0;
+  real    correction_gain     = 0.0;
+  integer correction_least    = 0;
+  integer correction_codes    = 0;
+  integer correction_file;
+  integer ring_edges          = 0;
+  real    sum_index           = 0.0;
+  real    sum_time            = 0.0;
+  real    sum_index_time      = 0.0;
+  real    sum_index_squared   = 0.0;
+  logic   corrected           = 1'b0;
+  real    measured_period;
+  real    measured_hz;
+  real    difference;
+  integer corrected_fine;
+  integer correction_out;
+
+  initial begin
+    correction_file = $fopen("correction.txt", "r");
+    if (correction_file != 0) begin
+      if ($fscanf(correction_file, "%f %f %f %f %d\n", correction_from, correction_to,
+                  correction_expected, correction_gain, correction_least) != 5
+          || correction_to <= correction_from || correction_gain <= 0.0 || correction_least < 0) begin
+        $display("Error: maglock_cosim: cannot read correction.txt");
+        $fatal(1, "maglock_cosim: garbled correction.txt");
+      end
+      $fclose(correction_file);
+      correction_from = correction_from * 1e3;
+      correction_to   = correction_to * 1e3;
+      correction_out  = $fopen("correction_applied.txt", "w");
+    end
+  end
+
+  always @(posedge out_edge) begin
+    if (correction_from >= 0.0 && $realtime >= correction_from && $realtime <= correction_to) begin
+      sum_index         = sum_index + ring_edges;
+      sum_time          = sum_time + $realtime;
+      sum_index_time    = sum_index_time + ring_edges * $realtime;
+      sum_index_squared = sum_index_squared + ring_edges * ring_edges;
+      ring_edges        = ring_edges + 1;
+    end
+  end
+
+  always @(posedge ref_edge) begin
+    if (correction_from >= 0.0 && !corrected) begin
+      corrected = 1'b1;
+      if (ring_edges < 8) begin
+        $display("Error: maglock_cosim: %0d ring edges in the correction window", ring_edges);
+        $fatal(1, "maglock_cosim: no ring frequency for the correction");
+      end
+      measured_period = (ring_edges * sum_index_time - sum_index * sum_time)
+                      / (ring_edges * sum_index_squared - sum_index * sum_index);
+      measured_hz = 1e12 / measured_period;
+      difference  = (correction_expected - measured_hz) / correction_gain;
+      correction_codes = (difference >= 0.0) ? $rtoi(difference + 0.5) : -$rtoi(0.5 - difference);
+      if (correction_codes < correction_least && -correction_codes < correction_least)
+        correction_codes = 0;
+      corrected_fine   = fine + correction_codes;
+      if (corrected_fine < 0 || corrected_fine > 2047) begin
+        $display("Error: maglock_cosim: the corrected fine code %0d is off the bank", corrected_fine);
+        $fatal(1, "maglock_cosim: correction out of range");
+      end
+      if (correction_codes != 0) begin
+        reg_write      = 1'b1;
+        reg_address    = 4'd2;
+        reg_write_data = 16'(corrected_fine);
+      end
+      $fwrite(correction_out, "%.6e %0d %0d\n", measured_hz, correction_codes, ring_edges);
+      $fflush(correction_out);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // Write set-up after each logic edge
   // ---------------------------------------------------------------------------
   logic timed_due;
   logic cycle_due;
 
+  integer reference_count = 0;
+
+  always @(posedge ref_edge)
+    reference_count = reference_count + 1;
+
   always @(posedge clk_logic) begin
     if (!burst) begin
-      cycle_now = cycle_now + 1;
+      cycle_now = reference_count - 1;
       if (edge_last >= 0.0)
         period_ps = $realtime - edge_last;
       edge_last = $realtime;
@@ -286,6 +375,8 @@ module maglock_cosim (
         reg_write      = 1'b1;
         reg_address    = cycle_address[cycle_next];
         reg_write_data = cycle_value[cycle_next];
+        if (cycle_address[cycle_next] == 4'd2)
+          reg_write_data = 16'(int'(cycle_value[cycle_next]) + correction_codes);
         cycle_next     = cycle_next + 1;
       end else if (timed_due) begin
         reg_write      = 1'b1;

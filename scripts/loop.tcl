@@ -208,9 +208,9 @@ set presets [list \
     "4 [gain_word $ki_chosen 1]" \
     "0 00ce"]
 
-# Fine gain at the settled codes, from the two points of the ring table that
-# bracket the fine code in the settled band
-proc fine_gain_ppm {path band fine} {
+# Ring frequency and fine gain in Hz a code at the settled codes, from the
+# two points of the ring table that bracket the fine code in the settled band
+proc ring_law {path band fine} {
     set below {}
     set above {}
     foreach line [split [runlib::read_file $path] \n] {
@@ -229,23 +229,37 @@ proc fine_gain_ppm {path band fine} {
     lassign $below code_low hz_low
     lassign $above code_high hz_high
     set slope [expr {($hz_high - $hz_low) / ($code_high - $code_low)}]
-    set hz [expr {$hz_low + $slope * ($fine - $code_low)}]
-    return [expr {1e6 * $slope / $hz}]
+    return [list [expr {$hz_low + $slope * ($fine - $code_low)}] $slope]
 }
-set gain_ppm [fine_gain_ppm [file join $top ring ring_tuning.txt] $band $fine]
+lassign [ring_law [file join $top ring ring_tuning.txt] $band $fine] law_hz gain_hz
+set gain_ppm [expr {1e6 * $gain_hz / $law_hz}]
 if {!($gain_ppm > 0.0)} { runlib::fail [format "the fine gain at band %d code %d is %.3f ppm" $band $fine $gain_ppm] }
 
-# Frequency window: the fine code is loaded a few codes high and Ki raised,
-# one cycle apart because a cycle takes one register write, and the gains of
-# TRACK return for the settled cycles with Kp off as after a cold start.
+# Frequency window: the fine code is loaded a few codes high and Ki raised
+# with Kp off, and the gains of TRACK return for the settled cycles. A write
+# of cycle k is taken on the logic edge after reference edge k + 1; the
+# gains act there and the fine code one edge later, so the offset first
+# shows at reference edge k + 3.
 set beta_measured [dict get $figures osc_beta]
 set code_ps [expr {$gain_ppm * 1e-6 * $tref * 1e12 / $beta_measured}]
 set offset_codes [expr {max(1, int(floor(2.0 * $sigma_estimate_ps / $code_ps)))}]
 if {$fine + $offset_codes > 2047} { set offset_codes [expr {-$offset_codes}] }
 set cycle_writes [list \
-    [format "%d 2 %04x" [expr {$frequency_cycle - 1}] [expr {$fine + $offset_codes}]] \
-    "$frequency_cycle 4 [gain_word $raised_ki 0]" \
+    [format "%d 2 %04x" [expr {$frequency_cycle - 3}] [expr {$fine + $offset_codes}]] \
+    "[expr {$frequency_cycle - 2}] 4 [gain_word $raised_ki 0]" \
     "[expr {$frequency_cycle + $frequency_length - 1}] 4 [gain_word $ki_chosen $kp_chosen]"]
+
+# The ring of the transistor run is measured free-running from 28 to 44 ns,
+# before the reference starts, because in a mismatch sample the ring bench's
+# ring and the loop's differ. Where the measurement lies beyond half the
+# injection's hold range (0.5%) from the ring bench's frequency at the same
+# codes, the logic's fine code is moved by the difference at the first
+# reference edge, and the FINE write of the frequency window with it. A
+# smaller difference is left to the injection and the loop, because the
+# ring still drifts by about 0.1% over that window at tt (schematic, loop
+# bench).
+set correction_least [expr {int(ceil(0.005 * $law_hz / $gain_hz))}]
+set correction [list 28 [expr {($start_time - 4e-9) * 1e9}] $law_hz $gain_hz $correction_least]
 
 # ------------------------------------------------------------------------------
 # Transistor run
@@ -276,11 +290,12 @@ proc write_params {dir tstop tarm} {
         ".csparam vdd_volts    = {vdd}"]
 }
 
-proc transistor_run {name presets cycle_writes tstop tarm} {
+proc transistor_run {name presets cycle_writes correction tstop tarm} {
     global top header netlist root cpu
     set dir [runlib::folder $top $name $header $netlist]
     write_lines [file join $dir preset.hex] $presets
     write_lines [file join $dir cycle_writes.txt] $cycle_writes
+    write_lines [file join $dir correction.txt] [list $correction]
     build_logic $dir
     write_params $dir $tstop $tarm
     lassign [runlib::ngspice $dir [file join $root benches loop.sp]] text seconds
@@ -303,9 +318,17 @@ proc free_ring_hz {dir stop} {
 # start_time, so the run holds one more period than its cycles.
 set tstop [expr {$start_time + ($cycles + 1.6) * $tref}]
 step transistor {
-    lassign [transistor_run loop $presets $cycle_writes $tstop [expr {$start_time - 2e-9}]] dir run
+    lassign [transistor_run loop $presets $cycle_writes $correction $tstop [expr {$start_time - 2e-9}]] dir run
 }
 runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns} "transistor run"
+
+# Correction that the run applied: measured Hz, codes and ring edges
+set applied [regexp -all -inline {\S+} [runlib::read_file [file join $dir correction_applied.txt]]]
+if {[llength $applied] != 3 || ![string is double -strict [lindex $applied 0]]
+        || ![string is integer -strict [lindex $applied 1]] || ![string is integer -strict [lindex $applied 2]]} {
+    runlib::fail "cannot read the correction of the transistor run '$applied'"
+}
+lassign $applied correction_hz correction_codes correction_edges
 
 # The ring runs free at the preset codes until the first reference edge.
 set free_hz    [free_ring_hz $dir $start_time]
@@ -331,12 +354,17 @@ step measurements {
         --ref ref_edges.txt --div div_edges.txt --out out_edges.txt]
     runlib::require $count {lock lock_count_errors lock_div_spread_ps lock_mean_offset_ps} "transistor run"
 
-    # Each register write is taken at the first logic clock after the
-    # reference edge of its cycle, and the code row it moves is not judged.
-    write_lines [file join $dir writes_timed.txt] [lmap write $cycle_writes {
-        lassign $write cycle address data
+    # The code rows of the two logic edges after each register write and of
+    # the correction at the first edge are not judged, because the write and
+    # not a decision moves the code there.
+    set excluded [list 0 1]
+    foreach write $cycle_writes {
+        set cycle [lindex $write 0]
+        lappend excluded [expr {$cycle + 1}] [expr {$cycle + 2}]
+    }
+    write_lines [file join $dir writes_timed.txt] [lmap cycle $excluded {
         if {$cycle >= [llength $ref_edges]} { runlib::fail "the run ended before the write of cycle $cycle" }
-        format "%.6f %s %s" [expr {[lindex $ref_edges $cycle] * 1e9}] $address $data
+        format "%.6f 0 0" [expr {[lindex $ref_edges $cycle] * 1e9}]
     }]
     set sign [runlib::script $dir signs.tcl --ref ref_edges.txt --div div_edges.txt \
         --codes codes.txt --error $measurement_error_ps --settled $settled --writes writes_timed.txt]
@@ -432,14 +460,16 @@ set lock [expr {$settle_lock == 1 && [dict get $count lock] == 1 && [dict get $s
 
 runlib::emit [dict create \
     osc_beta [dict get $figures osc_beta] model_beta [dict get $settle model_beta] \
-    preset_band $band preset_fine_settled $fine preset_fine $fine \
+    preset_band $band preset_fine_settled $fine preset_fine [expr {$fine + $correction_codes}] \
     preset_coarse $coarse preset_delay_fine $delay_fine \
     line_delay_ps [format %.3f $line_delay_ps] \
-    free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]] \
+    free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]] law_ring_ghz [format %.5f [expr {$law_hz / 1e9}]] \
     aligned_ring_ghz [format %.5f [expr {$aligned_hz / 1e9}]] \
     ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps] \
     track_ki_shift $ki_chosen track_kp_field $kp_chosen fine_gain_ppm [format %.3f $gain_ppm] \
-    frequency_offset_codes $offset_codes first_error_ps [format %.3f $first_error_ps]]
+    frequency_offset_codes $offset_codes first_error_ps [format %.3f $first_error_ps] \
+    correction_ring_ghz [format %.5f [expr {$correction_hz / 1e9}]] correction_codes $correction_codes \
+    correction_edges $correction_edges]
 puts "settle_lock = $settle_lock"
 puts "settle_time_us = [dict get $settle settle_time_us]"
 puts "settle_initial_error_ps = $min_error_ps"

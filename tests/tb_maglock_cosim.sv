@@ -18,24 +18,30 @@ module tb_maglock_cosim;
   );
 
   // ---------------------------------------------------------------------------
-  // Reference and divided clocks
+  // Reference, logic, divided and ring clocks
   // ---------------------------------------------------------------------------
-  // The first logic edge comes at 1 ns, well after the preset burst, then one
-  // every 8 ns. The divided edge follows each reference edge, and the decisions
-  // alternate so that a forced TRACK stays put.
+  // The reference starts at 20 ns with a period of 8 ns, and the logic edge
+  // comes half a period after each reference edge. A lone logic edge at
+  // 0.5 ns stands for the one a supply ramp gives, and must not count as a
+  // cycle. The decisions alternate so that a forced TRACK stays put, and the
+  // ring runs at 3.003 GHz.
   initial begin
-    #1000;
+    #500  clk_logic = 1'b1;
+    #100  clk_logic = 1'b0;
+    #19400;
     forever begin
-      clk_logic = 1'b1;
-      ref_edge  = 1'b0;
-      #4000;
-      clk_logic = 1'b0;
       ref_edge  = 1'b1;
       tdc_q     = ~tdc_q;
-      #200 div_edge = 1'b1;
-      #3800 div_edge = 1'b0;
+      #200  div_edge  = 1'b1;
+      #3800 clk_logic = 1'b1;
+      ref_edge  = 1'b0;
+      div_edge  = 1'b0;
+      #4000 clk_logic = 1'b0;
     end
   end
+
+  initial
+    forever #166.5 out_edge = ~out_edge;
 
   // ---------------------------------------------------------------------------
   // Edge on which each register first holds its written value
@@ -46,9 +52,13 @@ module tb_maglock_cosim;
   int edge_count = -1;
   int fine_edge  = -1;
   int band_edge  = -1;
+  bit reference_seen = 1'b0;
+
+  always @(posedge ref_edge)
+    reference_seen = 1'b1;
 
   always @(posedge clk_logic) begin
-    if (!wrapper.burst) begin
+    if (!wrapper.burst && reference_seen) begin
       edge_count++;
       #2;
       if (fine_edge < 0 && wrapper.logic_core.registers.fine_preset == FINE_WRITTEN)
@@ -59,9 +69,10 @@ module tb_maglock_cosim;
   end
 
   initial begin
-    #(1000 + 30 * 8000);
+    #(20000 + 30 * 8000);
     $display("fine_write_edge = %0d", fine_edge);
     $display("band_write_edge = %0d", band_edge);
+    $display("fine_final = %0d", wrapper.logic_core.registers.fine_preset);
     $finish;
   end
 

@@ -87,6 +87,27 @@ foreach {case count} $cases {
 lassign [run_cosim writes {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_writes.txt
                             writes.txt cosim_writes.txt}] cosim_output cosim_gains
 lassign [run_cosim none {preset.hex cosim_preset.hex}] none_output none_gains
+lassign [run_cosim correction {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_writes.txt
+                               correction.txt cosim_correction.txt}] correction_output correction_gains
+lassign [run_cosim correction_small {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_writes.txt
+                                     correction.txt cosim_correction_small.txt}] correction_small_output
+lassign [run_cosim correction_garbled {preset.hex cosim_preset.hex correction.txt cosim_correction_garbled.txt}] \
+    correction_garbled_output
+lassign [run_cosim correction_short {preset.hex cosim_preset.hex correction.txt cosim_correction_short.txt}] \
+    correction_short_output
+
+proc applied {name} {
+    global build
+    set path [file join $build $name correction_applied.txt]
+    if {![file readable $path]} { return missing }
+    set in [open $path r]
+    set fields [regexp -all -inline {\S+} [read $in]]
+    close $in
+    return [list [format %.5e [lindex $fields 0]] {*}[lrange $fields 1 end]]
+}
+set correction_applied [applied correction]
+set correction_garbled_applied [applied correction_garbled]
+set correction_small_applied [applied correction_small]
 lassign [run_cosim garbled {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_garbled.txt}] \
     garbled_output garbled_gains
 file delete -force $build
@@ -139,17 +160,42 @@ test rtl-4.2 {the FINE write of cycle 5 is taken on edge 6} {
     figure $cosim_output fine_write_edge
 } {6}
 
-test rtl-4.3 {a timed write at 50 ns is still taken on the edge at 57 ns} {
+test rtl-4.3 {a timed write at 50 ns is still taken on the edge at 56 ns} {
     figure $cosim_output band_write_edge
-} {7}
+} {4}
 
-test rtl-4.4 {gains logged at edge 0 and when the GAIN write of cycle 8 lands on edge 9} {
+test rtl-4.4 {gains logged at the first logic edge and when the GAIN write of cycle 8 lands on edge 9} {
     set cosim_gains
-} {{1.0010e-09 5 0} {7.3001e-08 9 1}}
+} {{5.0100e-10 5 0} {9.6001e-08 9 1}}
 
 test rtl-4.5 {without cycle_writes.txt no write lands and the gains are logged once} {
     list [regexp -line {^fine_write_edge = -1$} $none_output] $none_gains
-} {1 {{1.0010e-09 5 0}}}
+} {1 {{5.0100e-10 5 0}}}
+
+test rtl-4.7 {a ring at 3.003 GHz against 3.0 GHz expected at 190 kHz a code moves the fine code by -16} {
+    set correction_applied
+} {3.00300e+09 -16 48}
+
+test rtl-4.8 {the FINE write of cycle 5 is moved by the same -16 codes} {
+    list [figure $correction_output fine_final] [regexp -line {^fine_write_edge = -1$} $correction_output]
+} {1184 1}
+
+test rtl-4.9 {without correction.txt the FINE write keeps its value} {
+    figure $cosim_output fine_final
+} {1200}
+
+test rtl-4.12 {a difference of 16 codes under a least correction of 17 leaves the codes} {
+    list $correction_small_applied [figure $correction_small_output fine_final]
+} {{3.00300e+09 0 48} 1200}
+
+test rtl-4.10 {a garbled correction.txt is an error} {
+    list [regexp -line {^Error: maglock_cosim: cannot read correction.txt} $correction_garbled_output] \
+         $correction_garbled_applied
+} {1 missing}
+
+test rtl-4.11 {a correction window with too few ring edges is an error} {
+    regexp -line {^Error: maglock_cosim: [0-7] ring edges in the correction window} $correction_short_output
+} {1}
 
 test rtl-4.6 {a garbled line of cycle_writes.txt stops the run before any edge} {
     list [regexp -line {^Error: maglock_cosim: cycle_writes.txt line 3: .*0x92} $garbled_output] \
