@@ -38,6 +38,7 @@ module maglock_logic
     PHASE_FINAL,
     PHASE_RETURN,
     PHASE_PERIOD_SCAN,
+    PHASE_SCAN_MIDWAY,
     PHASE_GAIN_UP,
     PHASE_GAIN_DOWN,
     PHASE_TRACKING
@@ -1064,15 +1065,25 @@ module maglock_logic
         end
       end
 
+      // A jump near half a ring period leaves the ring half a period from the
+      // base whichever edge it took, and a direct return can then pull the
+      // edge one ring cycle away. Until the first turn the return therefore
+      // steps the code towards the ring's base position first, up after an
+      // early sign and down after a late one, so the ring stands well inside
+      // half a period when the code returns. Past the turn the jumps land
+      // near one period, where the ring stays close to its base.
       PHASE_PERIOD_SCAN: begin
-        scan_probing <= 1'b1;
-        dcdl_coarse  <= base_coarse;
-        dcdl_fine    <= base_fine;
-        phase        <= PHASE_RETURN;
-        search_use   <= SEARCH_TARGET;
-        scan_beyond  <= probe_is_early ^ !scan_up;
-        start_probe(6'(SCAN_SETTLE), 7'(SCAN_WINDOW));
+        scan_beyond <= probe_is_early ^ !scan_up;
+        if (scan_found) begin
+          return_from_jump();
+        end else begin
+          dcdl_coarse <= midway_code(dcdl_coarse, probe_is_early);
+          phase       <= PHASE_SCAN_MIDWAY;
+          start_probe(6'(SCAN_MIDWAY_SETTLE), 7'd0);
+        end
       end
+
+      PHASE_SCAN_MIDWAY: return_from_jump();
 
       default: fail_calibration();
     endcase
@@ -1172,6 +1183,22 @@ module maglock_logic
       start_probe(6'(SCAN_SETTLE), 7'(SCAN_WINDOW));
     end
   endtask
+
+  task automatic return_from_jump();
+    scan_probing <= 1'b1;
+    dcdl_coarse  <= base_coarse;
+    dcdl_fine    <= base_fine;
+    phase        <= PHASE_RETURN;
+    search_use   <= SEARCH_TARGET;
+    start_probe(6'(SCAN_SETTLE), 7'(SCAN_WINDOW));
+  endtask
+
+  function automatic logic [COARSE_BITS-1:0] midway_code(input logic [COARSE_BITS-1:0] code,
+                                                        input logic later);
+    if (later)
+      return (code > COARSE_MAX - 5'(SCAN_MIDWAY_STEP)) ? COARSE_MAX : code + 5'(SCAN_MIDWAY_STEP);
+    return (code < 5'(SCAN_MIDWAY_STEP)) ? '0 : code - 5'(SCAN_MIDWAY_STEP);
+  endfunction
 
   task automatic step_scan();
     logic beyond;

@@ -45,10 +45,12 @@ package maglock_pkg;
   localparam int CAL_FINAL_WINDOW   = 64;
   localparam int SCAN_SETTLE        = 6;
   localparam int SCAN_WINDOW        = 8;
+  localparam int SCAN_MIDWAY_SETTLE = 3;
   localparam int GAIN_SETTLE        = 8;
   localparam int GAIN_WINDOW        = 64;
   localparam int SKIP_SPACING_MIN   = 120;
   localparam int COARSE_END_MARGIN  = 2;
+  localparam int SCAN_MIDWAY_STEP   = 2;
 
   // ---------------------------------------------------------------------------
   // Divide ratio select

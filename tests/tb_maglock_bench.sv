@@ -55,6 +55,12 @@ module tb_maglock_bench;
   bit  watch_offset = 0;
   real offset_worst = 0.0;
 
+  real ref_time = 0.0;
+  real div_offset_ps = 0.0;
+  real calibrate_offset_ps = 0.0;
+  real slip_worst = 0.0;
+  int  calibrations = 0;
+
   always @(posedge clk_logic) begin
     cycle++;
     #20;
@@ -65,11 +71,30 @@ module tb_maglock_bench;
       jumps++;
     if (previous_state == STATE_TRACK && state != STATE_TRACK)
       track_exits++;
+    if (previous_state != STATE_CALIBRATE && state == STATE_CALIBRATE)
+      calibrate_offset_ps = div_offset_ps;
+    if (previous_state == STATE_CALIBRATE && state == STATE_TRACK) begin
+      calibrations++;
+      if (div_offset_ps - calibrate_offset_ps > slip_worst
+          || calibrate_offset_ps - div_offset_ps > slip_worst)
+        slip_worst = (div_offset_ps > calibrate_offset_ps) ? div_offset_ps - calibrate_offset_ps
+                                                           : calibrate_offset_ps - div_offset_ps;
+    end
     previous_coarse = dcdl_coarse;
     previous_fine   = dcdl_fine;
     previous_state  = state;
     if (watch_offset && (plant.offset_mean_ps > offset_worst || -plant.offset_mean_ps > offset_worst))
       offset_worst = (plant.offset_mean_ps > 0.0) ? plant.offset_mean_ps : -plant.offset_mean_ps;
+  end
+
+  // Divided edge against the reference edge, within half a reference period
+  always @(posedge ref_edge)
+    ref_time = $realtime;
+
+  always @(posedge div) begin
+    div_offset_ps = $realtime - ref_time;
+    if (div_offset_ps > 0.5 * plant.tref_ps)
+      div_offset_ps = div_offset_ps - plant.tref_ps;
   end
 
   // ---------------------------------------------------------------------------
@@ -354,6 +379,29 @@ module tb_maglock_bench;
       lock_figure("lock_without_injection_us", lock_cycles);
       repeat (2000) @(posedge clk_logic);
       figure("track_exits", track_exits);
+      final_figures();
+    end
+
+    // A line of 33.33 ps coarse steps at N = 24, so that the period scan's
+    // jump of five codes lands on half a ring period, calibrated four times
+    else if (name == "half_period") begin
+      plant.coarse_ps = 1.0e12 / 3.0e9 / 10.0;
+      reset_logic();
+      write_register(REG_CONTROL, control(MOD_N24, 1'b1));
+      wait_lock(3125, 1'b1, lock_cycles);
+      lock_figure("lock_us", lock_cycles);
+      for (int i = 0; i < 3; i++) begin
+        repeat (500) @(posedge clk_logic);
+        write_register(REG_CONTROL, control(MOD_N24, 1'b0));
+        wait_lock(3125, 1'b0, lock_cycles);
+        repeat (500) @(posedge clk_logic);
+        write_register(REG_CONTROL, control(MOD_N24, 1'b1));
+        wait_lock(3125, 1'b1, lock_cycles);
+        lock_figure($sformatf("relock_%0d_us", i + 1), lock_cycles);
+      end
+      figure("calibrations", calibrations);
+      figure("slip_worst_ps", slip_worst);
+      settled_offset(1000);
       final_figures();
     end
 
