@@ -154,7 +154,9 @@ set reset_unknowns [dict get $reset reset_unknowns]
 # Cases and checks
 # ------------------------------------------------------------------------------
 # Each check is: figure, test, bound. The lock limit of 25 us is the
-# specification's cold start, applied to every relock as well.
+# specification's cold start, applied to every relock as well. A calibration
+# that slips the ring by a cycle moves the divided edge by a ring period,
+# 333 ps at N = 24.
 set lock_checks {
     lock_us      range {0.001 25}
     cal_fail     equal 0
@@ -225,6 +227,18 @@ set cases [list \
         offset_ps   magnitude 5
         inj_end     equal 1
         locked_end  equal 1
+    } \
+    half_period {
+        lock_us        range {0.001 25}
+        relock_1_us    range {0.001 25}
+        relock_2_us    range {0.001 25}
+        relock_3_us    range {0.001 25}
+        calibrations   equal 4
+        slip_worst_ps  magnitude 50
+        cal_fail       equal 0
+        offset_ps      magnitude 5
+        inj_end        equal 1
+        locked_end     equal 1
     } \
     cal_impossible {
         lock_without_injection_us  range {0.001 25}
