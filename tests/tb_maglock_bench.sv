@@ -71,6 +71,7 @@ module tb_maglock_bench;
       jumps++;
     if (previous_state == STATE_TRACK && state != STATE_TRACK)
       track_exits++;
+    // divided-edge step over each calibration
     if (previous_state != STATE_CALIBRATE && state == STATE_CALIBRATE)
       calibrate_offset_ps = div_offset_ps;
     if (previous_state == STATE_CALIBRATE && state == STATE_TRACK) begin
