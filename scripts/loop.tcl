@@ -249,17 +249,18 @@ set cycle_writes [list \
     "[expr {$frequency_cycle - 2}] 4 [gain_word $raised_ki 0]" \
     "[expr {$frequency_cycle + $frequency_length - 1}] 4 [gain_word $ki_chosen $kp_chosen]"]
 
-# The ring of the transistor run is measured free-running from 28 to 44 ns,
+# The ring of the transistor run is measured free-running from 36 to 47 ns,
 # before the reference starts, because in a mismatch sample the ring bench's
 # ring and the loop's differ. Where the measurement lies beyond half the
 # injection's hold range (0.5%) from the ring bench's frequency at the same
 # codes, the logic's fine code is moved by the difference at the first
 # reference edge, and the FINE write of the frequency window with it. A
 # smaller difference is left to the injection and the loop, because the
-# ring still drifts by about 0.1% over that window at tt (schematic, loop
-# bench).
+# ring still settles from the supply ramp: at tt it ran 0.10% slow from 30
+# to 44 ns and 0.01% fast from 44 to 48 ns against its ring bench (schematic,
+# loop bench).
 set correction_least [expr {int(ceil(0.005 * $law_hz / $gain_hz))}]
-set correction [list 28 [expr {($start_time - 4e-9) * 1e9}] $law_hz $gain_hz $correction_least]
+set correction [list 36 [expr {($start_time - 1e-9) * 1e9}] $law_hz $gain_hz $correction_least]
 
 # ------------------------------------------------------------------------------
 # Transistor run
