@@ -462,15 +462,56 @@ transistors is meant to remove the sum.
 ----------------------------------------------------------
 
 In mismatch sample 2 at tt the settling run on the model ended after 14 us
-with its divided edge 331 ps after ref_d, about one ring period, and did not
-lock, while the transistor run from its codes held lock with the divided
-edge 2.3 ps before ref_d and no count error. A settling run that is not
-locked makes the bench's lock 0, so the sample prints no offset. The model
-was fitted to the sample's own block benches (beta 0.85, band 22 at code
-868, delay codes 17 and 25). The settling run's code table shows
-CALIBRATE's period scan stepping the coarse code from 17 down to 13 and back
-between 2.5 and 4.5 us, and from 4.8 us on every TDC decision is late, so
-the ring probably slipped one cycle against the divider during the scan and
-the return rule did not catch it. Not mended. (loop bench of the sign-off
-run, tt, mismatch sample 2, model)
+with its divided edge 331 ps after ref_d and did not lock. The edge tables
+show the cause. CALIBRATE's period scan jumped from coarse code 17 to 12 at
+4.66 us, and the ring took the neighbouring edge from the other side, so the
+divided edge moved by +167 ps, half the 333 ps ring period. The return to
+code 17 then pulled the edge a further +167 ps, and the ring stood one whole
+cycle off the divider. A jump that lands on half a period leaves the ring
+half a period from the base code whichever edge it took, so the direct
+return can pull either neighbour, and 0.2 ps of ring noise decided it here.
+Up to the scan's first turn, the return now first steps the coarse code by
+two towards the ring's base position, up after an early sign and down after
+a late one, and settles three cycles there. The settling runs lock with the
+divided edge 0.84 ps (sample 2), 0.44 ps (tt) and -0.61 ps (sample 1) from
+ref_d. A logic bench case (half_period) whose five-code jump is exactly half
+a ring period slipped by 666 ps over four calibrations before the change and
+by 1.6 ps after it, and the model cold start at tt became 0.1 to 0.3 us
+longer. (settling runs of the loop bench at tt and in mismatch samples 1
+and 2, and the logic bench, model)
 
+41. Wrapper errors that did not stop the run
+--------------------------------------------
+
+A garbled line in the wrapper's cycle_writes.txt stopped Icarus alone with
+$fatal, but under d_cosim ngspice ran on and ended with exit code 0, with
+the writes before the bad line applied. The d_cosim bridge ends the run on
+neither $finish nor $fatal. Every error message of the wrapper now starts
+with "Error:", which the run-log checks of the benches fail on, and parsing
+stops at the bad line. (wrapper tests of tests/test_rtl_logic.tcl, RTL)
+
+42. A supply-ramp clock edge counted as a logic cycle
+-----------------------------------------------------
+
+In the transistor run clk_logic is the inverted reference, so it rises
+during the supply ramp at 2.5 ns, before any reference edge, and the logic
+takes one decision there (fine code 1258 to 1259 at tt). Register writes
+by cycle counted from that edge would land one cycle earlier on
+transistors than in the model, whose logic clock first rises after the
+first reference edge. Cycles are now counted from the reference edges, and
+a logic edge before the first has no cycle. (transistor run of the loop
+bench at tt, schematic, and wrapper tests)
+
+43. The free-running ring still settles before the first reference edge
+-----------------------------------------------------------------------
+
+The ring of the transistor run runs free from the supply ramp at 4 ns to
+the first reference edge at 48 to 56 ns. A least-squares fit of its output
+edges at tt ran 0.10% slow from 30 to 44 ns, where its period still drifts
+by 0.4%, and 0.01% fast from 44 to 48 ns, against the ring bench at the
+same codes. A correction of the fine code read from an early window would
+move a sound corner by 6 to 18 codes. The ring is now measured from 36 to
+47 ns, and the fine code is corrected only beyond 0.5%, half the
+injection's hold range; mismatch sample 1, whose ring runs 1.1% slow, is
+corrected. (transistor run of the loop bench at tt and in mismatch samples
+1 and 2, schematic)

@@ -133,8 +133,12 @@ the coarse taps by the coarse-to-fine ratio measured in CALIBRATE and jumps by
 one measured ring period near either end of the line. A calibration that
 cannot succeed sets cal_fail and leaves the loop locked as a plain bang-bang
 PLL with injection off. The cold start at the typical corner takes
-2508 reference cycles at N = 24 in the logic bench (RESET 128, BAND 408,
-ACQUIRE 896, CALIBRATE 864, TRACK to lock 212).
+2533 reference cycles at N = 24 in the logic bench (RESET 128, BAND 408,
+ACQUIRE 896, CALIBRATE 889, TRACK to lock 212). Until its first turn, the
+period scan of CALIBRATE returns from each jump in two moves, first two
+coarse codes towards the ring's base position and then to the base code,
+because a jump that lands near half a ring period could otherwise leave the
+ring one whole cycle off the divider.
 
 ## 4. Registers
 
@@ -164,7 +168,10 @@ given in `rtl/maglock_regs.sv`.
 A write of N restarts the sequence at BAND. Setting inj_en moves a locked loop
 to CALIBRATE, and clearing it drops the loop to ACQUIRE. A forced state with
 presets lets a bench start the loop in lock, and a forced CALIBRATE starts its
-search at a given bit from the delay preset.
+search at a given bit from the delay preset. FINE and GAIN hold presets,
+except in TRACK once its loop-gain measurement is over: there a FINE write
+loads the tracking filter, so the fine code moves to the written value one
+logic cycle later, and a GAIN write sets the Ki of TRACK at once.
 
 ## 5. Model
 
