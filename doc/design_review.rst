@@ -248,9 +248,12 @@ covers each.
        offset kept near two sigma at the TDC, phase and frequency errors in
        separate windows, offset read only on settled cycles.
      - The transistor run starts from the settling run's codes with its
-       first reference edge on a divided edge, and four 30 ps reference kicks
-       form the phase window. The frequency window is not built
-       (signoff/pending, step_run).
+       first reference edge on a divided edge. Four 30 ps reference kicks
+       form the phase window, and a fine-code offset sized to two sigma of
+       1 ps with Ki raised to 2^-2 forms the frequency window, before ten
+       settled cycles at TRACK's gains. The free-running ring is measured
+       before the first edge and the fine code corrected beyond 0.5%. The
+       model repeats the run, and model_error_pct is the worse window.
    * - DR16
      - With the delay code taken from the model, no trim acts on transistors,
        and the offset reads the model's error over about 1.5 ns of path. In
@@ -292,9 +295,11 @@ covers each.
      - Kbb = sqrt(2/pi)/sigma, with sigma built from the known seeded noise,
        the TDC's own spread and the deterministic spread of the settled
        cycles.
-     - scripts/kbb.tcl and its tests. The loop bench does not print Kbb
-       yet, because the seeded and TDC parts of sigma wait for the noise
-       budget (signoff/pending).
+     - scripts/kbb.tcl and its tests. The loop bench prints Kbb, sigma and
+       its three parts from the settled cycles of the transistor run. The
+       seeded and TDC parts are not yet sized from the noise budget, so they
+       stand at zero and the settled spread is all of sigma (signoff/pending,
+       noise_budget).
    * - DR20
      - A transistor run of about 180 ns costs 26 to 28 CPU-min, so the loop
        cannot fit 30 CPU-min with its block measurements and model runs.

@@ -200,6 +200,46 @@ microseconds to milliseconds of TRACK (drift ramps, the temperature ramp of
 run within the bench's budget. It prints failures and reset_unknowns, and
 names every failed check on stderr.
 
+### 5.1 Loop bench
+
+The loop bench (`scripts/loop.tcl`) measures its own blocks at the corner,
+fits the model to them, and then makes two runs. The settling run on the
+model is a forced CALIBRATE from the fitted presets with the divided edge
+30 ps late, through the delay search and the loop-gain measurement into
+TRACK. The transistor run (`benches/loop.sp`, every block as transistors,
+the RTL under d_cosim) starts in a forced TRACK from the codes and the Ki
+that the settling run ended with, its first reference edge placed on a
+divided edge. Its 28 reference cycles are split as the following table
+gives.
+
+| Reference cycles | Window | Gains | Disturbance |
+|---|---|---|---|
+| 0 and 1 | start | Ki of TRACK, Kp one code | none |
+| 2 to 9 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 2, back at 4, late at 6, back at 8 |
+| 10 to 17 | frequency | Ki 2^-2, Kp off | the fine code loaded a few codes high |
+| 18 to 27 | settled | Ki of TRACK, Kp off, as after a cold start | none |
+
+The fine-code offset keeps the timing error at the TDC near two sigma of
+1 ps at that corner's fine gain and beta. Before the first reference edge
+the ring runs free, and where its frequency from 36 to 47 ns lies more than
+0.5% from the ring bench's at the same codes, as in a mismatch sample whose
+loop ring differs from its ring bench's ring, the fine code is corrected at
+the first edge. Register writes reach the logic by reference cycle through
+the co-simulation wrapper, in the transistor run and in the model alike.
+
+lock, the injection offset and the spur come from the transistor run. The
+model then repeats the transistor run from its codes, its first divided-edge
+offset, its kicks and its register writes, and model_error_pct is the worse
+of the two windows' RMS difference of the divided edge's timing error,
+relative to the transistor run's RMS, each about its own settled mean. Kbb
+is sqrt(2/pi) over sigma, the spread of the timing error over the settled
+cycles, and the tracking bandwidth and peaking come from the loop's transfer
+function with that Kbb, the fine gain and beta measured at the corner, the
+Ki that TRACK chose with Kp off, and a latency of 1.5 cycles
+(`scripts/track.tcl`). The seeded ring noise of the transistor run and the
+TDC's own noise are not yet sized as parts of sigma (noise budget), so the
+settled spread stands whole for it.
+
 ## 6. Using it
 
 Two commands do the whole set-up and check on a fresh machine with the tools
