@@ -104,12 +104,24 @@ tran $&tstep_max $&tstop 0 $&tstep_max uic
 if $&tarm < $&tstop
 
   * first reference edge at ref_d on the next divided edge after tfirst
+  * The divided period is measured, because the ring of a mismatch sample
+  * may run a percent off before its fine code is corrected. It stands only
+  * within 2% of tref, because the divider's first period after start-up is
+  * short and may be the one measured.
   meas tran probe_source when v(probe_s)=$&half rise=1
   meas tran probe_buffer when v(probe_d)=$&half rise=1
   meas tran div_last when v(xchip.div)=$&half rise=last
+  let div_upto = div_last - $&tref / 4
+  meas tran div_before when v(xchip.div)=$&half rise=last to=$&div_upto
+  let div_period = div_last - div_before
+  if abs(div_period - $&tref) > 0.02 * $&tref
+    let div_period = $&tref
+  end
+  let div_period_ns = div_period * 1e9
+  echo div_period_ns = $&div_period_ns
   let first = div_last
   while first < $&tfirst
-    let first = first + $&tref
+    let first = first + div_period
   end
   let start = first - (probe_buffer - probe_source) - $&tedge / 2
   alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
