@@ -515,3 +515,36 @@ move a sound corner by 6 to 18 codes. The ring is now measured from 36 to
 injection's hold range; mismatch sample 1, whose ring runs 1.1% slow, is
 corrected. (transistor run of the loop bench at tt and in mismatch samples
 1 and 2, schematic)
+
+44. The transistor loop's equilibrium is not the model's
+--------------------------------------------------------
+
+With the frequency window and the settled cycles at TRACK's own gains (Ki
+2^-5, Kp off) the transistor run at tt still held lock, but its fine code
+moved from the model's 1258 to 1263 and stayed there, and the injection
+offset read 17.0 ps and the spur -33.6 dBc, where the run with a Kp of one
+code throughout had read 4.86 ps and -35.9 dBc. The decisions show the
+cause. On transistors the TDC reads late down to a divided edge about 5 ps
+early against the ref_d edge, while the model's TDC, fitted to the TDC
+delay bench (0.33 ps), balances at 0. A Kp of one code had held the code
+near the model's value by its dither, so the earlier figures came from a
+loop away from its own equilibrium. The frequency window's response (about
+1 ps in the model) is then lost in the transistor run's 2.5 ps settled
+spread, and model_error_pct reads 104% there against 18.6% in the phase
+window. Not mended: the loop's TDC threshold and the delay code must come
+from the transistor loop (transistor_trim). (loop bench at tt, transistor
+run on the schematic and model repeat)
+
+45. A slow ring placed the first reference edge 150 ps off
+----------------------------------------------------------
+
+In mismatch sample 1 the loop's ring ran 1.2% slow before the first
+reference edge (2.964 GHz against 3.000 GHz of its ring bench at the same
+codes). The fine code was corrected by 189 codes at the first edge, but the
+edge itself was placed one reference period after the last divided edge,
+while the divided period was 97 ps longer, so the first timing error was
+150 ps, near half a ring period. The ring then locked one ring period late
+(divided edge 342 ps after ref_d) and lock was 0. The deck now places the
+first edge with the divided period measured from the last two divided
+edges, where that lies within 2% of the reference period. (loop bench at
+tt, mismatch sample 1, schematic; the placement is not yet rerun there)
