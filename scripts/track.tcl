@@ -11,7 +11,7 @@ if {![dict exists $options --latency]} { dict set options --latency 1.5 }
 set fref    [timing::number $options --fref 1.0]
 set kbb     [expr {[timing::number $options --kbb 0.0] * 1e12}]
 set step    [expr {[timing::number $options --step 0.0] * 1e-6}]
-set beta    [timing::number $options --beta 0.0 1.0]
+set beta    [timing::number $options --beta 0.0 2.0]
 set latency [timing::number $options --latency 0.0 10.0]
 set ki      [expr {2.0 ** [timing::integer $options --ki_log2 -30]}]
 set kp      0.0

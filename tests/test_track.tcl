@@ -50,6 +50,12 @@ test track-1.5 {twice Ki doubles the crossover} -body {
     near [dict get [track --kbb 0.9 --step 150 --beta 0.7 --ki_log2 -4] track_crossover_mhz] 1.9184 0.03
 } -result 1
 
+# An injection that overshoots, as at the fast corner, leaves (1 - beta) < 0
+# of the error, and the crossover still falls with beta.
+test track-1.8 {twice the beta, above one, halves the crossover} -body {
+    near [dict get [track --kbb 0.9 --step 150 --beta 1.4 --ki_log2 -5] track_crossover_mhz] 0.4796 0.01
+} -result 1
+
 test track-1.6 {half the Kbb halves the crossover} -body {
     near [dict get [track --kbb 0.45 --step 150 --beta 0.7 --ki_log2 -5] track_crossover_mhz] 0.4796 0.01
 } -result 1
@@ -105,8 +111,8 @@ test track-4.3 {beta not a number} -body {
     track --kbb 0.9 --step 150 --beta NaN --ki_log2 -5
 } -returnCodes error -match glob -result {*must be a number*}
 
-test track-4.4 {beta above one} -body {
-    track --kbb 0.9 --step 150 --beta 1.5 --ki_log2 -5
+test track-4.4 {beta above two} -body {
+    track --kbb 0.9 --step 150 --beta 2.5 --ki_log2 -5
 } -returnCodes error -match glob -result {*outside*}
 
 test track-4.5 {gain that is not a power of two} -body {
