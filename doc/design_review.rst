@@ -105,8 +105,9 @@ The following table lists each finding with its severity, its fix and its cover.
      - serious
      - Ki = 2^-5 nominal, set in TRACK from the measured loop gain.
      - Rows track_bandwidth and track_peaking, with Kbb and Ki printed by
-       the loop bench; scripts/kbb.tcl and scripts/track.tcl are built and
-       tested, the rows are not printed yet (signoff/pending).
+       the loop bench. Peaking is met at every corner. The bandwidth reads
+       0.045 to 0.146 MHz with sigma from the settled spread alone (3 to
+       5 ps) and stands in signoff/pending.
    * - DR9
      - An extracted ring at 0.45 of its schematic speed needs 1/0.45 of the
        current, and the total reaches 40.7 mW.

@@ -544,7 +544,14 @@ codes). The fine code was corrected by 189 codes at the first edge, but the
 edge itself was placed one reference period after the last divided edge,
 while the divided period was 97 ps longer, so the first timing error was
 150 ps, near half a ring period. The ring then locked one ring period late
-(divided edge 342 ps after ref_d) and lock was 0. The deck now places the
+(divided edge 342 ps after ref_d) and lock was 0. The deck then placed the
 first edge with the divided period measured from the last two divided
-edges, where that lies within 2% of the reference period. (loop bench at
-tt, mismatch sample 1, schematic; the placement is not yet rerun there)
+edges, where that lies within 2% of the reference period. In the sign-off
+run this did not help. In sample 1 the measured period fell outside 2% and
+the reference period stood, so the first error was again 150 ps. In sample 2
+the measured period (7.855 ns) was the divider's short first period, inside
+2%, so the first edge was placed 278 ps off and that sample too locked one
+ring period late (334 ps). At tt and ff the placement moved the first error
+from -13.9 to 8.6 ps and from -12.2 to 14.1 ps. Not mended: the period must
+be measured between two divided edges after the first. (loop bench of the
+sign-off run at tt, ff and in mismatch samples 1 and 2, schematic)

@@ -33,11 +33,10 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The figures come from the sign-off run of CI at commit e51ef7b (`signoff run
-signoff/maglock.toml` on a clean clone); the commits after it change only
-text. The blocks and loop benches run alone at each corner on the same code
-(`signoff sim signoff/maglock.toml loop --corner ss`) gave the same
-figures.
+The figures come from the sign-off run of CI at commit f114ea0 (`signoff
+run signoff/maglock.toml` on a clean clone); the commits after it change
+only text. Each figure of a bench comes from that bench's run at the corner
+named.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -46,26 +45,45 @@ figures.
 | band_overlap (bands) | at least 2 | 4 | 2 | 2 | blocks bench, ring | schematic |
 | fine_step, own row (ppm) | at most 150 | 98.7 | 80.0 | 109.8 | blocks bench, ring | schematic |
 | fine_delay_step (ps) | at most 2.0 | 1.19 | 1.86 | 0.81 | blocks bench, delay line | schematic |
-| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 23.7 | 23.6 | 23.1 | blocks bench, model cold starts | model |
+| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 24.0 | 23.9 | 23.5 | blocks bench, model cold starts | model |
 | tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.29, 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
-| lock_typical, lock_corners | 1 | 1 (edge 0.7 ps late) | 1 (edge 6.2 ps early) | 1 (edge 1.8 ps late) | loop bench | model and schematic |
+| lock_typical, lock_corners | 1 | 1 (edge 1.8 ps early) | 1 (edge 6.3 ps early) | 1 (edge 3.0 ps late) | loop bench | model and schematic |
 | power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
-| inj_offset (ps) | within 5 | 4.86 | 30.4, unmet | 1.82 | loop bench, transistor run | schematic |
+| inj_offset (ps) | within 5 | 12.5, unmet | 29.8, unmet | 3.18 | loop bench, transistor run | schematic |
 | inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0 in both samples) | | | loop bench, transistor run | schematic |
-| ref_spur (dBc) | at most -35 | -35.9 | -32.9, unmet | -36.7 | loop bench, transistor run | schematic |
-| track_bandwidth, track_peaking, model_agreement | | not printed | not printed | not printed | loop bench | model |
+| ref_spur (dBc) | at most -35 | -35.2 | -33.9, unmet | -34.2, unmet | loop bench, transistor run | schematic |
+| track_bandwidth (MHz) | 0.5 to 2 | 0.099, unmet | 0.146, unmet | 0.045, unmet | loop bench, Kbb from the transistor run | model |
+| track_peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | loop bench, Kbb from the transistor run | model |
+| model_agreement (%) | at most 20 | not printed | not printed | not printed | loop bench, transistor run and model repeat | model and schematic |
 | jitter, flow rows | | not built | | | | |
 
+The transistor run starts from the settling run's codes and runs its
+phase window, its frequency window and ten settled cycles at the gains that
+TRACK chose (section 5.1). Those gains let the transistor loop move to
+where its own TDC balances, with the divided edge a few picoseconds early
+against ref_d, and there each injection moves the ring by 6.2, 7.2 and
+3.6 ps at tt, ss and ff, because the delay code still comes from the model.
+The injection offset is unmet at tt and ss and the spur at ss and ff
+(failure note 44). Runs that kept a Kp of one code throughout read 4.86 ps at
+tt and 1.82 ps at ff, from a loop held near the model's fine code (attempt
+2). In every run the frequency window's response lies under its floor of
+1.5 times the settled spread, so agreement.tcl refuses to compare the
+windows and model_error_pct is not printed.
 
-The transistor run is started from the settling run's codes with its
-reference placed on a divided edge. With the reference gate and the ring's
-landing in the model's injection path, the divided edge settles within 7 ps
-of ref_d at every corner, so the loop locks at tt, ss and ff although the
-delay code still comes from the model. At ss the free-running ring at the
-settled codes runs 0.069% slow, each injection moves it by 7.3 ps, and the
-injection offset and the spur are unmet there.
+The following table gives the other figures of the loop bench from the same
+run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fine code, settling run and end of the transistor run | 1258, 1262 | 1764, 1765 | 1012, 1017 |
+| fine gain at the settled codes (ppm a code), and the frequency window's offset (codes) | 68.0, 3 | 61.9, 2 | 64.1, 4 |
+| divided-edge spread over the settled cycles (ps), limit 10 | 7.7 | 4.5 | 8.1 |
+| injection step (ps) and beta from the kicks | 6.15, 0.49 | 7.20, 0.24 | 3.62, 1.14 |
+| sigma, the settled spread (ps), and Kbb (per ps) | 3.26, 0.25 | 2.66, 0.30 | 4.81, 0.17 |
+| Ki shift that TRACK chose in the settling run | 5 | 5 | 5 |
+| frequency window's response and its floor (ps rms) | 3.4, 4.9 | 3.3, 4.0 | 4.1, 7.2 |
 
 Other figures of the blocks bench at tt, ss and ff (schematic):
 
@@ -78,35 +96,34 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 | divider test frequencies (GHz), all counts exact | 4.34, 1.42 | 3.36, 1.08 | 5.81, 1.89 |
 | divider duty at N = 20 | 0.40 | 0.40 | 0.40 |
 | delay line range (ps) and fine range (coarse steps) | 1173, 1.66 | 1661, 1.88 | 853, 1.33 |
-| model cold start at N = 16, 20, 24 (us) | 23.7, 21.7, 22.7 | 23.6, 20.4, 19.5 | 23.1, 21.4, 19.2 |
+| model cold start at N = 16, 20, 24 (us) | 24.0, 23.5, 23.3 | 23.9, 21.1, 19.7 | 23.5, 22.8, 19.5 |
 
 ### 2.1 Simulation time
 
 The following table gives the CPU time of each command bench against its
-budget, from the runs named above.
+budget, from the sign-off run named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 14.1 | 13.9 | 14.5 |
-| ringstart, the ring from a ramp and from an operating point | | 2.0 | 2.2 | 2.5 |
-| loop | 40 | 46.7 | 43.1 | 50.6 |
-| logic (no corners) | 10 | 6.0 | | |
-| model, one cold start of 25 us, from the sign-off run before e51ef7b | 1 | 0.5 to 0.6 | 0.5 | 0.5 |
+| blocks, with three cold starts | 8 | 16.7 | 16.9 | 17.4 |
+| ringstart, the ring from a ramp and from an operating point | | 3.0 | 2.8 | 2.8 |
+| loop | 40 | 62.0 | 57.8 | 71.3 |
+| logic (no corners) | 10 | 7.4 | | |
+| model, one cold start of 25 us | 1 | 0.76 to 0.81 | 0.71 to 0.82 | 0.79 to 0.80 |
 
 The CPU times depend on the load of the machine, which a CI run fills. In
-mismatch samples 1 and 2 the loop bench took 46.4 and 46.5 CPU minutes. The
+mismatch samples 1 and 2 the loop bench took 62.0 and 61.1 CPU minutes. The
 blocks and loop benches are over their budgets and stand in
-`signoff/pending` (bench_time). The delay-line bench takes 5.8 to 6.2 CPU
-minutes of the blocks bench and the ring bench 4.1 to 5.1, and the transistor
-run 31 to 38 CPU minutes of the loop bench.
+`signoff/pending` (bench_time). The transistor run of 28 reference cycles
+takes most of the loop bench, and the model repeat of it about a second.
 
 ### 2.2 CI
 
-The last whole CI run (`.ci/run` on a clean clone at e51ef7b, with an
-empty HOME) took 84 minutes on 8 cores: 3047 s for the specification rows and
-1864 s for the three planted faults, over the 60 minutes planned and under
-the 120-minute cap. The unit tests gave 345 passed and 0 failed, every fault
-was caught, and the run ended in SIGNOFF OPEN with the rows of
+The last whole CI run (`.ci/run` on a clean clone at f114ea0, with an
+empty HOME) took 102 minutes on 8 cores: 4292 s for the specification
+rows and 1800 s for the three planted faults, over the 60 minutes planned
+and under the 120-minute cap. The unit tests gave 379 passed and 0 failed,
+every fault was caught, and the run ended in SIGNOFF OPEN with the rows of
 `signoff/pending` open.
 
 ## 3. Start-up sequence
@@ -188,7 +205,10 @@ pair and the ring's landing after the pulse, both from the ring bench, which
 injects through the pulse generator itself. One injection leaves (1 - beta)
 of the ring's timing error. A 25 us cold start costs about 30 to 35
 CPU seconds. The blocks bench runs the cold start at N = 16, 20 and 24 at
-every corner. `make model N=20 CORNER=ss` runs the block benches of that
+every corner. A reference shift input moves the reference edge, the
+injection and the TDC's sampling instant together, so that the model can
+repeat the phase kicks of the transistor run (`scripts/coldstart.tcl --mode
+repeat`). `make model N=20 CORNER=ss` runs the block benches of that
 corner, the fit and one cold start, and prints the folder of the model run.
 
 The logic bench (`scripts/logic.tcl`) closes the loops around two models with
