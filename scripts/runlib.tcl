@@ -121,14 +121,9 @@ proc runlib::require {figures names source} {
 
 # a Tcl measurement script in its own process, figures back as a dict
 proc runlib::script {dir script args} {
-    variable root
-    set path [file join $root scripts $script]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec tclsh $path {*}$args 2>@1} output]
-    cd $here
-    if {$status} { fail "$script failed: $output" }
-    return [figures $output]
+    lassign [try_script $dir $script {*}$args] done result
+    if {!$done} { fail $result }
+    return $result
 }
 
 # As script, but a failure is returned as {0 message} for the caller to report
