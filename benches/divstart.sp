@@ -67,9 +67,10 @@ option method=trap
 * Run from zero
 * ------------------------------------------------------------------------------
 * The bias starts near 12 ns, so the chain's first clock edges come well
-* after the ramp. The step is held to 8 ps, because at 15 ps the clocked chain
-* took 8.7 Newton iterations a point and ran slower.
-let tstop = 30e-9
+* after the ramp, and the counter output runs from about 22 ns (tt) to 28 ns
+* (ff). The step is held to 8 ps, because at 15 ps the clocked chain took
+* 8.7 Newton iterations a point and ran slower.
+let tstop = 34e-9
 let tstep = 8e-12
 tran $&tstep $&tstop 0 $&tstep uic
 let last = time[length(time) - 1]
@@ -85,10 +86,12 @@ end
 * counter, as its name and then its distinct terminal nets. The largest
 * voltage between any two terminals is the span from the lowest to the
 * highest of them.
-set table = ( xc2c.xmp1p xc2c.ap xc2c.gp vdd /
+set converter = ( xc2c.xmp1p xc2c.ap xc2c.gp vdd /
 + xc2c.xmn1p       xc2c.ap xc2c.gp vss /
 + xc2c.xmp1n       xc2c.an xc2c.gn vdd /
 + xc2c.xmn1n       xc2c.an xc2c.gn vss /
++ xc2c.xmsp        xc2c.ap xc2c.hold xc2c.gp vss /
++ xc2c.xmsn        xc2c.an xc2c.hold xc2c.gn vss /
 + xc2c.xmp2p       xc2c.bp xc2c.ap vdd /
 + xc2c.xmn2p       xc2c.bp xc2c.ap vss /
 + xc2c.xmp2n       xc2c.bn xc2c.an vdd /
@@ -100,8 +103,9 @@ set table = ( xc2c.xmp1p xc2c.ap xc2c.gp vdd /
 + xc2c.xmp3        count_clk xc2c.bn vdd /
 + xc2c.xmn3        count_clk xc2c.bn vss /
 + xc2c.xmp3d       xc2c.dum xc2c.bp vdd /
-+ xc2c.xmn3d       xc2c.dum xc2c.bp vss /
-+ xcnt.xfm0        xcnt.m0r xcnt.m0rb xcnt.q1 bm0 vdd vss /
++ xc2c.xmn3d       xc2c.dum xc2c.bp vss / )
+
+set counter = ( xcnt.xfm0        xcnt.m0r xcnt.m0rb xcnt.q1 bm0 vdd vss /
 + xcnt.xfm1        xcnt.m1r xcnt.m1rb xcnt.q1 bm1 vdd vss /
 + xcnt.xge3        xcnt.e3 xcnt.m0rb xcnt.m1rb vdd vss /
 + xcnt.xmpx1       xcnt.x xcnt.m1r vdd /
@@ -165,40 +169,56 @@ set table = ( xc2c.xmp1p xc2c.ap xc2c.gp vdd /
 let worst = 0
 set worstdev = none
 let devices = 0
-let state = 1
-let i = 1
-let words = $#table
-set name = none
-while i le words
-  set word = $table[$&i]
-  strcmp other "$word" "/"
+foreach block converter counter
+  strcmp other "$block" "converter"
   if $other eq 0
-    let span = vecmax(high - low)
-    if span gt worst
-      let worst = span
-      set worstdev = $name
-    end
-    let devices = devices + 1
-    let state = 1
+    set table = ( $converter )
   else
-    if state eq 1
-      set name = $word
-      let state = 2
+    set table = ( $counter )
+  end
+  let blockworst = 0
+  set blockdev = none
+  let state = 1
+  let i = 1
+  let words = $#table
+  set name = none
+  while i le words
+    set word = $table[$&i]
+    strcmp other "$word" "/"
+    if $other eq 0
+      let span = vecmax(high - low)
+      if span gt worst
+        let worst = span
+        set worstdev = $name
+      end
+      if span gt blockworst
+        let blockworst = span
+        set blockdev = $name
+      end
+      let devices = devices + 1
+      let state = 1
     else
-      if state eq 2
-        let high = v($word)
-        let low = v($word)
-        let state = 0
+      if state eq 1
+        set name = $word
+        let state = 2
       else
-        let high = max(high, v($word))
-        let low = min(low, v($word))
+        if state eq 2
+          let high = v($word)
+          let low = v($word)
+          let state = 0
+        else
+          let high = max(high, v($word))
+          let low = min(low, v($word))
+        end
       end
     end
+    let i = i + 1
   end
-  let i = i + 1
+  echo "div_{$block}_lv_max_v = $&blockworst"
+  echo "div_{$block}_lv_worst_device: $blockdev"
 end
-if devices lt 76
-  echo "error: the device table closed $&devices of 76 devices"
+if devices lt 78
+  echo "error: the device tables closed $&devices of 78 devices"
   quit 1
 end
 echo "div_lv_max_v = $&worst"
@@ -219,19 +239,21 @@ meas tran tin when v(quarter_p)=v(quarter_n) rise=1 from=$&from
 meas tran trise when v(count_clk)=$&half rise=1 from=$&tin
 meas tran tfall when v(count_clk)=$&half fall=1 from=$&trise
 meas tran tnext when v(count_clk)=$&half rise=1 from=$&tfall
-let from = tstop - 16e-9
-meas tran tdiv1 when v(div)=$&half rise=1 from=$&from
-meas tran tdiv2 when v(div)=$&half rise=2 from=$&from
+* The counter's output is judged by one half period, 12 ring cycles at
+* modulus 24, because the chain starts last at the fast corner.
+let from = tstop - 12e-9
+meas tran tdiv1 when v(div)=$&half fall=1 from=$&from
+meas tran tdiv2 when v(div)=$&half rise=1 from=$&tdiv1
 if tin lt 0 or trise le tin or tfall le trise or tnext le tfall or tdiv1 lt 0 or tdiv2 le tdiv1
   echo "error: the chain gives no whole clock or output period at the end"
   quit 1
 end
 let delay = (trise - tin)*1e12
 let duty = 100*(tfall - trise)/(tnext - trise)
-let period = (tdiv2 - tdiv1)*1e9
+let halfperiod = (tdiv2 - tdiv1)*1e9
 echo "div_c2c_delay_ps = $&delay"
 echo "div_c2c_duty_pct = $&duty"
-echo "div_period_ns = $&period"
+echo "div_half_period_ns = $&halfperiod"
 
 rusage all
 quit

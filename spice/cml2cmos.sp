@@ -29,7 +29,8 @@ XRsn    sen   vss   vss        rppd w=0.5u l=5.65u
 * Coupling capacitors
 * ------------------------------------------------------------------------------
 * The bottom plate faces the follower and the top plate the gate. The 2.5 V
-* level difference stays across the MIM, so only lv devices follow.
+* level difference stays across the MIM, so only lv devices follow, once the
+* start-up hold below has let go.
 XCp     gp    ep               cap_cmim w=8.2u l=8.2u  $ 100 fF, 20 times the gate
 XCn     gn    en               cap_cmim w=8.2u l=8.2u
 
@@ -45,6 +46,24 @@ XRfp    ap gp vss     rhigh w=0.5u l=70u                                        
 XMp1n   an gn vdd vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.7u ps=5.7u
 XMn1n   an gn vss vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XRfn    an gn vss     rhigh w=0.5u l=70u
+
+* ------------------------------------------------------------------------------
+* Start-up hold
+* ------------------------------------------------------------------------------
+* Until the bias runs, the sinks carry no current and the emitters follow vcc
+* up to about 2.6 V. Through the 230 kOhm alone, the gates then took 2.2 V
+* at the end of the 4 ns supply ramp (divider start bench, tt, schematic).
+* A switch across each feedback resistor holds its gate at the inverter
+* threshold while vbl is low and lets go once the tails conduct. Its leakage
+* adds to the feedback path, so it leaves the self-bias point alone. The MIM
+* from vdd carries hold up with the ramp, which the resistor alone could not.
+* The largest voltage on a device of this block is then 1.24 V at tt and
+* 1.27 V at ss (divider start bench, schematic).
+XRhu    vdd   hold  vss      rhigh w=0.5u l=61u                                       $ 200 kOhm, 6 uA once the bias runs
+XChu    vdd   hold           cap_cmim w=5.8u l=5.8u                                   $ 50 fF, hold at 0.9 vdd through the ramp
+XMhd    hold  vbl   vss  vss sg13_hv_nmos w=1u l=0.5u ad=0.5p as=0.5p pd=3u ps=3u    $ hv: gate on the 3.3 V domain's bias line
+XMsp    ap    hold  gp   vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ takes the 65 uA that the ramp couples in
+XMsn    an    hold  gn   vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 
 * ------------------------------------------------------------------------------
 * Second stage with cross-coupled keeper
