@@ -227,6 +227,9 @@ echo "div_lv_worst_device: $worstdev"
 * ------------------------------------------------------------------------------
 * Converter and counter function at the end
 * ------------------------------------------------------------------------------
+* The converter's self-bias still drifts here, by about 20 ps of delay, and
+* settles only near 90 ns (this bench run to 100 ns, tt). These figures show
+* that the chain runs; the block benches give its delay and duty cycle.
 let half = v(vdd)[length(time) - 1]/2
 let from = tstop - 8e-9
 let tin = -1

@@ -58,7 +58,9 @@ XRfn    an gn vss     rhigh w=0.5u l=70u
 * adds to the feedback path, so it leaves the self-bias point alone. The MIM
 * from vdd carries hold up with the ramp, which the resistor alone could not.
 * The largest voltage on a device of this block is then 1.24 V at tt and
-* 1.27 V at ss (divider start bench, schematic).
+* 1.27 V at ss (divider start bench, schematic). The switches add 12 ps (5%)
+* to the delay and leave the duty cycle alone (divider start bench run to
+* 100 ns, tt, schematic).
 XRhu    vdd   hold  vss      rhigh w=0.5u l=61u                                       $ 200 kOhm, 6 uA once the bias runs
 XChu    vdd   hold           cap_cmim w=5.8u l=5.8u                                   $ 50 fF, hold at 0.9 vdd through the ramp
 XMhd    hold  vbl   vss  vss sg13_hv_nmos w=1u l=0.5u ad=0.5p as=0.5p pd=3u ps=3u    $ hv: gate on the 3.3 V domain's bias line
