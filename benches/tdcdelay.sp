@@ -325,10 +325,13 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* The model times the divided edge at vdd/2 from the ring edge and decides
-* on it at ref_d plus tdc_nominal_offset_ps, so the threshold in place is
-* that figure. pulse_gate_ps replaces the pulse generator bench's figure in
-* the block and loop benches, because here ref_d carries its real loads.
+* The model decides on its divided edge at ref_d plus tdc_nominal_offset_ps,
+* so the threshold in place is that figure. It places the ring edge right
+* only where div_delay_ps is timed under the TDC's input stage, because that
+* load adds 8 to 14 ps to count_clk to div against one 2 um gate (this bench
+* with the TDC swapped for that gate, tt, ss and ff, schematic).
+* pulse_gate_ps replaces the pulse generator bench's figure in the block and
+* loop benches, because here ref_d carries its real loads.
 echo tdc_threshold_ps = $threshold
 echo tdc_nominal_offset_ps = $threshold
 echo tdc_bracket_ps = $bracket
