@@ -330,8 +330,6 @@ end
 * only where div_delay_ps is timed under the TDC's input stage, because that
 * load adds 8 to 14 ps to count_clk to div against one 2 um gate (this bench
 * with the TDC swapped for that gate, tt, ss and ff, schematic).
-* pulse_gate_ps replaces the pulse generator bench's figure in the block and
-* loop benches, because here ref_d carries its real loads.
 echo tdc_threshold_ps = $threshold
 echo tdc_nominal_offset_ps = $threshold
 echo tdc_bracket_ps = $bracket
@@ -343,7 +341,7 @@ echo tdc_clear_delay_ps = $&clear_ps
 echo tdc_div_skew_ps = $skew_ps
 echo tdc_count_delay_ps = $count_ps
 echo refbuf_edge_delay_ps = $buffer_ps
-echo pulse_gate_ps = $gate_ps
+echo tdc_pulse_gate_ps = $gate_ps
 quit
 .endc
 .end
