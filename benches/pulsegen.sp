@@ -11,6 +11,7 @@ pulsegen bench: injection pulse width and gating at bad moments
 * ------------------------------------------------------------------------------
 vdd  vdd  0 {vdd}
 vpg  vddp 0 {vdd}
+vcc  vcc  0 {vcc}
 vss  vss  0 0
 
 * ------------------------------------------------------------------------------
@@ -21,6 +22,9 @@ xrs  src ref_in vss rppd w=4u l=0.5u
 xpad ref_in vss cap_cmim w=18.26u l=18.26u
 xbuf ref_in ref_d clk_logic vdd vss refbuf
 xclk clk_root clk_logic vdd vss sg13g2_inv_4
+
+* TDC clock, the other load on ref_d, with its inputs held
+xtdc ref_d vss vdd tdc_out vdd vss tdc
 
 * ------------------------------------------------------------------------------
 * inj_en from the logic
@@ -52,15 +56,18 @@ xinj inj_en inj_src vdd vss sg13g2_buf_1
 * ------------------------------------------------------------------------------
 xdut ref_d inj_en ref_g dly inj_p inj_n vddp vss pulsegen
 
-* delay line input stage, and a delay line stand-in that returns the edge
-xdli  line_in ref_g vdd vss dcdl_inv wn=1u wp=2u
+* Delay line input stage and its last mux and fine stage at code 32, which
+* drive dly as in the IP. A kit delay cell stands in for the chain between.
+xdli  line_in ref_g vdd vss dcdl_inv wn=1u wp=2u                $ as the delay line input
 xdlb  line_d  line_in vdd vss sg13g2_dlygate4sd1_1
-xdlo  dly     line_d vdd vss dcdl_inv wn=1u wp=2u
+xdlr  line_r  line_d vdd vss dcdl_inv wn=1.5u wp=3u             $ as a chain stage
+xdlm  line_m  line_r vss vss vdd vss sg13g2_mux2_1
+xdlf  dly line_m vss vss vss vss vss vdd vdd vss dcdl_fine_stage
 
-* ring injection pair, about 15 fF of gate on each side
-xinp  vdd inj_p tail_inj vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-xinn  vdd inj_n tail_inj vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-xrt   tail_inj vss vss rppd w=1u l=4u
+* ring injection pair with its tail, drains on vcc
+xinp  vcc inj_p tail_inj vss sg13_hv_nmos w=12u l=0.45u ad=4.08p as=4.08p pd=24.7u ps=24.7u   $ as the ring pair
+xinn  vcc inj_n tail_inj vss sg13_hv_nmos w=12u l=0.45u ad=4.08p as=4.08p pd=24.7u ps=24.7u   $ as the ring pair
+xrt   tail_inj vss vss rppd w=1u l=1.8u                                                      $ as the ring tail
 
 * ------------------------------------------------------------------------------
 * Run, figures and the pulse table
