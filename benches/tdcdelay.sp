@@ -11,7 +11,7 @@ TDC timing bench in place: threshold and reference path at the corner
 * Run parameters, changed by alterparam in the control block
 * ------------------------------------------------------------------------------
 *      parameter       value
-.param tstart        = 1.2n     $ reference source edge starts
+.param tstart        = 0.27n    $ reference source edge starts
 .param tedge         = 200p     $ reference source 0 to 100%, as in the loop bench
 .param tfirst        = 20p      $ first transition of the count clock input
 .param tcml          = 25p      $ CML output edge of the second divider
@@ -54,7 +54,10 @@ xmtp  n0 0 inb vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.82p as=0.82p pd=5.48u p
 * ------------------------------------------------------------------------------
 * The second divider's outputs are its 300 mV steps behind its 1 kOhm loads.
 * One rising count_clk edge is enough, because the counter starts from 000
-* and q1 rises on the first edge.
+* and q1 rises on the first edge. A counter that had run for two divided
+* periods first put the threshold 0.38 ps earlier (this bench with a running
+* count clock, tt, schematic). The single edge is kept, because the running
+* counter adds 16 ns to every run.
 .param vhi  = {vcc}
 .param vlo  = {vcc - swing}
 vqp   qp_src 0 pwl(0 {vlo} {tfirst} {vlo} {tfirst + tcml} {vhi})
