@@ -129,7 +129,8 @@ while $searching eq 1
   alterparam tstart = $tnext
   reset
   tran 5p $tstop 0 5p
-  set runs = "`echo $runs + 1 | bc`"
+  let count = $runs + 1
+  set runs = $&count
   meas tran t_ref when v(ref_d)=$&half rise=1 > /dev/null
   meas tran t_div when v(div)=$&half rise=1 > /dev/null
   meas tran t_src when v(src)=$&half rise=1 > /dev/null
