@@ -10,6 +10,7 @@ dcdl bench: delay at every code and edge count across code changes
 * Supplies and reference
 * ------------------------------------------------------------------------------
 vdd  vdd 0 {vdd}
+vdl  vdd_dl 0 {vdd}
 vss  vss 0 0
 vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
 xref ref_d ref_src vdd vss sg13g2_buf_8
@@ -19,7 +20,7 @@ ven  inj_en 0 {vdd}
 * Device under test between its own neighbours
 * ------------------------------------------------------------------------------
 xpg  ref_d inj_en ref_g dly inj_p inj_n vdd vss pulsegen
-xdut ref_g dly c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 vdd vss dcdl
+xdut ref_g dly c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 vdd_dl vss dcdl
 
 * injection pair of the ring, a stand-in until the ring exists
 xinp vcc_inj inj_p tail_inj vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
@@ -34,39 +35,26 @@ vinj vcc_inj 0 {vdd}
 * the line in cycle n+1 and delays the edge of cycle n+2, which is rise n+3
 * of the line input. The falling edge is then still inside the line, the
 * worst instant for a code change.
-*   cycles  0 to 31   coarse 0 to 31 at fine 0
-*   cycles 32 to 34   coarse 01111 / fine 011111, 10000 / 100000, 01111 / 011111
-vc0 c0_src 0 pwl(0 0 13.5n 0 13.6n {vdd} 21.5n {vdd} 21.6n 0 29.5n 0 29.6n {vdd} 37.5n {vdd} 37.6n 0 45.5n 0
-+ 45.6n {vdd} 53.5n {vdd} 53.6n 0 61.5n 0 61.6n {vdd} 69.5n {vdd} 69.6n 0 77.5n 0 77.6n {vdd} 85.5n {vdd}
-+ 85.6n 0 93.5n 0 93.6n {vdd} 101.5n {vdd} 101.6n 0 109.5n 0 109.6n {vdd} 117.5n {vdd} 117.6n 0 125.5n 0
-+ 125.6n {vdd} 133.5n {vdd} 133.6n 0 141.5n 0 141.6n {vdd} 149.5n {vdd} 149.6n 0 157.5n 0 157.6n {vdd}
-+ 165.5n {vdd} 165.6n 0 173.5n 0 173.6n {vdd} 181.5n {vdd} 181.6n 0 189.5n 0 189.6n {vdd} 197.5n {vdd}
-+ 197.6n 0 205.5n 0 205.6n {vdd} 213.5n {vdd} 213.6n 0 221.5n 0 221.6n {vdd} 229.5n {vdd} 229.6n 0 237.5n 0
-+ 237.6n {vdd} 245.5n {vdd} 245.6n 0 253.5n 0 253.6n {vdd} 269.5n {vdd} 269.6n 0 277.5n 0 277.6n {vdd})
-vc1 c1_src 0 pwl(0 0 21.5n 0 21.6n {vdd} 37.5n {vdd} 37.6n 0 53.5n 0 53.6n {vdd} 69.5n {vdd} 69.6n 0 85.5n 0
-+ 85.6n {vdd} 101.5n {vdd} 101.6n 0 117.5n 0 117.6n {vdd} 133.5n {vdd} 133.6n 0 149.5n 0 149.6n {vdd}
-+ 165.5n {vdd} 165.6n 0 181.5n 0 181.6n {vdd} 197.5n {vdd} 197.6n 0 213.5n 0 213.6n {vdd} 229.5n {vdd}
-+ 229.6n 0 245.5n 0 245.6n {vdd} 269.5n {vdd} 269.6n 0 277.5n 0 277.6n {vdd})
-vc2 c2_src 0 pwl(0 0 37.5n 0 37.6n {vdd} 69.5n {vdd} 69.6n 0 101.5n 0 101.6n {vdd} 133.5n {vdd} 133.6n 0
-+ 165.5n 0 165.6n {vdd} 197.5n {vdd} 197.6n 0 229.5n 0 229.6n {vdd} 269.5n {vdd} 269.6n 0 277.5n 0
-+ 277.6n {vdd})
-vc3 c3_src 0 pwl(0 0 69.5n 0 69.6n {vdd} 133.5n {vdd} 133.6n 0 197.5n 0 197.6n {vdd} 269.5n {vdd} 269.6n 0
-+ 277.5n 0 277.6n {vdd})
-vc4 c4_src 0 pwl(0 0 133.5n 0 133.6n {vdd} 261.5n {vdd} 261.6n 0 269.5n 0 269.6n {vdd} 277.5n {vdd} 277.6n 0)
-vfl fl_src 0 pwl(0 0 261.5n 0 261.6n {vdd} 269.5n {vdd} 269.6n 0 277.5n 0 277.6n {vdd})
-vf5 f5_src 0 pwl(0 0 269.5n 0 269.6n {vdd} 277.5n {vdd} 277.6n 0)
+*   rise    3   4   5   6   7      8      9      10     11
+*   coarse  0   1   2   3   01111  10000  01111  11111  00000
+*   fine    0   0   0   0   011111 100000 011111 111111 000000
+vc0 c0_src 0 pwl(0 0 13.5n 0 13.6n {vdd} 21.5n {vdd} 21.6n 0 29.5n 0 29.6n {vdd} 45.5n {vdd} 45.6n 0
++ 53.5n 0 53.6n {vdd} 69.5n {vdd} 69.6n 0)
+vc1 c1_src 0 pwl(0 0 21.5n 0 21.6n {vdd} 45.5n {vdd} 45.6n 0 53.5n 0 53.6n {vdd} 69.5n {vdd} 69.6n 0)
+vc2 c2_src 0 pwl(0 0 37.5n 0 37.6n {vdd} 45.5n {vdd} 45.6n 0 53.5n 0 53.6n {vdd} 69.5n {vdd} 69.6n 0)
+vc4 c4_src 0 pwl(0 0 45.5n 0 45.6n {vdd} 53.5n {vdd} 53.6n 0 61.5n 0 61.6n {vdd} 69.5n {vdd} 69.6n 0)
 
 xbc0 c0 c0_src vdd vss sg13g2_buf_1
 xbc1 c1 c1_src vdd vss sg13g2_buf_1
 xbc2 c2 c2_src vdd vss sg13g2_buf_1
-xbc3 c3 c3_src vdd vss sg13g2_buf_1
+xbc3 c3 c2_src vdd vss sg13g2_buf_1
 xbc4 c4 c4_src vdd vss sg13g2_buf_1
-xbf0 f0 fl_src vdd vss sg13g2_buf_1
-xbf1 f1 fl_src vdd vss sg13g2_buf_1
-xbf2 f2 fl_src vdd vss sg13g2_buf_1
-xbf3 f3 fl_src vdd vss sg13g2_buf_1
-xbf4 f4 fl_src vdd vss sg13g2_buf_1
-xbf5 f5 f5_src vdd vss sg13g2_buf_1
+xbf0 f0 c2_src vdd vss sg13g2_buf_1
+xbf1 f1 c2_src vdd vss sg13g2_buf_1
+xbf2 f2 c2_src vdd vss sg13g2_buf_1
+xbf3 f3 c2_src vdd vss sg13g2_buf_1
+xbf4 f4 c2_src vdd vss sg13g2_buf_1
+xbf5 f5 c4_src vdd vss sg13g2_buf_1
 
 .option klu trtol=2
 
@@ -82,18 +70,40 @@ xbf5 f5 f5_src vdd vss sg13g2_buf_1
 *   tt       4.3 ps   27 ps     3.1 ps
 *   ss       6.3 ps   42 ps     4.6 ps
 *   ff       2.9 ps   22 ps     5.0 ps
+*
+* Code c reads tap c through the same clocked inverter, group node and pass
+* gate depth as code c mod 4, and two codes with the same low bits load the
+* chains alike. Code c therefore delays the edge by the line delay at code
+* c mod 4, less the time to tap c mod 4, plus the time to tap c, all read on
+* the edge of code c mod 4. The check rows measure the line at other codes.
+* The run ends before rise 12, so every input period it holds is complete.
 .control
-tran 10p 296n 0 0.5n
+tran 10p 89n 0 0.5n
 let vh = v(vdd)[0] / 2
+
+* line supply over eight reference periods
+meas tran iline avg i(vdl) from=17n to=81n > /dev/null
+let iua = -iline * 1e6
+echo "dcdl_supply_ua = $&iua"
 
 echo "# coarse_code delay_ps" > dcdl_coarse.txt
 let c = 0
 while c < 32
-  let k = c + 3
+  let low = c - 4 * floor(c / 4)
+  let k = low + 3
   let d = -1
+  let tbase = -1
+  let ttap = -1
   meas tran d trig v(ref_g) val=$&vh rise=$&k targ v(dly) val=$&vh rise=$&k > /dev/null
-  let dps = d * 1e12
-  if d le 0
+  if c - 2 * floor(c / 2) eq 0
+    meas tran tbase trig v(ref_g) val=$&vh rise=$&k targ v(xdut.p$&low) val=$&vh rise=$&k > /dev/null
+    meas tran ttap trig v(ref_g) val=$&vh rise=$&k targ v(xdut.p$&c) val=$&vh rise=$&k > /dev/null
+  else
+    meas tran tbase trig v(ref_g) val=$&vh rise=$&k targ v(xdut.n$&low) val=$&vh rise=$&k > /dev/null
+    meas tran ttap trig v(ref_g) val=$&vh rise=$&k targ v(xdut.n$&c) val=$&vh rise=$&k > /dev/null
+  end
+  let dps = (d - tbase + ttap) * 1e12
+  if d le 0 or tbase le 0 or ttap le 0
     let dps = -1
   end
   echo $&c $&dps >> dcdl_coarse.txt
@@ -105,18 +115,21 @@ end
 
 * line delay at the code changes, checked against the tables
 echo "# coarse_code fine_code delay_ps" > dcdl_check.txt
-foreach k 35 36 37
+compose checkcoarse values 15 16 15 31 0
+compose checkfine values 31 32 31 63 0
+let m = 0
+while m < 5
+  let k = m + 7
   let d = -1
-  meas tran d trig v(ref_g) val=$&vh rise=$k targ v(dly) val=$&vh rise=$k > /dev/null
+  meas tran d trig v(ref_g) val=$&vh rise=$&k targ v(dly) val=$&vh rise=$&k > /dev/null
   let dps = d * 1e12
   if d le 0
     let dps = -1
   end
-  if $k eq 36
-    echo 16 32 $&dps >> dcdl_check.txt
-  else
-    echo 15 31 $&dps >> dcdl_check.txt
-  end
+  let cc = checkcoarse[$&m]
+  let cf = checkfine[$&m]
+  echo $&cc $&cf $&dps >> dcdl_check.txt
+  let m = m + 1
 end
 
 echo "# signal edge time_ns" > dcdl_edges.txt
@@ -147,9 +160,10 @@ end
 * ------------------------------------------------------------------------------
 * The fine code only loads the fine node, so its table is the line delay at
 * code 0 plus the change of the fine stage delay, swept here on the stage
-* with its own mux cell in front and the pulse generator behind. A second
+* with the restoring inverter of the tap select in front, the pulse
+* generator behind and the register output inverters on the code. A second
 * circuit without the chains costs a small part of a line cycle per code.
-* The code counts up once a 1.4 ns cycle, 0.6 ns after the input rises and
+* The code counts up once a 0.8 ns cycle, 0.3 ns after the input rises and
 * while the fine node is low, and code f delays rise f+3. The time step is
 * held to 5 ps, because the step control alone puts a crossing up to 1.4 ps
 * off. A 2 ps step moves no entry by more than 0.06 ps (schematic at tt).
@@ -159,29 +173,29 @@ circbyline .include stdcells.spice
 circbyline .include cells.spice
 circbyline vdd vdd 0 {vdd}
 circbyline vss vss 0 0
-circbyline vin in_src 0 pulse(0 {vdd} 0.25n 50p 50p 0.65n 1.4n)
+circbyline vin in_src 0 pulse({vdd} 0 0.25n 50p 50p 0.35n 0.8n)
 circbyline xin in in_src vdd vss sg13g2_buf_1
-circbyline xmux stage_in in vss vss vdd vss sg13g2_mux2_1
+circbyline xrs stage_in in vdd vss dcdl_inv wn=0.5u wp=1u
 circbyline xfs dly stage_in fon0 fon1 fon2 fon3 fon4 fon5 vdd vss dcdl_fine_stage
 circbyline xpg vss vdd ref_g dly inj_p inj_n vdd vss pulsegen
 circbyline xinp vdd inj_p tail_inj vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 circbyline xinn vdd inj_n tail_inj vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 circbyline xrt tail_inj vss vss rppd w=1u l=4u
-circbyline vs0 s0_src 0 pulse(0 {vdd}  3.65n 0.1n 0.1n  1.3n  2.8n)
-circbyline vs1 s1_src 0 pulse(0 {vdd}  5.05n 0.1n 0.1n  2.7n  5.6n)
-circbyline vs2 s2_src 0 pulse(0 {vdd}  7.85n 0.1n 0.1n  5.5n 11.2n)
-circbyline vs3 s3_src 0 pulse(0 {vdd} 13.45n 0.1n 0.1n 11.1n 22.4n)
-circbyline vs4 s4_src 0 pulse(0 {vdd} 24.65n 0.1n 0.1n 22.3n 44.8n)
-circbyline vs5 s5_src 0 pulse(0 {vdd} 47.05n 0.1n 0.1n 44.7n 89.6n)
-circbyline xbs0 fon0 s0_src vdd vss sg13g2_buf_1
-circbyline xbs1 fon1 s1_src vdd vss sg13g2_buf_1
-circbyline xbs2 fon2 s2_src vdd vss sg13g2_buf_1
-circbyline xbs3 fon3 s3_src vdd vss sg13g2_buf_1
-circbyline xbs4 fon4 s4_src vdd vss sg13g2_buf_1
-circbyline xbs5 fon5 s5_src vdd vss sg13g2_buf_1
+circbyline vs0 s0_src 0 pulse({vdd} 0  2.15n 0.1n 0.1n  0.7n  1.6n)
+circbyline vs1 s1_src 0 pulse({vdd} 0  2.95n 0.1n 0.1n  1.5n  3.2n)
+circbyline vs2 s2_src 0 pulse({vdd} 0  4.55n 0.1n 0.1n  3.1n  6.4n)
+circbyline vs3 s3_src 0 pulse({vdd} 0  7.75n 0.1n 0.1n  6.3n 12.8n)
+circbyline vs4 s4_src 0 pulse({vdd} 0 14.15n 0.1n 0.1n 12.7n 25.6n)
+circbyline vs5 s5_src 0 pulse({vdd} 0 26.95n 0.1n 0.1n 25.5n 51.2n)
+circbyline xbs0 fon0 s0_src vdd vss dcdl_inv wn=0.5u wp=1u
+circbyline xbs1 fon1 s1_src vdd vss dcdl_inv wn=0.5u wp=1u
+circbyline xbs2 fon2 s2_src vdd vss dcdl_inv wn=0.5u wp=1u
+circbyline xbs3 fon3 s3_src vdd vss dcdl_inv wn=0.5u wp=1u
+circbyline xbs4 fon4 s4_src vdd vss dcdl_inv wn=0.5u wp=1u
+circbyline xbs5 fon5 s5_src vdd vss dcdl_inv wn=0.5u wp=1u
 circbyline .option klu
 circbyline .end
-tran 1p 92n 0 5p
+tran 1p 53n 0 5p
 let vh = v(vdd)[0] / 2
 
 echo "# fine_code delay_ps" > dcdl_fine.txt

@@ -6,21 +6,63 @@
 * Leaf cells
 * ------------------------------------------------------------------------------
 .subckt dcdl_inv out in vdd vss wn=0.5u wp=1u l=0.13u
-xmn out in vss vss sg13_lv_nmos w={wn} l={l} ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
-xmp out in vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+xmn out in vss vss sg13_lv_nmos w={wn} l={l} ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}   $ size set by the load at the instance
+xmp out in vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}   $ as xmn
 .ends dcdl_inv
 
-* gate load equal to one mux data input
+* gate load equal to one tap input
 .subckt dcdl_dummy node vdd vss
-xmn vss node vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.22p as=0.22p pd=1.96u ps=1.96u   $ as the mux4 data NMOS
-xmp vdd node vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ as the mux4 data PMOS
+xmn vss node vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.22p as=0.22p pd=1.96u ps=1.96u   $ as the tap NMOS
+xmp vdd node vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ as the tap PMOS
 .ends dcdl_dummy
 
+.subckt dcdl_nor2 out a b vdd vss wn=0.3u wp=0.6u
+xna out  a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}   $ width set by the load at the instance
+xnb out  b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}   $ as xna
+xpa mid  a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}   $ two in series, so wider than xna
+xpb out  b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}   $ as xpa
+.ends dcdl_nor2
+
+* Input a takes the load of one tap.
+.subckt dcdl_nand2 out a b vdd vss
+xpa out  a vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ as the tap PMOS
+xpb out  b vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ as xpa
+xna out  a mid vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.22p as=0.22p pd=1.96u ps=1.96u   $ as the tap NMOS
+xnb mid  b vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.22p as=0.22p pd=1.96u ps=1.96u   $ as xna
+.ends dcdl_nand2
+
+* Clocked inverter with the tap on the rail side, so the tap sees the same
+* gate load whether its select is on or off.
+.subckt dcdl_tap out tap sel selb vdd vss
+xmpt pt   tap  vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ the load of the kit mux data input it replaces, so the steps stay near 35 ps
+xmps out  selb pt  vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ as xmpt
+xmns out  sel  nt  vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.22p as=0.22p pd=1.96u ps=1.96u   $ two in series pull the group node down
+xmnt nt   tap  vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.22p as=0.22p pd=1.96u ps=1.96u   $ as xmns
+.ends dcdl_tap
+
+* Pass a while s is low, b while s is high.
+.subckt dcdl_pass2 out a b s sb vdd vss
+xna out sb a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ three in series, small junctions
+xpa out s  a vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 2x NMOS: equal edges
+xnb out s  b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ as xna
+xpb out sb b vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ as xpa
+.ends dcdl_pass2
+
+* Static latch, open while en is high. The keeper is weak enough for the
+* pass gate to overwrite it from a kit buffer at every corner.
+.subckt dcdl_bit q qb d en enb vdd vss
+xmn  s  en  d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   $ overwrites the keeper from the code wire
+xmp  s  enb d vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.20p as=0.20p pd=1.88u ps=1.88u   $ 2x NMOS: equal edges
+xfw  qb s  vdd vss dcdl_inv wn=0.3u wp=0.6u                $ keeper and output inverter
+xkp  s  qb vdd vss dcdl_inv wn=0.15u wp=0.15u l=0.5u       $ weak keeper
+xq   q  qb vdd vss dcdl_inv wn=0.5u wp=1u                  $ up to 32 fine switch gates
+.ends dcdl_bit
+
 * One coarse step is one inverter. Two complementary chains run side by side
-* and the mux reads whichever one rises at that tap, so every tap rises with
-* the input. The node that the mux does not read carries a dummy load.
+* and the tap select reads whichever one rises at that tap, so every tap
+* rises with the input. The node that it does not read carries a dummy load.
 .subckt dcdl_even pout nout pin nin vdd vss
-xip pout pin vdd vss dcdl_inv wn=1.5u wp=3u               $ about 35 ps into the next stage, a mux input and the route at tt
+xip pout pin vdd vss dcdl_inv wn=1.5u wp=3u               $ about 35 ps into the next stage, a tap input and the route at tt
 xin nout nin vdd vss dcdl_inv wn=1.5u wp=3u               $ as xip
 xdn nout vdd vss dcdl_dummy
 cwp pout vss {cw_dcdl_tap}
@@ -49,7 +91,7 @@ xmsw plate on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28
 * The fine stage is a subcircuit of its own, so that the delay-line bench can
 * sweep the fine code on it without the chains.
 .subckt dcdl_fine_stage out mux fon0 fon1 fon2 fon3 fon4 fon5 vdd vss
-xb1  mb   mux  vdd vss dcdl_inv wn=1u wp=2u               $ light load on the mux cell
+xb1  mb   mux  vdd vss dcdl_inv wn=1u wp=2u               $ light load on the restoring inverter
 xb2  mbb  mb   vdd vss dcdl_inv wn=2u wp=4u               $ fan-out 5 into the bank driver
 xfd  fine mbb  vdd vss dcdl_inv wn=4.8u wp=9.6u           $ sets the fine step, at most 1.19 ps at tt and 1.86 ps at ss (delay-line bench, schematic)
 xfr  out  fine vdd vss dcdl_inv wn=1u wp=2u               $ pulse generator input and route
@@ -117,21 +159,63 @@ xs31 p31 n31 p30 n30 vdd vss dcdl_odd
 xs32 p32 n32 p31 n31 vdd vss dcdl_even
 
 * ------------------------------------------------------------------------------
-* Tap mux, 32 to 1
+* Tap select, 32 to 1
 * ------------------------------------------------------------------------------
-* Kit mux cells switch through clocked inverters and pass gates, so a select
-* change with every input high leaves the output high.
-xm0  m0  p0  n1  p2  n3  cq0 cq1 vdd vss sg13g2_mux4_1
-xm1  m1  p4  n5  p6  n7  cq0 cq1 vdd vss sg13g2_mux4_1
-xm2  m2  p8  n9  p10 n11 cq0 cq1 vdd vss sg13g2_mux4_1
-xm3  m3  p12 n13 p14 n15 cq0 cq1 vdd vss sg13g2_mux4_1
-xm4  m4  p16 n17 p18 n19 cq0 cq1 vdd vss sg13g2_mux4_1
-xm5  m5  p20 n21 p22 n23 cq0 cq1 vdd vss sg13g2_mux4_1
-xm6  m6  p24 n25 p26 n27 cq0 cq1 vdd vss sg13g2_mux4_1
-xm7  m7  p28 n29 p30 n31 cq0 cq1 vdd vss sg13g2_mux4_1
-xm8  m8  m0  m1  m2  m3  cq2 cq3 vdd vss sg13g2_mux4_1
-xm9  m9  m4  m5  m6  m7  cq2 cq3 vdd vss sg13g2_mux4_1
-xm10 mux m8  m9  cq4 vdd vss sg13g2_mux2_1
+* Each tap drives only the gates of one clocked inverter, so its load does
+* not depend on the code. Bits 0 and 1 pick one clocked inverter in each
+* group of four and bits 2 to 4 steer the group nodes through a pass-gate
+* tree. The code changes only while every tap is high, when every group node
+* is low whichever inverter is on, so the tree output cannot move.
+xd0  d0  cq1  cq0  vdd vss dcdl_nor2                      $ eight select NMOS and an inverter
+xd1  d1  cq1  cqb0 vdd vss dcdl_nor2                      $ as xd0
+xd2  d2  cqb1 cq0  vdd vss dcdl_nor2                      $ as xd0
+xd3  d3  cqb1 cqb0 vdd vss dcdl_nor2                      $ as xd0
+xdb0 db0 d0 vdd vss dcdl_inv wn=0.3u wp=0.6u              $ eight select PMOS
+xdb1 db1 d1 vdd vss dcdl_inv wn=0.3u wp=0.6u              $ as xdb0
+xdb2 db2 d2 vdd vss dcdl_inv wn=0.3u wp=0.6u              $ as xdb0
+xdb3 db3 d3 vdd vss dcdl_inv wn=0.3u wp=0.6u              $ as xdb0
+
+xt0  g0 p0  d0 db0 vdd vss dcdl_tap
+xt1  g0 n1  d1 db1 vdd vss dcdl_tap
+xt2  g0 p2  d2 db2 vdd vss dcdl_tap
+xt3  g0 n3  d3 db3 vdd vss dcdl_tap
+xt4  g1 p4  d0 db0 vdd vss dcdl_tap
+xt5  g1 n5  d1 db1 vdd vss dcdl_tap
+xt6  g1 p6  d2 db2 vdd vss dcdl_tap
+xt7  g1 n7  d3 db3 vdd vss dcdl_tap
+xt8  g2 p8  d0 db0 vdd vss dcdl_tap
+xt9  g2 n9  d1 db1 vdd vss dcdl_tap
+xt10 g2 p10 d2 db2 vdd vss dcdl_tap
+xt11 g2 n11 d3 db3 vdd vss dcdl_tap
+xt12 g3 p12 d0 db0 vdd vss dcdl_tap
+xt13 g3 n13 d1 db1 vdd vss dcdl_tap
+xt14 g3 p14 d2 db2 vdd vss dcdl_tap
+xt15 g3 n15 d3 db3 vdd vss dcdl_tap
+xt16 g4 p16 d0 db0 vdd vss dcdl_tap
+xt17 g4 n17 d1 db1 vdd vss dcdl_tap
+xt18 g4 p18 d2 db2 vdd vss dcdl_tap
+xt19 g4 n19 d3 db3 vdd vss dcdl_tap
+xt20 g5 p20 d0 db0 vdd vss dcdl_tap
+xt21 g5 n21 d1 db1 vdd vss dcdl_tap
+xt22 g5 p22 d2 db2 vdd vss dcdl_tap
+xt23 g5 n23 d3 db3 vdd vss dcdl_tap
+xt24 g6 p24 d0 db0 vdd vss dcdl_tap
+xt25 g6 n25 d1 db1 vdd vss dcdl_tap
+xt26 g6 p26 d2 db2 vdd vss dcdl_tap
+xt27 g6 n27 d3 db3 vdd vss dcdl_tap
+xt28 g7 p28 d0 db0 vdd vss dcdl_tap
+xt29 g7 n29 d1 db1 vdd vss dcdl_tap
+xt30 g7 p30 d2 db2 vdd vss dcdl_tap
+xt31 g7 n31 d3 db3 vdd vss dcdl_tap
+
+xa0  a0  g0 g1 cq2 cqb2 vdd vss dcdl_pass2
+xa1  a1  g2 g3 cq2 cqb2 vdd vss dcdl_pass2
+xa2  a2  g4 g5 cq2 cqb2 vdd vss dcdl_pass2
+xa3  a3  g6 g7 cq2 cqb2 vdd vss dcdl_pass2
+xb0  b0  a0 a1 cq3 cqb3 vdd vss dcdl_pass2
+xb1  b1  a2 a3 cq3 cqb3 vdd vss dcdl_pass2
+xc0  c   b0 b1 cq4 cqb4 vdd vss dcdl_pass2
+xrs  mux c  vdd vss dcdl_inv wn=0.5u wp=1u                $ restores the tree output into the fine stage
 
 * ------------------------------------------------------------------------------
 * Fine stage
@@ -141,25 +225,32 @@ xfs  out  mux  fon0 fon1 fon2 fon3 fon4 fon5 vdd vss dcdl_fine_stage
 * ------------------------------------------------------------------------------
 * Code register
 * ------------------------------------------------------------------------------
-* The clock is the AND of the line output and the end of the chains. It rises
-* once the output edge is out and every tap is high, and the fine node is
-* then low, so a new code moves no edge. The logic changes the code half a
-* reference period after the rising edge, which leaves several ns of setup
-* and hold.
-xck  rclk p32 out vdd vss sg13g2_and2_2
-xrst rstb vdd vss sg13g2_tiehi
-xrc0 cq0  cqb0  rclk c0 rstb vdd vss sg13g2_dfrbp_1
-xrc1 cq1  cqb1  rclk c1 rstb vdd vss sg13g2_dfrbp_1
-xrc2 cq2  cqb2  rclk c2 rstb vdd vss sg13g2_dfrbp_1
-xrc3 cq3  cqb3  rclk c3 rstb vdd vss sg13g2_dfrbp_1
-xrc4 cq4  cqb4  rclk c4 rstb vdd vss sg13g2_dfrbp_1
-xrf0 fon0 fonb0 rclk f0 rstb vdd vss sg13g2_dfrbp_1
-xrf1 fon1 fonb1 rclk f1 rstb vdd vss sg13g2_dfrbp_1
-xrf2 fon2 fonb2 rclk f2 rstb vdd vss sg13g2_dfrbp_1
-xrf3 fon3 fonb3 rclk f3 rstb vdd vss sg13g2_dfrbp_1
-xrf4 fon4 fonb4 rclk f4 rstb vdd vss sg13g2_dfrbp_1
-xrf5 fon5 fonb5 rclk f5 rstb vdd vss sg13g2_dfrbp_1
-cwk  rclk vss {cw_dcdl_clk}
+* Every bit is a static latch, open for a short window after the line output
+* and the last tap are both high. The rising edge has then passed every tap
+* and the fine node is low, so a new code moves no edge. The window closes
+* three inverter delays later, and the falling edge enters the line several
+* ns after that. The logic changes the code half a reference period after
+* the rising edge, which leaves ns of setup and hold around the window.
+xld  load  p32  out  vdd vss dcdl_nand2                      $ p32 carries one tap load
+xw1  w1    load vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.5u  $ long gates set the window, 0.57 ns at tt (delay-line bench, schematic)
+xw2  w2    w1   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.5u  $ as xw1
+xw3  w3    w2   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.5u  $ as xw1
+xen  en    load w3   vdd vss dcdl_nor2 wn=0.5u wp=2u      $ eleven pass NMOS and the route
+xenb enb   en   vdd vss dcdl_inv wn=0.5u wp=1u            $ eleven pass PMOS and the route
+cwk  en  vss {cw_dcdl_clk}
+cwkb enb vss {cw_dcdl_clk}
+
+xrc0 cq0  cqb0  c0 en enb vdd vss dcdl_bit
+xrc1 cq1  cqb1  c1 en enb vdd vss dcdl_bit
+xrc2 cq2  cqb2  c2 en enb vdd vss dcdl_bit
+xrc3 cq3  cqb3  c3 en enb vdd vss dcdl_bit
+xrc4 cq4  cqb4  c4 en enb vdd vss dcdl_bit
+xrf0 fon0 fonb0 f0 en enb vdd vss dcdl_bit
+xrf1 fon1 fonb1 f1 en enb vdd vss dcdl_bit
+xrf2 fon2 fonb2 f2 en enb vdd vss dcdl_bit
+xrf3 fon3 fonb3 f3 en enb vdd vss dcdl_bit
+xrf4 fon4 fonb4 f4 en enb vdd vss dcdl_bit
+xrf5 fon5 fonb5 f5 en enb vdd vss dcdl_bit
 
 * ------------------------------------------------------------------------------
 * Code wire loads
