@@ -163,8 +163,9 @@ end
 * with the restoring inverter of the tap select in front, the pulse
 * generator behind and the register output inverters on the code. A second
 * circuit without the chains costs a small part of a line cycle per code.
-* The code counts up once a 0.8 ns cycle, 0.3 ns after the input rises and
-* while the fine node is low, and code f delays rise f+3. The time step is
+* The code counts up once a 1.4 ns cycle, 0.6 ns after the input rises and
+* while the fine node is low, and code f delays rise f+3. A 0.8 ns cycle
+* changes the code before the loaded fine node has fallen at ss. The time step is
 * held to 5 ps, because the step control alone puts a crossing up to 1.4 ps
 * off. A 2 ps step moves no entry by more than 0.06 ps (schematic at tt).
 circbyline dcdl fine stage
@@ -173,7 +174,7 @@ circbyline .include stdcells.spice
 circbyline .include cells.spice
 circbyline vdd vdd 0 {vdd}
 circbyline vss vss 0 0
-circbyline vin in_src 0 pulse({vdd} 0 0.25n 50p 50p 0.35n 0.8n)
+circbyline vin in_src 0 pulse({vdd} 0 0.25n 50p 50p 0.65n 1.4n)
 circbyline xin in in_src vdd vss sg13g2_buf_1
 circbyline xrs stage_in in vdd vss dcdl_inv wn=0.5u wp=1u
 circbyline xfs dly stage_in fon0 fon1 fon2 fon3 fon4 fon5 vdd vss dcdl_fine_stage
@@ -181,12 +182,12 @@ circbyline xpg vss vdd ref_g dly inj_p inj_n vdd vss pulsegen
 circbyline xinp vdd inj_p tail_inj vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 circbyline xinn vdd inj_n tail_inj vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 circbyline xrt tail_inj vss vss rppd w=1u l=4u
-circbyline vs0 s0_src 0 pulse({vdd} 0  2.15n 0.1n 0.1n  0.7n  1.6n)
-circbyline vs1 s1_src 0 pulse({vdd} 0  2.95n 0.1n 0.1n  1.5n  3.2n)
-circbyline vs2 s2_src 0 pulse({vdd} 0  4.55n 0.1n 0.1n  3.1n  6.4n)
-circbyline vs3 s3_src 0 pulse({vdd} 0  7.75n 0.1n 0.1n  6.3n 12.8n)
-circbyline vs4 s4_src 0 pulse({vdd} 0 14.15n 0.1n 0.1n 12.7n 25.6n)
-circbyline vs5 s5_src 0 pulse({vdd} 0 26.95n 0.1n 0.1n 25.5n 51.2n)
+circbyline vs0 s0_src 0 pulse({vdd} 0  3.65n 0.1n 0.1n  1.3n  2.8n)
+circbyline vs1 s1_src 0 pulse({vdd} 0  5.05n 0.1n 0.1n  2.7n  5.6n)
+circbyline vs2 s2_src 0 pulse({vdd} 0  7.85n 0.1n 0.1n  5.5n 11.2n)
+circbyline vs3 s3_src 0 pulse({vdd} 0 13.45n 0.1n 0.1n 11.1n 22.4n)
+circbyline vs4 s4_src 0 pulse({vdd} 0 24.65n 0.1n 0.1n 22.3n 44.8n)
+circbyline vs5 s5_src 0 pulse({vdd} 0 47.05n 0.1n 0.1n 44.7n 89.6n)
 circbyline xbs0 fon0 s0_src vdd vss dcdl_inv wn=0.5u wp=1u
 circbyline xbs1 fon1 s1_src vdd vss dcdl_inv wn=0.5u wp=1u
 circbyline xbs2 fon2 s2_src vdd vss dcdl_inv wn=0.5u wp=1u
@@ -195,7 +196,7 @@ circbyline xbs4 fon4 s4_src vdd vss dcdl_inv wn=0.5u wp=1u
 circbyline xbs5 fon5 s5_src vdd vss dcdl_inv wn=0.5u wp=1u
 circbyline .option klu
 circbyline .end
-tran 1p 53n 0 5p
+tran 1p 92n 0 5p
 let vh = v(vdd)[0] / 2
 
 echo "# fine_code delay_ps" > dcdl_fine.txt
