@@ -227,14 +227,16 @@ xfs  out  mux  fon0 fon1 fon2 fon3 fon4 fon5 vdd vss dcdl_fine_stage
 * ------------------------------------------------------------------------------
 * Every bit is a static latch, open for a short window after the line output
 * and the last tap are both high. The rising edge has then passed every tap
-* and the fine node is low, so a new code moves no edge. The window closes
-* three inverter delays later, and the falling edge enters the line several
-* ns after that. The logic changes the code half a reference period after
-* the rising edge, which leaves ns of setup and hold around the window.
+* and the fine node is low, so a new code moves no edge. The window is the
+* hold time of the register, so it is kept short. At ss it opens 1.98 ns
+* after the input edge at code 0, when the last tap rises, and the output at
+* code 31 and fine 63 rises 0.57 ns after that tap, so the window closes by
+* about 2.9 ns, 1 ns before the logic changes the code half a reference
+* period after the edge (delay-line bench, schematic).
 xld  load  p32  out  vdd vss dcdl_nand2                      $ p32 carries one tap load
-xw1  w1    load vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.5u  $ long gates set the window, 0.57 ns at tt (delay-line bench, schematic)
-xw2  w2    w1   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.5u  $ as xw1
-xw3  w3    w2   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.5u  $ as xw1
+xw1  w1    load vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.3u  $ long gates set the window, 0.26 ns at tt and 0.37 ns at ss (delay-line bench, schematic)
+xw2  w2    w1   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.3u  $ as xw1
+xw3  w3    w2   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.3u  $ as xw1
 xen  en    load w3   vdd vss dcdl_nor2 wn=0.5u wp=2u      $ eleven pass NMOS and the route
 xenb enb   en   vdd vss dcdl_inv wn=0.5u wp=1u            $ eleven pass PMOS and the route
 cwk  en  vss {cw_dcdl_clk}
