@@ -234,11 +234,12 @@ xfs  out  mux  fon0 fon1 fon2 fon3 fon4 fon5 vdd vss dcdl_fine_stage
 * about 2.9 ns, 1 ns before the logic changes the code half a reference
 * period after the edge (delay-line bench, schematic).
 xld  load  p32  out  vdd vss dcdl_nand2                      $ p32 carries one tap load
-xw1  w1    load vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.3u  $ long gates set the window, 0.26 ns at tt and 0.37 ns at ss (delay-line bench, schematic)
-xw2  w2    w1   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.3u  $ as xw1
-xw3  w3    w2   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.3u  $ as xw1
-xen  en    load w3   vdd vss dcdl_nor2 wn=0.5u wp=2u      $ eleven pass NMOS and the route
-xenb enb   en   vdd vss dcdl_inv wn=0.5u wp=1u            $ eleven pass PMOS and the route
+xw1  w1    load vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.4u  $ long gates set the window
+xw2  w2    w1   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.4u  $ as xw1
+xw3  w3    w2   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.4u  $ as xw1
+xwin win   load w3   vdd vss dcdl_nor2 wn=0.3u wp=1.2u    $ one inverter gate, so the window keeps its full swing
+xenb enb   win  vdd vss dcdl_inv wn=0.5u wp=1u            $ eleven pass PMOS, the next inverter and the route
+xen  en    enb  vdd vss dcdl_inv wn=0.5u wp=1u            $ eleven pass NMOS and the route
 cwk  en  vss {cw_dcdl_clk}
 cwkb enb vss {cw_dcdl_clk}
 
