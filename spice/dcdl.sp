@@ -228,13 +228,12 @@ xfs  out  mux  fon0 fon1 fon2 fon3 fon4 fon5 vdd vss dcdl_fine_stage
 * Every bit is a static latch, open for a short window after the line output
 * and the last tap are both high. The rising edge has then passed every tap
 * and the fine node is low, so a new code moves no edge. The window is the
-* hold time of the register, so it is kept short. At ss it opens 1.98 ns
-* after the input edge at code 0, when the last tap rises, and the output at
-* code 31 and fine 63 rises 0.57 ns after that tap, so the window closes by
-* about 2.9 ns, 1 ns before the logic changes the code half a reference
-* period after the edge (delay-line bench, schematic).
+* hold time of the register, so it is kept short. At ss, code 31 and fine
+* 63 it opens 3.05 ns after the input edge and closes at 3.56 ns, about 0.4
+* ns before the logic changes the code half a reference period after the
+* edge (delay-line bench, schematic).
 xld  load  p32  out  vdd vss dcdl_nand2                      $ p32 carries one tap load
-xw1  w1    load vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.4u  $ long gates set the window
+xw1  w1    load vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.4u  $ long gates set the window, 0.51 ns at ss and 0.26 ns at ff (delay-line bench, schematic)
 xw2  w2    w1   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.4u  $ as xw1
 xw3  w3    w2   vdd vss dcdl_inv wn=0.15u wp=0.3u l=0.4u  $ as xw1
 xwin win   load w3   vdd vss dcdl_nor2 wn=0.3u wp=1.2u    $ one inverter gate, so the window keeps its full swing
