@@ -31,7 +31,7 @@
 .param cw_tspc_state    = 2f   $ counter flop outputs, 10 um each
 .param cw_dcdl_tap      = 2f   $ delay line stage to stage, 10 um
 .param cw_dcdl_fine     = 6f   $ delay line fine node to its capacitor bank, 30 um
-.param cw_dcdl_clk      = 10f  $ delay line register clock, 50 um
+.param cw_dcdl_clk      = 10f  $ delay line register load enable pair, 50 um each
 .param cw_tdc_latch     = 2f   $ TDC latch internal nodes, 10 um each
 .param cw_outbuf_emit   = 2f   $ output buffer follower to pair, 10 um each
 .param cw_outbuf_out    = 4f   $ output buffer collector to pad driver, 20 um each
