@@ -75,7 +75,7 @@ module maglock_logic
   logic [DELAY_FINE_BITS-1:0] delay_fine_preset;
   logic [3:0]                 ki_acquire;
   logic [2:0]                 kp_acquire;
-  logic [3:0]                 ki_track;
+  logic [4:0]                 ki_track;
   logic [1:0]                 kp_track;
   logic [3:0]                 count_shift;
   logic [2:0]                 search_bit;
@@ -94,7 +94,8 @@ module maglock_logic
   logic                       period_measured;
   logic                       ki_measured;
   logic [7:0]                 sign_change;
-  logic [3:0]                 ki_in_use;
+  logic [4:0]                 ki_in_use;
+  logic                       gain_done;
   logic [5:0]                 ratio;
   logic [COARSE_BITS-1:0]     period_coarse;
   logic signed [6:0]          period_fine;
@@ -206,6 +207,7 @@ module maglock_logic
   logic                 filter_enable;
   logic [2:0]           kp_shift;
   logic [3:0]           ki_shift;
+  logic                 ki_half;
   logic [FINE_BITS-1:0] filter_code;
   logic [FINE_BITS-1:0] filter_average;
   logic                 filter_at_limit;
@@ -219,6 +221,7 @@ module maglock_logic
     .early    (tdc_q),
     .kp_shift (kp_shift),
     .ki_shift (ki_shift),
+    .ki_half  (ki_half),
     .code     (filter_code),
     .average  (filter_average),
     .at_limit (filter_at_limit)
@@ -532,10 +535,12 @@ module maglock_logic
     ki_geared = {1'b0, ki_acquire} + {2'd0, acquire_gear, 1'b0};
     if (current == STATE_TRACK && inj_enable && !cal_fail) begin
       kp_shift = {1'b0, kp_track};
-      ki_shift = ki_in_use;
+      ki_shift = ki_in_use[4:1];
+      ki_half  = ki_in_use[0];
     end else begin
       kp_shift = kp_geared;
       ki_shift = (ki_geared > 5'd15) ? 4'd15 : ki_geared[3:0];
+      ki_half  = 1'b0;
     end
   end
 
@@ -589,7 +594,8 @@ module maglock_logic
       period_coarse    <= '0;
       period_fine      <= '0;
       period_measured  <= 1'b0;
-      ki_in_use        <= 4'd5;
+      ki_in_use        <= 5'd6;
+      gain_done        <= 1'b0;
       ki_measured      <= 1'b0;
       sign_change      <= '0;
       skip_timer       <= '0;
@@ -611,6 +617,7 @@ module maglock_logic
       mark          <= 1'b0;
       trim_up       <= 1'b0;
       trim_down     <= 1'b0;
+      gain_done     <= 1'b0;
       skip_pipe     <= {skip_pipe[0], 1'b0};
 
       // -----------------------------------------------------------------------
@@ -728,6 +735,7 @@ module maglock_logic
                 sign_change <= 8'(gain_early) - 8'(probe_early);
                 ki_in_use   <= ki_from_gain(gain_early - probe_early, gain_early > probe_early);
                 ki_measured <= gain_early > probe_early;
+                gain_done   <= 1'b1;
                 begin_tracking(filter_average);
               end
             end else begin
@@ -763,26 +771,56 @@ module maglock_logic
     return (code < 11'd7) ? code : code - {8'd0, gain_step};
   endfunction
 
-  // A larger mean-sign change means a larger loop gain, so Ki gets a larger
-  // shift. Each factor of two against the reference moves the shift by one.
-  function automatic logic [3:0] ki_from_gain(input logic [6:0] change, input logic valid);
-    logic [7:0] reference;
-    logic [3:0] shift;
-    reference = {2'd0, gain_reference};
-    shift     = ki_track;
-    if (!valid || reference == '0)
+  // Ki from the loop gain. The crossover is Ki x change x fref / (2 pi x W x k),
+  // so Ki follows 1 / change in half steps of the shift (a factor of 1.41).
+  // The GAIN fields hold the Ki for a change of gain reference x k, and each
+  // bin is centred on a half step, its edges at 2^((2m - 17) / 4) of that
+  // change. A change of 15/16 of the window or more has the TDC near
+  // saturation, where the measured change understates the gain 1.6 times or
+  // more, so one more shift is added.
+  localparam int GAIN_BINS      = 16;
+  localparam int GAIN_SATURATED = GAIN_WINDOW - GAIN_WINDOW / 16;
+
+  function automatic logic [13:0] bin_edge(input int unsigned index);
+    case (index)
+      0:       return 14'd76;
+      1:       return 14'd108;
+      2:       return 14'd152;
+      3:       return 14'd215;
+      4:       return 14'd304;
+      5:       return 14'd431;
+      6:       return 14'd609;
+      7:       return 14'd861;
+      8:       return 14'd1218;
+      9:       return 14'd1722;
+      10:      return 14'd2435;
+      11:      return 14'd3444;
+      12:      return 14'd4871;
+      13:      return 14'd6889;
+      14:      return 14'd9742;
+      default: return 14'd13777;
+    endcase
+  endfunction
+
+  function automatic logic [4:0] ki_from_gain(input logic [6:0] change, input logic valid);
+    logic [16:0] scaled;
+    logic [8:0]  target;
+    logic [5:0]  code;
+    scaled = {change, 10'd0};
+    target = 9'(gain_reference) * 9'(gain_step);
+    if (!valid || target == '0)
       return ki_track;
-    if ({1'b0, change} >= reference << 2)
-      shift = ki_track + 4'd2;
-    else if ({1'b0, change} >= reference << 1)
-      shift = ki_track + 4'd1;
-    else if ({1'b0, change} < reference >> 2)
-      shift = (ki_track > 4'd2) ? ki_track - 4'd2 : 4'd1;
-    else if ({1'b0, change} < reference >> 1)
-      shift = (ki_track > 4'd1) ? ki_track - 4'd1 : 4'd1;
-    if (shift > 4'd12)
-      shift = 4'd12;
-    return shift;
+    code = {1'b0, ki_track};
+    for (int unsigned index = 0; index < GAIN_BINS; index++)
+      if (23'(scaled) >= 23'(target) * 23'(bin_edge(index)))
+        code = code + 6'd1;
+    if (32'(change) >= GAIN_SATURATED)
+      code = code + 6'd2;
+    if (code < 6'(GAIN_BINS / 2 + 2))
+      return 5'd2;
+    if (code > 6'(GAIN_BINS / 2 + 24))
+      return 5'd24;
+    return 5'(code - 6'(GAIN_BINS / 2));
   endfunction
 
   task automatic start_probe(input logic [5:0] settle, input logic [6:0] window);
@@ -1284,7 +1322,7 @@ module maglock_logic
         filter_preset <= reg_write_data[FINE_BITS-1:0];
       end
       if (gain_written) begin
-        ki_in_use   <= reg_write_data[10:7];
+        ki_in_use   <= {reg_write_data[10:7], reg_write_data[13]};
         ki_measured <= 1'b0;
       end
 

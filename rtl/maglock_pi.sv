@@ -6,7 +6,7 @@
 module maglock_pi
   import maglock_pkg::*;
 #(
-  parameter int FRACTION = 8
+  parameter int FRACTION = 12
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -16,6 +16,7 @@ module maglock_pi
   input  logic                 early,
   input  logic [2:0]           kp_shift,
   input  logic [3:0]           ki_shift,
+  input  logic                 ki_half,
   output logic [FINE_BITS-1:0] code,
   output logic [FINE_BITS-1:0] average,
   output logic                 at_limit
@@ -27,6 +28,8 @@ module maglock_pi
   localparam logic [FINE_BITS:0] CODE_MAX     = {1'b0, {FINE_BITS{1'b1}}};
 
   logic [WIDTH-1:0]     integral;
+  logic [WIDTH:0]       ki_base;
+  logic [WIDTH:0]       ki_shifted;
   logic [WIDTH:0]       ki_step;
   logic [FINE_BITS:0]   kp_step;
   logic [WIDTH:0]       integral_up;
@@ -39,11 +42,13 @@ module maglock_pi
   // ---------------------------------------------------------------------------
   // Gains
   // ---------------------------------------------------------------------------
-  // Ki is 2^-ki_shift codes a decision, held at one fractional LSB for shifts
-  // past FRACTION. Kp is off for kp_shift = 0, else 2^(kp_shift - 1) codes.
-  assign ki_step = (int'(ki_shift) >= FRACTION) ? (WIDTH+1)'(1)
-                                                : (WIDTH+1)'(1) << (FRACTION - int'(ki_shift));
-  assign kp_step = (kp_shift == 3'd0) ? '0 : (FINE_BITS+1)'(1) << (kp_shift - 3'd1);
+  // Ki is 2^-ki_shift codes a decision, or 23/32 of that with ki_half (a half
+  // step of the shift within 1.6 %), held at one fractional LSB. Kp is off for
+  // kp_shift = 0, else 2^(kp_shift - 1) codes.
+  assign ki_base    = ki_half ? (WIDTH+1)'(23) << (FRACTION - 5) : (WIDTH+1)'(1) << FRACTION;
+  assign ki_shifted = ki_base >> ki_shift;
+  assign ki_step    = (ki_shifted == '0) ? (WIDTH+1)'(1) : ki_shifted;
+  assign kp_step    = (kp_shift == 3'd0) ? '0 : (FINE_BITS+1)'(1) << (kp_shift - 3'd1);
 
   // ---------------------------------------------------------------------------
   // Integral path, saturating

@@ -21,14 +21,15 @@
 //                        10:5     delay fine preset   20
 //   4        GAIN        3:0      Ki shift, ACQUIRE   2
 //                        6:4      Kp, ACQUIRE         5
-//                        10:7     Ki shift, TRACK     5
+//                        10:7     Ki shift, TRACK     3
 //                        12:11    Kp, TRACK           0
+//                        13       Ki half step, TRACK 0
 //   5        CALIBRATE   2:0      first search bit    7 (6, 7: walk first)
 //                        3        measure ratio and   1
 //                                 ring period
 //                        9:4      coarse-to-fine      30
 //                                 ratio, nominal
-//                        15:10    gain reference      20
+//                        15:10    gain reference      1a
 //   6        PERIOD      4:0      period, coarse      0
 //                        11:5     period, fine        0
 //   7        TRIM        3:0      skips to agree      8
@@ -51,6 +52,7 @@
 //                        10:5     dcdl_fine
 //   11       LOOP_GAIN   7:0      mean-sign change, signed count of 64
 //                        11:8     Ki shift in use
+//                        12       Ki half step in use
 //   12       RATIO       5:0      coarse-to-fine ratio in use
 //   13       PERIOD_OUT  4:0      ring period in use, coarse
 //                        11:5     ring period in use, fine
@@ -67,8 +69,12 @@
 //
 // FINE and GAIN hold presets, except in TRACK once any loop gain measurement
 // is over. There a FINE write loads the tracking filter, which integrates on
-// from the written code, and a GAIN write sets the Ki shift in use to its
-// TRACK field and clears STATUS bit 11. Kp for TRACK follows GAIN at once.
+// from the written code, and a GAIN write sets the Ki in use to its
+// TRACK fields and clears STATUS bit 11. Kp for TRACK follows GAIN at once.
+//
+// A Ki half step multiplies Ki by 23/32. TRACK chooses Ki from its loop-gain
+// measurement in half steps around the GAIN fields, which hold the Ki for a
+// mean-sign change equal to the gain reference times the gain step k.
 
 module maglock_regs
   import maglock_pkg::*;
@@ -100,7 +106,7 @@ module maglock_regs
 
   output logic [3:0]                 ki_acquire,
   output logic [2:0]                 kp_acquire,
-  output logic [3:0]                 ki_track,
+  output logic [4:0]                 ki_track,
   output logic [1:0]                 kp_track,
   output logic [3:0]                 count_shift,
 
@@ -129,7 +135,7 @@ module maglock_regs
   input  logic [COARSE_BITS-1:0]     dcdl_coarse,
   input  logic [DELAY_FINE_BITS-1:0] dcdl_fine,
   input  logic [7:0]                 sign_change,
-  input  logic [3:0]                 ki_in_use,
+  input  logic [4:0]                 ki_in_use,
   input  logic [5:0]                 ratio,
   input  logic [COARSE_BITS-1:0]     period_coarse,
   input  logic [6:0]                 period_fine,
@@ -154,8 +160,8 @@ module maglock_regs
       fine_preset       <= FINE_MID;
       coarse_preset     <= COARSE_MID;
       delay_fine_preset <= DELAY_FINE_MID;
-      gain              <= {3'd0, 2'd0, 4'd5, 3'd5, 4'd2};
-      calibrate         <= {6'd32, 6'd48, 1'b1, 3'd7};
+      gain              <= {2'd0, 1'b0, 2'd0, 4'd3, 3'd5, 4'd2};
+      calibrate         <= {6'd26, 6'd48, 1'b1, 3'd7};
       period            <= '0;
       trim              <= {4'd13, 1'b1, 3'd1, 1'b1, 4'd8};
     end else if (write) begin
@@ -199,7 +205,7 @@ module maglock_regs
 
   assign ki_acquire           = gain[3:0];
   assign kp_acquire           = gain[6:4];
-  assign ki_track             = gain[10:7];
+  assign ki_track             = {gain[10:7], gain[13]};
   assign kp_track             = gain[12:11];
   assign count_shift          = trim[12:9];
 
@@ -235,7 +241,7 @@ module maglock_regs
                                       fine_at_limit, mod_sel, cal_fail, inj_en, locked, state};
         REG_CODES:      read_data <= {band, fine};
         REG_DELAYS:     read_data <= {5'd0, dcdl_fine, dcdl_coarse};
-        REG_LOOP_GAIN:  read_data <= {4'd0, ki_in_use, sign_change};
+        REG_LOOP_GAIN:  read_data <= {3'd0, ki_in_use[0], ki_in_use[4:1], sign_change};
         REG_RATIO:      read_data <= {10'd0, ratio};
         REG_PERIOD_OUT: read_data <= {4'd0, period_fine, period_coarse};
         REG_SKIPS:      read_data <= skip_count;

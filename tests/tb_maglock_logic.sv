@@ -40,6 +40,7 @@ module tb_maglock_logic;
   logic        filter_early   = 1'b0;
   logic [2:0]  filter_kp      = 3'd1;
   logic [3:0]  filter_ki      = 4'd5;
+  logic        filter_half    = 1'b0;
   logic [10:0] filter_code;
   logic [10:0] filter_average;
   logic        filter_at_limit;
@@ -53,6 +54,7 @@ module tb_maglock_logic;
     .early    (filter_early),
     .kp_shift (filter_kp),
     .ki_shift (filter_ki),
+    .ki_half  (filter_half),
     .code     (filter_code),
     .average  (filter_average),
     .at_limit (filter_at_limit)
@@ -109,6 +111,10 @@ module tb_maglock_logic;
   logic [15:0] data;
   logic [10:0] fine_before;
 
+  // change and Ki half-step code (2 x shift + half step)
+  logic [6:0]  bin_change [10] = '{7'd1, 7'd12, 7'd21, 7'd22, 7'd26, 7'd30, 7'd31, 7'd44, 7'd59, 7'd60};
+  logic [4:0]  bin_code   [10] = '{5'd2, 5'd4,  5'd5,  5'd6,  5'd6,  5'd6,  5'd7,  5'd8,  5'd8,  5'd10};
+
   initial begin
     // reset values
     #1 rst_n = 1'b0;
@@ -119,11 +125,19 @@ module tb_maglock_logic;
     check(dcdl_coarse == COARSE_MID && dcdl_fine == DELAY_FINE_MID, "delay codes at mid-range");
     check(mod_sel == MOD_N24, "N = 24 after reset");
     read_register(REG_GAIN, data);
-    check(data == 16'h02d2, $sformatf("GAIN reset value 02d2, got %h", data));
+    check(data == 16'h01d2, $sformatf("GAIN reset value 01d2, got %h", data));
     read_register(REG_CALIBRATE, data);
-    check(data == 16'h830f, $sformatf("CALIBRATE reset value 830f, got %h", data));
+    check(data == 16'h6b0f, $sformatf("CALIBRATE reset value 6b0f, got %h", data));
     read_register(REG_TRIM, data);
     check(data == 16'h1b38, $sformatf("TRIM reset value 1b38, got %h", data));
+
+    // Ki bins at the reset reference 26 and Ki shift 3: edges at 0.84 and
+    // 1.19 of 26 (21.9 and 30.9), one shift more from a change of 60 up
+    foreach (bin_change[i])
+      check(dut.ki_from_gain(bin_change[i], 1'b1) == bin_code[i],
+            $sformatf("change %0d gives Ki code %0d, got %0d", bin_change[i], bin_code[i],
+                      dut.ki_from_gain(bin_change[i], 1'b1)));
+    check(dut.ki_from_gain(7'd40, 1'b0) == 5'd6, "a change without sign keeps the GAIN fields");
 
     // read-back of every writable register
     write_register(REG_BAND,      16'h0007);
@@ -183,6 +197,10 @@ module tb_maglock_logic;
     repeat (16) @(negedge clk_logic);
     check(fine == fine_before + 11'd2,
           $sformatf("16 late decisions at Ki 1/8 add 2 codes, got %0d", fine - fine_before));
+    write_register(REG_GAIN, 16'h21d2);
+    read_register(REG_LOOP_GAIN, data);
+    check(data[12:8] == 5'h13,
+          $sformatf("GAIN write in TRACK sets Ki shift 3 with its half step, got %h", data[12:8]));
 
     // clearing start returns to RESET at once
     write_register(REG_CONTROL, 16'h0002);
@@ -218,6 +236,17 @@ module tb_maglock_logic;
     filter_preset_to(11'd1000);
     filter_decisions(32, 1'b0);
     check(filter_code == 11'd1001, $sformatf("Kp off, 32 late decisions give 1001, got %0d", filter_code));
+
+    // Ki half step: 64 late decisions at 23/256 code take 1000.5 to 1006.25
+    filter_ki   = 4'd3;
+    filter_half = 1'b1;
+    filter_preset_to(11'd1000);
+    filter_decisions(64, 1'b0);
+    check(filter_code == 11'd1006, $sformatf("Ki 23/256, 64 late decisions give 1006, got %0d", filter_code));
+    filter_half = 1'b0;
+    filter_preset_to(11'd1000);
+    filter_decisions(64, 1'b0);
+    check(filter_code == 11'd1008, $sformatf("Ki 1/8, 64 late decisions give 1008, got %0d", filter_code));
 
     // Kp of 16 codes
     filter_kp = 3'd5;
