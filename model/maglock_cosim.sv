@@ -428,9 +428,10 @@ module maglock_cosim (
     $fflush(code_file);
   end
 
-  // Ki shift in use and Kp field of TRACK, first and on each change
+  // Ki shift in use and Kp field of TRACK, first and on each change. A change
+  // of the Ki half step alone is logged too, with the same shift.
   logic       gain_logged = 1'b0;
-  logic [3:0] ki_logged;
+  logic [4:0] ki_logged;
   logic [1:0] kp_logged;
 
   always @(posedge clk_logic) begin
@@ -440,8 +441,24 @@ module maglock_cosim (
       gain_logged = 1'b1;
       ki_logged   = logic_core.ki_in_use;
       kp_logged   = logic_core.kp_track;
-      $fwrite(gain_file, "%.12e %0d %0d\n", $realtime * 1e-12, ki_logged, kp_logged);
+      $fwrite(gain_file, "%.12e %0d %0d\n", $realtime * 1e-12, ki_logged[4:1], kp_logged);
       $fflush(gain_file);
+    end
+  end
+
+  // Loop gain measurement of TRACK, a line each time it completes:
+  // time_s change window gain_step ki_shift ki_half
+  integer loop_gain_file;
+
+  initial loop_gain_file = $fopen("loop_gain.txt", "w");
+
+  always @(posedge clk_logic) begin
+    #1;
+    if (!burst && logic_core.gain_done) begin
+      $fwrite(loop_gain_file, "%.12e %0d %0d %0d %0d %0d\n", $realtime * 1e-12,
+              $signed(logic_core.sign_change), GAIN_WINDOW, logic_core.gain_step,
+              logic_core.ki_in_use[4:1], logic_core.ki_in_use[0]);
+      $fflush(loop_gain_file);
     end
   end
 

@@ -68,6 +68,18 @@ module tb_maglock_cosim;
     end
   end
 
+  // With +loop_gain, a loop gain measurement that completes on the logic edge
+  // at 120 ns with a change of -40, forced so that loop_gain.txt gets exactly
+  // one known line
+  initial if ($test$plusargs("loop_gain")) begin
+    #117000;
+    force wrapper.logic_core.gain_done   = 1'b1;
+    force wrapper.logic_core.sign_change = -8'sd40;
+    #5000;
+    release wrapper.logic_core.gain_done;
+    release wrapper.logic_core.sign_change;
+  end
+
   initial begin
     #(20000 + 30 * 8000);
     $display("fine_write_edge = %0d", fine_edge);

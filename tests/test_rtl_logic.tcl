@@ -50,8 +50,9 @@ set cosim [build cosim [concat $rtl [list [file join $root model maglock_cosim.s
                                         [file join $root tests tb_maglock_cosim.sv]]]]
 
 # Runs the wrapper testbench in a folder of its own with the named case files
-# (target name and file in tests/cases) and returns its output and gains.txt.
-proc run_cosim {name files} {
+# (target name and file in tests/cases) and any plusargs, and returns its
+# output, gains.txt and loop_gain.txt.
+proc run_cosim {name files args} {
     global build cosim cases_dir
     set folder [file join $build $name]
     file mkdir $folder
@@ -60,17 +61,21 @@ proc run_cosim {name files} {
     }
     set here [pwd]
     cd $folder
-    set output [run $cosim]
+    set output [run $cosim {*}$args]
     cd $here
-    set gains missing
-    if {[file readable [file join $folder gains.txt]]} {
-        set in [open [file join $folder gains.txt] r]
-        set gains [lmap line [split [string trim [read $in]] \n] {
-            list [format %.4e [lindex $line 0]] {*}[lrange $line 1 end]
-        }]
-        close $in
+    set logs {}
+    foreach log {gains.txt loop_gain.txt} {
+        set lines missing
+        if {[file readable [file join $folder $log]]} {
+            set in [open [file join $folder $log] r]
+            set lines [lmap line [split [string trim [read $in]] \n] {
+                list [format %.4e [lindex $line 0]] {*}[lrange $line 1 end]
+            }]
+            close $in
+        }
+        lappend logs $lines
     }
-    return [list $output $gains]
+    return [list $output {*}$logs]
 }
 
 set unit     [build unit [concat $rtl [list [file join $root tests tb_maglock_logic.sv]]]]
@@ -85,8 +90,8 @@ foreach {case count} $cases {
     set case_output($case) [run $sequence +case=$case]
 }
 lassign [run_cosim writes {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_writes.txt
-                            writes.txt cosim_writes.txt}] cosim_output cosim_gains
-lassign [run_cosim none {preset.hex cosim_preset.hex}] none_output none_gains
+                            writes.txt cosim_writes.txt} +loop_gain] cosim_output cosim_gains cosim_loop_gain
+lassign [run_cosim none {preset.hex cosim_preset.hex}] none_output none_gains none_loop_gain
 lassign [run_cosim correction {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_writes.txt
                                correction.txt cosim_correction.txt}] correction_output correction_gains
 lassign [run_cosim correction_small {preset.hex cosim_preset.hex cycle_writes.txt cosim_cycle_writes.txt
@@ -121,7 +126,7 @@ test rtl-1.1 {logic and testbenches compile} {
 
 test rtl-1.2 {every register and filter check ran} {
     figure $unit_output rtl_checks
-} {38}
+} {52}
 
 test rtl-1.3 {no register or filter check failed} {
     errors_of $unit_output
@@ -171,6 +176,14 @@ test rtl-4.4 {gains logged at the first logic edge and when the GAIN write of cy
 test rtl-4.5 {without cycle_writes.txt no write lands and the gains are logged once} {
     list [regexp -line {^fine_write_edge = -1$} $none_output] $none_gains
 } {1 {{5.0100e-10 5 0}}}
+
+test rtl-4.13 {a loop gain measurement completing at 120 ns is logged once with its change and Ki} {
+    set cosim_loop_gain
+} {{1.2000e-07 -40 64 0 9 0}}
+
+test rtl-4.14 {without a loop gain measurement loop_gain.txt stays empty} {
+    set none_loop_gain
+} {}
 
 test rtl-4.7 {a ring at 3.003 GHz against 3.0 GHz expected at 190 kHz a code moves the fine code by -16} {
     set correction_applied
