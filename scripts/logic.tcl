@@ -269,6 +269,60 @@ foreach {case checks} $cases {
 }
 
 # ------------------------------------------------------------------------------
+# TRACK's loop gain at each corner's beta and fine gain
+# ------------------------------------------------------------------------------
+# A cold start on the plant with its ring and TDC noise (7e-5 of frequency a
+# reference cycle and 0.5 ps rms). The tracking bandwidth comes from the change
+# that TRACK measured and the Ki that it chose, through scripts/track.py with
+# the loop latency of 1.5 reference cycles.
+set track_checks {
+    gain_us       range {0.001 25}
+    ki_measured   equal 1
+    track_bw_mhz  range {0.7 1.4}
+    cal_fail      equal 0
+    state_end     equal 4
+    locked_end    equal 1
+    inj_end       equal 1
+}
+
+proc track_figures {figures beta} {
+    global root
+    foreach name {gain_change gain_window gain_step ki_shift ki_half} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            puts stderr "track.py not run: $name missing"
+            return {}
+        }
+        set $name [expr {int([dict get $figures $name])}]
+    }
+    if {[catch {exec python3 [file join $root scripts track.py] --change $gain_change \
+            --window $gain_window --step $gain_step --ki_shift $ki_shift --ki_half $ki_half \
+            --beta $beta --latency 1.5} output]} {
+        puts stderr "track.py failed: $output"
+        return {}
+    }
+    return [figures_of $output]
+}
+
+foreach beta {0.5 0.85 1.2} {
+    foreach fine_ppm {60 70} {
+        set case [format "track_gain_beta%03d_ppm%d" [expr {round($beta * 100)}] $fine_ppm]
+        set text [simulate $case $bench_image +case=track_gain +seed=1 +beta=$beta +fine_ppm=$fine_ppm]
+        set figures [figures_of $text]
+        if {![dict exists $figures case_end]} {
+            fail "case $case ended without its last line, see [file join $dir $case.log]"
+        }
+        set figures [dict merge $figures [track_figures $figures $beta]]
+        dict for {name value} $figures {
+            if {$name in {case case_end}} continue
+            puts "${case}_$name = $value"
+        }
+        set misses [failed_checks $case $figures $track_checks]
+        incr failures [llength $misses]
+        lappend failed {*}$misses
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Cases on the ngspice phase model
 # ------------------------------------------------------------------------------
 # The deck model/phase_loop.sp runs with typical parameters that match the

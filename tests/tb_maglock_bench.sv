@@ -182,6 +182,7 @@ module tb_maglock_bench;
   real   ramp_start;
   real   ramp_ps;
   real   slew_ps;
+  real   fine_ppm;
 
   initial begin
     if (!$value$plusargs("case=%s", name))
@@ -403,6 +404,33 @@ module tb_maglock_bench;
       figure("calibrations", calibrations);
       figure("slip_worst_ps", slip_worst);
       settled_offset(1000);
+      final_figures();
+    end
+
+    // Loop gain measurement of TRACK at a corner's beta and fine gain, with
+    // the plant's ring and TDC noise
+    else if (name == "track_gain") begin
+      if (!$value$plusargs("beta=%f", plant.beta))
+        $display("error: track_gain needs +beta");
+      if ($value$plusargs("fine_ppm=%f", fine_ppm))
+        plant.kf1 = fine_ppm * 1.0e-6 * 2048.0;
+      else
+        $display("error: track_gain needs +fine_ppm");
+      reset_logic();
+      write_register(REG_CONTROL, control(MOD_N24, 1'b1));
+      start_cycle = cycle;
+      for (int i = 0; i < 4000 && !dut.gain_done; i++) begin
+        @(posedge clk_logic);
+        #20;
+      end
+      figure("gain_us", dut.gain_done ? (cycle - start_cycle) * CYCLE_US : -1.0);
+      figure("gain_change", $signed(dut.sign_change));
+      figure("gain_window", GAIN_WINDOW);
+      figure("gain_step", dut.gain_step);
+      figure("ki_shift", dut.ki_in_use[4:1]);
+      figure("ki_half", dut.ki_in_use[0]);
+      figure("ki_measured", dut.ki_measured);
+      repeat (500) @(posedge clk_logic);
       final_figures();
     end
 
