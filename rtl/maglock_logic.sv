@@ -774,46 +774,37 @@ module maglock_logic
   // Ki from the loop gain. The crossover is Ki x change x fref / (2 pi x W x k),
   // so Ki follows 1 / change in half steps of the shift (a factor of 1.41).
   // The GAIN fields hold the Ki for a change of gain reference x k, and each
-  // bin is centred on a half step, its edges at 2^((2m - 17) / 4) of that
-  // change. A change of 15/16 of the window or more has the TDC near
-  // saturation, where the measured change understates the gain 1.6 times or
-  // more, so one more shift is added.
+  // bin is centred on a half step, its edges at 2^((2m - 15) / 4) of that
+  // change for m = 0 to 15. The edges are two products, 2^(1/4) and 2^(3/4)
+  // in 1/1024, shifted by whole octaves. A change of 15/16 of the window or
+  // more has the TDC near saturation, where the measured change understates
+  // the gain 1.6 times or more, so one more shift is added.
   localparam int GAIN_BINS      = 16;
   localparam int GAIN_SATURATED = GAIN_WINDOW - GAIN_WINDOW / 16;
 
-  function automatic logic [13:0] bin_edge(input int unsigned index);
-    case (index)
-      0:       return 14'd76;
-      1:       return 14'd108;
-      2:       return 14'd152;
-      3:       return 14'd215;
-      4:       return 14'd304;
-      5:       return 14'd431;
-      6:       return 14'd609;
-      7:       return 14'd861;
-      8:       return 14'd1218;
-      9:       return 14'd1722;
-      10:      return 14'd2435;
-      11:      return 14'd3444;
-      12:      return 14'd4871;
-      13:      return 14'd6889;
-      14:      return 14'd9742;
-      default: return 14'd13777;
-    endcase
-  endfunction
-
   function automatic logic [4:0] ki_from_gain(input logic [6:0] change, input logic valid);
-    logic [16:0] scaled;
+    logic [23:0] scaled;
     logic [8:0]  target;
+    logic [23:0] quarter;
+    logic [23:0] three_quarters;
+    logic [23:0] bin_edge;
     logic [5:0]  code;
-    scaled = {change, 10'd0};
-    target = 9'(gain_reference) * 9'(gain_step);
+    scaled         = {7'd0, change, 10'd0};
+    target         = 9'(gain_reference) * 9'(gain_step);
+    quarter        = 24'(target) * 24'd1218;
+    three_quarters = 24'(target) * 24'd1722;
     if (!valid || target == '0)
       return ki_track;
     code = {1'b0, ki_track};
-    for (int unsigned index = 0; index < GAIN_BINS; index++)
-      if (23'(scaled) >= 23'(target) * 23'(bin_edge(index)))
+    for (int index = 0; index < GAIN_BINS; index++) begin
+      bin_edge = (index % 2 == 0) ? quarter : three_quarters;
+      if (index >= GAIN_BINS / 2)
+        bin_edge = bin_edge << ((index - GAIN_BINS / 2) / 2);
+      else
+        bin_edge = bin_edge >> ((GAIN_BINS / 2 + 1 - index) / 2);
+      if (scaled >= bin_edge)
         code = code + 6'd1;
+    end
     if (32'(change) >= GAIN_SATURATED)
       code = code + 6'd2;
     if (code < 6'(GAIN_BINS / 2 + 2))
