@@ -48,6 +48,7 @@ module maglock_plant (
   integer ring_edges   = 0;
 
   real    offset_history [0:63];
+  real    offset_sum   = 0.0;
   integer edge_in_cycle;
   integer ratio_now;
 
@@ -79,27 +80,36 @@ module maglock_plant (
   // ---------------------------------------------------------------------------
   // Runs the phase from theta to theta + cycles over a span of span_ps that
   // starts now, and schedules the divided edges at each counted ring edge.
+  // Only the ring edges that move div are visited, the others are counted.
   task automatic advance(input real cycles, input real span_ps);
     real    start;
     real    at_ps;
-    integer next_edge;
-    // An edge that an injection pulled past is counted at once.
+    integer last_edge;
+    integer distance;
     start = theta;
-    next_edge = ring_edges + 1;
-    while ($itor(next_edge) <= start + cycles) begin
-      at_ps = (cycles > 0.0) ? ($itor(next_edge) - start) / cycles * span_ps : 0.0;
+    last_edge = $rtoi($floor(start + cycles));
+    forever begin
+      distance = (edge_in_cycle < high_edges(ratio_now)) ? high_edges(ratio_now) - edge_in_cycle
+                                                         : ratio_now - edge_in_cycle;
+      if (ring_edges + distance > last_edge)
+        break;
+      // An edge that an injection pulled past is counted at once.
+      at_ps = (cycles > 0.0) ? ($itor(ring_edges + distance) - start) / cycles * span_ps : 0.0;
       if (at_ps < 0.0)
         at_ps = 0.0;
-      ring_edges = next_edge;
-      edge_in_cycle = edge_in_cycle + 1;
+      ring_edges    = ring_edges + distance;
+      edge_in_cycle = edge_in_cycle + distance;
       if (edge_in_cycle >= ratio_now) begin
         edge_in_cycle = 0;
         ratio_now = ratio_of(mod_sel);
         div <= #(at_ps + div_delay_ps) 1'b1;
-      end else if (edge_in_cycle == high_edges(ratio_now)) begin
+      end else begin
         div <= #(at_ps + div_delay_ps) 1'b0;
       end
-      next_edge = next_edge + 1;
+    end
+    if (last_edge > ring_edges) begin
+      edge_in_cycle = edge_in_cycle + (last_edge - ring_edges);
+      ring_edges    = last_edge;
     end
     theta = start + cycles;
   endtask
@@ -159,11 +169,17 @@ module maglock_plant (
         offset_ps    = error_cycles / frequency * 1e12;
         pull         = beta * $sin(2.0 * 3.14159265358979 * error_cycles) / (2.0 * 3.14159265358979);
         theta        = theta - pull;
+        // Running sum of the last 64 offsets, summed afresh once every 64 so
+        // that no rounding builds up over a long run
+        offset_sum   = offset_sum - offset_history[injections % 64] + offset_ps;
         offset_history[injections % 64] = offset_ps;
         injections   = injections + 1;
-        offset_mean_ps = 0.0;
-        for (k = 0; k < 64; k++)
-          offset_mean_ps = offset_mean_ps + offset_history[k] / 64.0;
+        if (injections % 64 == 0) begin
+          offset_sum = 0.0;
+          for (k = 0; k < 64; k++)
+            offset_sum = offset_sum + offset_history[k];
+        end
+        offset_mean_ps = offset_sum / 64.0;
       end
       advance(frequency * (tref_ps / 2.0 - delay_ps) * 1e-12, tref_ps / 2.0 - delay_ps);
       #(tref_ps / 2.0 - delay_ps);
