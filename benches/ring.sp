@@ -21,7 +21,9 @@ ring oscillator tuning bench
 .include header.spice
 .include stdcells.spice
 .include cells.spice
+.include ring_mode.spice
 .option klu
+.csparam near = {ring_near}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -143,9 +145,20 @@ let vddv[0] = v(vdd)
 let vccv[0] = v(vcc)
 destroy
 
+* one dly edge at kick starts the ring in every run until the injection run
+let kick    = 0.2e-9
+let k2      = kick + 30e-12
+let k3      = k2 + 0.4e-9
+let k4      = k3 + 30e-12
+alter vdly pwl = [ 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 1 0 ]
+
 * ------------------------------------------------------------------------------
 * Band and fine sweep
 * ------------------------------------------------------------------------------
+* The sweep and the band reruns make the whole band plan and run only in
+* the full mode, up to the check after the reruns.
+if near eq 0
+
 * One transient walks bands 31 down to 0. Each band segment holds three
 * slots at fine codes 2047, 1024 and 0, in reverse order on every other
 * band, so that the fine code never changes together with the band. A band
@@ -165,16 +178,11 @@ let flips   = 0
 let sfine   = 0.35e-9
 let wtop    = 0.42e-9
 let wspan   = 0.68e-9
-let kick    = 0.2e-9
-let k2      = kick + 30e-12
-let k3      = k2 + 0.4e-9
-let k4      = k3 + 30e-12
 let slotcode = vector(96)*0
 let slotband = vector(96)*0
 let slota    = vector(96)*0
 let slotb    = vector(96)*0
 compose order values 2047 1024 0 0 1024 2047
-alter vdly pwl = [ 0 0 $&kick 0 $&k2 $&vddv $&k3 $&vddv $&k4 0 1 0 ]
 
 * schedule and code waveforms
 set pw0 = ( 0 $&vddv )
@@ -379,6 +387,88 @@ if bad gt 0
   quit
 end
 
+end
+
+* ------------------------------------------------------------------------------
+* Bands near 3.0 GHz, loop mode
+* ------------------------------------------------------------------------------
+* A search over bands at fine code 1024 finds the two neighbouring bands
+* whose code 1024 brackets 3.0 GHz, and both are then measured at codes 0
+* and 2047 as well. It halves the bracket until both ends are measured and
+* then interpolates in it, because the bands are nearly even in hertz. Every
+* code is a run of its own from the operating point, read from 3 to 5 ns as
+* in the band reruns. The carry runs' window of 1 to 3 ns read the ring
+* 0.07 to 0.19% fast against the sweep in band 22, which moved the preset
+* by 25 codes and beta by 4% (ring bench, both modes at tt, schematic).
+if near eq 1
+  let lo = -1
+  let hi = 32
+  let pick = 0
+  compose fill values 1024 0 2047
+  while pick lt 6
+    if hi - lo gt 1
+      let band = floor((lo + hi)/2)
+      if lo ge 0 and hi le 31
+        let band = lo + floor((hi - lo)*(target[0] - fmid[lo])/(fmid[hi] - fmid[lo]) + 0.5)
+        let band = min(max(band, lo + 1), hi - 1)
+      end
+      let code = 1024
+    else
+      let base = min(max(lo, 0), 30)
+      let band = base + floor(pick/3)
+      let code = fill[pick - 3*floor(pick/3)]
+      let pick = pick + 1
+    end
+    let known = (code eq 0)*flow[band] + (code eq 1024)*fmid[band] + (code eq 2047)*fhigh[band]
+    if known eq 0
+      let rest = band
+      foreach bit 0 1 2 3 4
+        let level = vddv*(rest - 2*floor(rest/2))
+        let rest = floor(rest/2)
+        alter vb$bit pwl = [ 0 $&level 1 $&level ]
+      end
+      let rest = code
+      foreach bit 0 1 2 3 4 5 6 7 8 9 10
+        let level = vddv*(rest - 2*floor(rest/2))
+        let rest = floor(rest/2)
+        alter vf$bit pwl = [ 0 $&level 1 $&level ]
+      end
+      tran 10p $&rstop
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(op)=v(on) rise=1 from=$&rfrom > /dev/null
+      meas tran t2 when v(op)=v(on) rise=2 from=$&rfrom > /dev/null
+      let whole = floor((rstop - t1)/(t2 - t1))
+      let last = whole + 1
+      let tn = -1
+      meas tran tn when v(op)=v(on) rise=$&last from=$&rfrom > /dev/null
+      if t1 lt 0 or tn le t1 or whole lt 1
+        echo "error: band $&band code $&code holds no whole cycle in its own run, no table written"
+        quit
+      end
+      let freq = whole/(tn - t1)
+      echo "band $&band code $&code: $&freq Hz"
+      if code eq 0
+        let flow[band] = freq
+      end
+      if code eq 1024
+        let fmid[band] = freq
+        if hi - lo gt 1
+          if freq le target[0]
+            let lo[0] = band
+          else
+            let hi[0] = band
+          end
+        end
+      end
+      if code eq 2047
+        let fhigh[band] = freq
+      end
+      destroy
+    end
+  end
+end
+
 * ------------------------------------------------------------------------------
 * Preset bands
 * ------------------------------------------------------------------------------
@@ -389,7 +479,7 @@ foreach ti 0 1 2
   let bestd = 1e30
   let band = 0
   while band lt 32
-    if flow[band] le target[$ti] and fhigh[band] ge target[$ti]
+    if flow[band] gt 0 and flow[band] le target[$ti] and fhigh[band] ge target[$ti]
       let dist = abs(target[$ti] - (flow[band] + fhigh[band])/2)
       if dist lt bestd
         let bestd = dist
@@ -419,14 +509,14 @@ let gain[0] = (fhigh[bandmid] - flow[bandmid])/(ncode - 1)/target[0]*1e6
 * ------------------------------------------------------------------------------
 * Every code gets its own transient from the operating point with the same
 * time steps and window, so the start-up is the same for both codes of a
-* pair and drops out of the step.
+* pair and drops out of the step. The loop mode has no carry runs.
 let rest = bandmid
 foreach bit 0 1 2 3 4
   let level = vddv*(rest - 2*floor(rest/2))
   let rest = floor(rest/2)
   alter vb$bit pwl = [ 0 $&level 1 $&level ]
 end
-let i = 0
+let i = ncarry*near
 while i lt ncarry
   let rest = ccode[i]
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
@@ -473,6 +563,12 @@ end
 * periods apart still left it 5 ps off after six pulses (injection run of
 * the ring bench alone at ss, schematic), so a close train does most of the
 * settling. The recovery time and five crossings fill the six periods.
+let rest = bandmid
+foreach bit 0 1 2 3 4
+  let level = vddv*(rest - 2*floor(rest/2))
+  let rest = floor(rest/2)
+  alter vb$bit pwl = [ 0 $&level 1 $&level ]
+end
 let rest = pfine[0]
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let level = vddv*(rest - 2*floor(rest/2))
@@ -612,15 +708,28 @@ let pulseps = (tpulse[1] - tdly[1])*1e12
 * ------------------------------------------------------------------------------
 * Table columns are band, fine code and frequency in hertz. At the 3.0 GHz
 * band the carry runs, codes 0, 1024 and 2047 included, replace the sweep,
-* so that one band is never mixed from two kinds of run.
+* so that one band is never mixed from two kinds of run. The loop mode
+* writes its two bands alone.
 let nrow = 93 + ncarry
+if near eq 1
+  let nrow = 0
+  let band = 0
+  while band lt 32
+    let nrow = nrow + 3*(flow[band] gt 0)
+    let band = band + 1
+  end
+end
 let tband = vector(nrow)*0
 let tcode = vector(nrow)*0
 let tfreq = vector(nrow)*0
 let row = 0
 let band = 0
 while band lt 32
-  if band ne bandmid
+  let keep = (band ne bandmid)
+  if near eq 1
+    let keep = (flow[band] gt 0)
+  end
+  if keep
     let tband[row] = band
     let tcode[row] = 0
     let tfreq[row] = flow[band]
@@ -634,7 +743,7 @@ while band lt 32
   end
   let band = band + 1
 end
-let i = 0
+let i = ncarry*near
 while i lt ncarry
   let tband[row] = bandmid
   let tcode[row] = ccode[i]
@@ -654,14 +763,16 @@ let x = pband[0]
 echo "osc_band_3g0 = $&x"
 let x = pfine[0]
 echo "osc_fine_3g0 = $&x"
-let x = pband[1]
-echo "osc_band_2g5 = $&x"
-let x = pfine[1]
-echo "osc_fine_2g5 = $&x"
-let x = pband[2]
-echo "osc_band_2g0 = $&x"
-let x = pfine[2]
-echo "osc_fine_2g0 = $&x"
+if near eq 0
+  let x = pband[1]
+  echo "osc_band_2g5 = $&x"
+  let x = pfine[1]
+  echo "osc_fine_2g5 = $&x"
+  let x = pband[2]
+  echo "osc_band_2g0 = $&x"
+  let x = pfine[2]
+  echo "osc_fine_2g0 = $&x"
+end
 echo "osc_fine_gain_ppm = $&gain"
 echo "osc_sweep_misses = $&misses"
 echo "osc_power_mw = $&power"
