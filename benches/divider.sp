@@ -7,8 +7,9 @@ divider chain bench: div2, div2, cml2cmos and tspc at the ring's frequency limit
 .include stdcells.spice
 .include cells.spice
 
-* ring_fmax_ghz and ring_fmin_ghz of this corner, from the ring bench
-.include divider_params.spice
+* full run plan, or the loop's own frequency alone
+.include divider_mode.spice
+.csparam loop_ghz = {div_loop_ghz}
 
 * ------------------------------------------------------------------------------
 * Case parameters, changed by alterparam in the control block
@@ -20,10 +21,6 @@ divider chain bench: div2, div2, cml2cmos and tspc at the ring's frequency limit
 .param t24    = {83/fin}
 .param tramp  = 50p
 .param swing  = 0.4
-
-* The control block reads the ring figures back from these two sources.
-Vfmax   fmax    0   {ring_fmax_ghz}
-Vfmin   fmin    0   {ring_fmin_ghz}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -73,36 +70,57 @@ XMldb   0 divb 0 0  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 .control
 option method=trap
 let vddval = @vdd[dc]
-let fhigh = 1.1e9 * @vfmax[dc]
-let flow = 1e9 * @vfmin[dc]
-let fhigh_ghz = fhigh / 1e9
-let flow_ghz = flow / 1e9
-echo div_f_high_ghz = $&fhigh_ghz
-echo div_f_low_ghz = $&flow_ghz
+if loop_ghz gt 0
+  let fhigh = loop_ghz * 1e9
+  let flow = fhigh
+  let nrun = 1
+else
+  let fhigh = 1.1e9 * @vfmax[dc]
+  let flow = 1e9 * @vfmin[dc]
+  let fhigh_ghz = fhigh / 1e9
+  let flow_ghz = flow / 1e9
+  echo div_f_high_ghz = $&fhigh_ghz
+  echo div_f_low_ghz = $&flow_ghz
+  let nrun = 2
+end
 
 * ------------------------------------------------------------------------------
 * Count runs: 1.1 times the highest and the lowest ring frequency
 * ------------------------------------------------------------------------------
 * The first output edge comes about four input periods after the start and
 * the first period is a start-up period. Two periods at each modulus follow,
-* and 148 input periods hold them with a few periods to spare.
+* and 148 input periods hold them with a few periods to spare. The loop
+* mode holds N = 24 from the start, and 84 input periods give it three
+* periods after the start-up one.
 *
 * The time step is held to 15 ps at most. With steps of 20 ps and more,
 * Newton failed to converge in the npn13G2 of the chain and the bias, and
 * the run stopped with a time step too small (schematic, this bench at tt
 * and ss). A run that stops early prints an error.
-foreach side 1 2
-  if $side = 1
+let side = 1
+while side le nrun
+  if loop_ghz gt 0
     let freq = fhigh
-    set label = high
+    set label = loop
   else
-    let freq = flow
-    set label = low
+    if side eq 1
+      let freq = fhigh
+      set label = high
+    else
+      let freq = flow
+      set label = low
+    end
   end
   alterparam fin = $&freq
   reset
   let period = 1/freq
   let tstop = 148*period
+  if loop_ghz gt 0
+    let vdd24 = vddval
+    alter vm0 pwl = [ 0 0 1 0 ]
+    alter vm1 pwl = [ 0 $&vdd24 1 $&vdd24 ]
+    let tstop = 84*period
+  end
   let tmax = period/12
   if tmax > 15e-12
     let tmax = 15e-12
@@ -133,6 +151,7 @@ foreach side 1 2
   wrdata {$label}_div2_power.dat dividers
   wrdata {$label}_count_power.dat counter
   destroy all
+  let side = side + 1
 end
 quit
 .endc

@@ -1,7 +1,7 @@
 # ==============================================================================
 # edges.tcl                    Edge tables, division counts and latency
 # ==============================================================================
-# Usage: tclsh scripts/edges.tcl divider ?DIR?
+# Usage: tclsh scripts/edges.tcl divider|loop_divider ?DIR?
 #
 # The procedures can also be sourced. Each raises a Tcl error on bad input.
 
@@ -236,38 +236,33 @@ proc edges::moduli {edges select0 select1} {
     return $result
 }
 
-proc edges::divider {dir} {
-    set ratios {16 20 24}
+# Counts of one run at each modulus, after its start-up period. Returns
+# whether every period held its modulus, and the mean count at each ratio.
+proc edges::run_counts {base ratios} {
+    set inputs  [table_crossings ${base}_in.dat]
+    set outputs [table_crossings ${base}_div.dat]
+    set counts [count_between $inputs $outputs]
+    set expected [moduli [lrange $outputs 0 end-1] [read_table ${base}_m0.dat] [read_table ${base}_m1.dat]]
     set ok 1
-    set figures {}
-    set frequencies [dict create]
-    foreach side {high low} {
-        set base [file join $dir $side]
-        set inputs  [table_crossings ${base}_in.dat]
-        set outputs [table_crossings ${base}_div.dat]
-        set counts [count_between $inputs $outputs]
-        set expected [moduli [lrange $outputs 0 end-1] [read_table ${base}_m0.dat] [read_table ${base}_m1.dat]]
-        dict set frequencies $side [frequency $inputs]
-
-        # the first period is start-up, every later one must hold its modulus
-        foreach ratio $ratios {
-            set held {}
-            foreach count [lrange $counts 1 end] modulus [lrange $expected 1 end] {
-                if {$modulus == $ratio} { lappend held $count }
-            }
-            if {[llength $held] < 2} {
-                error "[llength $held] periods at N = $ratio in the $side run, at least 2 needed"
-            }
-            foreach count $held {
-                if {$count != $ratio} { set ok 0 }
-            }
-            lappend figures div_ratio_${side}_n$ratio [mean $held]
+    set means {}
+    foreach ratio $ratios {
+        set held {}
+        foreach count [lrange $counts 1 end] modulus [lrange $expected 1 end] {
+            if {$modulus == $ratio} { lappend held $count }
         }
+        if {[llength $held] < 2} {
+            error "[llength $held] periods at N = $ratio in the [file tail $base] run, at least 2 needed"
+        }
+        foreach count $held {
+            if {$count != $ratio} { set ok 0 }
+        }
+        lappend means $ratio [mean $held]
     }
+    return [list $ok $means]
+}
 
-    # latency, duty and power from the run nearest the 3.0 GHz band
-    set side [nearest $frequencies 3e9]
-    set base [file join $dir $side]
+# Latency, duty at each ratio and power over the first whole period at N = 24
+proc edges::chain {base ratios} {
     set stages {}
     foreach stage {in d1 d2 ck} {
         lappend stages [table_crossings ${base}_$stage.dat]
@@ -280,6 +275,7 @@ proc edges::divider {dir} {
     }
     set expected [moduli [lrange $rises 0 end-1] [read_table ${base}_m0.dat] [read_table ${base}_m1.dat]]
     set duties [duty $rises $falls]
+    set figures {}
     foreach ratio $ratios {
         set kept {}
         foreach value $duties modulus [lrange $expected 1 end] {
@@ -288,19 +284,44 @@ proc edges::divider {dir} {
         lappend figures div_duty_n$ratio [mean $kept]
     }
 
-    # power over the first whole period at N = 24
-    set start [lindex $rises [lsearch $expected 24]]
-    set stop  [lindex $rises [expr {[lsearch $expected 24] + 1}]]
+    set first [lsearch $expected 24]
+    if {$first < 0 || $first + 1 >= [llength $rises]} { error "no whole output period at N = 24" }
+    set start [lindex $rises $first]
+    set stop  [lindex $rises [expr {$first + 1}]]
     foreach {name table} {div_div2_power_mw div2_power div_count_power_mw count_power} {
         lassign [read_table ${base}_$table.dat] times values
         lappend figures $name [expr {[average $times $values $start $stop] * 1e3}]
     }
+    lappend figures div_delay_ps [expr {[worst $delays] * 1e12}]
+    lappend figures div_delay_f_ghz [expr {[frequency [lindex $stages 0]] / 1e9}]
+    return $figures
+}
 
-    set result [list div_ok $ok]
-    lappend result {*}$figures
-    lappend result div_delay_ps [expr {[worst $delays] * 1e12}]
-    lappend result div_delay_f_ghz [expr {[dict get $frequencies $side] / 1e9}]
-    return $result
+proc edges::divider {dir} {
+    set ratios {16 20 24}
+    set ok 1
+    set figures {}
+    set frequencies [dict create]
+    foreach side {high low} {
+        set base [file join $dir $side]
+        lassign [run_counts $base $ratios] held means
+        set ok [expr {$ok && $held}]
+        foreach {ratio value} $means {
+            lappend figures div_ratio_${side}_n$ratio $value
+        }
+        dict set frequencies $side [frequency [table_crossings ${base}_in.dat]]
+    }
+
+    # latency, duty and power from the run nearest the 3.0 GHz band
+    set side [nearest $frequencies 3e9]
+    return [list div_ok $ok {*}$figures {*}[chain [file join $dir $side] $ratios]]
+}
+
+# The loop bench drives the chain at its own frequency and N = 24 alone.
+proc edges::loop_divider {dir} {
+    set base [file join $dir loop]
+    lassign [run_counts $base 24] ok means
+    return [list div_ok $ok div_ratio_loop_n24 [dict get $means 24] {*}[chain $base 24]]
 }
 
 # ------------------------------------------------------------------------------
@@ -308,11 +329,11 @@ proc edges::divider {dir} {
 # ------------------------------------------------------------------------------
 proc edges::main {arguments} {
     lassign $arguments command dir
-    if {$command ne "divider" || [llength $arguments] > 2} {
-        error "usage: edges.tcl divider ?DIR?"
+    if {$command ni {divider loop_divider} || [llength $arguments] > 2} {
+        error "usage: edges.tcl divider|loop_divider ?DIR?"
     }
     if {$dir eq ""} { set dir . }
-    foreach {name value} [divider $dir] {
+    foreach {name value} [$command $dir] {
         if {[string is integer -strict $value]} {
             puts "$name = $value"
         } else {

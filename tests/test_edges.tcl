@@ -278,5 +278,42 @@ test divider-12 {an unknown command fails} -body {
     dict get [edges_run count] status
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Loop divider run at 3.0 GHz and N = 24
+# ------------------------------------------------------------------------------
+test loop-divider-1 {the loop run gives its count, latency, duty and power} -body {
+    set figures [edges_run loop_divider [case edges_loop_good]]
+    list [dict get $figures status] [dict get $figures div_ok] [dict get $figures div_ratio_loop_n24] \
+        [dict get $figures div_delay_ps] [dict get $figures div_delay_f_ghz] \
+        [near [dict get $figures div_duty_n24] 0.6667 0.01] \
+        [near [dict get $figures div_div2_power_mw] 6.0 0.01] \
+        [near [dict get $figures div_count_power_mw] 1.2 0.01]
+} -result {0 1 24.0000 295.0000 3.0000 1 1 1}
+
+test loop-divider-2 {the loop run prints no figure of a ratio it did not run} -body {
+    set figures [edges_run loop_divider [case edges_loop_good]]
+    list [dict exists $figures div_duty_n16] [dict exists $figures div_duty_n20] \
+        [dict exists $figures div_ratio_high_n24]
+} -result {0 0 0}
+
+test loop-divider-3 {a period of 25 and one of 23 fail the count, not the mean} -body {
+    set figures [edges_run loop_divider [case edges_loop_bad]]
+    list [dict get $figures status] [dict get $figures div_ok] [dict get $figures div_ratio_loop_n24]
+} -result {0 0 24.0000}
+
+test loop-divider-4 {the full plan's tables do not serve the loop run} -body {
+    set figures [edges_run loop_divider [case edges_divider_good]]
+    list [dict get $figures status] [string match "*missing table*loop_in.dat*" [dict get $figures message]]
+} -result {1 1}
+
+test loop-divider-5 {a garbled loop table fails} -body {
+    set dir [file join [temporaryDirectory] loop_garbled]
+    file delete -force $dir
+    file copy [case edges_loop_good] $dir
+    file copy -force [case edges_garbled.dat] [file join $dir loop_div.dat]
+    set figures [edges_run loop_divider $dir]
+    list [dict get $figures status] [string match "*not a time and a value*" [dict get $figures message]]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -63,8 +63,8 @@ write_table [file join $here edges_square_out.dat] [square $rises $falls 0.0 20e
 # period is a start-up period of 20. div stays high for 2, 2 and 4 counter
 # clocks at N = 16, 20 and 24 (duty 0.5, 0.4 and 2/3). In the bad run the
 # first period at N = 20 is one input period long and the next one short.
-proc chain_case {dir label period extra bad} {
-    set total 148
+proc chain_case {dir label period extra bad {plan full}} {
+    set total [expr {$plan eq "loop" ? 84 : 148}]
     set stop [expr {$total * $period}]
     lassign [periodic $total $period 0.3 0.8] ring_rises ring_falls
     write_table [file join $dir ${label}_in.dat] [square $ring_rises $ring_falls 0.0 $stop]
@@ -88,10 +88,17 @@ proc chain_case {dir label period extra bad} {
     write_table [file join $dir ${label}_ck.dat] [square $ck_rises $ck_falls 0.0 $stop]
 
     # select pins, as differences from half the supply
-    set switch20 [expr {45 * $period}]
-    set switch24 [expr {83 * $period}]
-    write_table [file join $dir ${label}_m0.dat] [square [list $switch20] [list $switch24] 0.0 $stop]
-    write_table [file join $dir ${label}_m1.dat] [square [list $switch24] {} 0.0 $stop]
+    if {$plan eq "loop"} {
+        set switch20 0.0
+        set switch24 0.0
+        write_table [file join $dir ${label}_m0.dat] [list {0 -1} [list $stop -1]]
+        write_table [file join $dir ${label}_m1.dat] [list {0 1} [list $stop 1]]
+    } else {
+        set switch20 [expr {45 * $period}]
+        set switch24 [expr {83 * $period}]
+        write_table [file join $dir ${label}_m0.dat] [square [list $switch20] [list $switch24] 0.0 $stop]
+        write_table [file join $dir ${label}_m1.dat] [square [list $switch24] {} 0.0 $stop]
+    }
 
     set div_rises {}
     set div_falls {}
@@ -107,8 +114,8 @@ proc chain_case {dir label period extra bad} {
             lappend div_falls [expr {[lindex $ring_rises [expr {$index + 4 * $high}]] + 285e-12}]
         }
         set step [expr {$edge == 0 ? 20 : $ratio}]
-        if {$bad && $ratio == 20 && $bad_periods < 2} {
-            set step [expr {$bad_periods == 0 ? 21 : 19}]
+        if {$bad && $edge > 0 && $ratio == [expr {$plan eq "loop" ? 24 : 20}] && $bad_periods < 2} {
+            set step [expr {$ratio + ($bad_periods == 0 ? 1 : -1)}]
             incr bad_periods
         }
         incr index $step
@@ -146,6 +153,18 @@ foreach {name high_period low_period bad} {
         set extra [expr {$side eq $near ? 10e-12 : 40e-12}]
         chain_case $dir $side $period $extra [expr {$side eq $bad}]
     }
+}
+
+# The loop's own run: 3.0 GHz and N = 24 from the start, its third divided
+# edge 10 ps late. In the bad run a period of 25 is followed by one of 23.
+foreach {name bad} {
+    edges_loop_good 0
+    edges_loop_bad  1
+} {
+    set dir [file join $here $name]
+    file delete -force $dir
+    file mkdir $dir
+    chain_case $dir loop [expr {1.0 / 3e9}] 10e-12 $bad loop
 }
 
 # ------------------------------------------------------------------------------
