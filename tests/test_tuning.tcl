@@ -80,6 +80,12 @@ test tuning-preset-short {a three-band table without pairs gives band 15 at code
     list [dict get $figures preset_band] [dict get $figures preset_fine]
 } -result {15 1229}
 
+test tuning-preset-loop {two bands of the loop mode give band 21 at code 1280 in either order} -body {
+    set a [tuning tuning_loop_a.txt --target 3.0e9]
+    set b [tuning tuning_loop_b.txt --target 3.0e9]
+    list [dict get $a preset_band] [dict get $a preset_fine] [dict get $b preset_band] [dict get $b preset_fine]
+} -result {21 1280 21 1280}
+
 test tuning-preset-alone {the preset run prints no tuning figures} -body {
     dict keys [tuning tuning_preset_short.txt --target 3.0e9]
 } -result {preset_band preset_fine}

@@ -122,6 +122,15 @@ write_table tuning_preset_short.txt {
     {16 0 2.94e9} {16 1024 3.12e9} {16 2047 3.32e9}
 }
 
+# the loop mode's two bands: 3.0 GHz is nearer code 1024 of band 22 but
+# nearer the middle of band 21, which must win in either row order
+set rows {
+    {21 0 2.76e9} {21 1024 2.95e9} {21 2047 3.15e9}
+    {22 0 2.85e9} {22 1024 3.04e9} {22 2047 3.25e9}
+}
+write_table tuning_loop_a.txt $rows
+write_table tuning_loop_b.txt $rows 1
+
 # inputs that must fail
 set out [open tuning_empty.txt w]
 puts $out "# band fine frequency"
