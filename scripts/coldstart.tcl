@@ -355,9 +355,13 @@ puts stderr "coldstart.tcl: model runs in $top"
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
+# The band search of a cold start visits every band, so it needs them all.
+# The settling run and the repeat stay in the preset band, and the loop bench
+# measures only the bands next to it.
 set params [file join $top model_params.spice]
+set ringBands [expr {$mode eq "cold" ? "all" : "measured"}]
 if {[catch {exec tclsh [file join $here fit.tcl] --blocks $blocks \
-        --figures [file join $blocks block_figures.txt] --out $params 2>@1} output]} {
+        --figures [file join $blocks block_figures.txt] --out $params --ring_bands $ringBands 2>@1} output]} {
     fail "fit failed: $output"
 }
 set fit [figuresOf $output]

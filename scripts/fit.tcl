@@ -55,10 +55,12 @@ proc readRows {path} {
 # ------------------------------------------------------------------------------
 # Ring law: band, fine code, frequency in Hz
 # ------------------------------------------------------------------------------
-# Returns the fine codes measured in any band and, for each band, the
-# frequency in GHz at each of them, taken on a straight line between the
-# codes measured in that band.
-proc readRing {path} {
+# Returns the fine codes measured in any band, the bands measured and, for
+# each of them, the frequency in GHz at each code, taken on a straight line
+# between the codes measured in that band. Every band must be there unless
+# partial is set, as in the loop bench, which measures only the bands next
+# to its preset.
+proc readRing {path partial} {
     global bandCount fineTop
     foreach {number fields} [readRows $path] {
         if {[llength $fields] != 3} { fail "$path line $number: expected band, code and frequency" }
@@ -74,8 +76,15 @@ proc readRing {path} {
         set freq($band,$code) [expr {double($value)}]
     }
 
+    set bands [lsort -integer -unique [lmap key [array names freq] {lindex [split $key ,] 0}]]
+    if {!$partial} {
+        for {set band 0} {$band < $bandCount} {incr band} {
+            if {$band ni $bands} { fail "$path: band $band has no frequency at fine code 0" }
+        }
+    }
+
     set grid {}
-    for {set band 0} {$band < $bandCount} {incr band} {
+    foreach band $bands {
         foreach code {0 2047} {
             if {![info exists freq($band,$code)]} { fail "$path: band $band has no frequency at fine code $code" }
         }
@@ -91,7 +100,7 @@ proc readRing {path} {
     set grid [lsort -integer $grid]
 
     set table {}
-    for {set band 0} {$band < $bandCount} {incr band} {
+    foreach band $bands {
         set row {}
         foreach code $grid {
             set codes $measured($band)
@@ -109,7 +118,7 @@ proc readRing {path} {
         }
         lappend table $row
     }
-    return [list $grid $table]
+    return [list $grid $bands $table]
 }
 
 # ------------------------------------------------------------------------------
@@ -158,12 +167,14 @@ proc figure {figures name} {
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
-proc pwlPoints {values} {
+# Points at x = 0, 1, 2 ... unless the abscissae are given
+proc pwlPoints {values {abscissae {}}} {
+    if {![llength $abscissae]} {
+        for {set x 0} {$x < [llength $values]} {incr x} { lappend abscissae $x }
+    }
     set points {}
-    set x 0
-    foreach value $values {
+    foreach x $abscissae value $values {
         lappend points $x [format %.9g $value]
-        incr x
     }
     return [join $points ", "]
 }
@@ -178,7 +189,7 @@ proc hat {grid j} {
     return "pwl(c, [join $points {, }])"
 }
 
-proc writeParams {path corner scalars grid table coarse fine} {
+proc writeParams {path corner scalars grid bands table coarse fine} {
     set out [open $path w]
     puts $out "* =============================================================================="
     puts $out "* [file tail $path]            Model parameters fitted at corner $corner"
@@ -197,7 +208,7 @@ proc writeParams {path corner scalars grid table coarse fine} {
     set terms {}
     for {set j 0} {$j < [llength $grid]} {incr j} {
         set column [lmap row $table {lindex $row $j}]
-        puts $out ".func ring_at_[lindex $grid $j](b) {pwl(b, [pwlPoints $column])}"
+        puts $out ".func ring_at_[lindex $grid $j](b) {pwl(b, [pwlPoints $column $bands])}"
         lappend terms "ring_at_[lindex $grid $j](b)*[hat $grid $j]"
     }
     puts $out ".func ring_ghz(b, c) {[join $terms { + }]}"
@@ -216,11 +227,10 @@ proc writeParams {path corner scalars grid table coarse fine} {
 # ------------------------------------------------------------------------------
 # Band whose fine range holds the target nearest its middle, and the fine
 # code on a straight line between measured codes
-proc ringPreset {grid table target} {
+proc ringPreset {grid bands table target} {
     set best ""
     set bestDistance Inf
-    set band 0
-    foreach row $table {
+    foreach band $bands row $table {
         set low  [lindex $row 0]
         set high [lindex $row end]
         if {$low <= $target && $target <= $high} {
@@ -230,10 +240,9 @@ proc ringPreset {grid table target} {
                 set best $band
             }
         }
-        incr band
     }
     if {$best eq ""} { fail "no band holds [format %.4f $target] GHz" }
-    set row [lindex $table $best]
+    set row [lindex $table [lsearch -exact $bands $best]]
     for {set j 1} {$j < [llength $grid]} {incr j} {
         set f0 [lindex $row $j-1]
         set f1 [lindex $row $j]
@@ -277,19 +286,28 @@ set blocks  ""
 set figuresPath ""
 set output  model_params.spice
 set corner  [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unknown"}]
-if {[llength $argv] % 2} { fail "usage: fit.tcl --blocks DIR --figures FILE ?--out FILE? ?--corner NAME?" }
+set partial 0
+set usage "usage: fit.tcl --blocks DIR --figures FILE ?--out FILE? ?--corner NAME? ?--ring_bands all|measured?"
+if {[llength $argv] % 2} { fail $usage }
 foreach {option value} $argv {
     switch -- $option {
         --blocks  { set blocks $value }
         --figures { set figuresPath $value }
         --out     { set output $value }
         --corner  { set corner $value }
+        --ring_bands {
+            switch -- $value {
+                all      { set partial 0 }
+                measured { set partial 1 }
+                default  { fail $usage }
+            }
+        }
         default   { fail "unknown option $option" }
     }
 }
-if {$blocks eq "" || $figuresPath eq ""} { fail "usage: fit.tcl --blocks DIR --figures FILE ?--out FILE? ?--corner NAME?" }
+if {$blocks eq "" || $figuresPath eq ""} { fail $usage }
 
-lassign [readRing [file join $blocks ring ring_tuning.txt]] grid table
+lassign [readRing [file join $blocks ring ring_tuning.txt] $partial] grid bands table
 set coarse [readDelays [file join $blocks dcdl dcdl_coarse.txt] $coarseCount]
 set fine   [readDelays [file join $blocks dcdl dcdl_fine.txt] $delayCount]
 set figures [readFigures $figuresPath]
@@ -340,7 +358,7 @@ set scalars [list \
     div_duty_n24   $fitted(div_duty_n24) \
     tdc_delay_ps   $fitted(tdc_delay_ps) \
     tdc_offset_ps  $fitted(tdc_nominal_offset_ps)]
-writeParams $output $corner $scalars $grid $table $coarse $fine
+writeParams $output $corner $scalars $grid $bands $table $coarse $fine
 
 puts [format "model_beta = %.4f" $beta]
 puts [format "model_inj_path_ps = %.3f" $path]
@@ -348,9 +366,10 @@ puts [format "model_div_delay_ps = %.3f" $divider]
 puts [format "model_tdc_offset_ps = %.3f" $fitted(tdc_nominal_offset_ps)]
 puts [format "model_dcdl_range_ps = %.3f" [expr {[lindex $coarse end] - [lindex $coarse 0]}]]
 puts "model_ring_codes = [llength $grid]"
+puts "model_ring_bands = [llength $bands]"
 
 set target [expr {24 * 125e6}]
-lassign [ringPreset $grid $table [expr {$target * 1e-9}]] band code
+lassign [ringPreset $grid $bands $table [expr {$target * 1e-9}]] band code
 lassign [delayPreset $coarse $fine [expr {1e12 / $target}] \
     [expr {$fitted(tdc_nominal_offset_ps) - $divider - $path}]] coarseCode fineCode
 puts "model_preset_band_n24 = $band"

@@ -20,10 +20,21 @@ proc fit {name} {
     return $figures
 }
 
-proc fails {name} {
+proc fails {name args} {
     set folder [file join $::cases $name]
     return [catch {exec tclsh $::script --blocks $folder --figures [file join $folder block_figures.txt] \
-        --out $::output 2>@1}]
+        --out $::output {*}$args 2>@1}]
+}
+
+proc fitMeasured {name} {
+    set folder [file join $::cases $name]
+    set text [exec tclsh $::script --blocks $folder --figures [file join $folder block_figures.txt] \
+        --out $::output --corner tt --ring_bands measured 2>@1]
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> key value]} { dict set figures $key $value }
+    }
+    return $figures
 }
 
 # Values of the written parameter file: .param name = value, and the points
@@ -107,6 +118,25 @@ test fit-ring-preset {3.0 GHz lies nearest the middle of band 21, at code 961} -
     set figures [fit fit_ok]
     list [dict get $figures model_preset_band_n24] [dict get $figures model_preset_ring_fine_n24]
 } -result {21 961}
+
+test fit-ring-partial {two measured bands keep their own numbers and the same preset} -body {
+    set figures [fitMeasured fit_ring_partial]
+    list [dict get $figures model_ring_bands] [dict get $figures model_preset_band_n24] \
+        [dict get $figures model_preset_ring_fine_n24] [lsort -integer [dict keys [dict get [params] ring_at_1024]]] \
+        [near [dict get [params] ring_at_1024 22] [expr {2.88 * (1 + 0.12 * 1024 / 2047.0)}] 1e-6]
+} -result {2 21 961 {21 22} 1}
+
+test fit-ring-partial-refused {a table with some bands fails without --ring_bands measured} -body {
+    fails fit_ring_partial
+} -result 1
+
+test fit-ring-partial-far {measured bands that do not hold 3.0 GHz fail} -body {
+    fails fit_ring_partial_far --ring_bands measured
+} -result 1
+
+test fit-ring-bands-garbled {an unknown --ring_bands value fails} -body {
+    fails fit_ok --ring_bands some
+} -result 1
 
 test fit-delay-preset {the injection lands on the ring edge nearest the middle of the line} -body {
     set figures [fit fit_ok]

@@ -85,3 +85,13 @@ writeCase fit_beta_negative {} {} {} [lreplace $figures 0 0 "osc_beta = -0.5"]
 writeCase fit_no_land {} {} {} [lreplace $figures 5 5]
 writeCase fit_no_gate {} {} {} [lreplace $figures 3 3]
 writeCase fit_land_negative {} {} {} [lreplace $figures 5 5 "osc_land_ps = -20"]
+
+# Only some bands, as the loop bench measures them
+proc someBands {bands} {
+    lmap row [ringRows] {
+        if {round([lindex $row 0]) ni $bands} continue
+        set row
+    }
+}
+writeCase fit_ring_partial [someBands {21 22}]
+writeCase fit_ring_partial_far [someBands {5 6}]
