@@ -59,8 +59,9 @@ X4      ck m0 m1 div divb vdd 0                     tspc
 * ------------------------------------------------------------------------------
 * TDC input load
 * ------------------------------------------------------------------------------
-XMld    0 div  0 0  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u   $ TDC input device, gate only
-XMldb   0 divb 0 0  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* The TDC itself with its clock held low, because its input stage adds 8 to
+* 14 ps to the divided edge against one bare gate (TDC delay bench, schematic).
+Xtdc    0 div divb tdc_hold vdd 0                  tdc
 
 * The counter has no DC state while its clock sits at mid-rail, so the clock
 * is held low for the operating point and released at time zero. The counter
