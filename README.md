@@ -190,6 +190,54 @@ except in TRACK once its loop-gain measurement is over: there a FINE write
 loads the tracking filter, so the fine code moves to the written value one
 logic cycle later, and a GAIN write sets the Ki of TRACK at once.
 
+### 4.1 Ki of TRACK
+
+TRACK measures the loop gain before it tracks. The fine code is held k codes
+above its mean for 8 reference cycles and the early decisions of the next W =
+64 are counted, and then the same is done k codes below. The difference of
+the two counts, the mean-sign change, gives the TDC's gain a fine code,
+G = change / (W k). With injection the frequency-tracking loop is a type I
+loop around a leaky phase integrator, and its crossover is
+
+    f_c = Ki change fref / (2 pi W k)
+
+The target is 1 MHz, the geometric middle of the 0.5 to 2 MHz row. At W = 64,
+k = 1 and fref = 125 MHz this needs Ki change = 3.22. The reset Ki of TRACK
+is 2^-3 (GAIN bits 10:7 = 3, bit 13 = 0), so the change for 1 MHz is 25.7,
+and the gain reference is 26 (CALIBRATE bits 15:10), which gives 1.01 MHz at
+the reference with no register written.
+
+TRACK chooses Ki in half steps of the shift: Ki is 2^-shift codes a decision,
+or 23/32 of that with the half step (2^-1/2 within 1.6%). The number of half
+steps from the GAIN fields is round(2 log2(change / (reference k))), so each
+bin spans a factor of 2^(1/2) in change and keeps the crossover between 0.84
+and 1.21 MHz. A change of 60 or more (15/16 of W) means the TDC is near
+saturation, where the change understates the gain 1.6 times or more, so one
+shift is added. Ki stays between 2^-1 and 2^-12, and Kp is off in TRACK
+(GAIN bits 12:11 = 0), because one code of Kp dithers every decision and does
+not move the crossover. The following table gives the bins at the reset
+values.
+
+| Mean-sign change (k = 1) | Ki shift | Half step | Ki (codes a decision) | Crossover (MHz) |
+|---|---|---|---|---|
+| 1 to 7 | 1 | 0 | 1/2 | 0.16 to 1.09 |
+| 8 to 10 | 1 | 1 | 0.359 | 0.89 to 1.12 |
+| 11 to 15 | 2 | 0 | 1/4 | 0.85 to 1.17 |
+| 16 to 21 | 2 | 1 | 0.180 | 0.89 to 1.17 |
+| 22 to 30 | 3 | 0 | 1/8 | 0.85 to 1.17 |
+| 31 to 43 | 3 | 1 | 0.0898 | 0.87 to 1.20 |
+| 44 to 59 | 4 | 0 | 1/16 | 0.85 to 1.15 |
+| 60 and 61 | 5 | 0 | 1/32 | 0.58 to 0.59 |
+| 62 to 64 | 5 | 1 | 0.0225 | 0.43 to 0.45 |
+
+LOOP_GAIN reads the change in bits 7:0 and the Ki in use in bits 11:8 (shift)
+and bit 12 (half step), and a GAIN write in TRACK sets both from bits 10:7
+and 13. The model writes each measurement to loop_gain.txt in its run folder
+(time in s, change, W, k, Ki shift, half step), and `scripts/track.py` turns
+it into the tracking figures, for example `python3 scripts/track.py --change
+34 --window 64 --step 1 --ki_shift 3 --ki_half 1 --beta 0.84`. The module
+needs Python 3 with numpy.
+
 ## 5. Model
 
 The model is a phase-domain loop in ngspice (`model/phase.va` under OpenVAF,
