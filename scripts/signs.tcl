@@ -8,7 +8,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: signs.tcl --ref FILE --div FILE --codes FILE --error PS ?--settled CYCLES? ?--writes FILE?"
+    fail "usage: signs.tcl --ref FILE --div FILE --codes FILE --error PS ?--settled CYCLES? ?--first EDGE? ?--writes FILE?"
 }
 
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -80,7 +80,7 @@ proc read_times {path} {
 array set option {--settled 10}
 if {[llength $argv] % 2} { usage }
 foreach {key value} $argv {
-    if {$key ni {--ref --div --codes --error --settled --writes}} { fail "unknown option $key" }
+    if {$key ni {--ref --div --codes --error --settled --first --writes}} { fail "unknown option $key" }
     set option($key) $value
 }
 foreach key {--ref --div --codes --error} {
@@ -88,6 +88,10 @@ foreach key {--ref --div --codes --error} {
 }
 set settled $option(--settled)
 if {![string is integer -strict $settled] || $settled < 2} { fail "--settled must be an integer of at least 2" }
+if {[info exists option(--first)]
+        && (![string is integer -strict $option(--first)] || $option(--first) < 0)} {
+    fail "--first must be a reference edge index of at least 0"
+}
 if {![regexp $number_pattern $option(--error)] || !($option(--error) > 0.0)} {
     fail "--error must be a positive time in ps"
 }
@@ -152,8 +156,17 @@ if {[llength $cycles] < $settled} {
 # Settled mean and judging margin
 # ------------------------------------------------------------------------------
 # The mean stands in for the TDC's threshold, so its own standard error joins
-# the measurement error in the margin.
-set tail [lrange $cycles end-[expr {$settled - 1}] end]
+# the measurement error in the margin. The settled cycles are the last ones
+# unless --first names the reference edge that they start at.
+if {[info exists option(--first)]} {
+    set last [expr {$option(--first) + $settled - 1}]
+    if {$last >= [llength $cycles]} {
+        fail "[llength $cycles] reference edges before the last logic update, settled cycles to edge $last needed"
+    }
+    set tail [lrange $cycles $option(--first) $last]
+} else {
+    set tail [lrange $cycles end-[expr {$settled - 1}] end]
+}
 set sum 0.0
 foreach cycle $tail { set sum [expr {$sum + [lindex $cycle 0]}] }
 set mean [expr {$sum / $settled}]

@@ -108,6 +108,15 @@ test signs-3.3 {four judged decisions are enough} -body {
     signs signs_four --error 1
 } -result {0 0 4 1}
 
+test signs-3.4 {settled cycles named by --first give the 3 ps threshold} -body {
+    list [signs signs_late_tail --error 1 --first 5 --settled 10] \
+         [figure sign_mean_ps signs_late_tail --error 1 --first 5 --settled 10]
+} -result {{0 0 28 1} 3.000}
+
+test signs-3.5 {the same run judged against its last cycles fails} -body {
+    lindex [signs signs_late_tail --error 1 --settled 10] 3
+} -result 0
+
 # ------------------------------------------------------------------------------
 # Register writes
 # ------------------------------------------------------------------------------
@@ -161,6 +170,14 @@ test signs-5.9 {measurement error of NaN} -body {
 test signs-5.10 {unknown fine code in a judged cycle} -body {
     signs_fail signs_ok_ref.txt signs_ok_div.txt signs_unknown_codes.txt --error 1
 } -returnCodes error -match glob -result {*unknown decision or fine code*}
+
+test signs-5.11 {settled cycles past the end of the run} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_ok_codes.txt --error 1 --first 35 --settled 10
+} -returnCodes error -match glob -result {*settled cycles to edge 44 needed*}
+
+test signs-5.12 {garbled first edge} -body {
+    signs_fail signs_ok_ref.txt signs_ok_div.txt signs_ok_codes.txt --error 1 --first -2
+} -returnCodes error -match glob -result {*--first must be*}
 
 test signs-5.8 {garbled write row} -body {
     signs_fail signs_write_ref.txt signs_write_div.txt signs_write_codes.txt --error 1 \

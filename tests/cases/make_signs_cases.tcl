@@ -90,6 +90,16 @@ for {set k 0} {$k < $count} {incr k} {
 }
 make signs_first_loop errors $errors threshold 0.0
 
+# Settled cycles first, then 20 ps late from cycle 20 on, as after a
+# frequency step; only settled cycles named by --first give the threshold
+set errors {}
+for {set k 0} {$k < $count} {incr k} {
+    set error [expr {$threshold + [lindex $pattern [expr {$k % 5}]]}]
+    if {$k >= 20} { set error [expr {$error + 20e-12}] }
+    lappend errors $error
+}
+make signs_late_tail errors $errors
+
 # Three and four excursions beyond the margin, the rest on the threshold.
 # The settled mean and spread come from the last ten cycles only.
 proc sparse {judged} {
