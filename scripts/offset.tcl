@@ -3,8 +3,8 @@
 # ==============================================================================
 source [file join [file dirname [info script]] timing.tcl]
 
-set usage "offset.tcl --n N --ref FILE --out FILE --delay PS (--beta B | --kick TIME_NS PS)\
- ?--settled CYCLES? ?--guard EDGES?"
+set usage "offset.tcl --n N --ref FILE --out FILE --delay PS (--beta B | --kick TIME_NS PS | both)\
+ ?--settled CYCLES? ?--first EDGE? ?--guard EDGES?"
 
 # The kick takes a pair of values, so it is split off first.
 set arguments {}
@@ -17,10 +17,10 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
     lappend arguments [lindex $argv $i] [lindex $argv [incr i]]
 }
-set options [timing::options $arguments {--n --ref --out --beta --delay --settled --guard} \
+set options [timing::options $arguments {--n --ref --out --beta --delay --settled --first --guard} \
     {--n --ref --out --delay} $usage]
-if {[dict exists $options --beta] == ([llength $kick] > 0)} {
-    timing::fail "give either --beta or --kick (usage: $usage)"
+if {![dict exists $options --beta] && [llength $kick] == 0} {
+    timing::fail "give --beta, --kick or both (usage: $usage)"
 }
 foreach {key value} {--settled 10 --guard 3} {
     if {![dict exists $options $key]} { dict set options $key $value }
@@ -30,9 +30,10 @@ set settled [timing::integer $options --settled 2]
 set guard   [timing::integer $options --guard 0]
 set delay   [expr {[timing::number $options --delay] * 1e-12}]
 if {[dict exists $options --beta]} {
-    set beta [timing::number $options --beta 0.0 1.0]
+    set beta [timing::number $options --beta 0.0 2.0]
     if {!($beta > 0.0)} { timing::fail "--beta must be above zero" }
-} else {
+}
+if {[llength $kick]} {
     lassign $kick kick_time kick_size
     foreach value [list $kick_time $kick_size] {
         if {![regexp $timing::number_pattern $value]} { timing::fail "--kick needs a time in ns and a size in ps" }
@@ -46,13 +47,25 @@ if {[llength $ref_edges] < $settled + 2} {
     timing::fail "[llength $ref_edges] reference edges, at least [expr {$settled + 2}] needed"
 }
 
+# The settled cycles are the last ones that have a whole period after them,
+# unless --first names the reference edge of the first of them.
+if {[dict exists $options --first]} {
+    set first_settled [timing::integer $options --first 1]
+    if {$first_settled + $settled >= [llength $ref_edges]} {
+        timing::fail "[llength $ref_edges] reference edges, settled cycles from edge $first_settled need\
+ [expr {$first_settled + $settled + 1}]"
+    }
+} else {
+    set first_settled [expr {[llength $ref_edges] - $settled - 1}]
+}
+
 # ------------------------------------------------------------------------------
 # Output edges against the ideal grid
 # ------------------------------------------------------------------------------
-# The settled cycles are the last ones that have a whole period after them.
-# Each holds an injection, and the segments on either side of it are fitted
-# by straight lines, which take out the free-running frequency error.
-set refs     [lrange $ref_edges end-[expr {$settled + 1}] end]
+# Each settled cycle holds an injection, and the segments on either side of
+# it are fitted by straight lines, which take out the free-running frequency
+# error.
+set refs     [lrange $ref_edges [expr {$first_settled - 1}] [expr {$first_settled + $settled}]]
 set period   [expr {([lindex $refs end] - [lindex $refs 0]) / ($settled + 1)}]
 set spacing  [expr {$period / $n}]
 set first    [lsearch -sorted -real -bisect $out_edges [lindex $refs 0]]
@@ -125,19 +138,23 @@ set step [timing::mean $steps]
 # ------------------------------------------------------------------------------
 # A reference phase step of known size moves the injection away from the
 # ring, and the injection after it pulls the ring by beta times the offset
-# plus the kick.
+# plus the kick. The kicked cycle must lie outside the settled cycles, with a
+# whole period on each side. Where --beta is given as well, the offset is
+# taken with that beta and the kick's is printed beside it.
 if {[llength $kick]} {
     set index [lsearch -sorted -real -bisect $ref_edges [expr {$kick_time * 1e-9}]]
     incr index
-    if {$index < 1 || $index + 1 >= [llength $ref_edges] - $settled - 1} {
-        timing::fail "the kick at $kick_time ns has no whole period on each side before the settled cycles"
+    if {$index < 1 || $index + 1 >= [llength $ref_edges]
+            || ($index >= $first_settled - 1 && $index <= $first_settled + $settled)} {
+        timing::fail "the kick at $kick_time ns has no whole period on each side outside the settled cycles"
     }
     check_count [lindex $ref_edges [expr {$index - 1}]] [lindex $ref_edges $index]
     check_count [lindex $ref_edges $index] [lindex $ref_edges [expr {$index + 1}]]
-    set beta [expr {([step_at $ref_edges $index] - $step) / ($kick_size * 1e-12)}]
-    if {!($beta > 0.05 && $beta <= 1.2)} {
-        timing::fail [format "beta of %.3f from the kick is outside 0.05 to 1.2" $beta]
+    set kick_beta [expr {([step_at $ref_edges $index] - $step) / ($kick_size * 1e-12)}]
+    if {!($kick_beta > 0.05 && $kick_beta < 2.0)} {
+        timing::fail [format "beta of %.3f from the kick is outside 0.05 to 2" $kick_beta]
     }
+    if {![info exists beta]} { set beta $kick_beta }
 }
 
 # ------------------------------------------------------------------------------
@@ -148,3 +165,6 @@ puts [format "inj_step_ps = %.3f"        [expr {$step * 1e12}]]
 puts [format "inj_step_spread_ps = %.3f" [expr {[timing::spread $steps] * 1e12}]]
 puts "inj_steps = [llength $steps]"
 puts [format "inj_beta = %.4f"           $beta]
+if {[info exists kick_beta]} {
+    puts [format "inj_kick_beta = %.4f"  $kick_beta]
+}

@@ -79,21 +79,48 @@ test offset-4.2 {the same move read as a 60 ps step gives beta 0.25} -body {
 test offset-4.3 {a step of the wrong sign fails} -body {
     exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
         --delay 900 --kick 25 -30
-} -returnCodes error -match glob -result {*outside 0.05 to 1.2*}
+} -returnCodes error -match glob -result {*outside 0.05 to 2*}
 
 test offset-4.4 {a step inside the settled cycles fails} -body {
     exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
         --delay 900 --kick 100 30
-} -returnCodes error -match glob -result {*before the settled cycles*}
+} -returnCodes error -match glob -result {*outside the settled cycles*}
 
-test offset-4.5 {beta and a kick together} -body {
-    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
-        --delay 900 --beta 0.5 --kick 25 30
-} -returnCodes error -match glob -result {*either --beta or --kick*}
+test offset-4.5 {a given beta of 0.8 sets the offset, the kick's 0.5 is printed beside it} -body {
+    set output [exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] \
+        --delay 900 --beta 0.8 --kick 25 30]
+    regexp {inj_offset_ps = (\S+)} $output -> offset
+    regexp {inj_beta = (\S+)} $output -> beta
+    regexp {inj_kick_beta = (\S+)} $output -> kick_beta
+    list [near $offset 2.5] $beta [expr {abs($kick_beta - 0.5) < 0.001}]
+} -result {1 0.8000 1}
 
 test offset-4.6 {neither beta nor a kick} -body {
     exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_out.txt] --delay 900
-} -returnCodes error -match glob -result {*either --beta or --kick*}
+} -returnCodes error -match glob -result {*give --beta, --kick or both*}
+
+test offset-4.7 {a kick after settled cycles that start at edge 2} -body {
+    set output [exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_after_out.txt] \
+        --delay 900 --beta 0.5 --first 2 --kick 105 30]
+    regexp {inj_offset_ps = (\S+)} $output -> offset
+    regexp {inj_kick_beta = (\S+)} $output -> kick_beta
+    list [near $offset 4.0] [expr {abs($kick_beta - 0.5) < 0.001}]
+} -result {1 1}
+
+test offset-4.8 {the same kick inside the last settled cycles fails} -body {
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_kick_after_out.txt] \
+        --delay 900 --beta 0.5 --kick 105 30
+} -returnCodes error -match glob -result {*outside the settled cycles*}
+
+test offset-4.9 {settled cycles past the last edge} -body {
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_late4_out.txt] \
+        --delay 900 --beta 0.5 --first 6
+} -returnCodes error -match glob -result {*settled cycles from edge 6 need 17*}
+
+test offset-4.10 {garbled first edge} -body {
+    exec tclsh $script --n 24 --ref [case offset_ref.txt] --out [case offset_late4_out.txt] \
+        --delay 900 --beta 0.5 --first two
+} -returnCodes error -match glob -result {*--first*}
 
 # ------------------------------------------------------------------------------
 # Inputs that must fail

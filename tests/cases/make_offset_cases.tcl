@@ -69,6 +69,8 @@ write offset_extra_out.txt   [output 4e-12 0.5 {} [expr {12 * 24 + 30}]]
 # Reference phase step of 30 ps before injection 3: with beta 0.5 that
 # injection moves the ring by 15 ps more than the others
 write offset_kick_out.txt    [output 4e-12 0.5 {3 15e-12}]
+# The same step before injection 13, after settled cycles that start at edge 2
+write offset_kick_after_out.txt [output 4e-12 0.5 {13 15e-12}]
 write offset_on_ref_out.txt  [output 0.0 0.5 {} "" 0.0]
 write offset_short_out.txt   [lrange [output 4e-12 0.5] 0 200]
 
