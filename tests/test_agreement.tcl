@@ -24,7 +24,18 @@ proc agreement {model args} {
     return $figures
 }
 
-set windows {--phase 40 120 --frequency 160 240}
+set windows {--settled 240 320 --phase 40 120 --frequency 160 240}
+
+# every figure of one run, as a dict
+proc figures {div model args} {
+    set output [exec tclsh $::script --ref [case agreement_ref.txt] --div [case $div] \
+        --model_ref [case agreement_ref.txt] --model_div [case $model] {*}$args]
+    set result [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set result $name $value
+    }
+    return $result
+}
 
 # ------------------------------------------------------------------------------
 # Known answers
@@ -65,32 +76,55 @@ test agreement-2.2 {phase 25% and frequency 10%} -body {
 } -result {25.00 25.00 10.00}
 
 test agreement-2.3 {windows swapped swap the two errors} -body {
-    agreement agreement_p90_f75_div.txt --phase 160 240 --frequency 40 120
+    agreement agreement_p90_f75_div.txt --settled 240 320 --phase 160 240 --frequency 40 120
 } -result {25.00 25.00 10.00}
+
+test agreement-2.4 {settled cycles ahead of the windows} -body {
+    agreement agreement_same_div.txt --settled 0 40 --phase 40 120 --frequency 160 240
+} -result {0.00 0.00 0.00}
+
+# ------------------------------------------------------------------------------
+# Settled drift and the response floor
+# ------------------------------------------------------------------------------
+test agreement-4.1 {a ramp of 0.3 ps a cycle is the slope and leaves the spread} -body {
+    set base  [figures agreement_div.txt agreement_div.txt {*}$windows]
+    set drift [figures agreement_drift_div.txt agreement_drift_div.txt {*}$windows]
+    list [format %.4f [expr {[dict get $drift settled_slope_ps_per_cycle] - [dict get $base settled_slope_ps_per_cycle]}]] \
+         [dict get $base settled_detrended_spread_ps] [dict get $drift settled_detrended_spread_ps] \
+         [dict get $base response_floor_ps]
+} -result {0.3000 0.492 0.492 1.477}
+
+test agreement-4.2 {settled dither three times larger puts the frequency window under its floor} -body {
+    set result [figures agreement_noisy_div.txt agreement_noisy_div.txt {*}$windows]
+    list [dict get $result response_floor_ps] [dict get $result frequency_response_ps] \
+         [dict get $result phase_window_clear] [dict get $result frequency_window_clear] \
+         [dict exists $result model_error_pct]
+} -result {4.431 1.824 1 0 0}
 
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
-test agreement-3.1 {window without a response} -body {
-    agreement agreement_div.txt --phase 40 120 --frequency 245 315
-} -returnCodes error -match glob -result {*no response*}
+test agreement-3.1 {window without a response gives no model_error_pct} -body {
+    set result [figures agreement_div.txt agreement_div.txt --settled 240 320 --phase 40 120 --frequency 245 315]
+    list [dict get $result frequency_window_clear] [dict exists $result model_error_pct]
+} -result {0 0}
 
 test agreement-3.2 {model run shorter than the window} -body {
     exec tclsh $script --ref [case agreement_ref.txt] --div [case agreement_div.txt] \
         --model_ref [case agreement_short_ref.txt] --model_div [case agreement_div.txt] \
-        --phase 40 120 --frequency 160 240
+        --settled 0 40 --phase 40 120 --frequency 160 240
 } -returnCodes error -match glob -result {*transistor and*model edges*}
 
 test agreement-3.3 {frequency window missing} -body {
-    agreement agreement_div.txt --phase 40 120
+    agreement agreement_div.txt --settled 240 320 --phase 40 120
 } -returnCodes error -match glob -result {*missing option --frequency*}
 
 test agreement-3.4 {window that ends before it starts} -body {
-    agreement agreement_div.txt --phase 120 40 --frequency 160 240
+    agreement agreement_div.txt --settled 240 320 --phase 120 40 --frequency 160 240
 } -returnCodes error -match glob -result {*ends before*}
 
 test agreement-3.5 {window time that is not a number} -body {
-    agreement agreement_div.txt --phase 40ns 120 --frequency 160 240
+    agreement agreement_div.txt --settled 240 320 --phase 40ns 120 --frequency 160 240
 } -returnCodes error -match glob -result {*two times*}
 
 test agreement-3.6 {missing model table} -body {
@@ -98,8 +132,16 @@ test agreement-3.6 {missing model table} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test agreement-3.7 {window with two edges} -body {
-    agreement agreement_div.txt --phase 40 55 --frequency 160 240
+    agreement agreement_div.txt --settled 240 320 --phase 40 55 --frequency 160 240
 } -returnCodes error -match glob -result {*holds 2 reference edges*}
+
+test agreement-3.8 {settled window missing} -body {
+    agreement agreement_div.txt --phase 40 120 --frequency 160 240
+} -returnCodes error -match glob -result {*missing option --settled*}
+
+test agreement-3.9 {settled window of three edges} -body {
+    agreement agreement_div.txt --settled 240 264 --phase 40 120 --frequency 160 240
+} -returnCodes error -match glob -result {*settled window*holds 3 reference edges*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
