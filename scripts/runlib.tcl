@@ -21,6 +21,24 @@ proc runlib::need_env {name} {
 }
 
 # ------------------------------------------------------------------------------
+# Mismatch sample or nominal run
+# ------------------------------------------------------------------------------
+# signoff sets SIGNOFF_SEED for a mismatch sample only, and its header then
+# loads the kit's mismatch model sections. The two must agree.
+proc runlib::mismatch_sample {header} {
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    if {$seed ne "" && (![string is integer -strict $seed] || $seed < 1)} {
+        fail "SIGNOFF_SEED '$seed' is not a sample number"
+    }
+    set mismatch [regexp -line {^\.lib\s.*_mismatch\s*$} [read_file $header]]
+    if {($seed ne "") != $mismatch} {
+        fail [expr {$mismatch ? "$header loads mismatch models but SIGNOFF_SEED is not set"
+                               : "SIGNOFF_SEED is $seed but $header loads no mismatch models"}]
+    }
+    return $mismatch
+}
+
+# ------------------------------------------------------------------------------
 # Run folder: corner header, kit cells, wire table and block netlist
 # ------------------------------------------------------------------------------
 proc runlib::folder {parent name header netlist} {
