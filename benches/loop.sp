@@ -2,9 +2,10 @@ maglock transistor loop, forced TRACK from preset codes
 * ==============================================================================
 * loop.sp                      Closed loop on transistors with the logic
 * ==============================================================================
-* The run folder holds loop_params.spice and preset.hex (both written by
-* scripts/loop.tcl) and maglock_cosim.vvp, built from rtl/ and the wrapper
-* model/maglock_cosim.sv. KLU is used because this deck runs no .noise.
+* The run folder holds loop_params.spice, preset.hex, cycle_writes.txt and
+* correction.txt (all written by scripts/loop.tcl) and maglock_cosim.vvp,
+* built from rtl/ and the wrapper model/maglock_cosim.sv. KLU is used
+* because this deck runs no .noise.
 
 .include header.spice
 .include stdcells.spice
@@ -97,58 +98,79 @@ acal  [dcal] [cal_fail] to_analog
 .control
 save xchip.ref_d xchip.div adc_p adc_n i(vcc) i(vdd) probe_s probe_d
 let half = $&vdd_volts / 2
-stop when time > $&tarm
+
+* The run stops at the third rising divided edge. The divider's first
+* period after start-up is short (7.75 ns at tt and ss, schematic, loop
+* bench), so the period is measured between the second and the third, and
+* the first reference edge at ref_d is placed one such period later. The
+* ring of a mismatch sample may run a percent off its ring bench, so the
+* period is taken as measured, within 3% of tref.
+* Rising edges are counted from tcount, after the supply ramp, because div
+* may follow the ramp part of the way.
+stop when time gt $&tcount
 tran $&tstep_max $&tstop 0 $&tstep_max uic
-
-* The run with injection off for the free-running ring ends before tarm.
-if $&tarm < $&tstop
-
-  * first reference edge at ref_d on the next divided edge after tfirst
-  * The divided period is measured, because the ring of a mismatch sample
-  * may run a percent off before its fine code is corrected. It stands only
-  * within 2% of tref, because the divider's first period after start-up is
-  * short and may be the one measured.
-  meas tran probe_source when v(probe_s)=$&half rise=1
-  meas tran probe_buffer when v(probe_d)=$&half rise=1
-  meas tran div_last when v(xchip.div)=$&half rise=last
-  let div_upto = div_last - $&tref / 4
-  meas tran div_before when v(xchip.div)=$&half rise=last to=$&div_upto
-  let div_period = div_last - div_before
-  if abs(div_period - $&tref) > 0.02 * $&tref
-    let div_period = $&tref
-  end
-  let div_period_ns = div_period * 1e9
-  echo div_period_ns = $&div_period_ns
-  let first = div_last
-  while first < $&tfirst
-    let first = first + div_period
-  end
-  let start = first - (probe_buffer - probe_source) - $&tedge / 2
-  alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
-  let probe_delay_ps = (probe_buffer - probe_source) * 1e12
-  let first_ns = first * 1e9
-  echo ref_first_ns = $&first_ns
-  echo probe_delay_ps = $&probe_delay_ps
-
-  * Phase kicks of alternating sign, each a quarter period after the edge
-  * before it, while the reference is high
-  let kick_ns = (first + $&kick_cycle * $&tref) * 1e9
-  echo kick_ns = $&kick_ns
-  let index = 0
-  let size = $&kick
-  while index < $&kick_count
-    let kick_at = first + ($&kick_cycle + index * $&kick_spacing - 0.75) * $&tref
-    delete all
-    stop when time > $&kick_at
-    resume
-    let start = start + size
-    alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
-    let size = -size
-    let index = index + 1
-  end
+let rises = 0
+while rises < 3
   delete all
+  stop when v(xchip.div) lt $&half
   resume
+  delete all
+  stop when v(xchip.div) gt $&half
+  resume
+  let rises = rises + 1
 end
+delete all
+
+meas tran probe_source when v(probe_s)=$&half rise=1
+meas tran probe_buffer when v(probe_d)=$&half rise=1
+meas tran div_second when v(xchip.div)=$&half rise=2 from=$&tcount
+meas tran div_third when v(xchip.div)=$&half rise=3 from=$&tcount
+let div_period = div_third - div_second
+let div_period_ns = div_period * 1e9
+let div_third_ns = div_third * 1e9
+echo div_third_ns = $&div_third_ns
+echo div_period_ns = $&div_period_ns
+if abs(div_period - $&tref) > 0.03 * $&tref
+  echo Error: the divided period of $&div_period_ns ns is more than 3% from tref
+  quit
+end
+if probe_buffer > div_third
+  echo Error: the probe edge comes after the third divided edge
+  quit
+end
+let first = div_third + div_period
+let start = first - (probe_buffer - probe_source) - $&tedge / 2
+alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
+let probe_delay_ps = (probe_buffer - probe_source) * 1e12
+let first_ns = first * 1e9
+echo ref_first_ns = $&first_ns
+echo probe_delay_ps = $&probe_delay_ps
+
+* Phase kicks of alternating sign, each a quarter period after the edge
+* before it, while the reference is high
+let kick_ns = (first + $&kick_cycle * $&tref) * 1e9
+echo kick_ns = $&kick_ns
+let index = 0
+let size = $&kick
+while index < $&kick_count
+  let kick_at = first + ($&kick_cycle + index * $&kick_spacing - 0.75) * $&tref
+  delete all
+  stop when time gt $&kick_at
+  resume
+  let start = start + size
+  alter @vref[pulse] = [ 0 $&vdd_volts $&start $&tedge $&tedge $&width $&tref ]
+  let size = -size
+  let index = index + 1
+end
+
+* The run ends with the logic update after the last reference edge of the
+* schedule, well before tstop.
+let tend = first + ($&last_edge + 0.6) * $&tref
+let tend_ns = tend * 1e9
+echo tend_ns = $&tend_ns
+delete all
+stop when time gt $&tend
+resume
 
 * edge tables for the lock and spur measurements
 let adc = v(adc_p) - v(adc_n)
@@ -157,12 +179,9 @@ wrdata div_wave.txt v(xchip.div)
 wrdata out_wave.txt adc
 
 * power over the last 8 reference cycles
-let from = $&tstop - 8 * $&tref
-if from < 0
-  let from = 0
-end
-meas tran vcc_current avg i(vcc) from=$&from to=$&tstop
-meas tran vdd_current avg i(vdd) from=$&from to=$&tstop
+let from = tend - 8 * $&tref
+meas tran vcc_current avg i(vcc) from=$&from to=$&tend
+meas tran vdd_current avg i(vdd) from=$&from to=$&tend
 let power_mw = -(vcc_current * $&vcc_volts + vdd_current * $&vdd_volts) * 1e3
 echo power_mw = $&power_mw
 quit

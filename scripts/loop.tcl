@@ -2,7 +2,7 @@
 # loop.tcl                     Loop bench at one corner, N = 24
 # ==============================================================================
 # Two runs stand in for the closed loop on transistors, because the whole
-# loop on transistors takes about 9 CPU seconds a simulated nanosecond. The
+# loop on transistors takes about 10 CPU seconds a simulated nanosecond. The
 # settling run is the phase-domain model fitted to this corner's block
 # benches. The transistor run starts in lock from the codes that the
 # settling run ended with.
@@ -13,6 +13,7 @@ set header  [runlib::need_env SIGNOFF_HEADER]
 set netlist [runlib::need_env SIGNOFF_NETLIST]
 set top     [runlib::need_env SIGNOFF_DIR]
 set root    $runlib::root
+set sample  [runlib::mismatch_sample $header]
 
 set n            24
 set fref         125e6
@@ -20,35 +21,56 @@ set tref         [expr {1.0 / $fref}]
 set fring        [expr {$n * $fref}]
 set tring        [expr {1.0 / $fring}]
 set settle_us    14
-set start_time   48e-9
 set min_error_ps 30.0
 
-# The reference is placed from the last divided edge before start_time - 2 ns,
-# and that edge must not be the divider's first. The first divided period
-# after start-up is short (7.75 ns at tt and ss, 7.90 ns at ff, schematic,
-# loop bench), and the first divided edge at ss comes only at 34.5 ns.
-
-# Transistor run in reference cycles from its first edge: the phase window
-# with four kicks of alternating sign two cycles apart, the frequency window
-# with a fine-code offset and Ki raised, and the settled cycles at the gains
-# that TRACK chose.
-set kick_ps          30.0
-set kick_cycle       2
-set kick_count       4
-set kick_spacing     2
-set frequency_cycle  [expr {$kick_cycle + $kick_count * $kick_spacing}]
-set frequency_length 8
-set raised_ki        2
+# ------------------------------------------------------------------------------
+# Transistor run schedule, in reference edges from the first
+# ------------------------------------------------------------------------------
+# Edges 0 to lead - 1 let the ring take the injection. The settled cycles
+# follow at the gains that TRACK chose, then the phase window with kicks of
+# alternating sign and Kp at one code, then the frequency window with a
+# fine-code offset, Ki raised and Kp off. A mismatch sample runs the lead and
+# the settled cycles only.
+set lead             2
 set settled          10
-set cycles           [expr {$frequency_cycle + $frequency_length + $settled}]
+set kick_ps          30.0
+set kick_count       2
+set kick_spacing     2
+set phase_length     4
+set frequency_length 8
+set raised_ki        0
 
-# The offset keeps the timing error at the TDC near two sigma of the noise
-# that the model carries (0.88 ps of ring and 0.5 ps of TDC noise).
-set sigma_estimate_ps 1.0
+set settled_first   $lead
+set settled_last    [expr {$lead + $settled}]
+set phase_first     [expr {$settled_last + 1}]
+set frequency_first [expr {$phase_first + $phase_length}]
+set last_edge       [expr {$sample ? $settled_last : $frequency_first + $frequency_length - 1}]
+
+# The supply ramp ends at 4 ns, the bias starts near 12 ns and the level
+# converter between the divider and the counter near 30 ns, when its
+# AC-coupled inputs have recovered (transistor deck at tt, schematic). The
+# deck stops at the third divided edge and places the first reference edge
+# one divided period after it. Divided edges are counted from probe_time,
+# when the replica of the reference buffer takes its edge, and the ring of
+# the transistor run is measured for the correction from correction_from to
+# the first reference edge.
+set probe_time      10e-9
+set correction_from 40e-9
+set start_bound     80e-9
+
+# The frequency window's offset is sized for this timing error at the TDC,
+# three times the largest settled spread of the sign-off run at f114ea0
+# (4.8 ps at ff, schematic, loop bench), so its response clears the floor
+# of three detrended settled spreads.
+set frequency_error_ps 15.0
 
 # Edge times come from waveforms at tring/50 steps, interpolated, and the
 # TDC decides within a fraction of a picosecond of its threshold.
 set measurement_error_ps 1.0
+
+# Beta from the ring bench serves the model, the bandwidth and the offset;
+# the kicks must give the same within this fraction.
+set beta_tolerance 0.2
 
 # ------------------------------------------------------------------------------
 # Steps and their CPU time
@@ -84,24 +106,25 @@ proc build_logic {dir} {
 # ------------------------------------------------------------------------------
 # Own block measurements
 # ------------------------------------------------------------------------------
-# The same benches and scripts as the block bench, and the figures the fit
-# needs from each.
+# One row a bench: its deck in benches/, the script and arguments that read
+# its results (none for figures printed by the deck), and the figures that
+# the fit and this bench need from it. The divider runs at 1.1 times the
+# highest and at the lowest ring frequency of this corner, so the ring
+# bench runs first.
 set blocks {
-    ring     {tuning.tcl ring_tuning.txt}  {osc_beta osc_land_ps osc_pulse_delay_ps osc_fmin_ghz osc_fmax_ghz}
-    dcdl     {delay.tcl dcdl --dir .}      {dcdl_range_ps dcdl_edge_errors}
-    pulsegen {delay.tcl pulse --dir .}     {pulse_delay_ps pulse_width_ps pulse_gate_ps}
-    divider  {edges.tcl divider .}         {div_ok div_delay_ps div_duty_n16 div_duty_n20 div_duty_n24}
-    tdcdelay {}                            {tdc_delay_ps tdc_nominal_offset_ps}
+    ring     ring.sp     {tuning.tcl ring_tuning.txt}  {osc_beta osc_land_ps osc_pulse_delay_ps osc_fmin_ghz osc_fmax_ghz}
+    dcdl     dcdl.sp     {delay.tcl dcdl --dir .}      {dcdl_range_ps dcdl_edge_errors}
+    pulsegen pulsegen.sp {delay.tcl pulse --dir .}     {pulse_delay_ps pulse_width_ps pulse_gate_ps}
+    divider  divider.sp  {edges.tcl divider .}         {div_ok div_delay_ps div_duty_n24}
+    tdcdelay tdcdelay.sp {}                            {tdc_delay_ps tdc_nominal_offset_ps}
 }
 
-# The divider runs at 1.1 times the highest and at the lowest ring frequency
-# of this corner, so the ring bench runs first.
 set figures [dict create]
-foreach {name script names} $blocks {
+foreach {name deck script names} $blocks {
     step $name {
         set dir [runlib::folder $top $name $header $netlist]
         if {$name eq "divider"} { runlib::divider_params $dir $figures }
-        lassign [runlib::ngspice $dir [file join $root benches $name.sp]] text seconds
+        lassign [runlib::ngspice $dir [file join $root benches $deck]] text seconds
         set cpu [expr {$cpu + $seconds}]
         set found [runlib::figures $text]
         if {[llength $script]} {
@@ -128,7 +151,7 @@ step settling {
 set settle_dir [file join $top model settle_n$n]
 
 # ------------------------------------------------------------------------------
-# Codes that the settling run ended with
+# Codes and gains that the settling run ended with
 # ------------------------------------------------------------------------------
 # codes.txt: time state band fine dcdl_coarse dcdl_fine tdc_q locked cal_fail inj_en
 # The row that the logic writes before its reset holds unknowns, so only the
@@ -166,11 +189,12 @@ proc delay_table {path} {
 }
 set coarse_table [delay_table [file join $top dcdl dcdl_coarse.txt]]
 set fine_table   [delay_table [file join $top dcdl dcdl_fine.txt]]
-foreach {table code} [list $coarse_table $coarse $fine_table $delay_fine $fine_table 0] {
+foreach {table code} [list $coarse_table $coarse $fine_table $delay_fine $fine_table 0 $fine_table 63] {
     if {![dict exists $table $code]} { runlib::fail "the delay line tables have no code $code" }
 }
 set line_delay_ps [expr {[dict get $coarse_table $coarse] + [dict get $fine_table $delay_fine]
                          - [dict get $fine_table 0]}]
+set fine_step_ps  [expr {([dict get $fine_table 63] - [dict get $fine_table 0]) / 63.0}]
 
 # Ki that TRACK chose from its loop-gain measurement in the settling run
 # gains.txt: time ki_shift kp_field, a row at the start and at each change
@@ -199,13 +223,11 @@ proc gain_word {ki kp} {
     return [format %04x [expr {2 | (5 << 4) | ($ki << 7) | ($kp << 11)}]]
 }
 
-# The phase window runs with a Kp of one code, so that every decision moves
-# the code and its sign can be judged.
 set presets [list \
     [format "1 %04x" $band] \
     [format "2 %04x" $fine] \
     [format "3 %04x" [expr {$coarse | ($delay_fine << 5)}]] \
-    "4 [gain_word $ki_chosen 1]" \
+    "4 [gain_word $ki_chosen $kp_chosen]" \
     "0 00ce"]
 
 # Ring frequency and fine gain in Hz a code at the settled codes, from the
@@ -235,93 +257,78 @@ lassign [ring_law [file join $top ring ring_tuning.txt] $band $fine] law_hz gain
 set gain_ppm [expr {1e6 * $gain_hz / $law_hz}]
 if {!($gain_ppm > 0.0)} { runlib::fail [format "the fine gain at band %d code %d is %.3f ppm" $band $fine $gain_ppm] }
 
-# Frequency window: the fine code is loaded a few codes high and Ki raised
-# with Kp off, and the gains of TRACK return for the settled cycles. A write
-# of cycle k is taken on the logic edge after reference edge k + 1; the
-# gains act there and the fine code one edge later, so the offset first
-# shows at reference edge k + 3.
-set beta_measured [dict get $figures osc_beta]
-set code_ps [expr {$gain_ppm * 1e-6 * $tref * 1e12 / $beta_measured}]
-set offset_codes [expr {max(1, int(floor(2.0 * $sigma_estimate_ps / $code_ps)))}]
+# ------------------------------------------------------------------------------
+# Register writes of the windows
+# ------------------------------------------------------------------------------
+# A write of cycle k is taken on the logic edge after reference edge k + 1;
+# gains act there, and a fine code shows at reference edge k + 3. Kp of one
+# code from the phase window on lets every decision move the code, so that
+# its sign can be judged.
+set beta [dict get $figures osc_beta]
+set code_ps [expr {$gain_ppm * 1e-6 * $tref * 1e12 / $beta}]
+set offset_codes [expr {max(1, int(ceil($frequency_error_ps / $code_ps)))}]
 if {$fine + $offset_codes > 2047} { set offset_codes [expr {-$offset_codes}] }
-set cycle_writes [list \
-    [format "%d 2 %04x" [expr {$frequency_cycle - 3}] [expr {$fine + $offset_codes}]] \
-    "[expr {$frequency_cycle - 2}] 4 [gain_word $raised_ki 0]" \
-    "[expr {$frequency_cycle + $frequency_length - 1}] 4 [gain_word $ki_chosen $kp_chosen]"]
+set cycle_writes {}
+if {!$sample} {
+    set cycle_writes [list \
+        "[expr {$settled_last - 1}] 4 [gain_word $ki_chosen 1]" \
+        [format "%d 2 %04x" [expr {$frequency_first - 3}] [expr {$fine + $offset_codes}]] \
+        "[expr {$frequency_first - 2}] 4 [gain_word $raised_ki 0]"]
+}
 
-# The ring of the transistor run is measured free-running from 36 to 47 ns,
-# before the reference starts, because in a mismatch sample the ring bench's
-# ring and the loop's differ. Where the measurement lies beyond half the
-# injection's hold range (0.5%) from the ring bench's frequency at the same
-# codes, the logic's fine code is moved by the difference at the first
-# reference edge, and the FINE write of the frequency window with it. A
-# smaller difference is left to the injection and the loop, because the
-# ring still settles from the supply ramp: at tt it ran 0.10% slow from 30
-# to 44 ns and 0.01% fast from 44 to 48 ns against its ring bench (schematic,
-# loop bench).
+# The ring of a mismatch sample differs from its ring bench's ring, by 1.2%
+# in sample 1 of the sign-off run at f114ea0 (schematic, loop bench). The
+# co-simulation wrapper measures the free-running ring before the first
+# reference edge and moves the fine code at that edge by
+# the difference from the ring bench's frequency, where it exceeds half the
+# injection's hold range (0.5%). At the corners the ring from the supply
+# ramp lies within 0.1% of its operating point (ringstart bench), so
+# nothing moves there.
 set correction_least [expr {int(ceil(0.005 * $law_hz / $gain_hz))}]
-set correction [list 36 [expr {($start_time - 1e-9) * 1e9}] $law_hz $gain_hz $correction_least]
+set correction [list [expr {$correction_from * 1e9}] 1e6 $law_hz $gain_hz $correction_least]
 
 # ------------------------------------------------------------------------------
 # Transistor run
 # ------------------------------------------------------------------------------
-proc write_params {dir tstop tarm} {
-    global tref start_time tring kick_ps kick_cycle kick_count kick_spacing
+proc write_params {dir} {
+    global tref probe_time start_bound tring kick_ps phase_first kick_count kick_spacing last_edge sample
+    set kicks [expr {$sample ? 0 : $kick_count}]
     write_lines [file join $dir loop_params.spice] [list \
         "* written by scripts/loop.tcl" \
         ".param tref         = $tref" \
         ".param tramp        = 4n" \
         ".param tedge        = 200p" \
-        ".param tstop        = $tstop" \
-        ".param tprobe       = [expr {$start_time - 8e-9}]" \
+        ".param tstop        = [expr {$start_bound + ($last_edge + 2) * $tref}]" \
+        ".param tprobe       = $probe_time" \
         ".param tnoise       = 50p" \
         ".param inoise_sigma = 1.5u" \
         ".csparam tstop        = {tstop}" \
         ".csparam tref         = {tref}" \
         ".csparam tedge        = {tedge}" \
         ".csparam width        = {tref/2-tedge}" \
-        ".csparam tarm         = $tarm" \
-        ".csparam tfirst       = $start_time" \
+        ".csparam tcount       = $probe_time" \
+        ".csparam last_edge    = $last_edge" \
         ".csparam kick         = [expr {$kick_ps * 1e-12}]" \
-        ".csparam kick_cycle   = $kick_cycle" \
-        ".csparam kick_count   = $kick_count" \
+        ".csparam kick_cycle   = $phase_first" \
+        ".csparam kick_count   = $kicks" \
         ".csparam kick_spacing = $kick_spacing" \
         ".csparam tstep_max    = [expr {$tring / 50.0}]" \
         ".csparam vcc_volts    = {vcc}" \
         ".csparam vdd_volts    = {vdd}"]
 }
 
-proc transistor_run {name presets cycle_writes correction tstop tarm} {
-    global top header netlist root cpu
-    set dir [runlib::folder $top $name $header $netlist]
+step transistor {
+    set dir [runlib::folder $top loop $header $netlist]
     write_lines [file join $dir preset.hex] $presets
     write_lines [file join $dir cycle_writes.txt] $cycle_writes
     write_lines [file join $dir correction.txt] [list $correction]
     build_logic $dir
-    write_params $dir $tstop $tarm
+    write_params $dir
     lassign [runlib::ngspice $dir [file join $root benches loop.sp]] text seconds
     set cpu [expr {$cpu + $seconds}]
-    return [list $dir [runlib::figures $text]]
+    set run [runlib::figures $text]
 }
-
-# Ring frequency from the output edges of the last 4 ns before stop
-proc free_ring_hz {dir stop} {
-    lassign [edges::read_table [file join $dir out_wave.txt]] times values
-    set edges [lmap t [edges::crossings $times $values 0.0 rising] {
-        if {$t < $stop - 4e-9 || $t > $stop} continue
-        set t
-    }]
-    if {[llength $edges] < 8} { runlib::fail "the free-running ring gave [llength $edges] edges in 4 ns" }
-    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
-}
-
-# The first reference edge lands on a divided edge within a period after
-# start_time, so the run holds one more period than its cycles.
-set tstop [expr {$start_time + ($cycles + 1.6) * $tref}]
-step transistor {
-    lassign [transistor_run loop $presets $cycle_writes $correction $tstop [expr {$start_time - 2e-9}]] dir run
-}
-runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns} "transistor run"
+runlib::require $run {power_mw ref_first_ns probe_delay_ps kick_ns div_third_ns div_period_ns tend_ns} "transistor run"
 
 # Correction that the run applied: measured Hz, codes and ring edges
 set applied [regexp -all -inline {\S+} [runlib::read_file [file join $dir correction_applied.txt]]]
@@ -330,10 +337,6 @@ if {[llength $applied] != 3 || ![string is double -strict [lindex $applied 0]]
     runlib::fail "cannot read the correction of the transistor run '$applied'"
 }
 lassign $applied correction_hz correction_codes correction_edges
-
-# The ring runs free at the preset codes until the first reference edge.
-set free_hz    [free_ring_hz $dir $start_time]
-set aligned_hz [free_ring_hz $dir [expr {[dict get $run ref_first_ns] * 1e-9}]]
 
 proc edge_file {dir wave file direction} {
     lassign [edges::read_table [file join $dir $wave]] times values
@@ -346,13 +349,25 @@ proc edge_file {dir wave file direction} {
 set ref_edges [edge_file $dir ref_wave.txt ref_edges.txt rising]
 set div_edges [edge_file $dir div_wave.txt div_edges.txt rising]
 set out_edges [edge_file $dir out_wave.txt out_edges.txt rising]
+if {[llength $ref_edges] <= $last_edge} {
+    runlib::fail "the transistor run holds [llength $ref_edges] reference edges, [expr {$last_edge + 1}] needed"
+}
+
+# The measurements that take the last cycles of a table read the settled
+# cycles from tables that end with them.
+set settled_end [expr {[lindex $ref_edges $settled_last] + $tref / 4.0}]
+write_lines [file join $dir ref_settled.txt] [lmap t [lrange $ref_edges 0 $settled_last] {format %.15e $t}]
+write_lines [file join $dir out_settled.txt] [lmap t $out_edges {
+    if {$t > $settled_end} break
+    format %.15e $t
+}]
 
 # ------------------------------------------------------------------------------
-# Measurements on the transistor run
+# Measurements on the settled cycles
 # ------------------------------------------------------------------------------
 step measurements {
     set count [runlib::script $dir lock.tcl --n $n --window $settled \
-        --ref ref_edges.txt --div div_edges.txt --out out_edges.txt]
+        --ref ref_settled.txt --div div_edges.txt --out out_settled.txt]
     runlib::require $count {lock lock_count_errors lock_div_spread_ps lock_mean_offset_ps} "transistor run"
 
     # The code rows of the two logic edges after each register write and of
@@ -364,19 +379,63 @@ step measurements {
         lappend excluded [expr {$cycle + 1}] [expr {$cycle + 2}]
     }
     write_lines [file join $dir writes_timed.txt] [lmap cycle $excluded {
-        if {$cycle >= [llength $ref_edges]} { runlib::fail "the run ended before the write of cycle $cycle" }
         format "%.6f 0 0" [expr {[lindex $ref_edges $cycle] * 1e9}]
     }]
     set sign [runlib::script $dir signs.tcl --ref ref_edges.txt --div div_edges.txt \
-        --codes codes.txt --error $measurement_error_ps --settled $settled --writes writes_timed.txt]
+        --codes codes.txt --error $measurement_error_ps --first [expr {$settled_first + 1}] \
+        --settled $settled --writes writes_timed.txt]
     runlib::require $sign {sign_decision_errors sign_update_errors sign_judged sign_ok} "transistor run"
 
     # The seeded noise and the TDC's own noise wait for the noise budget, so
     # the settled spread stands whole for sigma.
-    set kbb [runlib::script $dir kbb.tcl --ref ref_edges.txt --div div_edges.txt \
+    set kbb [runlib::script $dir kbb.tcl --ref ref_settled.txt --div div_edges.txt \
         --seeded 0 --tdc 0 --settled $settled]
     runlib::require $kbb {kbb_per_ps kbb_sigma_ps kbb_seeded_ps kbb_tdc_ps kbb_deterministic_ps
         kbb_settled_spread_ps} "transistor run"
+}
+
+# lock needs the settling run locked from its 30 ps start, and the transistor
+# run locked over its settled cycles with every judged decision and every
+# code update of the right sign.
+set settle_lock [dict get $settle model_locked_n24]
+set lock [expr {$settle_lock == 1 && [dict get $count lock] == 1 && [dict get $sign sign_ok] == 1}]
+
+# Injection step on the settled cycles, divided by the ring bench's beta.
+# The kick at the start of the phase window gives a second beta beside it.
+set path_ps [expr {$line_delay_ps + [dict get $figures pulse_gate_ps] + [dict get $figures pulse_delay_ps]
+                   + [dict get $figures pulse_width_ps] / 2.0}]
+set offset {}
+set spur {}
+if {$lock} {
+    set offset_options [list --n $n --ref ref_edges.txt --out out_edges.txt --delay $path_ps \
+        --beta $beta --first [expr {$settled_first + 1}] --settled [expr {$settled - 1}]]
+    if {!$sample} {
+        lappend offset_options --kick [expr {[dict get $run kick_ns] - $tref / 4.0 * 1e9}] $kick_ps
+    }
+    set offset [runlib::script $dir offset.tcl {*}$offset_options]
+    runlib::require $offset {inj_offset_ps inj_step_ps inj_beta} offset.tcl
+    set spur [runlib::script $dir spur.tcl --n $n --out out_settled.txt --window [expr {$settled - 2}]]
+    runlib::require $spur {ref_spur_dbc} spur.tcl
+}
+
+# ------------------------------------------------------------------------------
+# Mismatch sample: the settled cycles only
+# ------------------------------------------------------------------------------
+proc finish {} {
+    global run cpu
+    puts "power_mw = [dict get $run power_mw]"
+    puts [format "loop_cpu_minutes = %.2f" [expr {$cpu / 60.0}]]
+}
+
+if {$sample} {
+    puts "lock = $lock"
+    runlib::emit $offset
+    runlib::emit $spur
+    puts "transistor_mean_offset_ps = [dict get $count lock_mean_offset_ps]"
+    puts "preset_fine_settled = $fine"
+    puts "correction_codes = $correction_codes"
+    finish
+    exit 0
 }
 
 # ------------------------------------------------------------------------------
@@ -384,14 +443,19 @@ step measurements {
 # ------------------------------------------------------------------------------
 # Ki and Kp as TRACK chose them in the settling run, with Kbb, the fine gain
 # and beta measured at this corner
-set track_options [list --fref $fref --kbb [dict get $kbb kbb_per_ps] --step $gain_ppm \
-    --beta $beta_measured --ki_log2 [expr {-$ki_chosen}]]
-if {$kp_chosen > 0} { lappend track_options --kp_log2 [expr {$kp_chosen - 1}] }
-lassign [runlib::try_script $dir track.tcl {*}$track_options] done track
-if {!$done} {
-    puts stderr "loop: no tracking figures, $track"
-    set track {}
+proc tracking_figures {} {
+    global dir fref kbb gain_ppm beta ki_chosen kp_chosen
+    set options [list --fref $fref --kbb [dict get $kbb kbb_per_ps] --step $gain_ppm \
+        --beta $beta --ki_log2 [expr {-$ki_chosen}]]
+    if {$kp_chosen > 0} { lappend options --kp_log2 [expr {$kp_chosen - 1}] }
+    lassign [runlib::try_script $dir track.tcl {*}$options] done track
+    if {!$done} {
+        puts stderr "loop: no tracking figures, $track"
+        return {}
+    }
+    return $track
 }
+set track [tracking_figures]
 
 # ------------------------------------------------------------------------------
 # Model repeat of the transistor run
@@ -400,7 +464,6 @@ if {!$done} {
 # same kicks a quarter period after the edge before each, and the same
 # register writes. Its times are moved onto the transistor run's for the
 # comparison.
-set agreement {}
 proc nearest_offset {edges time} {
     set nearest {}
     foreach edge $edges {
@@ -410,18 +473,18 @@ proc nearest_offset {edges time} {
 }
 set first_error_ps [expr {[nearest_offset $div_edges [lindex $ref_edges 0]] * 1e12}]
 set kicks {}
-set size $kick_ps
 for {set index 0} {$index < $kick_count} {incr index} {
-    lappend kicks [expr {$kick_cycle + $index * $kick_spacing - 1}] [expr {$size > 0 ? $kick_ps : 0.0}]
-    set size [expr {-$size}]
+    set level [expr {$index % 2 ? 0.0 : $kick_ps}]
+    lappend kicks [expr {$phase_first + $index * $kick_spacing - 1}] $level
 }
+set repeat {}
 step repeat {
     write_lines [file join $top repeat_writes.txt] $cycle_writes
     write_lines [file join $top repeat_presets.hex] $presets
     lassign [runlib::try_script $top coldstart.tcl --blocks $top --mode repeat --n $n \
         --presets [file join $top repeat_presets.hex] --cycle_writes [file join $top repeat_writes.txt] \
         --kicks $kicks --offset $first_error_ps \
-        --length [expr {($cycles + 2.0) * $tref * 1e6 + 0.002}]] done repeat
+        --length [expr {($last_edge + 3.0) * $tref * 1e6 + 0.002}]] done repeat
     if {!$done} {
         puts stderr "loop: the model repeat failed, $repeat"
         set repeat {}
@@ -429,6 +492,8 @@ step repeat {
         set cpu [expr {$cpu + [dict get $repeat model_cpu_seconds]}]
     }
 }
+
+set agreement {}
 if {[dict exists $repeat repeat_first_edge_ns]} {
     set move [expr {[dict get $repeat repeat_first_edge_ns] * 1e-9 - [lindex $ref_edges 0]}]
     foreach {table edges} [list ref_moved.txt $ref_edges div_moved.txt $div_edges] {
@@ -436,14 +501,16 @@ if {[dict exists $repeat repeat_first_edge_ns]} {
     }
     set model_first [dict get $repeat repeat_first_edge_ns]
     set tref_ns [expr {$tref * 1e9}]
+    proc edge_window {from to} {
+        global model_first tref_ns
+        return [list [expr {$model_first + ($from - 0.5) * $tref_ns}] [expr {$model_first + ($to + 0.5) * $tref_ns}]]
+    }
     set repeat_dir [file join $top model repeat_n$n]
     lassign [runlib::try_script $dir agreement.tcl --ref ref_moved.txt --div div_moved.txt \
         --model_ref [file join $repeat_dir ref_edges.txt] --model_div [file join $repeat_dir div_edges.txt] \
-        --phase [expr {$model_first + ($kick_cycle - 0.5) * $tref_ns}] \
-                [expr {$model_first + ($frequency_cycle - 0.5) * $tref_ns}] \
-        --frequency [expr {$model_first + ($frequency_cycle - 0.5) * $tref_ns}] \
-                    [expr {$model_first + ($frequency_cycle + $frequency_length - 0.5) * $tref_ns}] \
-        --settled $settled] done agreement
+        --settled {*}[edge_window [expr {$settled_first + 1}] $settled_last] \
+        --phase {*}[edge_window $phase_first [expr {$frequency_first - 1}]] \
+        --frequency {*}[edge_window $frequency_first $last_edge]] done agreement
     if {!$done} {
         puts stderr "loop: no model agreement, $agreement"
         set agreement {}
@@ -453,19 +520,11 @@ if {[dict exists $repeat repeat_first_edge_ns]} {
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-# lock needs the settling run locked from its 30 ps start, and the transistor
-# run locked over its last cycles with every judged decision
-# and every code update of the right sign.
-set settle_lock [dict get $settle model_locked_n24]
-set lock [expr {$settle_lock == 1 && [dict get $count lock] == 1 && [dict get $sign sign_ok] == 1}]
-
 runlib::emit [dict create \
-    osc_beta [dict get $figures osc_beta] model_beta [dict get $settle model_beta] \
     preset_band $band preset_fine_settled $fine preset_fine [expr {$fine + $correction_codes}] \
     preset_coarse $coarse preset_delay_fine $delay_fine \
-    line_delay_ps [format %.3f $line_delay_ps] \
-    free_ring_ghz [format %.5f [expr {$free_hz / 1e9}]] law_ring_ghz [format %.5f [expr {$law_hz / 1e9}]] \
-    aligned_ring_ghz [format %.5f [expr {$aligned_hz / 1e9}]] \
+    line_delay_ps [format %.3f $line_delay_ps] law_ring_ghz [format %.5f [expr {$law_hz / 1e9}]] \
+    div_third_ns [dict get $run div_third_ns] div_period_ns [dict get $run div_period_ns] \
     ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps] \
     track_ki_shift $ki_chosen track_kp_field $kp_chosen fine_gain_ppm [format %.3f $gain_ppm] \
     frequency_offset_codes $offset_codes first_error_ps [format %.3f $first_error_ps] \
@@ -482,22 +541,39 @@ puts "transistor_div_spread_ps = [dict get $count lock_div_spread_ps]"
 puts "transistor_mean_offset_ps = [dict get $count lock_mean_offset_ps]"
 runlib::emit $sign
 puts "transistor_settled_spread_ps = [dict get $kbb kbb_settled_spread_ps]"
+
+# TDC threshold of the model against the transistor loop's settled mean
+set threshold_ps [dict get $figures tdc_nominal_offset_ps]
+puts [format "tdc_threshold_ps = %.3f" $threshold_ps]
+puts [format "dcdl_fine_step_mean_ps = %.3f" $fine_step_ps]
+puts "tdc_threshold_agrees = [expr {abs([dict get $count lock_mean_offset_ps] - $threshold_ps) <= $fine_step_ps}]"
+dict for {name value} $agreement {
+    if {![string match model_error* $name]} { puts "$name = $value" }
+}
 puts "lock = $lock"
 
-# Offset, spur, Kbb and the comparison with the model mean nothing from a run
-# that is not in lock, so they are printed only with lock = 1 and their rows
-# fail otherwise.
+# Offset, spur, Kbb, the tracking figures and the model's error mean nothing
+# from a run that is not in lock, so they are printed only with lock = 1 and
+# their rows fail otherwise.
+set beta_fails 0
+puts "osc_beta = $beta"
+puts "model_beta = [dict get $settle model_beta]"
 if {$lock} {
     runlib::emit $kbb
     runlib::emit $track
-    runlib::emit $agreement
-    set offset [runlib::script $dir offset.tcl --n $n --ref ref_edges.txt --out out_edges.txt \
-        --delay [expr {$line_delay_ps + [dict get $figures pulse_gate_ps] + [dict get $figures pulse_delay_ps] \
-            + [dict get $figures pulse_width_ps] / 2.0}] --settled $settled \
-        --kick [expr {[dict get $run kick_ns] - $tref / 4.0 * 1e9}] $kick_ps]
-    runlib::require $offset {inj_offset_ps inj_beta} offset.tcl
     runlib::emit $offset
-    runlib::emit [runlib::script $dir spur.tcl --n $n --out out_edges.txt --window [expr {$settled - 2}]]
+    runlib::emit $spur
+    puts [format "ref_spur_from_step_dbc = %.2f" \
+        [expr {20.0 * log10(max(1e-6, abs([dict get $offset inj_step_ps])) * 1e-12 * $fring)}]]
+    dict for {name value} $agreement {
+        if {[string match model_error* $name]} { puts "$name = $value" }
+    }
+    set kick_beta [dict get $offset inj_kick_beta]
+    puts [format "beta_ratio = %.3f" [expr {$kick_beta / $beta}]]
+    set beta_fails [expr {abs($kick_beta / $beta - 1.0) > $beta_tolerance}]
 }
-puts "power_mw = [dict get $run power_mw]"
-puts [format "loop_cpu_minutes = %.2f" [expr {$cpu / 60.0}]]
+finish
+if {$beta_fails} {
+    runlib::fail [format "beta from the kicks (%.3f) and from the ring bench (%.3f) differ by more than %.0f%%" \
+        [dict get $offset inj_kick_beta] $beta [expr {100 * $beta_tolerance}]]
+}
