@@ -27,17 +27,19 @@ set min_error_ps 30.0
 # Transistor run schedule, in reference edges from the first
 # ------------------------------------------------------------------------------
 # Edges 0 to lead - 1 let the ring take the injection. The settled cycles
-# follow at the gains that TRACK chose, then the phase window with kicks of
-# alternating sign and Kp at one code, then the frequency window with a
-# fine-code offset, Ki raised and Kp off. A mismatch sample runs the lead and
-# the settled cycles only.
+# follow at the gains that TRACK chose, then the phase window with one kick
+# and Kp at one code, then the frequency window with a fine-code offset, Ki
+# raised and Kp off. A mismatch sample runs the lead and the settled cycles
+# only. Every edge costs about 8 ns of the transistor deck, the longest run
+# of the sign-off, so the windows hold no more edges than their responses
+# need.
 set lead             2
 set settled          10
 set kick_ps          30.0
-set kick_count       2
+set kick_count       1
 set kick_spacing     2
-set phase_length     4
-set frequency_length 8
+set phase_length     3
+set frequency_length 5
 set raised_ki        0
 
 set settled_first   $lead
@@ -46,16 +48,16 @@ set phase_first     [expr {$settled_last + 1}]
 set frequency_first [expr {$phase_first + $phase_length}]
 set last_edge       [expr {$sample ? $settled_last : $frequency_first + $frequency_length - 1}]
 
-# The supply ramp ends at 4 ns, the bias starts near 12 ns and the level
-# converter between the divider and the counter near 30 ns, when its
-# AC-coupled inputs have recovered (transistor deck at tt, schematic). The
-# deck stops at the third divided edge and places the first reference edge
-# one divided period after it. Divided edges are counted from probe_time,
-# when the replica of the reference buffer takes its edge, and the ring of
-# the transistor run is measured for the correction from correction_from to
-# the first reference edge.
+# The supply ramp ends at 4 ns and the bias starts near 12 ns. The level
+# converter holds its input gates until the bias runs, so the counter starts
+# soon after the ring. The deck stops at the third divided edge and places
+# the first reference edge one divided period after it, no earlier than
+# about 40 ns. Divided edges are counted from probe_time, when the replica
+# of the reference buffer takes its edge, and the ring of the transistor
+# run is measured for the correction from correction_from to the first
+# reference edge.
 set probe_time      10e-9
-set correction_from 40e-9
+set correction_from 30e-9
 set start_bound     80e-9
 
 # The frequency window's offset is sized for this timing error at the TDC,
@@ -68,9 +70,9 @@ set frequency_error_ps 15.0
 # TDC decides within a fraction of a picosecond of its threshold.
 set measurement_error_ps 1.0
 
-# Beta from the ring bench serves the model, the bandwidth and the offset;
-# the kicks must give the same within this fraction.
-set beta_tolerance 0.2
+# Beta from the ring bench serves the model, the bandwidth and the offset.
+# The kick gives a second estimate, and their ratio is held to 0.8 to 1.2 by
+# the row beta_agreement.
 
 # ------------------------------------------------------------------------------
 # Steps and their CPU time
@@ -112,18 +114,23 @@ proc build_logic {dir} {
 # highest and at the lowest ring frequency of this corner, so the ring
 # bench runs first.
 set blocks {
-    ring     ring.sp     {tuning.tcl ring_tuning.txt}  {osc_beta osc_land_ps osc_pulse_delay_ps osc_fmin_ghz osc_fmax_ghz}
-    dcdl     dcdl.sp     {delay.tcl dcdl --dir .}      {dcdl_range_ps dcdl_edge_errors}
-    pulsegen pulsegen.sp {delay.tcl pulse --dir .}     {pulse_delay_ps pulse_width_ps pulse_gate_ps}
-    divider  divider.sp  {edges.tcl divider .}         {div_ok div_delay_ps div_duty_n24}
-    tdcdelay tdcdelay.sp {}                            {tdc_delay_ps tdc_nominal_offset_ps}
+    ring     ring.sp     {tuning.tcl ring_tuning.txt --target 3e9} {osc_beta osc_land_ps osc_pulse_delay_ps}
+    dcdl     dcdl.sp     {delay.tcl dcdl --dir .}                  {dcdl_range_ps dcdl_edge_errors}
+    pulsegen pulsegen.sp {delay.tcl pulse --dir .}                 {pulse_delay_ps pulse_width_ps pulse_gate_ps}
+    divider  divider.sp  {edges.tcl loop_divider .}                {div_ok div_delay_ps div_duty_n24}
+    tdcdelay tdcdelay.sp {}                                        {tdc_delay_ps tdc_nominal_offset_ps}
 }
 
+# The ring and the divider run in their loop modes: the ring measures only
+# the two bands that bracket 3.0 GHz and beta at the preset, and the divider
+# runs once at 3.0 GHz and N = 24.
 set figures [dict create]
 foreach {name deck script names} $blocks {
     step $name {
         set dir [runlib::folder $top $name $header $netlist]
-        if {$name eq "divider"} { runlib::divider_params $dir $figures }
+        if {$name in {ring divider}} {
+            file copy [file join $root benches ${name}_mode_loop.spice] [file join $dir ${name}_mode.spice]
+        }
         lassign [runlib::ngspice $dir [file join $root benches $deck]] text seconds
         set cpu [expr {$cpu + $seconds}]
         set found [runlib::figures $text]
@@ -216,18 +223,41 @@ proc last_gains {path} {
 lassign [last_gains [file join $settle_dir gains.txt]] ki_chosen kp_chosen
 if {$ki_chosen < 1 || $ki_chosen > 12} { runlib::fail "the settling run ended with a Ki shift of $ki_chosen" }
 
+# Loop gain that TRACK measured in the settling run
+# loop_gain.txt: time change window step ki_shift ki_half, a row a measurement
+proc last_loop_gain {path} {
+    set last {}
+    foreach line [split [runlib::read_file $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != 6 || ![string is double -strict [lindex $fields 0]]} {
+            runlib::fail "$path: cannot read '$line'"
+        }
+        foreach field [lrange $fields 1 end] {
+            if {![string is integer -strict $field]} { runlib::fail "$path: cannot read '$line'" }
+        }
+        set last $fields
+    }
+    if {$last eq ""} { runlib::fail "$path holds no loop-gain measurement" }
+    return [lrange $last 1 end]
+}
+lassign [last_loop_gain [file join $settle_dir loop_gain.txt]] gain_change gain_window gain_step ki_measured ki_half
+if {$ki_measured != $ki_chosen} {
+    runlib::fail "the settling run logged Ki shift $ki_measured with its loop gain and $ki_chosen in its gains"
+}
+
 # GAIN holds Ki shift and Kp of ACQUIRE in bits 3:0 and 6:4 (reset values 2
-# and 5), and those of TRACK in bits 10:7 and 12:11. A Kp field k gives
-# 2^(k - 1) codes and 0 turns Kp off.
-proc gain_word {ki kp} {
-    return [format %04x [expr {2 | (5 << 4) | ($ki << 7) | ($kp << 11)}]]
+# and 5), those of TRACK in bits 10:7 and 12:11, and the half step of TRACK's
+# Ki in bit 13. A Kp field k gives 2^(k - 1) codes and 0 turns Kp off.
+proc gain_word {ki kp {half 0}} {
+    return [format %04x [expr {2 | (5 << 4) | ($ki << 7) | ($kp << 11) | ($half << 13)}]]
 }
 
 set presets [list \
     [format "1 %04x" $band] \
     [format "2 %04x" $fine] \
     [format "3 %04x" [expr {$coarse | ($delay_fine << 5)}]] \
-    "4 [gain_word $ki_chosen $kp_chosen]" \
+    "4 [gain_word $ki_chosen $kp_chosen $ki_half]" \
     "0 00ce"]
 
 # Ring frequency and fine gain in Hz a code at the settled codes, from the
@@ -271,7 +301,7 @@ if {$fine + $offset_codes > 2047} { set offset_codes [expr {-$offset_codes}] }
 set cycle_writes {}
 if {!$sample} {
     set cycle_writes [list \
-        "[expr {$settled_last - 1}] 4 [gain_word $ki_chosen 1]" \
+        "[expr {$settled_last - 1}] 4 [gain_word $ki_chosen 1 $ki_half]" \
         [format "%d 2 %04x" [expr {$frequency_first - 3}] [expr {$fine + $offset_codes}]] \
         "[expr {$frequency_first - 2}] 4 [gain_word $raised_ki 0]"]
 }
@@ -441,16 +471,20 @@ if {$sample} {
 # ------------------------------------------------------------------------------
 # Tracking transfer function
 # ------------------------------------------------------------------------------
-# Ki and Kp as TRACK chose them in the settling run, with Kbb, the fine gain
-# and beta measured at this corner
+# The loop gain that TRACK measured in the settling run and the Ki it chose,
+# with this corner's beta and the loop latency, through the model's tracking
+# transfer function
 proc tracking_figures {} {
-    global dir fref kbb gain_ppm beta ki_chosen kp_chosen
-    set options [list --fref $fref --kbb [dict get $kbb kbb_per_ps] --step $gain_ppm \
-        --beta $beta --ki_log2 [expr {-$ki_chosen}]]
-    if {$kp_chosen > 0} { lappend options --kp_log2 [expr {$kp_chosen - 1}] }
-    lassign [runlib::try_script $dir track.tcl {*}$options] done track
-    if {!$done} {
-        puts stderr "loop: no tracking figures, $track"
+    global root top gain_change gain_window gain_step ki_chosen ki_half beta
+    set command [list python3 [file join $root scripts track.py] --change $gain_change --window $gain_window \
+        --step $gain_step --ki_shift $ki_chosen --ki_half $ki_half --beta $beta]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        puts stderr "loop: no tracking figures, $output"
+        return {}
+    }
+    set track [runlib::figures $output]
+    if {![dict exists $track track_bw_mhz] || ![dict exists $track peaking_db]} {
+        puts stderr "loop: no tracking figures in '$output'"
         return {}
     }
     return $track
@@ -555,12 +589,15 @@ puts "lock = $lock"
 # Offset, spur, Kbb, the tracking figures and the model's error mean nothing
 # from a run that is not in lock, so they are printed only with lock = 1 and
 # their rows fail otherwise.
-set beta_fails 0
 puts "osc_beta = $beta"
 puts "model_beta = [dict get $settle model_beta]"
+puts "loop_gain_change = $gain_change"
+puts "track_ki_half = $ki_half"
+if {$settle_lock} {
+    runlib::emit $track
+}
 if {$lock} {
     runlib::emit $kbb
-    runlib::emit $track
     runlib::emit $offset
     runlib::emit $spur
     puts [format "ref_spur_from_step_dbc = %.2f" \
@@ -568,12 +605,6 @@ if {$lock} {
     dict for {name value} $agreement {
         if {[string match model_error* $name]} { puts "$name = $value" }
     }
-    set kick_beta [dict get $offset inj_kick_beta]
-    puts [format "beta_ratio = %.3f" [expr {$kick_beta / $beta}]]
-    set beta_fails [expr {abs($kick_beta / $beta - 1.0) > $beta_tolerance}]
+    puts [format "beta_ratio = %.3f" [expr {[dict get $offset inj_kick_beta] / $beta}]]
 }
 finish
-if {$beta_fails} {
-    runlib::fail [format "beta from the kicks (%.3f) and from the ring bench (%.3f) differ by more than %.0f%%" \
-        [dict get $offset inj_kick_beta] $beta [expr {100 * $beta_tolerance}]]
-}
