@@ -349,3 +349,111 @@ covers each.
        lock is 1, so an unlocked sample fails its rows.
      - scripts/loop.tcl prints inj_offset_ps and ref_spur_dbc only when
        lock is 1, and the mismatch samples print lock beside them.
+
+4. Findings on the loop at three corners
+----------------------------------------
+
+The logic, the model and the loop at tt, ss and ff were read after a
+clean-clone sign-off run: the RTL of TRACK and CALIBRATE, the register
+defaults, the loop bench and its measurements, the ring, delay-line, divider
+and TDC netlists, and the figures of that run. One reader who had no part in
+the design worked the cases by hand and ran nothing (DR25 to DR29). DR30 and
+DR31 come from the run and from the device counts of the netlists. Every
+finding was checked against the files before it was accepted. The following
+table lists them with their fixes and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR25
+     - TRACK set Ki from the mean-sign change of a one-code fine step over
+       64 decisions, with a crossover of 2^-shift x change x fref / (2 pi x
+       64). At the register defaults (shift 5, gain reference 32) the
+       reference change gave 0.31 MHz, and any change from 16 to 63 kept
+       shift 5, so the loop ran at 0.16 to 0.62 MHz, below the middle of the
+       0.5 to 2 MHz row.
+     - serious
+     - The gain reference (26) and the reset shift (3) are derived from the
+       crossover equation for 1 MHz. Ki moves in half steps of the shift,
+       so the bins lie a factor of 2^(1/2) apart, a change of 60 or more
+       adds one shift, and Kp is off in TRACK.
+     - Logic bench cases track_gain at beta 0.5, 0.85 and 1.2 with 60 and
+       70 ppm a code and the plant's noise: the chosen Ki must give 0.7 to
+       1.4 MHz through scripts/track.py (0.91 to 1.19 MHz).
+   * - DR26
+     - sigma, and with it Kbb, was the spread of the transistor run's ten
+       settled cycles (3.3, 2.7 and 4.8 ps at tt, ss and ff), which still
+       drifted, against about 1 ps of noise in the model. The bandwidth was
+       understated three to five times.
+     - serious
+     - The bandwidth row is a model row. It comes from the loop gain that
+       TRACK measured in the settling run (LOOP_GAIN, logged to
+       loop_gain.txt) and the Ki it chose, through scripts/track.py with
+       the corner's fine gain, beta and latency.
+     - The loop bench prints the measured change, the Ki in use, sigma
+       with its parts and the transistor run's detrended settled spread at
+       every corner.
+   * - DR27
+     - The ring bench gave beta 0.84, 0.64 and 1.18 at tt, ss and ff, and
+       the kicks of the transistor run 0.49, 0.24 and 1.14. The model and
+       the bandwidth used the first and the injection offset the second,
+       which made 29.8 ps of a 7.2 ps step at ss.
+     - serious
+     - One measurement of beta, the ring bench's, serves the model, the
+       bandwidth and the offset. The kick of the phase window gives a second
+       estimate, and their ratio is held to 0.8 to 1.2.
+     - The loop bench prints the ring bench's beta and the kick's beta side
+       by side, and the own row beta_agreement judges their ratio.
+   * - DR28
+     - The model balanced its TDC at 0.33 ps, while the loop's TDC balanced
+       with div 1.8 ps early at tt, 6.3 ps early at ss and 3.0 ps late at
+       ff. The divider bench timed div under one small gate and the TDC
+       delay bench drove both inputs from identical drivers, while in the
+       IP divb falls slowly through the counter's pass gate.
+     - serious
+     - The TDC delay bench drives the TDC from the real counter and
+       reference buffer with their loads (threshold -2.93, -4.31 and -1.82
+       ps), the divider bench loads div and divb with the TDC itself, and
+       the pulse generator bench drives the ring's own injection pair.
+     - The loop bench prints the model's TDC threshold beside the
+       transistor run's settled divided-edge mean against ref_d.
+   * - DR29
+     - A trim that ends on transistors costs about 38 CPU-min a search bit
+       and about 197 CPU-min a run, which does not fit CI's 120 minutes.
+     - serious
+     - The calibration runs in the settling run on the model fitted as
+       DR28 says, and the transistor run measures the offset that its code
+       gives. The trim on transistors of DR16 is withdrawn.
+     - inj_offset at tt, ss and ff and inj_offset_mismatch in both samples,
+       from the transistor run.
+   * - DR30
+     - The sign-off run took 93 to 102 minutes on 8 cores and, in a clean
+       clone, had the loop bench killed at its 90-minute limit. Every step
+       of the transistor deck evaluated about 1,700 MOS, and 656 of the
+       delay line's 870 were kit muxes and flip-flops that are static while
+       the edge passes.
+     - serious
+     - A hand-written tap select and code register (502 MOS in the delay
+       line, 77.9 against 112.7 um2 of gate, 252 against 322 uA at tt),
+       the loop bench's ring and divider measured only near the preset
+       codes, the first reference edge earlier, and a mismatch sample with
+       the settled cycles only.
+     - The README records every bench's CPU minutes, their sum over the
+       sign-off run and its wall time.
+   * - DR31
+     - The settled cycles of the transistor run followed the frequency
+       window, and ten cycles at a time constant of about 60 reference
+       cycles are not settled, so their drift entered sigma, the offset and
+       the spur.
+     - serious
+     - Settled cycles first from the settling run's converged codes, then
+       the phase window, and the frequency window last, sized to stand
+       three times above the detrended settled spread.
+     - The loop bench prints the slope of the divided edge over the settled
+       cycles and each window's response against its floor.

@@ -555,3 +555,164 @@ ring period late (334 ps). At tt and ff the placement moved the first error
 from -13.9 to 8.6 ps and from -12.2 to 14.1 ps. Not mended: the period must
 be measured between two divided edges after the first. (loop bench of the
 sign-off run at tt, ff and in mismatch samples 1 and 2, schematic)
+
+46. Level converter gates overstressed on the supply ramp
+--------------------------------------------------------
+
+On the divider chain start bench the level converter's input inverter gates
+reached 2.22 V at tt, 2.18 V at ss and 2.25 V at ff at the end of the 4 ns
+supply ramp (xc2c.xmn1p, gate to vss). Before the bias runs, the follower
+sinks carry no current, so the emitters follow vcc to about 2.6 V, and the
+100 fF coupling capacitors carry that rise onto gates held only by 230 kOhm
+(25 ns). An lv NMOS switch now shorts each feedback resistor until an hv NMOS
+on the tail bias pulls the switch gates low. The worst converter device is
+now 1.24, 1.27 and 1.30 V at tt, ss and ff, with 5% more delay and the same
+duty at tt. (divider chain start bench at tt, ss and ff, schematic)
+
+47. TSPC dynamic nodes beyond the rails
+---------------------------------------
+
+On the same bench xcnt.xf1.xmn2 saw 1.45 V at tt, 1.37 V at ss and 1.52 V at
+ff while the counter was clocked, because the clock couples onto the first
+flip-flop's dynamic nodes, lifting y to 1.33 V and pulling x to -0.22 V at
+tt. This is normal clocking, not the ramp. A counter of static pass-gate
+flip-flops with weak holders brought it to 1.30, 1.23 and 1.36 V, with 7 more
+MOS and 13 to 25 ps more clock-to-div delay, and was not kept, because at ff
+a plain inverter driven from the counter clock already reaches 1.33 V. Not
+mended (doc/attempts/chain_stress_1.rst). (divider chain start bench at tt,
+ss and ff, schematic)
+
+48. Code latches of the delay line that never loaded at ss
+----------------------------------------------------------
+
+The first hand-written code register of the delay line opened its static
+latches with a NOR that drove all eleven pass gates through 0.3 um window
+inverters. At ss the enable peaked at 0.81 V, the latch nodes reached only
+0.45 V and no coarse code loaded (21 coarse reversals, check error 1486 ps).
+The NOR now drives one inverter, an inverter pair drives the pass gates, and
+the window inverters have 0.4 um gates, giving a window of 0.51 ns at ss and
+0.26 ns at ff. (delay-line bench at ss and ff, schematic)
+
+49. Delay-line fine sweep at 0.8 ns a code
+------------------------------------------
+
+A faster fine sweep changed the code 0.3 ns after the input edge, before the
+loaded fine node had fallen, and at ss the fine table showed a largest step
+of 14.1 ps with 5 reversals. The sweep keeps 1.4 ns a code with the change
+0.6 ns after the edge. (delay-line bench at tt and ss, schematic)
+
+50. Edge count cut at the end of the delay-line bench
+-----------------------------------------------------
+
+A run that ended at 90 ns caught input rise 12 at 89.2 ns without its output
+fall, so dcdl_edge_errors read 1 on a clean line. The run ends at 89 ns,
+before that rise. (delay-line bench at tt, schematic)
+
+51. Coarse table from tap times on the kit mux
+----------------------------------------------
+
+The delay-line bench now reads the coarse table from the edges at codes 0 to
+3 and the tap times of the same edge. On the old line this gave a check error
+of 12 ps at tt, because a selected kit mux input loads its tap more than an
+idle one. The clocked inverter of the new tap select has its tap on the rail
+side, which brings the check error to 5.2 ps at tt, 3.5 ps at ss and 1.6 ps
+at ff. (delay-line bench at tt, old and new line, schematic)
+
+52. TDC threshold from identical drivers
+----------------------------------------
+
+With div and divb from identical drivers the TDC delay bench put the
+threshold at +0.33, -0.80 and +0.48 ps at tt, ss and ff. Driven by the real
+counter and reference buffer it lies at -2.93, -4.31 and -1.82 ps. The cause
+is the counter's slow divb fall through its pass-gate path (79 ps against 47
+ps for div's rise at tt); the crossing skew of div and divb is under 0.45 ps.
+The bench now drives the TDC from the real counter and reference buffer with
+their loads. (TDC delay bench at tt, ss and ff, schematic)
+
+53. Divider and pulse generator benches under light loads
+---------------------------------------------------------
+
+The divider bench loaded div and divb with one 2 um gate each, so
+div_delay_ps was 10.8, 14.3 and 8.1 ps short of the delay into the TDC's
+input stage at tt, ss and ff. The pulse generator bench loaded its outputs
+with an lv 6u/0.13u pair instead of the ring's hv 12u/0.45u injection pair,
+which put pulse_delay_ps 6 to 13 ps short. Both benches now carry the real
+next stage. (TDC delay, divider and pulse generator benches, schematic)
+
+54. TRACK's Ki below the bandwidth row
+--------------------------------------
+
+At the register defaults TRACK ran at 0.16 to 0.62 MHz, because the gain
+reference (32) and shift (5) were not derived from the crossover equation and
+the bins were a factor of 2 apart. The reference (26) and reset shift (3) now
+come from the equation for 1 MHz, the bins are half steps of the shift, and
+a change near saturation adds one shift. The logic bench's cases at beta 0.5,
+0.85 and 1.2 with 60 and 70 ppm a code give 0.91 to 1.19 MHz. (logic bench,
+model plant)
+
+55. The logic bench over its budget on a loaded machine
+-------------------------------------------------------
+
+The logic bench took 13.6 CPU-min against 10, 8.3 of them in the 9.6 ms
+temperature ramp, because the plant visited all 24 ring edges of every
+reference cycle and summed 64 offsets at every injection. The plant now
+visits only the edges that move div and keeps a running sum, with the same
+figures, and the bench takes 8.9 CPU-min. (logic bench)
+
+56. Loop-mode ring preset read from early windows
+-------------------------------------------------
+
+The loop mode of the ring bench first read each code from 1 to 3 ns after
+its operating point, where the ring still reads 0.07 to 0.19% fast, so the
+preset came out 25 codes low at tt and beta 4% off. It now reads from 3 to
+5 ns, as the band reruns of the full bench do. The full bench's own preset at
+ss comes from band 31, the first slot of its sweep, 1.5 ns after the
+operating point, and lies 39 codes below the settled one, where beta reads
+0.639 against 0.607. (ring bench, full and loop mode, at tt and ss,
+schematic)
+
+57. Counter start in the TDC delay bench
+----------------------------------------
+
+At the operating point the level converter's self-biased gates sat at
+mid-rail, so the counter's clock was at mid-rail and its first flip-flop
+rose at time zero, and an initial condition on the modulus register did not
+hold either. The converter's gate nodes now start half a swing either side
+of mid-rail with the clock low, and the counter starts from 000, so its
+first flip-flop rises on the first clock edge whatever the modulus. A
+counter that had run for two divided periods put the threshold 0.38 ps
+earlier at tt. (TDC delay bench at tt, schematic)
+
+58. The loop bench outran its 90-minute limit
+---------------------------------------------
+
+With the settled cycles first, a phase window of two kicks and a frequency
+window of eight cycles, the transistor run held 25 reference edges after a
+first edge at 53.5 ns. At tt the full ring and delay-line benches inside the
+loop bench took 23.1 CPU-min, the transistor deck about 14 CPU-s a simulated
+ns before the first edge and 19 to 22 in lock on a loaded machine, and the
+run was killed at its 90-minute limit near edge 17. The loop bench now runs
+the ring and the divider in their loop modes, the leaner delay line, one
+kick, and a frequency window of five edges. (loop bench at tt, schematic)
+
+59. The first divided edge near 30 ns
+-------------------------------------
+
+In the transistor deck at tt vtail held at 0.15 V until 10 ns, the ring and
+the dividers ran from about 16 ns, and the level converter stayed silent
+until about 29 ns while its AC-coupled inputs recovered. The first reference
+edge, placed one divided period after the third divided edge, then came at
+53.5 ns. An operating-point start of the whole deck did not converge. The
+level converter's start-up hold of note 46 now releases its inputs when the
+bias runs. (transistor deck at tt, schematic)
+
+60. Mismatch sample 1 still locks one ring period late
+------------------------------------------------------
+
+With the first reference edge placed from the second divided period, the
+first error in mismatch sample 1 at tt was 25 ps, and the fine code was
+corrected by 179 codes (ring 2.9658 GHz). The divided edge still drifted
+about 22 ps a cycle and settled 352 ps late, one ring period off, so lock is
+0 and no offset or spur is printed. The cause is not found. The sample's
+delay code, from its own block benches, is the first suspect. (loop bench,
+tt, mismatch sample 1, schematic)
