@@ -270,43 +270,58 @@ names every failed check on stderr.
 
 ### 5.1 Loop bench
 
-The loop bench (`scripts/loop.tcl`) measures its own blocks at the corner,
-fits the model to them, and then makes two runs. The settling run on the
-model is a forced CALIBRATE from the fitted presets with the divided edge
-30 ps late, through the delay search and the loop-gain measurement into
-TRACK. The transistor run (`benches/loop.sp`, every block as transistors,
-the RTL under d_cosim) starts in a forced TRACK from the codes and the Ki
-that the settling run ended with, its first reference edge placed on a
-divided edge. Its 28 reference cycles are split as the following table
-gives.
+The loop bench (`scripts/loop.tcl`) measures only what its model uses, near
+the preset codes: the ring in the two bands that bracket 3.0 GHz at fine
+codes 0, 1024 and 2047 with beta at the preset (`benches/ring.sp` in its loop
+mode), the delay line, the pulse generator, the divider chain once at 3.0 GHz
+and N = 24, and the TDC threshold with the counter and the reference buffer
+driving it. It fits the model to them and makes two runs. The settling run
+on the model is a forced CALIBRATE from the fitted presets with the divided
+edge 30 ps late, through the delay search and TRACK's loop-gain measurement
+into TRACK. The transistor run (`benches/loop.sp`, every block as
+transistors, the RTL under d_cosim) starts in a forced TRACK from the codes
+and the Ki that the settling run ended with. The deck counts divided edges
+from 10 ns, takes the divided period between the second and the third, and
+places the first reference edge one period after the third, because the
+divider's first period after start-up is short. The reference edges of the
+run are used as the following table gives.
 
-| Reference cycles | Window | Gains | Disturbance |
+| Reference edges | Window | Gains | Disturbance |
 |---|---|---|---|
-| 0 and 1 | start | Ki of TRACK, Kp one code | none |
-| 2 to 9 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 2, back at 4, late at 6, back at 8 |
-| 10 to 17 | frequency | Ki 2^-2, Kp off | the fine code loaded a few codes high |
-| 18 to 27 | settled | Ki of TRACK, Kp off, as after a cold start | none |
+| 0 and 1 | lead | Ki of TRACK, Kp off | none |
+| 2 to 12 | settled | Ki of TRACK, Kp off, as after a cold start | none |
+| 13 to 15 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 13 |
+| 16 to 20 | frequency | Ki 1, Kp off | the fine code loaded high by 15 ps of timing error |
 
-The fine-code offset keeps the timing error at the TDC near two sigma of
-1 ps at that corner's fine gain and beta. Before the first reference edge
-the ring runs free, and where its frequency from 36 to 47 ns lies more than
-0.5% from the ring bench's at the same codes, as in a mismatch sample whose
-loop ring differs from its ring bench's ring, the fine code is corrected at
-the first edge. Register writes reach the logic by reference cycle through
-the co-simulation wrapper, in the transistor run and in the model alike.
+A mismatch sample runs the lead and the settled edges only. Before the first
+reference edge the ring runs free, and where its frequency from 30 ns to the
+first edge lies more than 0.5% from the ring bench's at the same codes, as
+in a mismatch sample whose loop ring differs from its ring bench's ring, the
+fine code is corrected at the first edge. Register writes reach the logic by
+reference cycle through the co-simulation wrapper, in the transistor run and
+in the model alike.
 
-lock, the injection offset and the spur come from the transistor run. The
-model then repeats the transistor run from its codes, its first divided-edge
-offset, its kicks and its register writes, and model_error_pct is the worse
-of the two windows' RMS difference of the divided edge's timing error,
-relative to the transistor run's RMS, each about its own settled mean. Kbb
-is sqrt(2/pi) over sigma, the spread of the timing error over the settled
-cycles, and the tracking bandwidth and peaking come from the loop's transfer
-function with that Kbb, the fine gain and beta measured at the corner, the
-Ki that TRACK chose with Kp off, and a latency of 1.5 cycles
-(`scripts/track.tcl`). The seeded ring noise of the transistor run and the
-TDC's own noise are not yet sized as parts of sigma (noise budget), so the
-settled spread stands whole for it.
+lock, the injection offset and the spur come from the settled edges of the
+transistor run, and the offset divides the injection step by the ring
+bench's beta. The kick of the phase window gives a second beta, and the own
+row beta_agreement holds the ratio of the two to 0.8 to 1.2. The model
+repeats the transistor run from its codes, its first divided-edge offset,
+its kick and its register writes, and model_error_pct is the worse of the
+two windows' RMS difference of the divided edge's timing error, relative to
+the transistor run's, printed only where both windows' responses stand above
+three times the detrended settled spread. The bench also prints the slope of
+the divided edge over the settled edges and the model's TDC threshold beside
+the transistor run's settled divided-edge mean.
+
+The tracking bandwidth and peaking are model figures. They come from the
+mean-sign change that TRACK measured in the settling run and the Ki it chose
+(`loop_gain.txt`), with the ring bench's beta and a latency of 1.5 cycles,
+through the loop's transfer functions in `scripts/track.py`. The model
+carries 0.9 ps rms of ring noise and 0.5 ps rms of TDC noise
+(`scripts/coldstart.tcl`), estimates that the noise budget will replace with
+figures from .noise. Kbb and sigma from the transistor run's settled spread
+are printed beside them as a check, with the seeded and TDC parts not yet
+sized.
 
 ## 6. Using it
 
