@@ -253,12 +253,9 @@ set cases [list \
 set failures 0
 set failed {}
 
-foreach {case checks} $cases {
-    set text [simulate $case $bench_image +case=$case +seed=1]
-    set figures [figures_of $text]
-    if {![dict exists $figures case_end]} {
-        fail "case $case ended without its last line, see [file join $dir $case.log]"
-    }
+# Figures of a case under its name, and its failed checks counted
+proc judge_case {case figures checks} {
+    global failures failed
     dict for {name value} $figures {
         if {$name in {case case_end}} continue
         puts "${case}_$name = $value"
@@ -266,6 +263,19 @@ foreach {case checks} $cases {
     set misses [failed_checks $case $figures $checks]
     incr failures [llength $misses]
     lappend failed {*}$misses
+}
+
+proc plant_figures {case text} {
+    global dir
+    set figures [figures_of $text]
+    if {![dict exists $figures case_end]} {
+        fail "case $case ended without its last line, see [file join $dir $case.log]"
+    }
+    return $figures
+}
+
+foreach {case checks} $cases {
+    judge_case $case [plant_figures $case [simulate $case $bench_image +case=$case +seed=1]] $checks
 }
 
 # ------------------------------------------------------------------------------
@@ -306,19 +316,9 @@ proc track_figures {figures beta} {
 foreach beta {0.5 0.85 1.2} {
     foreach fine_ppm {60 70} {
         set case [format "track_gain_beta%03d_ppm%d" [expr {round($beta * 100)}] $fine_ppm]
-        set text [simulate $case $bench_image +case=track_gain +seed=1 +beta=$beta +fine_ppm=$fine_ppm]
-        set figures [figures_of $text]
-        if {![dict exists $figures case_end]} {
-            fail "case $case ended without its last line, see [file join $dir $case.log]"
-        }
-        set figures [dict merge $figures [track_figures $figures $beta]]
-        dict for {name value} $figures {
-            if {$name in {case case_end}} continue
-            puts "${case}_$name = $value"
-        }
-        set misses [failed_checks $case $figures $track_checks]
-        incr failures [llength $misses]
-        lappend failed {*}$misses
+        set figures [plant_figures $case \
+            [simulate $case $bench_image +case=track_gain +seed=1 +beta=$beta +fine_ppm=$fine_ppm]]
+        judge_case $case [dict merge $figures [track_figures $figures $beta]] $track_checks
     }
 }
 
@@ -436,13 +436,7 @@ set model_cases [list \
 ]
 
 foreach {case n extra checks} $model_cases {
-    set figures [model_run $case $n $extra]
-    dict for {name value} $figures {
-        puts "${case}_$name = $value"
-    }
-    set misses [failed_checks $case $figures $checks]
-    incr failures [llength $misses]
-    lappend failed {*}$misses
+    judge_case $case [model_run $case $n $extra] $checks
 }
 
 foreach line $failed {
