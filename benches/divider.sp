@@ -94,10 +94,13 @@ end
 * mode holds N = 24 from the start, and 84 input periods give it three
 * periods after the start-up one.
 *
-* The time step is held to 15 ps at most. With steps of 20 ps and more,
-* Newton failed to converge in the npn13G2 of the chain and the bias, and
-* the run stopped with a time step too small (schematic, this bench at tt
-* and ss). A run that stops early prints an error.
+* The time step is held to 15 ps at most in the loop mode and 10 ps in the
+* count runs. With steps of 20 ps and more, Newton failed to converge in the
+* npn13G2 of the chain and the bias, and the run stopped with a time step too
+* small (schematic, this bench at tt and ss). With 15 ps the high run at tt
+* stopped the same way at 24.7 ns once the level converter carried its
+* start-up hold and the TDC load (sign-off run of CI). A run that stops early
+* prints an error.
 let side = 1
 while side le nrun
   if loop_ghz gt 0
@@ -123,8 +126,12 @@ while side le nrun
     let tstop = 84*period
   end
   let tmax = period/12
-  if tmax > 15e-12
-    let tmax = 15e-12
+  let tcap = 10e-12
+  if loop_ghz gt 0
+    let tcap = 15e-12
+  end
+  if tmax > tcap
+    let tmax = tcap
   end
   tran $&tmax $&tstop
   let last = time[length(time)-1]

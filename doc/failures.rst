@@ -716,3 +716,46 @@ about 22 ps a cycle and settled 352 ps late, one ring period off, so lock is
 0 and no offset or spur is printed. The cause is not found. The sample's
 delay code, from its own block benches, is the first suspect. (loop bench,
 tt, mismatch sample 1, schematic)
+
+61. The transistor loop settles 18 to 32 ps from the model's TDC threshold
+--------------------------------------------------------------------------
+
+With the delay code from the settling run, the transistor run's first
+injection at tt moved the divided edge from -15.6 to -79.5 ps against ref_d,
+and the edge then relaxed to about -31 ps over ten reference cycles while the
+fine code stayed within one code of the settling run's. The injection
+therefore lands about 30 ps earlier than the model puts it. The settled
+divided edge lay 34.6, 33.7 and 20.0 ps before ref_d at tt, ss and ff,
+against model TDC thresholds of -2.97, -4.31 and -1.82 ps, so lock is 0 at
+every corner (spread 11.4 and 11.7 ps at tt and ss, 0.2 ps at ff). At
+f114ea0 the same measurement gave 1.8 and 6.3 ps early and 3.0 ps late. In
+between the model's divider delay grew by 26 ps at tt and 15 ps at ff (the
+TDC as the divider bench's load and the level converter's start-up hold),
+the delay line was redesigned and its coarse table is read from four edges,
+and the level converter's self-bias, released when the bias runs, still
+drifts for tens of ns after the first reference edge (settled slope 0.99 and
+-1.32 ps a cycle at tt and ss). Which of these moves the injection is not
+yet found. (sign-off run of CI at 685d061, loop bench at tt, ss and ff,
+schematic and model)
+
+62. Cold start over 25 us at tt
+-------------------------------
+
+The model's cold start at N = 16 took 25.80 us at tt: RESET and BAND to
+4.26 us, ACQUIRE to 15.02 us, CALIBRATE to 24.10 us and TRACK to lock at
+25.80 us. CALIBRATE took 9.09 us, where the logic bench at typical
+parameters takes 7.1 us. The delay-line tables of the redesigned line and
+the longer divider delay move the preset and the coarse walk of CALIBRATE;
+N = 20 and 24 took 21.75 and 22.61 us, and ss 23.80 us. Not mended. (blocks
+bench at tt and ss, run alone at 685d061 with the divider's count runs at a
+10 ps step, model)
+
+63. The divider bench stopped at tt
+-----------------------------------
+
+With a 15 ps step the high count run (4.34 GHz) of the divider bench at tt
+stopped at 24.7 ns with a time step too small in the bias npn once the level
+converter carried its start-up hold and the TDC load, so the blocks bench
+gave no figure at tt. The count runs now take a 10 ps step, which ran at tt,
+ss and ff, and the loop mode keeps 15 ps. (sign-off run of CI at 685d061,
+blocks bench at tt, schematic)
