@@ -734,8 +734,9 @@ TDC as the divider bench's load and the level converter's start-up hold),
 the delay line was redesigned and its coarse table is read from four edges,
 and the level converter's self-bias, released when the bias runs, still
 drifts for tens of ns after the first reference edge (settled slope 0.99 and
--1.32 ps a cycle at tt and ss). Which of these moves the injection is not
-yet found. (sign-off run of CI at 685d061, loop bench at tt, ss and ff,
+-1.32 ps a cycle at tt and ss). The divider bench's delay at ff also moved
+from 427.5 to 420.3 ps between a 15 ps and a 10 ps step, and the loop mode
+still takes 15 ps. Which of these moves the injection is not yet found. (sign-off run of CI at 685d061, loop bench at tt, ss and ff,
 schematic and model)
 
 62. Cold start over 25 us at tt
@@ -757,5 +758,6 @@ With a 15 ps step the high count run (4.34 GHz) of the divider bench at tt
 stopped at 24.7 ns with a time step too small in the bias npn once the level
 converter carried its start-up hold and the TDC load, so the blocks bench
 gave no figure at tt. The count runs now take a 10 ps step, which ran at tt,
-ss and ff, and the loop mode keeps 15 ps. (sign-off run of CI at 685d061,
+ss and ff in the blocks bench alone, and the loop mode keeps 15 ps. The
+divider delay at ff moved from 427.5 to 420.3 ps with the shorter step. (sign-off run of CI at 685d061,
 blocks bench at tt, schematic)

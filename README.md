@@ -33,10 +33,12 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The figures come from the sign-off run of CI at commit f114ea0 (`signoff
-run signoff/maglock.toml` on a clean clone); the commits after it change
-only text. Each figure of a bench comes from that bench's run at the corner
-named.
+The figures come from the sign-off run of CI at commit 685d061 (`signoff
+run signoff/maglock.toml` on a clean clone), except the blocks bench at tt
+and the cold starts. In that run the divider bench stopped at tt (failure
+note 63), and the blocks bench was then run alone at tt, ss and ff with the
+divider's count runs at a 10 ps step, the only change of the commit after it
+that touches a bench.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -44,46 +46,44 @@ named.
 | range_high (GHz) | at least 3.0 | 3.944 | 3.054 | 5.284 | blocks bench, ring | schematic |
 | band_overlap (bands) | at least 2 | 4 | 2 | 2 | blocks bench, ring | schematic |
 | fine_step, own row (ppm) | at most 150 | 98.7 | 80.0 | 109.8 | blocks bench, ring | schematic |
-| fine_delay_step (ps) | at most 2.0 | 1.19 | 1.86 | 0.81 | blocks bench, delay line | schematic |
-| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 24.0 | 23.9 | 23.5 | blocks bench, model cold starts | model |
-| tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.29, 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
+| fine_delay_step (ps) | at most 2.0 | 1.19 | 1.87 | 0.82 | blocks bench, delay line | schematic |
+| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 25.80, unmet | 23.80 | 23.51 | blocks bench, model cold starts | model |
+| tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.29, 3 sigma band -2.31 to 2.89 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
-| lock_typical, lock_corners | 1 | 1 (edge 1.8 ps early) | 1 (edge 6.3 ps early) | 1 (edge 3.0 ps late) | loop bench | model and schematic |
-| power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
-| inj_offset (ps) | within 5 | 12.5, unmet | 29.8, unmet | 3.18 | loop bench, transistor run | schematic |
-| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0 in both samples) | | | loop bench, transistor run | schematic |
-| ref_spur (dBc) | at most -35 | -35.2 | -33.9, unmet | -34.2, unmet | loop bench, transistor run | schematic |
-| track_bandwidth (MHz) | 0.5 to 2 | 0.099, unmet | 0.146, unmet | 0.045, unmet | loop bench, Kbb from the transistor run | model |
-| track_peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | loop bench, Kbb from the transistor run | model |
-| model_agreement (%) | at most 20 | not printed | not printed | not printed | loop bench, transistor run and model repeat | model and schematic |
+| lock_typical, lock_corners | 1 | 0, unmet (edge 34.6 ps early) | 0, unmet (33.7 ps early) | 0, unmet (20.0 ps early) | loop bench | model and schematic |
+| power (mW) | at most 40 | 16.6 | 14.6 | 19.0 | loop bench, transistor run | schematic |
+| inj_offset (ps) | within 5 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
+| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0 in both) | | | loop bench, transistor run | schematic |
+| ref_spur (dBc) | at most -35 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
+| track_bandwidth (MHz) | 0.5 to 2 | 0.946 | 1.059 | 1.143 | loop bench, TRACK's loop gain in the settling run | model |
+| track_peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | loop bench, TRACK's loop gain in the settling run | model |
+| model_agreement (%) | at most 20 | not printed (lock 0) | not printed | not printed | loop bench, transistor run and model repeat | model and schematic |
+| beta_agreement, own row (kick to ring bench) | 0.8 to 1.2 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
+| start_match, own row (%) | within 0.1 | +0.058 | -0.064 | +0.023 | ringstart bench | schematic |
+| plate_stress, own row (V) | at most 1.32 | 1.21 | 1.15 | 1.27 | ringstart bench | schematic |
+| chain_stress, own row (V) | at most 1.32 | 1.452, unmet | 1.373, unmet | 1.522, unmet | divider chain start bench | schematic |
 | jitter, flow rows | | not built | | | | |
 
-The transistor run starts from the settling run's codes and runs its
-phase window, its frequency window and ten settled cycles at the gains that
-TRACK chose (section 5.1). Those gains let the transistor loop move to
-where its own TDC balances, with the divided edge a few picoseconds early
-against ref_d, and there each injection moves the ring by 6.2, 7.2 and
-3.6 ps at tt, ss and ff, because the delay code still comes from the model.
-The injection offset is unmet at tt and ss and the spur at ss and ff
-(failure note 44). Runs that kept a Kp of one code throughout read 4.86 ps at
-tt and 1.82 ps at ff, from a loop held near the model's fine code (attempt
-2). In every run the frequency window's response lies under its floor of
-1.5 times the settled spread, so agreement.tcl refuses to compare the
-windows and model_error_pct is not printed.
-
-The following table gives the other figures of the loop bench from the same
-run.
+The transistor run of every corner lands its injection 18 to 32 ps from
+where the settling run's model puts it, so its settled divided edge lies
+outside the 10 ps window of lock, and no offset, spur, model error or kick
+beta is printed (failure note 61, `doc/attempts/loop_4.rst`). The tracking
+rows come from the loop gain that TRACK measured in the settling run (section
+4.1) and are met at every corner. The following table gives the other
+figures of the loop bench from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fine code, settling run and end of the transistor run | 1258, 1262 | 1764, 1765 | 1012, 1017 |
-| fine gain at the settled codes (ppm a code), and the frequency window's offset (codes) | 68.0, 3 | 61.9, 2 | 64.1, 4 |
-| divided-edge spread over the settled cycles (ps), limit 10 | 7.7 | 4.5 | 8.1 |
-| injection step (ps) and beta from the kicks | 6.15, 0.49 | 7.20, 0.24 | 3.62, 1.14 |
-| sigma, the settled spread (ps), and Kbb (per ps) | 3.26, 0.25 | 2.66, 0.30 | 4.81, 0.17 |
-| Ki shift that TRACK chose in the settling run | 5 | 5 | 5 |
-| frequency window's response and its floor (ps rms) | 3.4, 4.9 | 3.3, 4.0 | 4.1, 7.2 |
+| preset band and fine code from the settling run | 21, 1285 | 31, 1783 | 11, 1032 |
+| TRACK's mean-sign change and Ki shift | 23, 3 | 25, 3 | 28, 3 |
+| fine gain at the settled codes (ppm a code) | 68.1 | 62.2 | 73.3 |
+| first reference edge (ns) and first error (ps) | 51.41, -15.6 | 54.88, -1.9 | 48.11, -1.5 |
+| settled divided edge against ref_d (ps) and spread (ps) | -34.6, 11.4 | -33.7, 11.7 | -20.0, 0.2 |
+| model TDC threshold, in place (ps) | -2.97 | -4.31 | -1.82 |
+| settled slope (ps a cycle) and detrended spread (ps) | 0.99, 4.30 | -1.32, 3.61 | 0.03, 0.08 |
+| phase and frequency window response against the floor (ps) | 18.2, 14.9 against 12.9 | 21.3, 16.4 against 10.8 | 17.5, 12.3 against 0.25 |
+| beta from the ring bench (loop mode) | 0.838 | 0.607 | 1.181 |
 
 Other figures of the blocks bench at tt, ss and ff (schematic):
 
@@ -91,40 +91,49 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 |---|---|---|---|
 | beta, one injection at the locked point, through the pulse generator | 0.84 | 0.64 | 1.18 |
 | largest band step within 2.0 to 3.0 GHz (%) | 4.07 | 3.56 | 4.42 |
-| ring from a supply ramp against an operating point (%), ringstart bench | +0.058 | -0.064 | +0.023 |
-| largest voltage on a 1.2 V device of the ring (V), ringstart bench | 1.21 | 1.15 | 1.27 |
 | divider test frequencies (GHz), all counts exact | 4.34, 1.42 | 3.36, 1.08 | 5.81, 1.89 |
-| divider duty at N = 20 | 0.40 | 0.40 | 0.40 |
-| delay line range (ps) and fine range (coarse steps) | 1173, 1.66 | 1661, 1.88 | 853, 1.33 |
-| model cold start at N = 16, 20, 24 (us) | 24.0, 23.5, 23.3 | 23.9, 21.1, 19.7 | 23.5, 22.8, 19.5 |
+| divider delay into the TDC (ps) and duty at N = 20 | 608.6, 0.40 | 859.0, 0.40 | 420.3, 0.40 |
+| delay line range (ps) and fine range (coarse steps) | 1158, 1.57 | 1641, 1.82 | 841, 1.52 |
+| TDC threshold driven by the counter and reference buffer (ps) | -2.93 | -4.31 | -1.82 |
+| model cold start at N = 16, 20, 24 (us) | 25.80, 21.75, 22.61 | 23.80, 20.88, 19.72 | 23.51, 21.90, 19.68 |
 
 ### 2.1 Simulation time
 
 The following table gives the CPU time of each command bench against its
-budget, from the sign-off run named above.
+budget, from the sign-off run named above (the blocks bench at tt from its
+run alone).
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 16.7 | 16.9 | 17.4 |
-| ringstart, the ring from a ramp and from an operating point | | 3.0 | 2.8 | 2.8 |
-| loop | 40 | 62.0 | 57.8 | 71.3 |
-| logic (no corners) | 10 | 7.4 | | |
-| model, one cold start of 25 us | 1 | 0.76 to 0.81 | 0.71 to 0.82 | 0.79 to 0.80 |
+| blocks, with three cold starts | 8 | 15.9 | 16.2 | 17.0 |
+| ringstart, the ring from a ramp and from an operating point | | 4.5 | 4.6 | 5.1 |
+| loop | 35 | 49.8 | 44.2 | 53.0 |
+| loop, mismatch samples 1 and 2 | 20 | 35.4, 37.0 | | |
+| logic (no corners) | 10 | 7.9 | | |
 
-The CPU times depend on the load of the machine, which a CI run fills. In
-mismatch samples 1 and 2 the loop bench took 62.0 and 61.1 CPU minutes. The
-blocks and loop benches are over their budgets and stand in
-`signoff/pending` (bench_time). The transistor run of 28 reference cycles
-takes most of the loop bench, and the model repeat of it about a second.
+Inside the loop bench the block measurements took 7.0 to 7.4 CPU-min (ring
+in its loop mode 2.6 to 3.2, delay line 2.6, divider 0.5 to 0.8), the
+settling run 0.5, and the transistor run 36.6 to 45.4 (2196 to 2721 CPU-s).
+The blocks bench spends 7.5 to 9.4 CPU-min in the ring bench, whose sweep of
+32 bands at three fine codes and ten carry runs set its cost, and 2.6 to 2.8
+CPU-min in the delay-line bench. The blocks and loop benches are over their
+budgets and stand in `signoff/pending` (bench_time).
 
 ### 2.2 CI
 
-The last whole CI run (`.ci/run` on a clean clone at f114ea0, with an
-empty HOME) took 102 minutes on 8 cores: 4292 s for the specification
-rows and 1800 s for the three planted faults, over the 60 minutes planned
-and under the 120-minute cap. The unit tests gave 379 passed and 0 failed,
-every fault was caught, and the run ended in SIGNOFF OPEN with the rows of
-`signoff/pending` open.
+The sign-off run of CI at 685d061 (`.ci/run` on a clean clone with an empty
+HOME, 8 cores) took 95 minutes on 8 cores: 3735 s for the specification rows, which the
+loop bench at ff sets, and 1837 s for the three planted faults, over the 60
+minutes planned and under the 120-minute cap. Its benches took about 375
+CPU-min in all (loop bench 219, blocks bench with the band-slip fault's
+reruns about 100, ringstart 14, logic bench with its fault 15, the TDC and
+divider start decks about 27), so a machine of 2 cores would need about 190
+minutes, over the 120-minute cap. The unit tests gave 430 passed and 0
+failed, and the run ended in SIGNOFF FAIL, because the divider bench stopped
+at tt (failure note 63) and the rows that the run newly missed were not yet
+in `signoff/pending`. The commit after it sets the divider's count runs to a
+10 ps step, which was then run at tt, ss and ff in the blocks bench alone,
+and lists those rows.
 
 ## 3. Start-up sequence
 
@@ -251,8 +260,9 @@ counted ring edge after the delay line and a fixed path: the reference gate
 of the pulse generator (pulse bench), the pulse into the ring's injection
 pair and the ring's landing after the pulse, both from the ring bench, which
 injects through the pulse generator itself. One injection leaves (1 - beta)
-of the ring's timing error. A 25 us cold start costs about 30 to 35
-CPU seconds. The blocks bench runs the cold start at N = 16, 20 and 24 at
+of the ring's timing error. A 25 us cold start cost 69 to 84 CPU seconds in
+the blocks bench at ss on a loaded machine, within the budget of one CPU
+minute only at N = 16. The blocks bench runs the cold start at N = 16, 20 and 24 at
 every corner. A reference shift input moves the reference edge, the
 injection and the TDC's sampling instant together, so that the model can
 repeat the phase kicks of the transistor run (`scripts/coldstart.tcl --mode
