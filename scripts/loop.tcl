@@ -29,8 +29,8 @@ set min_error_ps 30.0
 # Edges 0 to lead - 1 let the ring take the injection. The settled cycles
 # follow at the gains that TRACK chose, then the phase window with one kick
 # and Kp at one code, then the frequency window with a fine-code offset, Ki
-# raised and Kp off. A mismatch sample runs the lead and the settled cycles
-# only. Every edge costs about 8 ns of the transistor deck, the longest run
+# raised and Kp off. A mismatch sample runs its first edges and the settled cycles
+# only. Every edge adds 8 ns to the transistor deck, the longest run
 # of the sign-off, so the windows hold no more edges than their responses
 # need.
 set lead             2

@@ -298,12 +298,12 @@ run are used as the following table gives.
 
 | Reference edges | Window | Gains | Disturbance |
 |---|---|---|---|
-| 0 and 1 | lead | Ki of TRACK, Kp off | none |
+| 0 and 1 | lead-in | Ki of TRACK, Kp off | none |
 | 2 to 12 | settled | Ki of TRACK, Kp off, as after a cold start | none |
 | 13 to 15 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 13 |
 | 16 to 20 | frequency | Ki 1, Kp off | the fine code loaded high by 15 ps of timing error |
 
-A mismatch sample runs the lead and the settled edges only. Before the first
+A mismatch sample runs edges 0 to 12 only. Before the first
 reference edge the ring runs free, and where its frequency from 30 ns to the
 first edge lies more than 0.5% from the ring bench's at the same codes, as
 in a mismatch sample whose loop ring differs from its ring bench's ring, the
