@@ -91,8 +91,9 @@ end
 * The first output edge comes about four input periods after the start and
 * the first period is a start-up period. Two periods at each modulus follow,
 * and 148 input periods hold them with a few periods to spare. The loop
-* mode holds N = 24 from the start, and 84 input periods give it three
-* periods after the start-up one.
+* mode holds N = 24 from the start, and 108 input periods give it four
+* periods after the start-up one. The level converter's self-bias settles
+* over the first 20 ns, so the last of them gives the delay.
 *
 * The time step is held to 15 ps at most in the loop mode and 10 ps in the
 * count runs. With steps of 20 ps and more, Newton failed to converge in the
@@ -123,7 +124,7 @@ while side le nrun
     let vdd24 = vddval
     alter vm0 pwl = [ 0 0 1 0 ]
     alter vm1 pwl = [ 0 $&vdd24 1 $&vdd24 ]
-    let tstop = 84*period
+    let tstop = 108*period
   end
   let tmax = period/12
   let tcap = 10e-12

@@ -261,7 +261,8 @@ proc edges::run_counts {base ratios} {
     return [list $ok $means]
 }
 
-# Latency, duty at each ratio and power over the first whole period at N = 24
+# Latency of the last period, duty at each ratio and power over the first
+# whole period at N = 24
 proc edges::chain {base ratios} {
     set stages {}
     foreach stage {in d1 d2 ck} {
@@ -292,7 +293,11 @@ proc edges::chain {base ratios} {
         lassign [read_table ${base}_$table.dat] times values
         lappend figures $name [expr {[average $times $values $start $stop] * 1e3}]
     }
-    lappend figures div_delay_ps [expr {[worst $delays] * 1e12}]
+    # The level converter's self-bias settles over the first periods, by 7 ps
+    # at tt (divider bench in the loop mode run to 100 ns, schematic), so the
+    # model takes the last period's delay and the start-up excess is printed.
+    lappend figures div_delay_ps [expr {[lindex $delays end] * 1e12}]
+    lappend figures div_delay_start_ps [expr {([worst $delays] - [lindex $delays end]) * 1e12}]
     lappend figures div_delay_f_ghz [expr {[frequency [lindex $stages 0]] / 1e9}]
     return $figures
 }

@@ -26,15 +26,19 @@ set min_error_ps 30.0
 # ------------------------------------------------------------------------------
 # Transistor run schedule, in reference edges from the first
 # ------------------------------------------------------------------------------
-# Edges 0 to lead - 1 let the ring take the injection. The settled cycles
+# Edges 0 to lead - 1 let the ring take the injection. The delay line loads
+# its code register behind each edge that passes the injection gate, so the
+# first injection runs at the register's power-up code and moved the divided
+# edge by 64 ps at tt (failure note 64). Four edges let the ring settle from
+# it, where two left 14 ps in the settled window. The settled cycles
 # follow at the gains that TRACK chose, then the phase window with one kick
 # and Kp at one code, then the frequency window with a fine-code offset, Ki
 # raised and Kp off. A mismatch sample runs its first edges and the settled cycles
 # only. Every edge adds 8 ns to the transistor deck, the longest run
 # of the sign-off, so the windows hold no more edges than their responses
 # need.
-set lead             2
-set settled          10
+set lead             4
+set settled          8
 set kick_ps          30.0
 set kick_count       1
 set kick_spacing     2
@@ -306,15 +310,17 @@ if {!$sample} {
         "[expr {$frequency_first - 2}] 4 [gain_word $raised_ki 0]"]
 }
 
-# The ring of a mismatch sample differs from its ring bench's ring, by 1.2%
-# in sample 1 of the sign-off run at f114ea0 (schematic, loop bench). The
-# co-simulation wrapper measures the free-running ring before the first
-# reference edge and moves the fine code at that edge by
-# the difference from the ring bench's frequency, where it exceeds half the
-# injection's hold range (0.5%). At the corners the ring from the supply
-# ramp lies within 0.1% of its operating point (ringstart bench), so
-# nothing moves there.
-set correction_least [expr {int(ceil(0.005 * $law_hz / $gain_hz))}]
+# The ring inside the IP differs from its ring bench's ring, by 1.2% in
+# mismatch sample 1 of the sign-off run at f114ea0 and by 0.15 to 0.19% at
+# tt, where the ring bench's law gave 3.0001 GHz and the transistor run
+# 3.0045 GHz before the first edge and 3.0058 GHz between the injections
+# (loop bench at tt with the delay line and ring nodes saved, schematic).
+# Left alone, 0.19% drifts the ring by 15 ps a reference cycle, which the
+# model, running on the law, does not see. The co-simulation wrapper
+# therefore measures the free-running ring before the first reference edge
+# and moves the fine code at that edge by the difference from the law,
+# whatever its size.
+set correction_least 1
 set correction [list [expr {$correction_from * 1e9}] 1e6 $law_hz $gain_hz $correction_least]
 
 # ------------------------------------------------------------------------------

@@ -186,7 +186,7 @@ test divider-1 {the good set passes with the exact ratios, latency, duty and pow
         [dict get $figures div_delay_ps] [dict get $figures div_delay_f_ghz] \
         [near [dict get $figures div_div2_power_mw] 6.0 0.01] \
         [near [dict get $figures div_count_power_mw] 1.2 0.01]
-} -result {0 1 16.0000 24.0000 295.0000 4.0000 1 1}
+} -result {0 1 16.0000 24.0000 285.0000 4.0000 1 1}
 
 test divider-2 {the duty at each N is that of its own case} -body {
     set figures [edges_run divider [case edges_divider_good]]
@@ -198,14 +198,14 @@ test divider-2 {the duty at each N is that of its own case} -body {
 test divider-3 {a period of 21 and one of 19 at N = 20 fail the count, not the mean} -body {
     set figures [edges_run divider [case edges_divider_bad]]
     list [dict get $figures status] [dict get $figures div_ok] [dict get $figures div_delay_ps]
-} -result {0 0 295.0000}
+} -result {0 0 285.0000}
 
 test divider-4 {latency comes from the side nearest 3.0 GHz, high or low} -body {
     set high [edges_run divider [case edges_divider_good]]
     set low  [edges_run divider [case edges_divider_near_low]]
-    list [dict get $high div_delay_f_ghz] [dict get $high div_delay_ps] \
-        [dict get $low div_delay_f_ghz] [dict get $low div_delay_ps]
-} -result {4.0000 295.0000 2.5000 295.0000}
+    list [dict get $high div_delay_f_ghz] [dict get $high div_delay_start_ps] \
+        [dict get $low div_delay_f_ghz] [dict get $low div_delay_start_ps]
+} -result {4.0000 10.0000 2.5000 10.0000}
 
 test divider-5 {the nearest frequency is found in either order} -body {
     list [edges::nearest {high 4.4e9 low 1.4e9} 3e9] [edges::nearest {low 1.4e9 high 4.4e9} 3e9] \
@@ -284,11 +284,11 @@ test divider-12 {an unknown command fails} -body {
 test loop-divider-1 {the loop run gives its count, latency, duty and power} -body {
     set figures [edges_run loop_divider [case edges_loop_good]]
     list [dict get $figures status] [dict get $figures div_ok] [dict get $figures div_ratio_loop_n24] \
-        [dict get $figures div_delay_ps] [dict get $figures div_delay_f_ghz] \
+        [dict get $figures div_delay_ps] [dict get $figures div_delay_start_ps] [dict get $figures div_delay_f_ghz] \
         [near [dict get $figures div_duty_n24] 0.6667 0.01] \
         [near [dict get $figures div_div2_power_mw] 6.0 0.01] \
         [near [dict get $figures div_count_power_mw] 1.2 0.01]
-} -result {0 1 24.0000 295.0000 3.0000 1 1 1}
+} -result {0 1 24.0000 285.0000 10.0000 3.0000 1 1 1}
 
 test loop-divider-2 {the loop run prints no figure of a ratio it did not run} -body {
     set figures [edges_run loop_divider [case edges_loop_good]]
@@ -305,6 +305,13 @@ test loop-divider-4 {the full plan's tables do not serve the loop run} -body {
     set figures [edges_run loop_divider [case edges_divider_good]]
     list [dict get $figures status] [string match "*missing table*loop_in.dat*" [dict get $figures message]]
 } -result {1 1}
+
+test loop-divider-6 {the latency is the last period's, late first or late last} -body {
+    set early [edges_run loop_divider [case edges_loop_good]]
+    set last  [edges_run loop_divider [case edges_loop_late_last]]
+    list [dict get $early div_delay_ps] [dict get $early div_delay_start_ps] \
+        [dict get $last div_delay_ps] [dict get $last div_delay_start_ps]
+} -result {285.0000 10.0000 295.0000 0.0000}
 
 test loop-divider-5 {a garbled loop table fails} -body {
     set dir [file join [temporaryDirectory] loop_garbled]

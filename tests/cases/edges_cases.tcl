@@ -59,12 +59,13 @@ write_table [file join $here edges_square_out.dat] [square $rises $falls 0.0 20e
 # Each run holds 148 input periods. The modulus steps from 16 to 20 after 45
 # periods and to 24 after 83. The chain takes 30, 35, 100 and 120 ps a
 # stage, so a divided edge comes 285 ps after the ring edge that launches it,
-# and the third divided edge is late by the run's extra delay. The first
+# and the divided edge numbered late (the third by default) is late by the
+# run's extra delay. The first
 # period is a start-up period of 20. div stays high for 2, 2 and 4 counter
 # clocks at N = 16, 20 and 24 (duty 0.5, 0.4 and 2/3). In the bad run the
 # first period at N = 20 is one input period long and the next one short.
-proc chain_case {dir label period extra bad {plan full}} {
-    set total [expr {$plan eq "loop" ? 84 : 148}]
+proc chain_case {dir label period extra bad {plan full} {late 2}} {
+    set total [expr {$plan eq "loop" ? 108 : 148}]
     set stop [expr {$total * $period}]
     lassign [periodic $total $period 0.3 0.8] ring_rises ring_falls
     write_table [file join $dir ${label}_in.dat] [square $ring_rises $ring_falls 0.0 $stop]
@@ -108,7 +109,8 @@ proc chain_case {dir label period extra bad {plan full}} {
         set time [expr {[lindex $ring_rises $index] + 285e-12}]
         set ratio [expr {$time < $switch20 ? 16 : $time < $switch24 ? 20 : 24}]
         set high [dict get {16 2 20 2 24 4} $ratio]
-        if {$edge == 2} { set time [expr {$time + $extra}] }
+        set last [expr {$index + ($edge == 0 ? 20 : $ratio) >= $total}]
+        if {$late eq "last" ? $last : $edge == $late} { set time [expr {$time + $extra}] }
         lappend div_rises $time
         if {$index + 4 * $high < $total} {
             lappend div_falls [expr {[lindex $ring_rises [expr {$index + 4 * $high}]] + 285e-12}]
@@ -137,8 +139,8 @@ proc chain_case {dir label period extra bad {plan full}} {
     write_table [file join $dir ${label}_count_power.dat] $count_rows
 }
 
-# The run nearest 3.0 GHz has its late divided edge 10 ps late (295 ps), the
-# other run 40 ps late (325 ps), which must not be taken.
+# The run nearest 3.0 GHz has its third divided edge 10 ps late, the other
+# run 40 ps late, so the start-up excess shows which run was taken.
 #   name                   high period  low period  bad run
 foreach {name high_period low_period bad} {
     edges_divider_good     250e-12      800e-12     {}
@@ -156,15 +158,17 @@ foreach {name high_period low_period bad} {
 }
 
 # The loop's own run: 3.0 GHz and N = 24 from the start, its third divided
-# edge 10 ps late. In the bad run a period of 25 is followed by one of 23.
-foreach {name bad} {
-    edges_loop_good 0
-    edges_loop_bad  1
+# edge 10 ps late, or its last one in the late_last run. In the bad run a
+# period of 25 is followed by one of 23.
+foreach {name bad late} {
+    edges_loop_good      0 2
+    edges_loop_bad       1 2
+    edges_loop_late_last 0 last
 } {
     set dir [file join $here $name]
     file delete -force $dir
     file mkdir $dir
-    chain_case $dir loop [expr {1.0 / 3e9}] 10e-12 $bad loop
+    chain_case $dir loop [expr {1.0 / 3e9}] 10e-12 $bad loop $late
 }
 
 # ------------------------------------------------------------------------------
