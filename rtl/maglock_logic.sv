@@ -204,6 +204,7 @@ module maglock_logic
   // ---------------------------------------------------------------------------
   logic                 filter_load;
   logic [FINE_BITS-1:0] filter_preset;
+  logic [5:0]           filter_fraction;
   logic                 filter_enable;
   logic [2:0]           kp_shift;
   logic [3:0]           ki_shift;
@@ -213,18 +214,19 @@ module maglock_logic
   logic                 filter_at_limit;
 
   maglock_pi tracking (
-    .clk      (clk_logic),
-    .rst_n    (rst_n),
-    .load     (filter_load),
-    .preset   (filter_preset),
-    .enable   (filter_enable),
-    .early    (tdc_q),
-    .kp_shift (kp_shift),
-    .ki_shift (ki_shift),
-    .ki_half  (ki_half),
-    .code     (filter_code),
-    .average  (filter_average),
-    .at_limit (filter_at_limit)
+    .clk             (clk_logic),
+    .rst_n           (rst_n),
+    .load            (filter_load),
+    .preset          (filter_preset),
+    .preset_fraction (filter_fraction),
+    .enable          (filter_enable),
+    .early           (tdc_q),
+    .kp_shift        (kp_shift),
+    .ki_shift        (ki_shift),
+    .ki_half         (ki_half),
+    .code            (filter_code),
+    .average         (filter_average),
+    .at_limit        (filter_at_limit)
   );
 
   // The fine code comes from the filter except where a measurement holds it.
@@ -237,31 +239,53 @@ module maglock_logic
   // ---------------------------------------------------------------------------
   // Probe: settle, then count early decisions over a window
   // ---------------------------------------------------------------------------
+  // A decision probe ends as soon as the rest of its window can no longer
+  // change its majority, which gives the same result as the whole window.
   logic       probe_start;
+  logic       probe_decide;
   logic [5:0] probe_settle;
   logic [6:0] probe_window;
   logic [7:0] probe_timer;
   logic [6:0] probe_limit;
   logic [6:0] probe_early;
+  logic [6:0] probe_late;
+  logic       probe_early_exit;
   logic       probe_busy;
   logic       probe_done;
   logic       probe_is_early;
+  logic       probe_counting;
+  logic [6:0] probe_early_next;
+  logic [6:0] probe_late_next;
+  logic       probe_decided;
+
+  assign probe_counting   = (probe_timer != '0) && (probe_timer <= {1'b0, probe_limit});
+  assign probe_early_next = probe_early + {6'd0, tdc_q};
+  assign probe_late_next  = probe_late + {6'd0, !tdc_q};
+  assign probe_decided    = (probe_early_next > (probe_limit >> 1))
+                         || (probe_late_next >= probe_limit - (probe_limit >> 1));
 
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) begin
-      probe_timer <= '0;
-      probe_limit <= '0;
-      probe_early <= '0;
-      probe_busy  <= 1'b0;
+      probe_timer      <= '0;
+      probe_limit      <= '0;
+      probe_early      <= '0;
+      probe_late       <= '0;
+      probe_early_exit <= 1'b0;
+      probe_busy       <= 1'b0;
     end else if (probe_start) begin
-      probe_timer <= {2'd0, probe_settle} + {1'b0, probe_window};
-      probe_limit <= probe_window;
-      probe_early <= '0;
-      probe_busy  <= 1'b1;
+      probe_timer      <= {2'd0, probe_settle} + {1'b0, probe_window};
+      probe_limit      <= probe_window;
+      probe_early      <= '0;
+      probe_late       <= '0;
+      probe_early_exit <= probe_decide;
+      probe_busy       <= 1'b1;
     end else if (probe_timer != '0) begin
-      probe_timer <= probe_timer - 1'b1;
-      if (probe_timer <= {1'b0, probe_limit})
-        probe_early <= probe_early + {6'd0, tdc_q};
+      probe_timer      <= (probe_early_exit && probe_counting && probe_decided)
+                          ? '0 : probe_timer - 1'b1;
+      if (probe_counting) begin
+        probe_early <= probe_early_next;
+        probe_late  <= probe_late_next;
+      end
     end else begin
       probe_busy <= 1'b0;
     end
@@ -475,6 +499,7 @@ module maglock_logic
   logic [2:0]                 search_index;
   logic                       scan_up;
   logic                       scan_found;
+  logic                       scan_back;
   logic [COARSE_BITS-1:0]     scan_step;
   logic                       scan_probing;
   logic                       scan_beyond;
@@ -521,17 +546,23 @@ module maglock_logic
   assign ratio_difference = (base_fine > search_result) ? {1'b0, base_fine - search_result}
                                                         : {1'b0, search_result - base_fine};
 
-  // Filter gains. The bang-bang loop of ACQUIRE starts with a large Kp to
-  // damp the pull-in from an arbitrary divider phase, and each locked window
-  // moves it down one gear, Kp by 4 and Ki by 4, to shrink the limit cycle
-  // before the fine code is averaged. A loop without injection keeps the
-  // last gear.
+  // Filter gains. The bang-bang loop of ACQUIRE starts with a Kp of 64 codes,
+  // above the count loop's resolution of one count in 256 cycles (61 codes at
+  // 64 ppm a code), so that Kp holds the phase from the first decisions and
+  // slews an arbitrary divider phase at about 33 ps a cycle. Two locked
+  // windows in a row move it down one gear, Kp by 8 and Ki by 4, to shrink
+  // the limit cycle before the fine code is averaged. A loop without
+  // injection keeps the last gear (Kp 1 code, Ki 1/64).
   logic [1:0] acquire_gear;
+  logic       gear_locked;
+  logic [3:0] kp_gear_drop;
   logic [2:0] kp_geared;
   logic [4:0] ki_geared;
 
+  assign kp_gear_drop = 4'(acquire_gear) * 4'd3;
+
   always_comb begin
-    kp_geared = (kp_acquire > {acquire_gear, 1'b0}) ? kp_acquire - {acquire_gear, 1'b0} : 3'd1;
+    kp_geared = ({1'b0, kp_acquire} > kp_gear_drop) ? 3'({1'b0, kp_acquire} - kp_gear_drop) : 3'd1;
     ki_geared = {1'b0, ki_acquire} + {2'd0, acquire_gear, 1'b0};
     if (current == STATE_TRACK && inj_enable && !cal_fail) begin
       kp_shift = {1'b0, kp_track};
@@ -561,8 +592,10 @@ module maglock_logic
       fine_held        <= FINE_MID;
       filter_load      <= 1'b0;
       filter_preset    <= FINE_MID;
+      filter_fraction  <= 6'd32;
       filter_enable    <= 1'b0;
       probe_start      <= 1'b0;
+      probe_decide     <= 1'b0;
       probe_settle     <= '0;
       probe_window     <= '0;
       mark             <= 1'b0;
@@ -584,6 +617,7 @@ module maglock_logic
       search_index     <= '0;
       scan_up          <= 1'b0;
       scan_found       <= 1'b0;
+      scan_back        <= 1'b0;
       scan_step        <= '0;
       scan_probing     <= 1'b0;
       scan_beyond      <= 1'b0;
@@ -600,6 +634,7 @@ module maglock_logic
       sign_change      <= '0;
       skip_timer       <= '0;
       acquire_gear     <= '0;
+      gear_locked      <= 1'b0;
       skip_pipe        <= '0;
       skip_count       <= '0;
       skip_spacing_min <= 8'hff;
@@ -612,13 +647,14 @@ module maglock_logic
       search_preset    <= 1'b0;
       return_waits     <= '0;
     end else begin
-      filter_load   <= 1'b0;
-      probe_start   <= 1'b0;
-      mark          <= 1'b0;
-      trim_up       <= 1'b0;
-      trim_down     <= 1'b0;
-      gain_done     <= 1'b0;
-      skip_pipe     <= {skip_pipe[0], 1'b0};
+      filter_load     <= 1'b0;
+      filter_fraction <= 6'd32;
+      probe_start     <= 1'b0;
+      mark            <= 1'b0;
+      trim_up         <= 1'b0;
+      trim_down       <= 1'b0;
+      gain_done       <= 1'b0;
+      skip_pipe       <= {skip_pipe[0], 1'b0};
 
       // -----------------------------------------------------------------------
       // Register writes that restart the sequence
@@ -698,8 +734,20 @@ module maglock_logic
               end else begin
                 hold_ok <= 1'b1;
               end
-              if (window_end && window_locked && acquire_gear != 2'd2)
-                acquire_gear <= acquire_gear + 1'b1;
+              // A gear change reloads the integral with the mean code of the
+              // second window, fraction included. The integral itself settles
+              // only in Kp / Ki cycles and can sit half the old Kp away, and
+              // the first window of a gear still carries the pull-in or the
+              // old limit cycle in its mean.
+              if (window_end && acquire_gear != 2'd2) begin
+                gear_locked <= window_locked && !gear_locked;
+                if (window_locked && gear_locked) begin
+                  acquire_gear    <= acquire_gear + 1'b1;
+                  filter_load     <= 1'b1;
+                  filter_preset   <= fine_window_mean;
+                  filter_fraction <= fine_total[5:0];
+                end
+              end
               if (window_end && hold_ok && window_locked && locked && acquire_gear == 2'd2) begin
                 // cal_fail holds until N or inj_en is written, so a relock
                 // after a failed calibration does not retry it.
@@ -816,6 +864,14 @@ module maglock_logic
 
   task automatic start_probe(input logic [5:0] settle, input logic [6:0] window);
     probe_start  <= 1'b1;
+    probe_decide <= 1'b0;
+    probe_settle <= settle;
+    probe_window <= window;
+  endtask
+
+  task automatic start_decision(input logic [5:0] settle, input logic [6:0] window);
+    probe_start  <= 1'b1;
+    probe_decide <= 1'b1;
     probe_settle <= settle;
     probe_window <= window;
   endtask
@@ -871,6 +927,7 @@ module maglock_logic
     hold_ok          <= 1'b0;
     hold_count       <= '0;
     acquire_gear     <= '0;
+    gear_locked      <= 1'b0;
     snapshot         <= div_count;
     window_timer     <= '0;
     probe_start      <= 1'b0;
@@ -901,6 +958,7 @@ module maglock_logic
         hold_ok       <= 1'b0;
         hold_count    <= '0;
         acquire_gear  <= '0;
+        gear_locked   <= 1'b0;
         snapshot      <= div_count;
         window_timer  <= '0;
       end
@@ -938,7 +996,7 @@ module maglock_logic
       dcdl_fine  <= '0;
       if (forced)
         dcdl_coarse <= coarse_preset;
-      start_probe(6'(CAL_SETTLE), 7'(CAL_WINDOW));
+      start_decision(6'(CAL_SETTLE), 7'(CAL_WINDOW));
     end else begin
       phase         <= PHASE_SEARCH;
       search_coarse <= forced ? coarse_preset : dcdl_coarse;
@@ -948,7 +1006,7 @@ module maglock_logic
       dcdl_coarse   <= forced ? coarse_preset : dcdl_coarse;
       dcdl_fine     <= ((forced ? delay_fine_preset : dcdl_fine)
                      & ~((6'd2 << search_bit) - 6'd1)) | (6'd1 << search_bit);
-      start_probe(6'(CAL_SETTLE), 7'(CAL_WINDOW));
+      start_decision(6'(CAL_SETTLE), 7'(CAL_WINDOW));
     end
   endtask
 
@@ -1036,7 +1094,7 @@ module maglock_logic
             fail_calibration();
           end else begin
             dcdl_coarse <= walk_step_up ? dcdl_coarse + 1'b1 : dcdl_coarse - 1'b1;
-            start_probe(6'(CAL_SETTLE), 7'(CAL_WINDOW));
+            start_decision(6'(CAL_SETTLE), 7'(CAL_WINDOW));
           end
         end else begin
           begin_search(walk_up ? dcdl_coarse - 1'b1 : dcdl_coarse, SEARCH_TARGET);
@@ -1050,7 +1108,7 @@ module maglock_logic
           search_index <= search_index - 1'b1;
           dcdl_fine    <= (probe_is_early ? search_trial : search_result)
                         | (6'd1 << (search_index - 1'b1));
-          start_probe(6'(CAL_SETTLE), 7'(CAL_WINDOW));
+          start_decision(6'(CAL_SETTLE), 7'(CAL_WINDOW));
         end else begin
           end_search(probe_is_early ? search_trial : search_result);
         end
@@ -1130,7 +1188,7 @@ module maglock_logic
     search_result <= '0;
     dcdl_coarse   <= coarse;
     dcdl_fine     <= 6'd32;
-    start_probe(6'(CAL_SETTLE), 7'(CAL_WINDOW));
+    start_decision(6'(CAL_SETTLE), 7'(CAL_WINDOW));
   endtask
 
   task automatic end_search(input logic [DELAY_FINE_BITS-1:0] result);
@@ -1195,12 +1253,15 @@ module maglock_logic
   // neighbouring edge from the other side, so the sign turns once near half a
   // period and again at one period. Past the first turn the scan resumes near
   // twice that step, which keeps it away from the unsteady half-period point.
+  // A coarse step is under half a ring period by design, so a jump of one
+  // step never turns the sign and the scan starts at two.
   task automatic begin_scan();
     scan_up      <= (base_coarse < COARSE_MID);
     scan_found   <= 1'b0;
-    scan_step    <= 5'd1;
+    scan_back    <= 1'b0;
+    scan_step    <= 5'd2;
     scan_probing <= 1'b1;
-    probe_jump(base_coarse < COARSE_MID, 5'd1);
+    probe_jump(base_coarse < COARSE_MID, 5'd2);
   endtask
 
   task automatic probe_jump(input logic up, input logic [COARSE_BITS-1:0] jump);
@@ -1213,7 +1274,7 @@ module maglock_logic
       phase       <= PHASE_PERIOD_SCAN;
       dcdl_coarse <= target[COARSE_BITS-1:0];
       dcdl_fine   <= base_fine;
-      start_probe(6'(SCAN_SETTLE), 7'(SCAN_WINDOW));
+      start_decision(6'(SCAN_SETTLE), 7'(SCAN_WINDOW));
     end
   endtask
 
@@ -1233,18 +1294,27 @@ module maglock_logic
     return (code < 5'(SCAN_MIDWAY_STEP)) ? '0 : code - 5'(SCAN_MIDWAY_STEP);
   endfunction
 
+  // Until the first turn the scan jumps two steps at a time and then probes
+  // one step back to place the turn. Two steps cannot pass a whole ring
+  // period, because a coarse step (at most 59 ps at the slow corner) is under
+  // a quarter of the ring period at 3.0 GHz.
   task automatic step_scan();
-    logic beyond;
+    logic                   beyond;
+    logic [COARSE_BITS-1:0] turn;
     beyond = scan_beyond;
-    if (!scan_found) begin
-      if (beyond) begin
-        scan_found <= 1'b1;
-        scan_step  <= (scan_step > 5'd1) ? (scan_step << 1) - 5'd1 : 5'd2;
-        probe_jump(scan_up, (scan_step > 5'd1) ? (scan_step << 1) - 5'd1 : 5'd2);
-      end else begin
-        scan_step <= scan_step + 1'b1;
-        probe_jump(scan_up, scan_step + 1'b1);
-      end
+    turn   = (scan_back && !beyond) ? scan_step + 1'b1 : scan_step;
+    if (!scan_found && (scan_back || (beyond && scan_step == 5'd2))) begin
+      scan_found <= 1'b1;
+      scan_back  <= 1'b0;
+      scan_step  <= (turn << 1) - 5'd1;
+      probe_jump(scan_up, (turn << 1) - 5'd1);
+    end else if (!scan_found && beyond) begin
+      scan_back <= 1'b1;
+      scan_step <= scan_step - 1'b1;
+      probe_jump(scan_up, scan_step - 1'b1);
+    end else if (!scan_found) begin
+      scan_step <= scan_step + 5'd2;
+      probe_jump(scan_up, scan_step + 5'd2);
     end else if (!beyond) begin
       scan_probing <= 1'b1;
       begin_search(scan_up ? base_coarse + scan_step - 1'b1 : base_coarse - scan_step,

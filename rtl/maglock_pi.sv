@@ -12,6 +12,7 @@ module maglock_pi
   input  logic                 rst_n,
   input  logic                 load,
   input  logic [FINE_BITS-1:0] preset,
+  input  logic [5:0]           preset_fraction,
   input  logic                 enable,
   input  logic                 early,
   input  logic [2:0]           kp_shift,
@@ -75,14 +76,15 @@ module maglock_pi
   // ---------------------------------------------------------------------------
   // State
   // ---------------------------------------------------------------------------
-  // A preset lands in the middle of its code so that the first decisions of
+  // A preset takes its fraction from preset_fraction in 1/64 code. A fraction
+  // of 32 puts it in the middle of its code, so that the first decisions of
   // either sign move the integral by the same amount before the code changes.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integral <= {FINE_MID, 1'b1, {(FRACTION-1){1'b0}}};
       code     <= FINE_MID;
     end else if (load) begin
-      integral <= {preset, 1'b1, {(FRACTION-1){1'b0}}};
+      integral <= {preset, preset_fraction, {(FRACTION-6){1'b0}}};
       code     <= preset;
     end else if (enable) begin
       integral <= integral_next;

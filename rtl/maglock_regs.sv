@@ -20,7 +20,7 @@
 //   3        DELAY       4:0      coarse preset       10
 //                        10:5     delay fine preset   20
 //   4        GAIN        3:0      Ki shift, ACQUIRE   2
-//                        6:4      Kp, ACQUIRE         5
+//                        6:4      Kp, ACQUIRE         7
 //                        10:7     Ki shift, TRACK     3
 //                        12:11    Kp, TRACK           0
 //                        13       Ki half step, TRACK 0
@@ -160,7 +160,7 @@ module maglock_regs
       fine_preset       <= FINE_MID;
       coarse_preset     <= COARSE_MID;
       delay_fine_preset <= DELAY_FINE_MID;
-      gain              <= {2'd0, 1'b0, 2'd0, 4'd3, 3'd5, 4'd2};
+      gain              <= {2'd0, 1'b0, 2'd0, 4'd3, 3'd7, 4'd2};
       calibrate         <= {6'd26, 6'd48, 1'b1, 3'd7};
       period            <= '0;
       trim              <= {4'd13, 1'b1, 3'd1, 1'b1, 4'd8};

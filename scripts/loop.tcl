@@ -247,10 +247,10 @@ if {$ki_measured != $ki_chosen} {
 }
 
 # GAIN holds Ki shift and Kp of ACQUIRE in bits 3:0 and 6:4 (reset values 2
-# and 5), those of TRACK in bits 10:7 and 12:11, and the half step of TRACK's
+# and 7), those of TRACK in bits 10:7 and 12:11, and the half step of TRACK's
 # Ki in bit 13. A Kp field k gives 2^(k - 1) codes and 0 turns Kp off.
 proc gain_word {ki kp {half 0}} {
-    return [format %04x [expr {2 | (5 << 4) | ($ki << 7) | ($kp << 11) | ($half << 13)}]]
+    return [format %04x [expr {2 | (7 << 4) | ($ki << 7) | ($kp << 11) | ($half << 13)}]]
 }
 
 set presets [list \

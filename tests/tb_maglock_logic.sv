@@ -36,6 +36,7 @@ module tb_maglock_logic;
   // ---------------------------------------------------------------------------
   logic        filter_load    = 1'b0;
   logic [10:0] filter_preset  = '0;
+  logic [5:0]  filter_fraction = 6'd32;
   logic        filter_enable  = 1'b0;
   logic        filter_early   = 1'b0;
   logic [2:0]  filter_kp      = 3'd1;
@@ -46,18 +47,19 @@ module tb_maglock_logic;
   logic        filter_at_limit;
 
   maglock_pi filter (
-    .clk      (clk_logic),
-    .rst_n    (rst_n),
-    .load     (filter_load),
-    .preset   (filter_preset),
-    .enable   (filter_enable),
-    .early    (filter_early),
-    .kp_shift (filter_kp),
-    .ki_shift (filter_ki),
-    .ki_half  (filter_half),
-    .code     (filter_code),
-    .average  (filter_average),
-    .at_limit (filter_at_limit)
+    .clk             (clk_logic),
+    .rst_n           (rst_n),
+    .load            (filter_load),
+    .preset          (filter_preset),
+    .preset_fraction (filter_fraction),
+    .enable          (filter_enable),
+    .early           (filter_early),
+    .kp_shift        (filter_kp),
+    .ki_shift        (filter_ki),
+    .ki_half         (filter_half),
+    .code            (filter_code),
+    .average         (filter_average),
+    .at_limit        (filter_at_limit)
   );
 
   int checks = 0;
@@ -125,7 +127,7 @@ module tb_maglock_logic;
     check(dcdl_coarse == COARSE_MID && dcdl_fine == DELAY_FINE_MID, "delay codes at mid-range");
     check(mod_sel == MOD_N24, "N = 24 after reset");
     read_register(REG_GAIN, data);
-    check(data == 16'h01d2, $sformatf("GAIN reset value 01d2, got %h", data));
+    check(data == 16'h01f2, $sformatf("GAIN reset value 01f2, got %h", data));
     read_register(REG_CALIBRATE, data);
     check(data == 16'h6b0f, $sformatf("CALIBRATE reset value 6b0f, got %h", data));
     read_register(REG_TRIM, data);
@@ -247,6 +249,26 @@ module tb_maglock_logic;
     filter_preset_to(11'd1000);
     filter_decisions(64, 1'b0);
     check(filter_code == 11'd1008, $sformatf("Ki 1/8, 64 late decisions give 1008, got %0d", filter_code));
+
+    // Preset fraction: at Ki 1/64, 63/64 carries to 1001 on one late
+    // decision, and 0 drops to 999 on one early decision.
+    filter_kp       = 3'd0;
+    filter_ki       = 4'd6;
+    filter_fraction = 6'd63;
+    filter_preset_to(11'd1000);
+    filter_decisions(1, 1'b0);
+    check(filter_code == 11'd1001, $sformatf("fraction 63/64 and one late decision give 1001, got %0d",
+                                             filter_code));
+    filter_fraction = 6'd0;
+    filter_preset_to(11'd1000);
+    filter_decisions(1, 1'b1);
+    check(filter_code == 11'd999, $sformatf("fraction 0 and one early decision give 999, got %0d",
+                                            filter_code));
+    filter_fraction = 6'd32;
+    filter_preset_to(11'd1000);
+    filter_decisions(1, 1'b0);
+    check(filter_code == 11'd1000, $sformatf("fraction 1/2 and one late decision stay at 1000, got %0d",
+                                             filter_code));
 
     // Kp of 16 codes
     filter_kp = 3'd5;

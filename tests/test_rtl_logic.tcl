@@ -126,7 +126,7 @@ test rtl-1.1 {logic and testbenches compile} {
 
 test rtl-1.2 {every register and filter check ran} {
     figure $unit_output rtl_checks
-} {52}
+} {55}
 
 test rtl-1.3 {no register or filter check failed} {
     errors_of $unit_output
