@@ -761,3 +761,70 @@ gave no figure at tt. The count runs now take a 10 ps step, which ran at tt,
 ss and ff in the blocks bench alone, and the loop mode keeps 15 ps. The
 divider delay at ff moved from 427.5 to 420.3 ps with the shorter step. (sign-off run of CI at 685d061,
 blocks bench at tt, schematic)
+
+64. Slow pull-in and period scan in the cold start
+--------------------------------------------------
+
+At N = 16 and tt the model spent 1344 reference cycles in ACQUIRE and 1136 in
+CALIBRATE. The count loop took 512 cycles and left the integral 22 codes
+below the frequency-locked code, more than the first gear's Kp of 16 codes,
+so the divider phase kept slipping until Ki caught up. The bang-bang loop
+needed 512 cycles to its first locked window and 320 more for the gears,
+one window failing at the last gear because each change left the integral
+up to half the old Kp away. In CALIBRATE the coarse walk took 8 probes of 24
+cycles, the target, ratio and period searches 144 cycles each, the final
+average 72, and the period scan 424. At 2.0 GHz the ring period spans about
+14 coarse codes, and the scan stepped one code at a time to its first turn
+at 8, each jump costing about 53 cycles with its return. At N = 24 the walk
+took 4 probes and the first turn came at 5, which is why the logic bench,
+whose cycle count is given at N = 24, spends about 2 us less in CALIBRATE.
+
+ACQUIRE now starts the bang-bang loop with a Kp of 64 codes (GAIN bits 6:4
+reset to 7), above the count loop's resolution of 61 codes. A gear changes
+after two locked windows in a row in it, Kp by 8, and loads the integral
+with the mean fine code of the second window, fraction included. The probes
+of the walk, the searches and the period scan end once the rest of the
+window cannot change the majority, which gives the same decision as the
+whole window. The scan starts at a jump of two coarse codes and jumps two at
+a time to the first turn, then one back. The following table gives the
+model's cold starts before and after, from the block figures of the blocks
+bench runs at 685d061 (`scripts/coldstart.tcl` run alone, model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ACQUIRE at N = 16 (cycles)
+     - CALIBRATE at N = 16 (cycles)
+     - N = 16 (us)
+     - N = 20 (us)
+     - N = 24 (us)
+     - CPU-s a run
+   * - tt
+     - 1344 to 1088
+     - 1136 to 771
+     - 25.80 to 20.83
+     - 21.75 to 18.72
+     - 22.61 to 18.42
+     - 61 to 64
+   * - ss
+     - 1344 to 896
+     - 886 to 618
+     - 23.80 to 18.07
+     - 20.88 to 18.01
+     - 19.72 to 17.46
+     - 58 to 65
+   * - ff
+     - 1024 to 896
+     - 1170 to 783
+     - 23.51 to 19.39
+     - 21.90 to 18.62
+     - 19.68 to 18.86
+     - 63 to 70
+
+The calibrated delay codes stay within one fine code of the former ones at
+every corner and N. The logic bench keeps 0 failed checks, and its plant
+model's cold start at N = 24 takes 2258 reference cycles instead of 2533,
+CALIBRATE 678 of them. (blocks bench figures at tt, ss and ff, run alone at
+685d061, model cold starts at N = 16, 20 and 24; logic bench, RTL and
+model)

@@ -38,7 +38,9 @@ run signoff/maglock.toml` on a clean clone), except the blocks bench at tt
 and the cold starts. In that run the divider bench stopped at tt (failure
 note 63), and the blocks bench was then run alone at tt, ss and ff with the
 divider's count runs at a 10 ps step, the only change of the commit after it
-that touches a bench.
+that touches a bench. The model's cold starts were then run alone on the
+block figures of those runs (`scripts/coldstart.tcl`) with the logic of
+failure note 64.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -47,7 +49,7 @@ that touches a bench.
 | band_overlap (bands) | at least 2 | 4 | 2 | 2 | blocks bench, ring | schematic |
 | fine_step, own row (ppm) | at most 150 | 98.7 | 80.0 | 109.8 | blocks bench, ring | schematic |
 | fine_delay_step (ps) | at most 2.0 | 1.19 | 1.87 | 0.82 | blocks bench, delay line | schematic |
-| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 25.80, unmet | 23.80 | 23.51 | blocks bench, model cold starts | model |
+| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 20.83 | 18.07 | 19.39 | model cold starts run alone on the blocks bench figures | model |
 | tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.29, 3 sigma band -2.31 to 2.89 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
@@ -95,7 +97,7 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 | divider delay into the TDC (ps) and duty at N = 20 | 608.6, 0.40 | 859.0, 0.40 | 420.3, 0.40 |
 | delay line range (ps) and fine range (coarse steps) | 1158, 1.57 | 1641, 1.82 | 841, 1.52 |
 | TDC threshold driven by the counter and reference buffer (ps) | -2.93 | -4.31 | -1.82 |
-| model cold start at N = 16, 20, 24 (us) | 25.80, 21.75, 22.61 | 23.80, 20.88, 19.72 | 23.51, 21.90, 19.68 |
+| model cold start at N = 16, 20, 24 (us), run alone | 20.83, 18.72, 18.42 | 18.07, 18.01, 17.46 | 19.39, 18.62, 18.86 |
 
 ### 2.1 Simulation time
 
@@ -146,9 +148,21 @@ and delay codes with injection off.
 |---|---|---|---|
 | RESET | off | codes mid-range, bias settles | 128 cycles |
 | BAND | off | 5-step binary search of the band from the count of div over 64 cycles (Gray crossing), the nearer of the last two bands kept | 6 counts done |
-| ACQUIRE | off | frequency loop on the count difference of div and reference, then the bang-bang PI on tdc_q in three gears, which aligns the divider's phase | count within one for 32 cycles and the lock detector agrees; BAND on a time-out or a fine code at its limit |
+| ACQUIRE | off | frequency loop on the count difference of div and reference, then the bang-bang PI on tdc_q in three gears (Kp 64, 8 and 1 codes), which aligns the divider's phase | count within one for 32 cycles and the lock detector agrees; BAND on a time-out or a fine code at its limit |
 | CALIBRATE | on | fine code frozen at its mean; coarse delay walk, fine successive approximation, average of 64 signs; coarse-to-fine ratio and ring period measured | done, or cal_fail at a delay code limit |
 | TRACK | on | loop gain measured from a ±k fine step sets Ki; PI with fractional bits; background delay trim | lock lost (ACQUIRE), or fine code at a limit (BAND) |
+
+The bang-bang loop of ACQUIRE starts with a Kp of 64 codes, above the 61
+codes that one count of the count loop's last window of 256 cycles resolves,
+so Kp holds the phase from the first decision and pulls the divider's phase
+in at about 33 ps a cycle. Two locked windows in a row at one gear move the
+loop to the next, with Kp 8 times and Ki 4 times smaller, and the integral is
+loaded with the mean fine code of the second window. In CALIBRATE each probe
+of the coarse walk, the fine searches and the period scan ends as soon as
+the rest of its window (16 decisions, 8 in the scan) can no longer change
+its majority, while the final average always takes its 64 signs. The period
+scan starts at a jump of two coarse codes and jumps by two up to the first
+turn of the sign, then one back.
 
 In TRACK one injection is skipped at pseudo-random cycles never closer than
 120 cycles apart (mean 184 in the logic bench), and the decision after a skip
@@ -159,8 +173,9 @@ the coarse taps by the coarse-to-fine ratio measured in CALIBRATE and jumps by
 one measured ring period near either end of the line. A calibration that
 cannot succeed sets cal_fail and leaves the loop locked as a plain bang-bang
 PLL with injection off. The cold start at the typical corner takes
-2533 reference cycles at N = 24 in the logic bench (RESET 128, BAND 408,
-ACQUIRE 896, CALIBRATE 889, TRACK to lock 212). Until its first turn, the
+2258 reference cycles at N = 24 on the logic bench's plant model (case
+cold_n24: RESET 128, BAND 408, ACQUIRE 832, CALIBRATE 678, TRACK to lock
+212). Until its first turn, the
 period scan of CALIBRATE returns from each jump in two moves, first two
 coarse codes towards the ring's base position and then to the base code,
 because a jump that lands near half a ring period could otherwise leave the
