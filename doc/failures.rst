@@ -736,8 +736,9 @@ and the level converter's self-bias, released when the bias runs, still
 drifts for tens of ns after the first reference edge (settled slope 0.99 and
 -1.32 ps a cycle at tt and ss). The divider bench's delay at ff also moved
 from 427.5 to 420.3 ps between a 15 ps and a 10 ps step, and the loop mode
-still takes 15 ps. Which of these moves the injection is not yet found. (sign-off run of CI at 685d061, loop bench at tt, ss and ff,
-schematic and model)
+still takes 15 ps. The causes were found later (failure notes 65 and 66).
+(sign-off run of CI at 685d061, loop bench at tt, ss and ff, schematic and
+model)
 
 62. Cold start over 25 us at tt
 -------------------------------
@@ -828,3 +829,46 @@ model's cold start at N = 24 takes 2258 reference cycles instead of 2533,
 CALIBRATE 678 of them. (blocks bench figures at tt, ss and ff, run alone at
 685d061, model cold starts at N = 16, 20 and 24; logic bench, RTL and
 model)
+
+65. The delay line's first edge runs at its power-up code
+----------------------------------------------------------
+
+The delay line loads its code register in a short window behind each edge
+that has passed the whole line, and the injection gate in front of it passes
+no edge while injection is off. In the transistor run the first reference
+edge therefore went through the line at the code that the register took at
+power-up: the line measured 1226.1 ps at that edge and 1293.6 ps at every
+later one, at coarse code 18 and fine code 30. The first injection came 67 ps
+early, moved the divided edge from -15.7 to -79.6 ps against ref_d, and the
+ring took about five reference cycles to settle from it, so the first two
+settled cycles were still 14 ps off. The loop bench now lets four edges pass
+before the settled cycles, where it let two, and runs eight settled cycles
+instead of ten, so the run is no longer. In the IP the same holds for the
+first injection of CALIBRATE and for a code written during an injection skip,
+which acts one injection late. Loading the register while injection is off
+is not yet designed, and it stands in signoff/pending. (loop bench at tt
+with the delay line, pulse generator, ring and divider nodes saved, run to
+the seventh reference edge at ed1f190, schematic)
+
+66. The ring inside the IP runs 0.19% faster than its law
+----------------------------------------------------------
+
+With every segment of the path measured in one transistor run at tt, the
+settled divided edge sat 30 ps before the model's threshold for three
+reasons. The ring ran at 3.0058 GHz between the injections against 3.0001
+GHz from the ring bench's law at the same codes, so it gained 15 to 19 ps on
+the reference in every cycle, and the co-simulation's correction was held
+back below 0.5%. The divider bench gave the model its first period's delay,
+607.3 ps, while the level converter's self-bias was still settling; the
+chain settles to 600.0 ps in the bench and ran at 598.3 ps in the loop. The
+line at coarse 18 and fine 30 ran 8.3 ps shorter than its table and the
+reference gate 1.3 ps shorter. The pulse generator and the landing agreed
+with the ring bench within 1 ps together (152.2 and 165.7 ps in the loop
+against 145.3 and 173.5 ps), and the injection read a beta of 0.68 from the
+seven injections against 0.84 from the ring bench. The loop bench now
+corrects the fine code at the first edge at any size, and the divider bench
+runs 108 input periods in the loop mode and gives the delay of its last
+period, with the start-up excess printed beside it. The 9.6 ps of the line
+and gate remain, and the loop's decisions then all point the same way. (loop
+bench at tt with the internal nodes saved, and divider bench in the loop
+mode run to 100 ns, at ed1f190, schematic)

@@ -313,16 +313,19 @@ run are used as the following table gives.
 
 | Reference edges | Window | Gains | Disturbance |
 |---|---|---|---|
-| 0 and 1 | lead-in | Ki of TRACK, Kp off | none |
-| 2 to 12 | settled | Ki of TRACK, Kp off, as after a cold start | none |
+| 0 to 3 | lead-in | Ki of TRACK, Kp off | none |
+| 4 to 12 | settled | Ki of TRACK, Kp off, as after a cold start | none |
 | 13 to 15 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 13 |
 | 16 to 20 | frequency | Ki 1, Kp off | the fine code loaded high by 15 ps of timing error |
 
-A mismatch sample runs edges 0 to 12 only. Before the first
-reference edge the ring runs free, and where its frequency from 30 ns to the
-first edge lies more than 0.5% from the ring bench's at the same codes, as
-in a mismatch sample whose loop ring differs from its ring bench's ring, the
-fine code is corrected at the first edge. Register writes reach the logic by
+A mismatch sample runs edges 0 to 12 only. The lead-in holds four edges,
+because the delay line loads its code register behind an edge that has
+passed it, so the first injection runs at the register's power-up code
+(failure note 65). Before the first reference edge the ring runs free, and
+the fine code is corrected at the first edge by the difference between its
+frequency from 30 ns to that edge and the ring bench's at the same codes.
+The ring inside the IP ran 0.19% faster than the ring bench's at tt, and a
+mismatch sample's ring can lie a percent away (failure note 66). Register writes reach the logic by
 reference cycle through the co-simulation wrapper, in the transistor run and
 in the model alike.
 
