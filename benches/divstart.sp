@@ -86,7 +86,7 @@ end
 * counter, as its name and then its distinct terminal nets. The largest
 * voltage between any two terminals is the span from the lowest to the
 * highest of them.
-set converter = ( xc2c.xmp1p xc2c.ap xc2c.gp vdd /
+set converter = ( xc2c.xmp1p       xc2c.ap xc2c.gp vdd /
 + xc2c.xmn1p       xc2c.ap xc2c.gp vss /
 + xc2c.xmp1n       xc2c.an xc2c.gn vdd /
 + xc2c.xmn1n       xc2c.an xc2c.gn vss /
@@ -105,13 +105,91 @@ set converter = ( xc2c.xmp1p xc2c.ap xc2c.gp vdd /
 + xc2c.xmp3d       xc2c.dum xc2c.bp vdd /
 + xc2c.xmn3d       xc2c.dum xc2c.bp vss / )
 
-set counter = ( xcnt.xfm0        xcnt.m0r xcnt.m0rb xcnt.q1 bm0 vdd vss /
+set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
++ xcnt.xf1.xmp1b   xcnt.xf1.s1 xcnt.xf1.s2 vdd /
++ xcnt.xf1.xmn1a   xcnt.xf1.s1 xcnt.xf1.s2 xcnt.xf1.n1 vss /
++ xcnt.xf1.xmn1b   xcnt.xf1.n1 xcnt.xf1.s4 vss /
++ xcnt.xf1.xmp4a   xcnt.xf1.s4 xcnt.xf1.s3 vdd /
++ xcnt.xf1.xmp4b   xcnt.xf1.s4 xcnt.d1 vdd /
++ xcnt.xf1.xmn4a   xcnt.xf1.s4 xcnt.xf1.s3 xcnt.xf1.n5 vss /
++ xcnt.xf1.xmn4b   xcnt.xf1.n5 xcnt.d1 vss /
++ xcnt.xf1.xmp2a   xcnt.xf1.s2 count_clk vdd /
++ xcnt.xf1.xmp2b   xcnt.xf1.s2 xcnt.xf1.s1 vdd /
++ xcnt.xf1.xmn2a   xcnt.xf1.s2 count_clk xcnt.xf1.n2 vss /
++ xcnt.xf1.xmn2b   xcnt.xf1.n2 xcnt.xf1.s1 vss /
++ xcnt.xf1.xmp3a   xcnt.xf1.s3 count_clk vdd /
++ xcnt.xf1.xmp3b   xcnt.xf1.s3 xcnt.xf1.s2 vdd /
++ xcnt.xf1.xmp3c   xcnt.xf1.s3 xcnt.xf1.s4 vdd /
++ xcnt.xf1.xmn3a   xcnt.xf1.s3 count_clk xcnt.xf1.n3 vss /
++ xcnt.xf1.xmn3b   xcnt.xf1.n3 xcnt.xf1.s2 xcnt.xf1.n4 vss /
++ xcnt.xf1.xmn3c   xcnt.xf1.n4 xcnt.xf1.s4 vss /
++ xcnt.xf1.xmpr    xcnt.xf1.r xcnt.xf1.s3 vdd /
++ xcnt.xf1.xmnr    xcnt.xf1.r xcnt.xf1.s3 vss /
++ xcnt.xf1.xmps    xcnt.q1 xcnt.xf1.s2 vdd /
++ xcnt.xf1.xmnc    xcnt.q1 xcnt.xf1.r vss /
++ xcnt.xf1.xmpb    xcnt.xf1.qb xcnt.q1 vdd /
++ xcnt.xf1.xmnb    xcnt.xf1.qb xcnt.q1 vss /
++ xcnt.xf1.xmpk    xcnt.q1 xcnt.xf1.qb vdd /
++ xcnt.xf1.xmnk    xcnt.q1 xcnt.xf1.qb vss /
++ xcnt.xf2.xmp1a   xcnt.xf2.s1 xcnt.xf2.s4 vdd /
++ xcnt.xf2.xmp1b   xcnt.xf2.s1 xcnt.xf2.s2 vdd /
++ xcnt.xf2.xmn1a   xcnt.xf2.s1 xcnt.xf2.s2 xcnt.xf2.n1 vss /
++ xcnt.xf2.xmn1b   xcnt.xf2.n1 xcnt.xf2.s4 vss /
++ xcnt.xf2.xmp4a   xcnt.xf2.s4 xcnt.xf2.s3 vdd /
++ xcnt.xf2.xmp4b   xcnt.xf2.s4 xcnt.q1 vdd /
++ xcnt.xf2.xmn4a   xcnt.xf2.s4 xcnt.xf2.s3 xcnt.xf2.n5 vss /
++ xcnt.xf2.xmn4b   xcnt.xf2.n5 xcnt.q1 vss /
++ xcnt.xf2.xmp2a   xcnt.xf2.s2 count_clk vdd /
++ xcnt.xf2.xmp2b   xcnt.xf2.s2 xcnt.xf2.s1 vdd /
++ xcnt.xf2.xmn2a   xcnt.xf2.s2 count_clk xcnt.xf2.n2 vss /
++ xcnt.xf2.xmn2b   xcnt.xf2.n2 xcnt.xf2.s1 vss /
++ xcnt.xf2.xmp3a   xcnt.xf2.s3 count_clk vdd /
++ xcnt.xf2.xmp3b   xcnt.xf2.s3 xcnt.xf2.s2 vdd /
++ xcnt.xf2.xmp3c   xcnt.xf2.s3 xcnt.xf2.s4 vdd /
++ xcnt.xf2.xmn3a   xcnt.xf2.s3 count_clk xcnt.xf2.n3 vss /
++ xcnt.xf2.xmn3b   xcnt.xf2.n3 xcnt.xf2.s2 xcnt.xf2.n4 vss /
++ xcnt.xf2.xmn3c   xcnt.xf2.n4 xcnt.xf2.s4 vss /
++ xcnt.xf2.xmpr    xcnt.xf2.r xcnt.xf2.s3 vdd /
++ xcnt.xf2.xmnr    xcnt.xf2.r xcnt.xf2.s3 vss /
++ xcnt.xf2.xmps    xcnt.q2 xcnt.xf2.s2 vdd /
++ xcnt.xf2.xmnc    xcnt.q2 xcnt.xf2.r vss /
++ xcnt.xf2.xmpb    xcnt.xf2.qb xcnt.q2 vdd /
++ xcnt.xf2.xmnb    xcnt.xf2.qb xcnt.q2 vss /
++ xcnt.xf2.xmpk    xcnt.q2 xcnt.xf2.qb vdd /
++ xcnt.xf2.xmnk    xcnt.q2 xcnt.xf2.qb vss /
++ xcnt.xf3.xmp1a   xcnt.xf3.s1 xcnt.xf3.s4 vdd /
++ xcnt.xf3.xmp1b   xcnt.xf3.s1 xcnt.xf3.s2 vdd /
++ xcnt.xf3.xmn1a   xcnt.xf3.s1 xcnt.xf3.s2 xcnt.xf3.n1 vss /
++ xcnt.xf3.xmn1b   xcnt.xf3.n1 xcnt.xf3.s4 vss /
++ xcnt.xf3.xmp4a   xcnt.xf3.s4 xcnt.xf3.s3 vdd /
++ xcnt.xf3.xmp4b   xcnt.xf3.s4 xcnt.q2 vdd /
++ xcnt.xf3.xmn4a   xcnt.xf3.s4 xcnt.xf3.s3 xcnt.xf3.n5 vss /
++ xcnt.xf3.xmn4b   xcnt.xf3.n5 xcnt.q2 vss /
++ xcnt.xf3.xmp2a   xcnt.xf3.s2 count_clk vdd /
++ xcnt.xf3.xmp2b   xcnt.xf3.s2 xcnt.xf3.s1 vdd /
++ xcnt.xf3.xmn2a   xcnt.xf3.s2 count_clk xcnt.xf3.n2 vss /
++ xcnt.xf3.xmn2b   xcnt.xf3.n2 xcnt.xf3.s1 vss /
++ xcnt.xf3.xmp3a   xcnt.xf3.s3 count_clk vdd /
++ xcnt.xf3.xmp3b   xcnt.xf3.s3 xcnt.xf3.s2 vdd /
++ xcnt.xf3.xmp3c   xcnt.xf3.s3 xcnt.xf3.s4 vdd /
++ xcnt.xf3.xmn3a   xcnt.xf3.s3 count_clk xcnt.xf3.n3 vss /
++ xcnt.xf3.xmn3b   xcnt.xf3.n3 xcnt.xf3.s2 xcnt.xf3.n4 vss /
++ xcnt.xf3.xmn3c   xcnt.xf3.n4 xcnt.xf3.s4 vss /
++ xcnt.xf3.xmpr    xcnt.xf3.r xcnt.xf3.s3 vdd /
++ xcnt.xf3.xmnr    xcnt.xf3.r xcnt.xf3.s3 vss /
++ xcnt.xf3.xmps    xcnt.q3 xcnt.xf3.s2 vdd /
++ xcnt.xf3.xmnc    xcnt.q3 xcnt.xf3.r vss /
++ xcnt.xf3.xmpb    xcnt.xf3.qb xcnt.q3 vdd /
++ xcnt.xf3.xmnb    xcnt.xf3.qb xcnt.q3 vss /
++ xcnt.xf3.xmpk    xcnt.q3 xcnt.xf3.qb vdd /
++ xcnt.xf3.xmnk    xcnt.q3 xcnt.xf3.qb vss /
++ xcnt.xfm0        xcnt.m0r xcnt.m0rb xcnt.q1 bm0 vdd vss /
 + xcnt.xfm1        xcnt.m1r xcnt.m1rb xcnt.q1 bm1 vdd vss /
 + xcnt.xge3        xcnt.e3 xcnt.m0rb xcnt.m1rb vdd vss /
 + xcnt.xmpx1       xcnt.x xcnt.m1r vdd /
 + xcnt.xmpx2       xcnt.x xcnt.q1 vdd /
-+ xcnt.xmnx1       xcnt.x xcnt.m1r xcnt.nx vss /
-+ xcnt.xmnx2       xcnt.nx xcnt.q1 vss /
++ xcnt.xmnx1       xcnt.x xcnt.q1 xcnt.nx vss /
++ xcnt.xmnx2       xcnt.nx xcnt.m1r vss /
 + xcnt.xmpa1       xcnt.pa xcnt.q2 vdd /
 + xcnt.xmpa2       xcnt.pa xcnt.x vdd /
 + xcnt.xmpa3       xcnt.d1 xcnt.q3 xcnt.pa vdd /
@@ -131,40 +209,7 @@ set counter = ( xcnt.xfm0        xcnt.m0r xcnt.m0rb xcnt.q1 bm0 vdd vss /
 + xcnt.xmkp1       div divb vdd /
 + xcnt.xmkn1       div divb vss /
 + xcnt.xmkp2       divb div vdd /
-+ xcnt.xmkn2       divb div vss /
-+ xcnt.xf1.xmp1    xcnt.xf1.a xcnt.d1 vdd /
-+ xcnt.xf1.xmp2    xcnt.xf1.x count_clk xcnt.xf1.a vdd /
-+ xcnt.xf1.xmn1    xcnt.xf1.x xcnt.d1 vss /
-+ xcnt.xf1.xmp3    xcnt.xf1.y count_clk vdd /
-+ xcnt.xf1.xmn2    xcnt.xf1.y xcnt.xf1.x xcnt.xf1.b vss /
-+ xcnt.xf1.xmn3    xcnt.xf1.b count_clk vss /
-+ xcnt.xf1.xmp4    xcnt.xf1.qb xcnt.xf1.y vdd /
-+ xcnt.xf1.xmn4    xcnt.xf1.qb xcnt.xf1.y xcnt.xf1.c vss /
-+ xcnt.xf1.xmn5    xcnt.xf1.c count_clk vss /
-+ xcnt.xf1.xmp6    xcnt.q1 xcnt.xf1.qb vdd /
-+ xcnt.xf1.xmn6    xcnt.q1 xcnt.xf1.qb vss /
-+ xcnt.xf2.xmp1    xcnt.xf2.a xcnt.q1 vdd /
-+ xcnt.xf2.xmp2    xcnt.xf2.x count_clk xcnt.xf2.a vdd /
-+ xcnt.xf2.xmn1    xcnt.xf2.x xcnt.q1 vss /
-+ xcnt.xf2.xmp3    xcnt.xf2.y count_clk vdd /
-+ xcnt.xf2.xmn2    xcnt.xf2.y xcnt.xf2.x xcnt.xf2.b vss /
-+ xcnt.xf2.xmn3    xcnt.xf2.b count_clk vss /
-+ xcnt.xf2.xmp4    xcnt.xf2.qb xcnt.xf2.y vdd /
-+ xcnt.xf2.xmn4    xcnt.xf2.qb xcnt.xf2.y xcnt.xf2.c vss /
-+ xcnt.xf2.xmn5    xcnt.xf2.c count_clk vss /
-+ xcnt.xf2.xmp6    xcnt.q2 xcnt.xf2.qb vdd /
-+ xcnt.xf2.xmn6    xcnt.q2 xcnt.xf2.qb vss /
-+ xcnt.xf3.xmp1    xcnt.xf3.a xcnt.q2 vdd /
-+ xcnt.xf3.xmp2    xcnt.xf3.x count_clk xcnt.xf3.a vdd /
-+ xcnt.xf3.xmn1    xcnt.xf3.x xcnt.q2 vss /
-+ xcnt.xf3.xmp3    xcnt.xf3.y count_clk vdd /
-+ xcnt.xf3.xmn2    xcnt.xf3.y xcnt.xf3.x xcnt.xf3.b vss /
-+ xcnt.xf3.xmn3    xcnt.xf3.b count_clk vss /
-+ xcnt.xf3.xmp4    xcnt.xf3.qb xcnt.xf3.y vdd /
-+ xcnt.xf3.xmn4    xcnt.xf3.qb xcnt.xf3.y xcnt.xf3.c vss /
-+ xcnt.xf3.xmn5    xcnt.xf3.c count_clk vss /
-+ xcnt.xf3.xmp6    xcnt.q3 xcnt.xf3.qb vdd /
-+ xcnt.xf3.xmn6    xcnt.q3 xcnt.xf3.qb vss / )
++ xcnt.xmkn2       divb div vss / )
 
 let worst = 0
 set worstdev = none
@@ -217,8 +262,8 @@ foreach block converter counter
   echo "div_{$block}_lv_max_v = $&blockworst"
   echo "div_{$block}_lv_worst_device: $blockdev"
 end
-if devices lt 78
-  echo "error: the device tables closed $&devices of 78 devices"
+if devices lt 123
+  echo "error: the device tables closed $&devices of 123 devices"
   quit 1
 end
 echo "div_lv_max_v = $&worst"

@@ -761,3 +761,18 @@ gave no figure at tt. The count runs now take a 10 ps step, which ran at tt,
 ss and ff in the blocks bench alone, and the loop mode keeps 15 ps. The
 divider delay at ff moved from 427.5 to 420.3 ps with the shorter step. (sign-off run of CI at 685d061,
 blocks bench at tt, schematic)
+
+64. Counter flip-flop nodes beyond the rails
+--------------------------------------------
+
+In normal clocking the TSPC flip-flop of the counter put 1.452, 1.373 and
+1.522 V across xcnt.xf1.xmn2 at tt, ss and ff, against 1.32 V for an lv
+device. Its precharged output and stack nodes float for a whole clock
+phase, and at ff the clock and data edges lifted y to 1.40 V and drew x to
+-0.24 V. The counter now uses a static flip-flop of four NAND gates and a
+set-reset output stage, with the clock on the top transistor of each NMOS
+stack and MIM capacitors of 3.4 to 6 fF on the stack nodes and on the
+lightly loaded nodes (doc/attempts/chain_stress_2.rst). The worst device is
+then 1.292 V at tt and 1.274 V at ss, with the divider delay within 1 ps.
+At ff it is 1.358 V, which is not mended. (divider chain start bench at tt,
+ss and ff, schematic)

@@ -1,36 +1,73 @@
 * ==============================================================================
-* tspc.sp          TSPC counter dividing by 4, 5 or 6
+* tspc.sp          Counter dividing by 4, 5 or 6
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Flip-flop with buffered output
+* Flip-flop
 * ------------------------------------------------------------------------------
-* Clocked transistors sit next to the rails in the second and third stages so
-* that the internal nodes are precharged and the output does not share charge
-* at the rising clock edge.
-.subckt tspc_ff d clk q vdd vss
-XMp1  a   d   vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ stacked pair, twice the nmos
-XMp2  x   clk a   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMn1  x   d   vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u  $ drives one gate
-XMp3  y   clk vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ precharge within half a 1.6 GHz cycle
-XMn2  y   x   b   vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ fast fall of y keeps the output glitch small
-XMn3  b   clk vss vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMp4  qb  y   vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u  $ balances the stacked pull-down
-XMn4  qb  y   c   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u  $ weak, loses the race against y
-XMn5  c   clk vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XMp6  q   qb  vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u  $ fan-out of three gates and a flop clock
-XMn6  q   qb  vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u
+* Static edge-triggered flip-flop of four NAND gates (s1 to s4) and a set-reset
+* output stage, with no node left floating for a clock phase. The block keeps
+* the name tspc, which the netlists and benches use.
+*
+* The clock drives the top transistor of each NMOS stack, so a falling clock
+* never leaves a stack node at ground under an output at vdd. The MIM
+* capacitors on n2, n3 and n4 take the channel charge of the lower transistor
+* as it turns off. Without them these nodes fell to -0.23 V at ff, which put
+* 1.49 V across the transistor above (divider chain start bench, schematic).
+.subckt count_ff d clk q vdd vss
+
+* input latch
+XMp1a s1  s4  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ slow s1 rise, which lifts s2 through xmp2b
+XMp1b s1  s2  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ holds s1 against the s2 edges
+XMn1a s1  s2  n1  vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ setup path only, lower power
+XMn1b n1  s4  vss vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u
+XMp4a s4  s3  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ holds s4 against the s3 edges
+XMp4b s4  d   vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMn4a s4  s3  n5  vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ as the s1 gate
+XMn4b n5  d   vss vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u
+
+* clocked set and reset gates
+XMp2a s2  clk vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ restores s2 within the low phase, small clock load
+XMp2b s2  s1  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ holds s2 against the rising clock
+XMn2a s2  clk n2  vss sg13_lv_nmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ set path, clock to q1 rise
+XMn2b n2  s1  vss vss sg13_lv_nmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMp3a s3  clk vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ as xmp2a
+XMp3b s3  s2  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMp3c s3  s4  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMn3a s3  clk n3  vss sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u  $ three in series, holds s3 low against the clock edge
+XMn3b n3  s2  n4  vss sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u
+XMn3c n4  s4  vss vss sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u
+XCn2  n2  vss               cap_cmim w=2u l=2u                                          $ 6 fF, dips of 80 mV at most at ff
+XCn3  n3  vss               cap_cmim w=2u l=2u
+XCn4  n4  vss               cap_cmim w=2u l=2u
+
+* set-reset output stage
+* s2 and s3 are never low together, so the set PMOS and the reset NMOS never
+* conduct at once. A weak inverter pair holds q while both are high. This
+* stage replaced a pair of cross-coupled NAND gates, whose upper NMOS lifted
+* its own gate above vdd through its gate-source capacitance as the stack
+* node under it rose with the falling output.
+XMpr  r   s3  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ one gate and the r capacitor
+XMnr  r   s3  vss vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XMps  q   s2  vdd vdd sg13_lv_pmos w=1.8u  l=0.13u ad=0.61p as=0.61p pd=4.3u ps=4.3u  $ keeps the clock-to-div delay of the TSPC counter
+XMnc  q   r   vss vss sg13_lv_nmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ q1 fall sets the duty, not the delay
+XMpb  qb  q   vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u  $ keeper sense
+XMnb  qb  q   vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u
+XMpk  q   qb  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u  $ keeper, a seventh of the set PMOS
+XMnk  q   qb  vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=1u   ps=1u
+XCqb  qb  vss               cap_cmim w=1.5u l=1.5u                                      $ 3.4 fF, holds qb within the rails as q switches
+XCr   r   vss               cap_cmim w=1.5u l=1.5u                                      $ the same for r, and delays q1 fall to keep the duty
 Cwq   q   vss {cw_tspc_state}
-.ends tspc_ff
+.ends count_ff
 
 .subckt tspc clk m0 m1 div divb vdd vss
 
 * ------------------------------------------------------------------------------
 * Shift register
 * ------------------------------------------------------------------------------
-XF1   d1  clk q1  vdd vss  tspc_ff
-XF2   q1  clk q2  vdd vss  tspc_ff
-XF3   q2  clk q3  vdd vss  tspc_ff
+XF1   d1  clk q1  vdd vss  count_ff
+XF2   q1  clk q2  vdd vss  count_ff
+XF3   q2  clk q3  vdd vss  count_ff
 
 * ------------------------------------------------------------------------------
 * Modulus register
@@ -49,8 +86,8 @@ XGe3  e3  m0rb m1rb vdd vss       sg13g2_nand2_1
 * divide by 2.
 XMpx1 x   m1r vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ nand2, equal rise and fall
 XMpx2 x   q1  vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMnx1 x   m1r nx  vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMnx2 nx  q1  vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMnx1 x   q1  nx  vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ q1 on top, so nx sits at ground under the static m1r
+XMnx2 nx  m1r vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 
 XMpa1 pa  q2  vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u  $ aoi22, two pmos in series
 XMpa2 pa  x   vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
@@ -60,6 +97,14 @@ XMna1 d1  q2  na1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7
 XMna2 na1 x   vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMna3 d1  q3  na2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMna4 na2 e3  vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+
+* stack node and output capacitors
+* Without these the stack nodes of the aoi22 fell to -0.22 V and rose to
+* 1.40 V at ff, and d1 rose to 1.34 V, each carried by the edges of q2, q3
+* and x (divider chain start bench, schematic).
+XCna1 na1 vss cap_cmim w=2u l=2u      $ 6 fF, as in the flip-flop
+XCpa  pa  vss cap_cmim w=2u l=2u
+XCd1  d1  vss cap_cmim w=1.5u l=1.5u  $ 3.4 fF, slows the d1 edges into the first flip-flop
 
 * ------------------------------------------------------------------------------
 * Output phase splitter
