@@ -123,7 +123,7 @@ the power is that of the converter and the counter.
      - 170
 
 Every count is exact at N = 16, 20 and 24. The static counter moves the
-clock-to-div delay by at most 1 ps and the duty cycle by at most 0.5
+clock-to-div delay by at most 1 ps and the duty cycle by at most 0.51
 points, and raises the power by 4.4% at ff, 7.9% at ss and 9.1% at tt.
 
 The following table gives the intermediate netlists at ff, from the same
@@ -214,11 +214,14 @@ Miller charge rides on it. With 13 fF on n2 and a late s1 at ss, s2 rose to
 after the falling clock until s1 rose with the next rising clock at ss.
 
 With the static flip-flop the row is met at tt and ss. At ff, where only
-60 mV is left above vdd, the best figure is 1.358 V on xcnt.xf3.xmn3b. There
-s1 rises while the clock is low and lifts s2 to 1.32 V through xmp2b, and n3
-and n4 are at -0.04 V after s4 fell under the off clock transistor. Other
-devices stand at 1.33 to 1.36 V from the Miller charge of the edges of s3,
-d1, x and the aoi22's stack node pa. The overshoot of a static node scales
-with the edge rate of its input, not with the widths, so the last 40 mV at
-ff need slower internal edges or larger node capacitance than the delay and
-power of the counter allow today.
+60 mV is left above vdd, the kept netlist gives 1.358 V on xcnt.xf3.xmn3b.
+There s1 rises while the clock is low and lifts s2 to 1.32 V through xmp2b,
+and n3 and n4 are at -0.04 V after s4 fell under the off clock transistor.
+Other devices stand at 1.33 to 1.36 V from the Miller charge of the edges of
+s3, d1, x and the aoi22's stack node pa. The best figure at ff is 1.346 V
+(xcnt.xf2.xmn3b), with 13 fF on n3, n4, na1 and pa, but it raises the power
+at tt by 10.1% over the TSPC counter's (divider chain bench, high count run
+alone, schematic), so these capacitors stay at 6 fF. The overshoot of a
+static node scales with the edge rate of its input and not with the widths,
+so the last 40 mV at ff need slower internal edges or larger node
+capacitance than the delay and power of the counter allow today.
