@@ -872,3 +872,18 @@ period, with the start-up excess printed beside it. The 9.6 ps of the line
 and gate remain, and the loop's decisions then all point the same way. (loop
 bench at tt with the internal nodes saved, and divider bench in the loop
 mode run to 100 ns, at ed1f190, schematic)
+
+67. Counter flip-flop nodes beyond the rails
+--------------------------------------------
+
+In normal clocking the TSPC flip-flop of the counter put 1.452, 1.373 and
+1.522 V across xcnt.xf1.xmn2 at tt, ss and ff, against 1.32 V for an lv
+device. Its precharged output and stack nodes float for a whole clock
+phase, and at ff the clock and data edges lifted y to 1.40 V and drew x to
+-0.24 V. The counter now uses a static flip-flop of four NAND gates and a
+set-reset output stage, with the clock on the top transistor of each NMOS
+stack and MIM capacitors of 3.4 to 6 fF on the stack nodes and on the
+lightly loaded nodes (doc/attempts/chain_stress_2.rst). The worst device is
+then 1.292 V at tt and 1.274 V at ss, with the divider delay within 1 ps.
+At ff it is 1.358 V, which is not mended. (divider chain start bench at tt,
+ss and ff, schematic)
