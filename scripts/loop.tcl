@@ -59,9 +59,12 @@ set last_edge       [expr {$sample ? $settled_last : $frequency_first + $frequen
 # about 40 ns. Divided edges are counted from probe_time, when the replica
 # of the reference buffer takes its edge, and the ring of the transistor
 # run is measured for the correction from correction_from to the first
-# reference edge.
+# reference edge. The ring still ran 0.06% slow over 30 to 36 ns at tt while
+# the bias settled, and read 3.0056 GHz from 36 ns against 3.0058 GHz
+# between the later injections (loop bench at tt with the ring nodes saved,
+# schematic), so the window starts at 36 ns.
 set probe_time      10e-9
-set correction_from 30e-9
+set correction_from 36e-9
 set start_bound     80e-9
 
 # The frequency window's offset is sized for this timing error at the TDC,

@@ -323,7 +323,7 @@ because the delay line loads its code register behind an edge that has
 passed it, so the first injection runs at the register's power-up code
 (failure note 65). Before the first reference edge the ring runs free, and
 the fine code is corrected at the first edge by the difference between its
-frequency from 30 ns to that edge and the ring bench's at the same codes.
+frequency from 36 ns to that edge and the ring bench's at the same codes.
 The ring inside the IP ran 0.19% faster than the ring bench's at tt, and a
 mismatch sample's ring can lie a percent away (failure note 66). Register writes reach the logic by
 reference cycle through the co-simulation wrapper, in the transistor run and
