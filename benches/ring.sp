@@ -94,6 +94,10 @@ vf10 f10 0 pwl(0 0 1 0)
 .control
 set noaskquit
 
+* Only the vectors that the measures read are kept. Otherwise every
+* transient stores each node and branch of the deck at every time point.
+save v(op) v(on) v(inj_p) v(dly) v(vdd) v(vcc) i(vccr) i(vddr)
+
 * ------------------------------------------------------------------------------
 * Results kept in the constants plot
 * ------------------------------------------------------------------------------
