@@ -19,7 +19,7 @@ injection lands where the frequency-locked ring's own edge would be.
              │                                 ▲                      ▼    │
              │                        delay code│       RING (band bank, fine bank)
              │                                 │               │     │     │
-             │                                 │               │     └─ DIV2 ─ DIV2 ─ CML2CMOS ─ TSPC ÷4/5/6 ─ div
+             │                                 │               │     └─ DIV2 ─ DIV2 ─ CML2CMOS ─ COUNTER ÷4/5/6 ─ div
              │                                 │               └─ OUTBUF ─ out_p/n (converter clock)
              └─ clk_logic ──────────── LOGIC (SystemVerilog, 125 MHz) ◄─ tdc_q, div
                                        band, fine, delay code, inj_en, mod_sel
@@ -33,14 +33,8 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The figures come from the sign-off run of CI at commit 685d061 (`signoff
-run signoff/maglock.toml` on a clean clone), except the blocks bench at tt
-and the cold starts. In that run the divider bench stopped at tt (failure
-note 63), and the blocks bench was then run alone at tt, ss and ff with the
-divider's count runs at a 10 ps step, the only change of the commit after it
-that touches a bench. The model's cold starts were then run alone on the
-block figures of those runs (`scripts/coldstart.tcl`) with the logic of
-failure note 64.
+The figures come from the sign-off run of CI at commit da3c55c (`signoff
+run signoff/maglock.toml` on a clean clone).
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -49,42 +43,49 @@ failure note 64.
 | band_overlap (bands) | at least 2 | 4 | 2 | 2 | blocks bench, ring | schematic |
 | fine_step, own row (ppm) | at most 150 | 98.7 | 80.0 | 109.8 | blocks bench, ring | schematic |
 | fine_delay_step (ps) | at most 2.0 | 1.19 | 1.87 | 0.82 | blocks bench, delay line | schematic |
-| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 20.83 | 18.07 | 19.39 | model cold starts run alone on the blocks bench figures | model |
-| tdc_offset (ps), 20 mismatch samples | within 5 | mean 0.29, 3 sigma band -2.31 to 2.89 | | | tdc deck | schematic |
+| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 20.46 | 18.70 | 19.39 | blocks bench, model cold starts | model |
+| tdc_offset (ps), 20 mismatch samples | within 5 | 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
-| lock_typical, lock_corners | 1 | 0, unmet (edge 34.6 ps early) | 0, unmet (33.7 ps early) | 0, unmet (20.0 ps early) | loop bench | model and schematic |
-| power (mW) | at most 40 | 16.6 | 14.6 | 19.0 | loop bench, transistor run | schematic |
+| lock_typical, lock_corners | 1 | 0, unmet (edge 8.2 ps before the threshold) | 0, unmet (6.9 ps before) | 0, unmet (4.2 ps before, spread 10.7 ps) | loop bench | model and schematic |
+| power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
 | inj_offset (ps) | within 5 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
-| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0 in both) | | | loop bench, transistor run | schematic |
+| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | 12.31, 7.51, unmet | | | loop bench, transistor run | schematic |
 | ref_spur (dBc) | at most -35 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
-| track_bandwidth (MHz) | 0.5 to 2 | 0.946 | 1.059 | 1.143 | loop bench, TRACK's loop gain in the settling run | model |
+| track_bandwidth (MHz) | 0.5 to 2 | 1.166 | 0.934 | 0.972 | loop bench, TRACK's loop gain in the settling run | model |
 | track_peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | loop bench, TRACK's loop gain in the settling run | model |
 | model_agreement (%) | at most 20 | not printed (lock 0) | not printed | not printed | loop bench, transistor run and model repeat | model and schematic |
 | beta_agreement, own row (kick to ring bench) | 0.8 to 1.2 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
 | start_match, own row (%) | within 0.1 | +0.058 | -0.064 | +0.023 | ringstart bench | schematic |
 | plate_stress, own row (V) | at most 1.32 | 1.21 | 1.15 | 1.27 | ringstart bench | schematic |
-| chain_stress, own row (V) | at most 1.32 | 1.452, unmet | 1.373, unmet | 1.522, unmet | divider chain start bench | schematic |
+| chain_stress, own row (V) | at most 1.32 | 1.292 | 1.274 | 1.358, unmet | divider chain start bench | schematic |
 | jitter, flow rows | | not built | | | | |
 
-The transistor run of every corner lands its injection 18 to 32 ps from
-where the settling run's model puts it, so its settled divided edge lies
-outside the 10 ps window of lock, and no offset, spur, model error or kick
-beta is printed (failure note 61, `doc/attempts/loop_4.rst`). The tracking
-rows come from the loop gain that TRACK measured in the settling run (section
-4.1) and are met at every corner. The following table gives the other
-figures of the loop bench from the same run.
+The transistor run of every corner now settles its divided edge 4 to 8 ps
+before the model's TDC threshold, against 18 to 32 ps before, once the ring's
+frequency is corrected at any size and the divider's settled delay is used
+(failure notes 65 and 66, `doc/attempts/loop_5.rst`). Lock is still 0: at
+tt the mean lies 0.64 ps outside the 10 ps window and one decision of nine
+judged is wrong, at ss the mean lies 0.77 ps outside, and at ff the spread
+is 10.7 ps. The rest of the error is the delay line, which runs 8.3 ps
+shorter in place than its table says at the preset code at tt. Both mismatch
+samples lock, and their offset reads the ring's frequency error left after
+the correction. The tracking rows come from the loop gain that TRACK
+measured in the settling run (section 4.1) and are met at every corner. The
+following table gives the other figures of the loop bench from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| preset band and fine code from the settling run | 21, 1285 | 31, 1783 | 11, 1032 |
-| TRACK's mean-sign change and Ki shift | 23, 3 | 25, 3 | 28, 3 |
+| preset band and fine code from the settling run | 21, 1284 | 31, 1782 | 11, 1032 |
+| TRACK's mean-sign change and Ki shift | 28, 3 | 31, 3 | 24, 3 |
 | fine gain at the settled codes (ppm a code) | 68.1 | 62.2 | 73.3 |
-| first reference edge (ns) and first error (ps) | 51.41, -15.6 | 54.88, -1.9 | 48.11, -1.5 |
-| settled divided edge against ref_d (ps) and spread (ps) | -34.6, 11.4 | -33.7, 11.7 | -20.0, 0.2 |
-| model TDC threshold, in place (ps) | -2.97 | -4.31 | -1.82 |
-| settled slope (ps a cycle) and detrended spread (ps) | 0.99, 4.30 | -1.32, 3.61 | 0.03, 0.08 |
-| phase and frequency window response against the floor (ps) | 18.2, 14.9 against 12.9 | 21.3, 16.4 against 10.8 | 17.5, 12.3 against 0.25 |
+| fine-code correction at the first edge (codes) | -21 | -31 | -35 |
+| first reference edge (ns) and first error (ps) | 46.08, -4.9 | 49.53, 31.7 | 42.80, -23.3 |
+| settled divided edge against ref_d (ps) and spread (ps) | -10.6, 3.3 | -10.8, 9.4 | -5.6, 10.7 |
+| model TDC threshold, in place (ps) | -2.47 | -3.85 | -1.40 |
+| wrong decisions of those judged | 1 of 9 | 0 of 11 | 0 of 13 |
+| settled slope (ps a cycle) and detrended spread (ps) | -0.25, 2.46 | -0.76, 4.21 | -0.55, 4.89 |
+| phase and frequency window response against the floor (ps) | 23.6, 15.4 against 7.4 | 17.4, 14.2 against 12.6 | 20.0, 11.6 against 14.7 |
 | beta from the ring bench (loop mode) | 0.838 | 0.607 | 1.181 |
 
 Other figures of the blocks bench at tt, ss and ff (schematic):
@@ -94,48 +95,46 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 | beta, one injection at the locked point, through the pulse generator | 0.84 | 0.64 | 1.18 |
 | largest band step within 2.0 to 3.0 GHz (%) | 4.07 | 3.56 | 4.42 |
 | divider test frequencies (GHz), all counts exact | 4.34, 1.42 | 3.36, 1.08 | 5.81, 1.89 |
-| divider delay into the TDC (ps) and duty at N = 20 | 608.6, 0.40 | 859.0, 0.40 | 420.3, 0.40 |
+| divider delay into the TDC (ps), its start-up excess (ps) and duty at N = 20 | 606.3, 3.3, 0.40 | 858.9, 0.0, 0.40 | 420.9, 0.1, 0.40 |
 | delay line range (ps) and fine range (coarse steps) | 1158, 1.57 | 1641, 1.82 | 841, 1.52 |
-| TDC threshold driven by the counter and reference buffer (ps) | -2.93 | -4.31 | -1.82 |
-| model cold start at N = 16, 20, 24 (us), run alone | 20.83, 18.72, 18.42 | 18.07, 18.01, 17.46 | 19.39, 18.62, 18.86 |
+| TDC threshold driven by the counter and reference buffer (ps) | -2.47 | -3.85 | -1.40 |
+| model cold start at N = 16, 20, 24 (us) | 20.46, 18.73, 18.42 | 18.22, 18.05, 18.70 | 19.39, 18.62, 18.86 |
 
 ### 2.1 Simulation time
 
 The following table gives the CPU time of each command bench against its
-budget, from the sign-off run named above (the blocks bench at tt from its
-run alone).
+budget, from the sign-off run named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 15.9 | 16.2 | 17.0 |
-| ringstart, the ring from a ramp and from an operating point | | 4.5 | 4.6 | 5.1 |
-| loop | 35 | 49.8 | 44.2 | 53.0 |
-| loop, mismatch samples 1 and 2 | 20 | 35.4, 37.0 | | |
-| logic (no corners) | 10 | 7.9 | | |
+| blocks, with three cold starts | 8 | 16.2 | 17.5 | 17.9 |
+| ringstart, the ring from a ramp and from an operating point | | 4.1 | 4.0 | 4.4 |
+| loop | 35 | 49.8 | 45.7 | 58.2 |
+| loop, mismatch samples 1 and 2 | 20 | 35.6, 35.7 | | |
+| logic (no corners) | 10 | 7.3 | | |
 
-Inside the loop bench the block measurements took 7.0 to 7.4 CPU-min (ring
-in its loop mode 2.6 to 3.2, delay line 2.6, divider 0.5 to 0.8), the
-settling run 0.5, and the transistor run 36.6 to 45.4 (2196 to 2721 CPU-s).
-The blocks bench spends 7.5 to 9.4 CPU-min in the ring bench, whose sweep of
-32 bands at three fine codes and ten carry runs set its cost, and 2.6 to 2.8
-CPU-min in the delay-line bench. The blocks and loop benches are over their
-budgets and stand in `signoff/pending` (bench_time).
+Inside the loop bench the block measurements took about 7 CPU-min (ring in
+its loop mode about 3, delay line 2.3 to 2.8, divider about 1), the settling
+run 0.5, and the transistor run the rest. The blocks bench spends 7.5 to 9.4
+CPU-min in the ring bench, whose sweep of 32 bands at three fine codes and
+ten carry runs set its cost, and 2.6 to 2.8 CPU-min in the delay-line bench.
+The ring bench keeps only the vectors that its measures read, which saves 2
+to 13% of its time with every figure unchanged (ring bench run alone at tt,
+ss and ff, schematic). The blocks and loop benches are over their budgets and
+stand in `signoff/pending` (bench_time).
 
 ### 2.2 CI
 
-The sign-off run of CI at 685d061 (`.ci/run` on a clean clone with an empty
-HOME, 8 cores) took 95 minutes on 8 cores: 3735 s for the specification rows, which the
-loop bench at ff sets, and 1837 s for the three planted faults, over the 60
-minutes planned and under the 120-minute cap. Its benches took about 375
-CPU-min in all (loop bench 219, blocks bench with the band-slip fault's
-reruns about 100, ringstart 14, logic bench with its fault 15, the TDC and
+The sign-off run of CI at da3c55c (`.ci/run` on a clean clone with an empty
+HOME, 8 cores) took 97 minutes: 3570 s for the specification rows, which the
+loop bench at ff sets, and 2001 s for the three planted faults, over the 60
+minutes planned and under the 120-minute cap. Its benches took about 380
+CPU-min in all (loop bench 225, blocks bench 52 and the band-slip fault's
+reruns of it 50, ringstart 12, logic bench with its fault 14, the TDC and
 divider start decks about 27), so a machine of 2 cores would need about 190
-minutes, over the 120-minute cap. The unit tests gave 430 passed and 0
-failed, and the run ended in SIGNOFF FAIL, because the divider bench stopped
-at tt (failure note 63) and the rows that the run newly missed were not yet
-in `signoff/pending`. The commit after it sets the divider's count runs to a
-10 ps step, which was then run at tt, ss and ff in the blocks bench alone,
-and lists those rows.
+minutes, over the 120-minute cap. The unit tests gave 432 passed and 0
+failed, the three faults were caught, and the run ended in SIGNOFF OPEN,
+with every failed item in `signoff/pending`.
 
 ## 3. Start-up sequence
 
@@ -270,14 +269,16 @@ divider's phase are nodes in cycles, so no 3 GHz waveform sets the time step.
 Its tuning law is the ring bench's table over every band at fine codes 0,
 1024 and 2047, and it takes beta, the delay-line tables, the divider and TDC
 delays and the counter's duty at each N (0.40 at N = 20) from the block
-benches of the same corner (`scripts/fit.tcl`). The injection reaches the
+benches of the same corner (`scripts/fit.tcl`). The divider delay is the
+last period's of its bench run, because the level converter's self-bias
+settles over the first 20 ns (7 ps at tt). The injection reaches the
 counted ring edge after the delay line and a fixed path: the reference gate
 of the pulse generator (pulse bench), the pulse into the ring's injection
 pair and the ring's landing after the pulse, both from the ring bench, which
 injects through the pulse generator itself. One injection leaves (1 - beta)
-of the ring's timing error. A 25 us cold start cost 69 to 84 CPU seconds in
-the blocks bench at ss on a loaded machine, within the budget of one CPU
-minute only at N = 16. The blocks bench runs the cold start at N = 16, 20 and 24 at
+of the ring's timing error. The three cold starts of a corner, each run to 26 us, took 177 to 191 CPU
+seconds together in the blocks bench (sign-off run of CI at da3c55c), about
+one CPU minute each against the budget of one. The blocks bench runs the cold start at N = 16, 20 and 24 at
 every corner. A reference shift input moves the reference edge, the
 injection and the TDC's sampling instant together, so that the model can
 repeat the phase kicks of the transistor run (`scripts/coldstart.tcl --mode
