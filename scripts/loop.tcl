@@ -26,7 +26,7 @@ set min_error_ps 30.0
 # ------------------------------------------------------------------------------
 # Transistor run schedule, in reference edges from the first
 # ------------------------------------------------------------------------------
-# Edges 0 to lead - 1 let the ring take the injection. The delay line loads
+# Edges 0 to run_in - 1 let the ring take the injection. The delay line loads
 # its code register behind each edge that passes the injection gate, so the
 # first injection runs at the register's power-up code and moved the divided
 # edge by 64 ps at tt (failure note 64). Four edges let the ring settle from
@@ -37,7 +37,7 @@ set min_error_ps 30.0
 # only. Every edge adds 8 ns to the transistor deck, the longest run
 # of the sign-off, so the windows hold no more edges than their responses
 # need.
-set lead             4
+set run_in           4
 set settled          8
 set kick_ps          30.0
 set kick_count       1
@@ -46,8 +46,8 @@ set phase_length     3
 set frequency_length 5
 set raised_ki        0
 
-set settled_first   $lead
-set settled_last    [expr {$lead + $settled}]
+set settled_first   $run_in
+set settled_last    [expr {$run_in + $settled}]
 set phase_first     [expr {$settled_last + 1}]
 set frequency_first [expr {$phase_first + $phase_length}]
 set last_edge       [expr {$sample ? $settled_last : $frequency_first + $frequency_length - 1}]

@@ -16,7 +16,7 @@ for it (failure notes 65 and 66). Three changes followed. The co-simulation
 wrapper corrects the fine code at the first edge by the measured difference
 from the ring bench's law at any size, where it waited for 0.5%. The divider
 bench runs 108 input periods in the loop mode and gives the delay of its
-last period. The lead-in holds four edges and the settled window eight, so
+last period. The run-in holds four edges and the settled window eight, so
 that the first injection, which runs at the delay line register's power-up
 code, has settled before the window opens. The loop bench then ran at tt, ss
 and ff and in both mismatch samples at tt.

@@ -111,6 +111,7 @@ budget, from the sign-off run named above.
 | ringstart, the ring from a ramp and from an operating point | | 4.1 | 4.0 | 4.4 |
 | loop | 35 | 49.8 | 45.7 | 58.2 |
 | loop, mismatch samples 1 and 2 | 20 | 35.6, 35.7 | | |
+| model, one cold start of up to 26 us (three in the blocks bench) | 1 | 1.03 | 0.98 | 1.06 |
 | logic (no corners) | 10 | 7.3 | | |
 
 Inside the loop bench the block measurements took about 7 CPU-min (ring in
@@ -314,12 +315,12 @@ run are used as the following table gives.
 
 | Reference edges | Window | Gains | Disturbance |
 |---|---|---|---|
-| 0 to 3 | lead-in | Ki of TRACK, Kp off | none |
+| 0 to 3 | run-in | Ki of TRACK, Kp off | none |
 | 4 to 12 | settled | Ki of TRACK, Kp off, as after a cold start | none |
 | 13 to 15 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 13 |
 | 16 to 20 | frequency | Ki 1, Kp off | the fine code loaded high by 15 ps of timing error |
 
-A mismatch sample runs edges 0 to 12 only. The lead-in holds four edges,
+A mismatch sample runs edges 0 to 12 only. The run-in holds four edges,
 because the delay line loads its code register behind an edge that has
 passed it, so the first injection runs at the register's power-up code
 (failure note 65). Before the first reference edge the ring runs free, and
