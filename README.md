@@ -114,15 +114,16 @@ budget, from the sign-off run named above.
 | model, one cold start of up to 26 us (three in the blocks bench) | 1 | 1.03 | 0.98 | 1.06 |
 | logic (no corners) | 10 | 7.3 | | |
 
-Inside the loop bench the block measurements took about 7 CPU-min (ring in
-its loop mode about 3, delay line 2.3 to 2.8, divider about 1), the settling
-run 0.5, and the transistor run the rest. The blocks bench spends 7.5 to 9.4
-CPU-min in the ring bench, whose sweep of 32 bands at three fine codes and
-ten carry runs set its cost, and 2.6 to 2.8 CPU-min in the delay-line bench.
-The ring bench keeps only the vectors that its measures read, which saves 2
-to 13% of its time with every figure unchanged (ring bench run alone at tt,
-ss and ff, schematic). The blocks and loop benches are over their budgets and
-stand in `signoff/pending` (bench_time).
+Inside the loop bench the block measurements took 6.8 to 7.1 CPU-min (ring
+in its loop mode 2.3 to 2.9, delay line 2.5 to 2.6, divider 0.7 to 1.0), the
+settling run 0.5, and the transistor run 38 to 51 (2288 to 3034 CPU-s). The
+blocks bench spends 6.6 to 8.3 CPU-min in the ring bench, whose sweep of 32
+bands at three fine codes and ten carry runs set its cost, 2.3 CPU-min in
+the delay-line bench and 2.9 CPU-min at tt in the divider bench. The ring bench keeps only the vectors that its measures read, which saves 2
+to 13% of its time with every figure unchanged (old and new ring bench run alone side by side at tt,
+ss and ff at ed1f190, schematic). The blocks and loop benches are over their budgets, and the model's cold
+start is just over its one CPU minute at tt and ff. They stand in
+`signoff/pending` (bench_time).
 
 ### 2.2 CI
 
