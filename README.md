@@ -33,8 +33,9 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The figures come from the sign-off run of CI at commit da3c55c (`signoff
-run signoff/maglock.toml` on a clean clone).
+The figures come from the sign-off run of CI at commit 6244d92 (`signoff
+run signoff/maglock.toml` on a clean clone), which gave the same figure for
+every row as the run at da3c55c before it.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -107,36 +108,40 @@ budget, from the sign-off run named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 16.2 | 17.5 | 17.9 |
-| ringstart, the ring from a ramp and from an operating point | | 4.1 | 4.0 | 4.4 |
-| loop | 35 | 49.8 | 45.7 | 58.2 |
-| loop, mismatch samples 1 and 2 | 20 | 35.6, 35.7 | | |
-| model, one cold start of up to 26 us (three in the blocks bench) | 1 | 1.03 | 0.98 | 1.06 |
-| logic (no corners) | 10 | 7.3 | | |
+| blocks, with three cold starts | 8 | 14.7 | 15.5 | 16.0 |
+| ringstart, the ring from a ramp and from an operating point | | 3.8 | 3.8 | 4.5 |
+| loop | 35 | 44.8 | 42.0 | 51.6 |
+| loop, mismatch samples 1 and 2 | 20 | 33.4, 33.3 | | |
+| model, one cold start of up to 26 us (three in the blocks bench) | 1 | 0.95 | 0.90 | 0.91 |
+| logic (no corners) | 10 | 6.8 | | |
 
-Inside the loop bench the block measurements took 6.8 to 7.1 CPU-min (ring
-in its loop mode 2.3 to 2.9, delay line 2.5 to 2.6, divider 0.7 to 1.0), the
-settling run 0.5, and the transistor run 38 to 51 (2288 to 3034 CPU-s). The
-blocks bench spends 6.6 to 8.3 CPU-min in the ring bench, whose sweep of 32
-bands at three fine codes and ten carry runs set its cost, 2.3 CPU-min in
-the delay-line bench and 2.9 CPU-min at tt in the divider bench. The ring bench keeps only the vectors that its measures read, which saves 2
-to 13% of its time with every figure unchanged (old and new ring bench run alone side by side at tt,
-ss and ff at ed1f190, schematic). The blocks and loop benches are over their budgets, and the model's cold
-start is just over its one CPU minute at tt and ff. They stand in
-`signoff/pending` (bench_time).
+Inside the loop bench the block measurements took 6.1 to 6.6 CPU-min (ring
+in its loop mode 2.3 to 2.9, delay line 2.2 to 2.4, divider 0.5 to 0.8), the
+settling run 0.4, and the transistor run 35 to 45 (2098 to 2683 CPU-s). The
+blocks bench spends 5.6 to 7.4 CPU-min in the ring bench, whose sweep of 32
+bands at three fine codes and ten carry runs set its cost, 2.4 to 2.5 in
+the delay-line bench and 2.3 to 3.2 in the divider bench. The ring bench
+keeps only the vectors that its measures read, which saves 2 to 13% of its
+time with every figure unchanged (old and new ring bench run alone side by
+side at tt, ss and ff at ed1f190, schematic). The CPU minutes of a bench
+vary by about 10% with the load of the machine: the run at da3c55c, which
+shared the machine with other runs for its first hour, gave 16.2 to 17.9 for
+the blocks bench and 45.7 to 58.2 for the loop bench. The blocks and loop
+benches are over their budgets and stand in `signoff/pending` (bench_time).
 
 ### 2.2 CI
 
-The sign-off run of CI at da3c55c (`.ci/run` on a clean clone with an empty
-HOME, 8 cores) took 97 minutes: 3570 s for the specification rows, which the
-loop bench at ff sets, and 2001 s for the three planted faults, over the 60
-minutes planned and under the 120-minute cap. Its benches took about 380
-CPU-min in all (loop bench 225, blocks bench 52 and the band-slip fault's
-reruns of it 50, ringstart 12, logic bench with its fault 14, the TDC and
-divider start decks about 27), so a machine of 2 cores would need about 190
+The sign-off run of CI at 6244d92 (`.ci/run` on a clean clone with an empty
+HOME, 8 cores) took 88 minutes: 3113 s for the specification rows, which the
+loop bench at ff sets, and 2091 s for the three planted faults, over the 60
+minutes planned and under the 120-minute cap. Its benches took about 360
+CPU-min in all (loop bench 205, blocks bench 46 and the band-slip fault's
+reruns of it 51, ringstart 12, logic bench with its fault 14, the TDC and
+divider start decks about 27), so a machine of 2 cores would need about 180
 minutes, over the 120-minute cap. The unit tests gave 432 passed and 0
 failed, the three faults were caught, and the run ended in SIGNOFF OPEN,
-with every failed item in `signoff/pending`.
+with every failed item in `signoff/pending`. The run at da3c55c before it
+took 97 minutes.
 
 ## 3. Start-up sequence
 
@@ -278,8 +283,8 @@ counted ring edge after the delay line and a fixed path: the reference gate
 of the pulse generator (pulse bench), the pulse into the ring's injection
 pair and the ring's landing after the pulse, both from the ring bench, which
 injects through the pulse generator itself. One injection leaves (1 - beta)
-of the ring's timing error. The three cold starts of a corner, each run to 26 us, took 177 to 191 CPU
-seconds together in the blocks bench (sign-off run of CI at da3c55c), about
+of the ring's timing error. The three cold starts of a corner, each run to 26 us, took 161 to 171 CPU
+seconds together in the blocks bench (sign-off run of CI at 6244d92), under
 one CPU minute each against the budget of one. The blocks bench runs the cold start at N = 16, 20 and 24 at
 every corner. A reference shift input moves the reference edge, the
 injection and the TDC's sampling instant together, so that the model can
