@@ -331,8 +331,17 @@ if {$land < 0} { fail "osc_land_ps $land is negative" }
 
 # Fixed injection path from the ref_d edge to the counted ring edge: the
 # reference gate, the pulse into the ring's own injection pair, and the
-# ring's landing after the pulse
-set path [expr {$gate + $pulse + $land}]
+# ring's landing after the pulse. The loop bench times the gate and the line
+# in place at its delay code and at the transistor run's time step, and the
+# difference from the gate and the line tables joins the path.
+set lineOffset 0.0
+if {[dict exists $figures line_inplace_offset_ps]} {
+    set lineOffset [dict get $figures line_inplace_offset_ps]
+    if {![string is double -strict $lineOffset] || abs($lineOffset) > 100.0} {
+        fail "line_inplace_offset_ps '$lineOffset' is not a time within 100 ps"
+    }
+}
+set path [expr {$gate + $pulse + $land + $lineOffset}]
 
 set used 0
 foreach {name value} $defaults {
@@ -362,6 +371,7 @@ writeParams $output $corner $scalars $grid $bands $table $coarse $fine
 
 puts [format "model_beta = %.4f" $beta]
 puts [format "model_inj_path_ps = %.3f" $path]
+puts [format "model_line_offset_ps = %.3f" $lineOffset]
 puts [format "model_div_delay_ps = %.3f" $divider]
 puts [format "model_tdc_offset_ps = %.3f" $fitted(tdc_nominal_offset_ps)]
 puts [format "model_dcdl_range_ps = %.3f" [expr {[lindex $coarse end] - [lindex $coarse 0]}]]

@@ -38,7 +38,7 @@ set min_error_ps 30.0
 # of the sign-off, so the windows hold no more edges than their responses
 # need.
 set run_in           4
-set settled          8
+set settled          10
 set kick_ps          30.0
 set kick_count       1
 set kick_spacing     2
@@ -155,17 +155,19 @@ write_lines [file join $top block_figures.txt] [lmap {name value} $figures {form
 # ------------------------------------------------------------------------------
 # A forced CALIBRATE from the fitted presets with the divided edge 30 ps
 # late, through the delay search and into TRACK.
-step settling {
+proc settling_run {} {
+    global top n settle_us min_error_ps cpu
     set settle [runlib::script $top coldstart.tcl --blocks $top --mode settle --n $n \
         --state 3 --length $settle_us --phase $min_error_ps]
     runlib::require $settle {settle_time_us model_locked_n24 model_beta model_cpu_seconds
         settle_div_spread_ps settle_mean_offset_ps} "settling run"
     set cpu [expr {$cpu + [dict get $settle model_cpu_seconds]}]
+    return $settle
 }
 set settle_dir [file join $top model settle_n$n]
 
 # ------------------------------------------------------------------------------
-# Codes and gains that the settling run ended with
+# Codes that the settling run ended with
 # ------------------------------------------------------------------------------
 # codes.txt: time state band fine dcdl_coarse dcdl_fine tdc_q locked cal_fail inj_en
 # The row that the logic writes before its reset holds unknowns, so only the
@@ -184,9 +186,8 @@ proc last_codes {path} {
     }
     return [lrange $last 2 5]
 }
-lassign [last_codes [file join $settle_dir codes.txt]] band fine coarse delay_fine
 
-# Injection path delay at these codes from the delay line tables, with the
+# Gate and line delay at these codes from the delay line tables, with the
 # fine steps taken from fine code 0 as the fit does
 proc delay_table {path} {
     set table [dict create]
@@ -203,12 +204,56 @@ proc delay_table {path} {
 }
 set coarse_table [delay_table [file join $top dcdl dcdl_coarse.txt]]
 set fine_table   [delay_table [file join $top dcdl dcdl_fine.txt]]
-foreach {table code} [list $coarse_table $coarse $fine_table $delay_fine $fine_table 0 $fine_table 63] {
-    if {![dict exists $table $code]} { runlib::fail "the delay line tables have no code $code" }
+foreach code {0 63} {
+    if {![dict exists $fine_table $code]} { runlib::fail "the delay line's fine table has no code $code" }
 }
-set line_delay_ps [expr {[dict get $coarse_table $coarse] + [dict get $fine_table $delay_fine]
-                         - [dict get $fine_table 0]}]
-set fine_step_ps  [expr {([dict get $fine_table 63] - [dict get $fine_table 0]) / 63.0}]
+set fine_step_ps [expr {([dict get $fine_table 63] - [dict get $fine_table 0]) / 63.0}]
+
+proc line_delay {coarse delay_fine} {
+    global coarse_table fine_table
+    if {![dict exists $coarse_table $coarse] || ![dict exists $fine_table $delay_fine]} {
+        runlib::fail "the delay line tables have no code $coarse, $delay_fine"
+    }
+    return [expr {[dict get $coarse_table $coarse] + [dict get $fine_table $delay_fine]
+                  - [dict get $fine_table 0]}]
+}
+
+# ------------------------------------------------------------------------------
+# Reference path in place
+# ------------------------------------------------------------------------------
+# The line's tables come from a bench at a looser time step, and the line ran
+# 8 ps shorter in the transistor run than its table (failure note 70). The
+# reference path, between its own neighbours and at the transistor run's
+# step, is timed at the code of a first settling run, and the settling run
+# is repeated with the difference in the model's path.
+step settling { set settle [settling_run] }
+lassign [last_codes [file join $settle_dir codes.txt]] band fine first_coarse first_delay_fine
+set gate_ps [dict get $figures pulse_gate_ps]
+
+step refpath {
+    set dir [runlib::folder $top refpath $header $netlist]
+    write_lines [file join $dir refpath_params.spice] [list \
+        "* written by scripts/loop.tcl" \
+        ".param coarse       = $first_coarse" \
+        ".param fine         = $first_delay_fine" \
+        ".param tref         = $tref" \
+        ".param tedge        = 200p" \
+        ".csparam tref       = {tref}" \
+        ".csparam tstep_max  = [expr {$tring / 50.0}]" \
+        ".csparam vdd_volts  = {vdd}"]
+    lassign [runlib::ngspice $dir [file join $root benches refpath.sp]] text seconds
+    set cpu [expr {$cpu + $seconds}]
+    set refpath [runlib::figures $text]
+    runlib::require $refpath {refpath_line_ps refpath_pulse_ps} "reference path bench"
+}
+set line_offset_ps [expr {[dict get $refpath refpath_line_ps]
+                          - $gate_ps - [line_delay $first_coarse $first_delay_fine]}]
+dict set figures line_inplace_offset_ps [format %.3f $line_offset_ps]
+write_lines [file join $top block_figures.txt] [lmap {name value} $figures {format "%s = %s" $name $value}]
+
+step settling { set settle [settling_run] }
+lassign [last_codes [file join $settle_dir codes.txt]] band fine coarse delay_fine
+set line_delay_ps [expr {[line_delay $coarse $delay_fine] + $line_offset_ps}]
 
 # Ki that TRACK chose from its loop-gain measurement in the settling run
 # gains.txt: time ki_shift kp_field, a row at the start and at each change
@@ -566,6 +611,8 @@ if {[dict exists $repeat repeat_first_edge_ns]} {
 runlib::emit [dict create \
     preset_band $band preset_fine_settled $fine preset_fine [expr {$fine + $correction_codes}] \
     preset_coarse $coarse preset_delay_fine $delay_fine \
+    first_settle_coarse $first_coarse first_settle_delay_fine $first_delay_fine \
+    refpath_line_ps [dict get $refpath refpath_line_ps] line_inplace_offset_ps [format %.3f $line_offset_ps] \
     line_delay_ps [format %.3f $line_delay_ps] law_ring_ghz [format %.5f [expr {$law_hz / 1e9}]] \
     div_third_ns [dict get $run div_third_ns] div_period_ns [dict get $run div_period_ns] \
     ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps] \
