@@ -114,6 +114,19 @@ test fit-injection-path {gate, pulse delay and the landing add up} -body {
     list [dict get [params] inj_path_ps] [dict get $figures model_inj_path_ps]
 } -result {473.333 473.333}
 
+test fit-line-offset {the line's in-place difference joins the path with its sign} -body {
+    set figures [fit fit_line_offset]
+    list [dict get [params] inj_path_ps] [dict get $figures model_line_offset_ps]
+} -result {465.833 -7.500}
+
+test fit-line-offset-absent {without an in-place figure the path has no line offset} -body {
+    dict get [fit fit_ok] model_line_offset_ps
+} -result 0.000
+
+test fit-line-offset-garbled {an in-place figure that is not a time fails} -body {
+    fails fit_line_offset_garbled
+} -result 1
+
 test fit-ring-preset {3.0 GHz lies nearest the middle of band 21, at code 961} -body {
     set figures [fit fit_ok]
     list [dict get $figures model_preset_band_n24] [dict get $figures model_preset_ring_fine_n24]
