@@ -494,6 +494,7 @@ module maglock_logic
   logic [DELAY_FINE_BITS-1:0] base_fine;
   logic                       walk_up;
   logic                       walk_first;
+  logic                       search_retried;
   logic [COARSE_BITS-1:0]     search_coarse;
   logic [DELAY_FINE_BITS-1:0] search_result;
   logic [2:0]                 search_index;
@@ -612,6 +613,7 @@ module maglock_logic
       base_fine        <= DELAY_FINE_MID;
       walk_up          <= 1'b0;
       walk_first       <= 1'b0;
+      search_retried   <= 1'b0;
       search_coarse    <= '0;
       search_result    <= '0;
       search_index     <= '0;
@@ -990,6 +992,7 @@ module maglock_logic
     end
     // A search from a preset bit serves a forced start only, so that every
     // start from BAND walks the whole line.
+    search_retried <= 1'b0;
     if (search_bit >= 3'd6 || !(forced || search_preset)) begin
       phase      <= PHASE_WALK;
       walk_first <= 1'b1;
@@ -1193,8 +1196,17 @@ module maglock_logic
 
   task automatic end_search(input logic [DELAY_FINE_BITS-1:0] result);
     case (search_use)
+      // A target within the TDC's noise of a coarse tap can turn the walk
+      // one tap late or early, and the search then ends on a rail. It is
+      // searched once more from the next tap before calibration fails.
       SEARCH_TARGET: begin
-        if (result == '0 || result == DELAY_FINE_MAX) begin
+        if (result == '0 && search_coarse != '0 && !search_retried) begin
+          search_retried <= 1'b1;
+          begin_search(search_coarse - 1'b1, SEARCH_TARGET);
+        end else if (result == DELAY_FINE_MAX && search_coarse != COARSE_MAX && !search_retried) begin
+          search_retried <= 1'b1;
+          begin_search(search_coarse + 1'b1, SEARCH_TARGET);
+        end else if (result == '0 || result == DELAY_FINE_MAX) begin
           fail_calibration();
         end else begin
           phase     <= PHASE_FINAL;
