@@ -248,6 +248,26 @@ set cases [list \
         state_end                  equal 4
         track_exits                equal 0
     } \
+    cal_near_tap {
+        lock_us              range {0.001 25}
+        first_search_coarse  equal 19
+        calibrated_coarse    equal 18
+        target_error_fine    magnitude 1.5
+        cal_fail             equal 0
+        offset_ps            magnitude 5
+        state_end            equal 4
+        inj_end              equal 1
+        locked_end           equal 1
+    } \
+    cal_gap {
+        lock_without_injection_us  range {0.001 25}
+        searches                   equal 2
+        cal_fail                   equal 1
+        inj_end                    equal 0
+        locked_end                 equal 1
+        state_end                  equal 4
+        track_exits                equal 0
+    } \
 ]
 
 set failures 0

@@ -60,6 +60,10 @@ module tb_maglock_bench;
   real calibrate_offset_ps = 0.0;
   real slip_worst = 0.0;
   int  calibrations = 0;
+  int  first_search_coarse = -1;
+  int  searches = 0;
+  int  calibrated_coarse = -1;
+  int  calibrated_fine = -1;
 
   always @(posedge clk_logic) begin
     cycle++;
@@ -71,6 +75,17 @@ module tb_maglock_bench;
       jumps++;
     if (previous_state == STATE_TRACK && state != STATE_TRACK)
       track_exits++;
+    // searches, the first searched tap and the code that calibration left
+    if (state == STATE_CALIBRATE && first_search_coarse < 0 && dcdl_fine != 0)
+      first_search_coarse = dcdl_coarse;
+    if (state == STATE_CALIBRATE && dcdl_fine == 32
+        && (previous_fine != 32 || dcdl_coarse != previous_coarse))
+      searches++;
+    if (previous_state == STATE_CALIBRATE && state == STATE_TRACK
+        && calibrated_coarse < 0 && !cal_fail) begin
+      calibrated_coarse = dcdl_coarse;
+      calibrated_fine   = dcdl_fine;
+    end
     // divided-edge step over each calibration
     if (previous_state != STATE_CALIBRATE && state == STATE_CALIBRATE)
       calibrate_offset_ps = div_offset_ps;
@@ -367,6 +382,43 @@ module tb_maglock_bench;
       wait_lock(3125, 1'b1, lock_cycles);
       lock_figure("relock_us", lock_cycles);
       settled_offset(1000);
+      final_figures();
+    end
+
+    // Target half a fine step above coarse tap 19 at N = 24. The walk turns
+    // at tap 20 and the search from tap 19 ends on its lower rail, so the
+    // target is found only by the search from tap 18. The extra delay sits
+    // in the middle of the 26.44 to 26.71 ps span over which the walk turns
+    // at tap 20 and the search from tap 19 ends at code 0 (scan of extra_ps
+    // in 0.01 ps steps on this case at seed 1, RTL of fb06861).
+    else if (name == "cal_near_tap") begin
+      if (!$value$plusargs("extra_ps=%f", plant.extra_ps))
+        plant.extra_ps = 26.58;
+      reset_logic();
+      write_register(REG_CONTROL, control(MOD_N24, 1'b1));
+      wait_lock(3125, 1'b1, lock_cycles);
+      lock_figure("lock_us", lock_cycles);
+      figure("first_search_coarse", first_search_coarse);
+      figure("calibrated_coarse", calibrated_coarse);
+      figure("calibrated_fine", calibrated_fine);
+      figure("target_error_fine", (plant.coarse_ps * (calibrated_coarse - 19)
+                                   + plant.fine_ps * (calibrated_fine - 0.5)) / plant.fine_ps);
+      settled_offset(1000);
+      final_figures();
+    end
+
+    // A fine range of 19 ps under the 35 ps coarse step, with the target in
+    // the gap above the reach of tap 19
+    else if (name == "cal_gap") begin
+      plant.fine_ps = 0.3;
+      reset_logic();
+      write_register(REG_CONTROL, control(MOD_N24, 1'b1));
+      wait_lock(3125, 1'b0, lock_cycles);
+      lock_figure("lock_without_injection_us", lock_cycles);
+      figure("first_search_coarse", first_search_coarse);
+      figure("searches", searches);
+      repeat (2000) @(posedge clk_logic);
+      figure("track_exits", track_exits);
       final_figures();
     end
 
