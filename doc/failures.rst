@@ -887,3 +887,85 @@ lightly loaded nodes (doc/attempts/chain_stress_2.rst). The worst device is
 then 1.292 V at tt and 1.274 V at ss, with the divider delay within 1 ps.
 At ff it is 1.358 V, which is not mended. (divider chain start bench at tt,
 ss and ff, schematic)
+
+71. Calibration failed with its target next to a coarse tap
+-----------------------------------------------------------
+
+In the model's settling run at ff the calibration target lay at coarse 16
+fine 39, the same delay as coarse 17 fine 1. The coarse walk stepped from 16
+through 17 to 18, where the mean sign turned, and the search from tap 17
+ended at fine code 0, because the target lay within the TDC's noise of that
+tap and no trial code was decided early. A search that ended on either rail
+was taken as a target out of reach, so CALIBRATE set cal_fail and turned
+injection off. (settling run of `scripts/coldstart.tcl` at ff on the loop
+bench's ff block figures, RTL of fb06861, model)
+
+A target search that ends on a rail is now run once more from the
+neighbouring tap, one tap down after code 0 and one tap up after code 63.
+Calibration fails only when that search also ends on a rail or no tap is
+left beyond the line's end. The flag search_retried allows one repeat and is
+cleared at every entry to CALIBRATE. The same settling run then calibrated
+at coarse 16 fine 40 and locked. (the same run with the RTL of 1ffba02)
+
+Two cases of the logic bench at N = 24 on the reference-rate plant cover the
+change. In cal_near_tap an extra path delay of 26.58 ps puts the target half
+a fine step above coarse tap 19. This lies in the middle of the span of
+26.44 to 26.71 ps over which the walk turns at tap 20 and the search from
+tap 19 ends at code 0 (scan of the extra delay in 0.01 ps steps at seed 1,
+RTL of fb06861). The case requires the first search at tap 19, a calibrated
+coarse code of 18, a delay code within 1.5 fine steps of the target and lock
+with injection within 25 us. In cal_gap a fine step of 0.3 ps leaves a gap
+of 16 ps above the reach of every coarse tap, and the target lies in the gap
+above tap 19. Calibration must then search from taps 19 and 20 and end in
+cal_fail, with the loop locked without injection. The case cal_impossible,
+a line too short to reach any ring edge, still ends in cal_fail in the walk.
+
+The following table gives both cases and the whole logic bench with the RTL
+before and after the change. The run with the RTL of fb06861 was made in a
+copy outside the repository beside another run, which raised its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - RTL of fb06861
+     - RTL of 1ffba02
+   * - cal_near_tap, first searched coarse tap
+     - 19
+     - 19
+   * - cal_near_tap, calibrated coarse and fine code
+     - none
+     - 18 and 51
+   * - cal_near_tap, calibrated code from the target (fine steps)
+     - none
+     - 0.5
+   * - cal_near_tap, cal_fail
+     - 1
+     - 0
+   * - cal_near_tap, lock with injection (us)
+     - never
+     - 19.70
+   * - cal_gap, target searches
+     - 1
+     - 2
+   * - cal_gap, cal_fail
+     - 1
+     - 1
+   * - cal_gap, lock without injection (us)
+     - 13.46
+     - 14.22
+   * - Logic bench, failed checks
+     - 6
+     - 0
+   * - Logic bench, CPU time (min)
+     - 7.67
+     - 6.42
+
+With the old RTL five checks of cal_near_tap failed (lock time, calibrated
+code, code from the target, cal_fail and injection) and the search count of
+cal_gap. With the new RTL the bench gave 0 failed checks and 0 unknown
+outputs after reset, in 6.42 CPU-min against its budget of 10. The other
+thirteen cases on the plant gave the same figures with the bench before and
+after the two cases were added. (logic bench through `signoff sim` at
+ba62e54 and `scripts/logic.tcl` with the RTL of fb06861, RTL and model, and
+the plant cases at seed 1 with both benches on the RTL of 1ffba02)
