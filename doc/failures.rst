@@ -887,3 +887,22 @@ lightly loaded nodes (doc/attempts/chain_stress_2.rst). The worst device is
 then 1.292 V at tt and 1.274 V at ss, with the divider delay within 1 ps.
 At ff it is 1.358 V, which is not mended. (divider chain start bench at tt,
 ss and ff, schematic)
+
+70. The delay line's table runs long against the transistor run
+----------------------------------------------------------------
+
+With the ring's frequency corrected and the divider's settled delay in the
+model, the transistor run's divided edge still settled 10.6, 10.8 and 5.6 ps
+before ref_d at tt, ss and ff, 4 to 8 ps before the model's TDC threshold.
+The delay-line bench builds its tables with trtol=2 and no limit on the time
+step, which it needs for its CPU time, and a line run at a 5 ps step comes
+out shorter by 4 to 27 ps over the codes at tt. The transistor run steps at
+most a fiftieth of a ring period (6.7 ps at 3.0 GHz), so the line in place
+ran shorter than its table at the preset code. The loop bench now times the
+reference path in place (benches/refpath.sp: reference buffer from a 50 ohm
+source, TDC clock load, injection gate, delay line from the IP's code
+buffers, pulse generator into the ring's injection pair) at the transistor
+run's step and at the code of a first settling run. The difference from the
+gate and the line tables, -7.53 ps at tt, -19.04 ps at ss and -6.30 ps at
+ff, joins the model's injection path, and the settling run is repeated with
+it. (loop bench at tt, ss and ff at fb06861, schematic)
