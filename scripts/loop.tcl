@@ -224,36 +224,50 @@ proc line_delay {coarse delay_fine} {
 # The line's tables come from a bench at a looser time step, and the line ran
 # 8 ps shorter in the transistor run than its table (failure note 70). The
 # reference path, between its own neighbours and at the transistor run's
-# step, is timed at the code of a first settling run, and the settling run
-# is repeated with the difference in the model's path.
-step settling { set settle [settling_run] }
-lassign [last_codes [file join $settle_dir codes.txt]] band fine first_coarse first_delay_fine
+# step, is timed at the settling run's code, the difference from the gate
+# and the line tables joins the model's path, and the settling run is
+# repeated until the path in place at its code lies within one fine step of
+# the model's, at most twice.
 set gate_ps [dict get $figures pulse_gate_ps]
+set line_offset_ps 0.0
+set refpath_runs 0
 
-step refpath {
-    set dir [runlib::folder $top refpath $header $netlist]
-    write_lines [file join $dir refpath_params.spice] [list \
-        "* written by scripts/loop.tcl" \
-        ".param coarse       = $first_coarse" \
-        ".param fine         = $first_delay_fine" \
-        ".param tref         = $tref" \
-        ".param tedge        = 200p" \
-        ".csparam tref       = {tref}" \
-        ".csparam tstep_max  = [expr {$tring / 50.0}]" \
-        ".csparam vdd_volts  = {vdd}"]
-    lassign [runlib::ngspice $dir [file join $root benches refpath.sp]] text seconds
-    set cpu [expr {$cpu + $seconds}]
-    set refpath [runlib::figures $text]
-    runlib::require $refpath {refpath_line_ps refpath_pulse_ps} "reference path bench"
+proc refpath_delay {coarse delay_fine} {
+    global top header netlist root tref tring cpu refpath_runs
+    incr refpath_runs
+    step refpath {
+        set folder [runlib::folder $top refpath_$refpath_runs $header $netlist]
+        write_lines [file join $folder refpath_params.spice] [list \
+            "* written by scripts/loop.tcl" \
+            ".param coarse       = $coarse" \
+            ".param fine         = $delay_fine" \
+            ".param tref         = $tref" \
+            ".param tedge        = 200p" \
+            ".csparam tref       = {tref}" \
+            ".csparam tstep_max  = [expr {$tring / 50.0}]" \
+            ".csparam vdd_volts  = {vdd}"]
+        lassign [runlib::ngspice $folder [file join $root benches refpath.sp]] text seconds
+        set cpu [expr {$cpu + $seconds}]
+        set found [runlib::figures $text]
+        runlib::require $found {refpath_line_ps refpath_pulse_ps} "reference path bench"
+    }
+    return [dict get $found refpath_line_ps]
 }
-set line_offset_ps [expr {[dict get $refpath refpath_line_ps]
-                          - $gate_ps - [line_delay $first_coarse $first_delay_fine]}]
-dict set figures line_inplace_offset_ps [format %.3f $line_offset_ps]
-write_lines [file join $top block_figures.txt] [lmap {name value} $figures {format "%s = %s" $name $value}]
 
-step settling { set settle [settling_run] }
-lassign [last_codes [file join $settle_dir codes.txt]] band fine coarse delay_fine
-set line_delay_ps [expr {[line_delay $coarse $delay_fine] + $line_offset_ps}]
+set first_codes {}
+for {set round 1} {1} {incr round} {
+    step settling { set settle [settling_run] }
+    lassign [last_codes [file join $settle_dir codes.txt]] band fine coarse delay_fine
+    if {$round == 1} { set first_codes [list $coarse $delay_fine] }
+    set inplace_ps [refpath_delay $coarse $delay_fine]
+    set residual_ps [expr {$inplace_ps - $gate_ps - [line_delay $coarse $delay_fine] - $line_offset_ps}]
+    if {abs($residual_ps) <= $fine_step_ps || $round == 3} { break }
+    set line_offset_ps [expr {$line_offset_ps + $residual_ps}]
+    dict set figures line_inplace_offset_ps [format %.3f $line_offset_ps]
+    write_lines [file join $top block_figures.txt] [lmap {name value} $figures {format "%s = %s" $name $value}]
+}
+lassign $first_codes first_coarse first_delay_fine
+set line_delay_ps [expr {$inplace_ps - $gate_ps}]
 
 # Ki that TRACK chose from its loop-gain measurement in the settling run
 # gains.txt: time ki_shift kp_field, a row at the start and at each change
@@ -612,7 +626,8 @@ runlib::emit [dict create \
     preset_band $band preset_fine_settled $fine preset_fine [expr {$fine + $correction_codes}] \
     preset_coarse $coarse preset_delay_fine $delay_fine \
     first_settle_coarse $first_coarse first_settle_delay_fine $first_delay_fine \
-    refpath_line_ps [dict get $refpath refpath_line_ps] line_inplace_offset_ps [format %.3f $line_offset_ps] \
+    refpath_line_ps [format %.3f $inplace_ps] line_inplace_offset_ps [format %.3f $line_offset_ps] \
+    line_inplace_residual_ps [format %.3f $residual_ps] settling_rounds $round \
     line_delay_ps [format %.3f $line_delay_ps] law_ring_ghz [format %.5f [expr {$law_hz / 1e9}]] \
     div_third_ns [dict get $run div_third_ns] div_period_ns [dict get $run div_period_ns] \
     ref_first_ns [dict get $run ref_first_ns] probe_delay_ps [dict get $run probe_delay_ps] \
