@@ -107,8 +107,9 @@ set converter = ( xc2c.xmp1p       xc2c.ap xc2c.gp vdd /
 
 set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
 + xcnt.xf1.xmp1b   xcnt.xf1.s1 xcnt.xf1.s2 vdd /
-+ xcnt.xf1.xmn1a   xcnt.xf1.s1 xcnt.xf1.s2 xcnt.xf1.n1 vss /
-+ xcnt.xf1.xmn1b   xcnt.xf1.n1 xcnt.xf1.s4 vss /
++ xcnt.xf1.xmn1a   xcnt.xf1.s1 xcnt.xf1.s4 xcnt.xf1.n1 vss /
++ xcnt.xf1.xmn1b   xcnt.xf1.n1 xcnt.xf1.s2 vss /
++ xcnt.xf1.xmp1c   xcnt.xf1.n1 xcnt.xf1.s2 vdd /
 + xcnt.xf1.xmp4a   xcnt.xf1.s4 xcnt.xf1.s3 vdd /
 + xcnt.xf1.xmp4b   xcnt.xf1.s4 xcnt.d1 vdd /
 + xcnt.xf1.xmn4a   xcnt.xf1.s4 xcnt.xf1.s3 xcnt.xf1.n5 vss /
@@ -117,12 +118,14 @@ set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
 + xcnt.xf1.xmp2b   xcnt.xf1.s2 xcnt.xf1.s1 vdd /
 + xcnt.xf1.xmn2a   xcnt.xf1.s2 count_clk xcnt.xf1.n2 vss /
 + xcnt.xf1.xmn2b   xcnt.xf1.n2 xcnt.xf1.s1 vss /
++ xcnt.xf1.xmp2c   xcnt.xf1.n2 xcnt.xf1.s1 vdd /
 + xcnt.xf1.xmp3a   xcnt.xf1.s3 count_clk vdd /
 + xcnt.xf1.xmp3b   xcnt.xf1.s3 xcnt.xf1.s2 vdd /
 + xcnt.xf1.xmp3c   xcnt.xf1.s3 xcnt.xf1.s4 vdd /
 + xcnt.xf1.xmn3a   xcnt.xf1.s3 count_clk xcnt.xf1.n3 vss /
 + xcnt.xf1.xmn3b   xcnt.xf1.n3 xcnt.xf1.s2 xcnt.xf1.n4 vss /
 + xcnt.xf1.xmn3c   xcnt.xf1.n4 xcnt.xf1.s4 vss /
++ xcnt.xf1.xmp3d   xcnt.xf1.n4 xcnt.xf1.s4 vdd /
 + xcnt.xf1.xmpr    xcnt.xf1.r xcnt.xf1.s3 vdd /
 + xcnt.xf1.xmnr    xcnt.xf1.r xcnt.xf1.s3 vss /
 + xcnt.xf1.xmps    xcnt.q1 xcnt.xf1.s2 vdd /
@@ -133,8 +136,9 @@ set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
 + xcnt.xf1.xmnk    xcnt.q1 xcnt.xf1.qb vss /
 + xcnt.xf2.xmp1a   xcnt.xf2.s1 xcnt.xf2.s4 vdd /
 + xcnt.xf2.xmp1b   xcnt.xf2.s1 xcnt.xf2.s2 vdd /
-+ xcnt.xf2.xmn1a   xcnt.xf2.s1 xcnt.xf2.s2 xcnt.xf2.n1 vss /
-+ xcnt.xf2.xmn1b   xcnt.xf2.n1 xcnt.xf2.s4 vss /
++ xcnt.xf2.xmn1a   xcnt.xf2.s1 xcnt.xf2.s4 xcnt.xf2.n1 vss /
++ xcnt.xf2.xmn1b   xcnt.xf2.n1 xcnt.xf2.s2 vss /
++ xcnt.xf2.xmp1c   xcnt.xf2.n1 xcnt.xf2.s2 vdd /
 + xcnt.xf2.xmp4a   xcnt.xf2.s4 xcnt.xf2.s3 vdd /
 + xcnt.xf2.xmp4b   xcnt.xf2.s4 xcnt.q1 vdd /
 + xcnt.xf2.xmn4a   xcnt.xf2.s4 xcnt.xf2.s3 xcnt.xf2.n5 vss /
@@ -143,12 +147,14 @@ set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
 + xcnt.xf2.xmp2b   xcnt.xf2.s2 xcnt.xf2.s1 vdd /
 + xcnt.xf2.xmn2a   xcnt.xf2.s2 count_clk xcnt.xf2.n2 vss /
 + xcnt.xf2.xmn2b   xcnt.xf2.n2 xcnt.xf2.s1 vss /
++ xcnt.xf2.xmp2c   xcnt.xf2.n2 xcnt.xf2.s1 vdd /
 + xcnt.xf2.xmp3a   xcnt.xf2.s3 count_clk vdd /
 + xcnt.xf2.xmp3b   xcnt.xf2.s3 xcnt.xf2.s2 vdd /
 + xcnt.xf2.xmp3c   xcnt.xf2.s3 xcnt.xf2.s4 vdd /
 + xcnt.xf2.xmn3a   xcnt.xf2.s3 count_clk xcnt.xf2.n3 vss /
 + xcnt.xf2.xmn3b   xcnt.xf2.n3 xcnt.xf2.s2 xcnt.xf2.n4 vss /
 + xcnt.xf2.xmn3c   xcnt.xf2.n4 xcnt.xf2.s4 vss /
++ xcnt.xf2.xmp3d   xcnt.xf2.n4 xcnt.xf2.s4 vdd /
 + xcnt.xf2.xmpr    xcnt.xf2.r xcnt.xf2.s3 vdd /
 + xcnt.xf2.xmnr    xcnt.xf2.r xcnt.xf2.s3 vss /
 + xcnt.xf2.xmps    xcnt.q2 xcnt.xf2.s2 vdd /
@@ -159,8 +165,9 @@ set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
 + xcnt.xf2.xmnk    xcnt.q2 xcnt.xf2.qb vss /
 + xcnt.xf3.xmp1a   xcnt.xf3.s1 xcnt.xf3.s4 vdd /
 + xcnt.xf3.xmp1b   xcnt.xf3.s1 xcnt.xf3.s2 vdd /
-+ xcnt.xf3.xmn1a   xcnt.xf3.s1 xcnt.xf3.s2 xcnt.xf3.n1 vss /
-+ xcnt.xf3.xmn1b   xcnt.xf3.n1 xcnt.xf3.s4 vss /
++ xcnt.xf3.xmn1a   xcnt.xf3.s1 xcnt.xf3.s4 xcnt.xf3.n1 vss /
++ xcnt.xf3.xmn1b   xcnt.xf3.n1 xcnt.xf3.s2 vss /
++ xcnt.xf3.xmp1c   xcnt.xf3.n1 xcnt.xf3.s2 vdd /
 + xcnt.xf3.xmp4a   xcnt.xf3.s4 xcnt.xf3.s3 vdd /
 + xcnt.xf3.xmp4b   xcnt.xf3.s4 xcnt.q2 vdd /
 + xcnt.xf3.xmn4a   xcnt.xf3.s4 xcnt.xf3.s3 xcnt.xf3.n5 vss /
@@ -169,12 +176,14 @@ set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
 + xcnt.xf3.xmp2b   xcnt.xf3.s2 xcnt.xf3.s1 vdd /
 + xcnt.xf3.xmn2a   xcnt.xf3.s2 count_clk xcnt.xf3.n2 vss /
 + xcnt.xf3.xmn2b   xcnt.xf3.n2 xcnt.xf3.s1 vss /
++ xcnt.xf3.xmp2c   xcnt.xf3.n2 xcnt.xf3.s1 vdd /
 + xcnt.xf3.xmp3a   xcnt.xf3.s3 count_clk vdd /
 + xcnt.xf3.xmp3b   xcnt.xf3.s3 xcnt.xf3.s2 vdd /
 + xcnt.xf3.xmp3c   xcnt.xf3.s3 xcnt.xf3.s4 vdd /
 + xcnt.xf3.xmn3a   xcnt.xf3.s3 count_clk xcnt.xf3.n3 vss /
 + xcnt.xf3.xmn3b   xcnt.xf3.n3 xcnt.xf3.s2 xcnt.xf3.n4 vss /
 + xcnt.xf3.xmn3c   xcnt.xf3.n4 xcnt.xf3.s4 vss /
++ xcnt.xf3.xmp3d   xcnt.xf3.n4 xcnt.xf3.s4 vdd /
 + xcnt.xf3.xmpr    xcnt.xf3.r xcnt.xf3.s3 vdd /
 + xcnt.xf3.xmnr    xcnt.xf3.r xcnt.xf3.s3 vss /
 + xcnt.xf3.xmps    xcnt.q3 xcnt.xf3.s2 vdd /
@@ -198,6 +207,7 @@ set counter = ( xcnt.xf1.xmp1a   xcnt.xf1.s1 xcnt.xf1.s4 vdd /
 + xcnt.xmna2       xcnt.na1 xcnt.x vss /
 + xcnt.xmna3       xcnt.d1 xcnt.q3 xcnt.na2 vss /
 + xcnt.xmna4       xcnt.na2 xcnt.e3 vss /
++ xcnt.xmpn1       xcnt.na1 xcnt.x vdd /
 + xcnt.xmpo1       xcnt.o1 xcnt.q1 vdd /
 + xcnt.xmno1       xcnt.o1 xcnt.q1 vss /
 + xcnt.xmtn        xcnt.q1 vdd xcnt.o2 vss /
@@ -262,8 +272,8 @@ foreach block converter counter
   echo "div_{$block}_lv_max_v = $&blockworst"
   echo "div_{$block}_lv_worst_device: $blockdev"
 end
-if devices lt 123
-  echo "error: the device tables closed $&devices of 123 devices"
+if devices lt 133
+  echo "error: the device tables closed $&devices of 133 devices"
   quit 1
 end
 echo "div_lv_max_v = $&worst"

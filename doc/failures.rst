@@ -887,3 +887,24 @@ lightly loaded nodes (doc/attempts/chain_stress_2.rst). The worst device is
 then 1.292 V at tt and 1.274 V at ss, with the divider delay within 1 ps.
 At ff it is 1.358 V, which is not mended. (divider chain start bench at tt,
 ss and ff, schematic)
+
+69. Counter nodes beyond the rails at ff
+----------------------------------------
+
+At ff the static counter put 1.358 V across xcnt.xf3.xmn3b against 1.32 V
+for an lv device. Where vdd is 1.26 V a node may move only about 50 mV past
+a rail, and many counter nodes moved 50 to 96 mV with the edges that drive
+them. s1, rising in the low clock phase, lifted s2 to 1.319 V through the
+channel of xmn1a, while n3 and n4 were cut off at ground and held the
+channel charge of xmn3c at -0.04 V. The other stack nodes took the charge of
+their lower transistors in the same way, the falling clock drew s3 to
+-0.075 V through xmn3a, and the aoi22's pa kept 1.35 V for a whole output
+period while d1 was low. Small PMOS now hold n1, n2, n4 and na1 at vdd while
+the transistor below is off, and s2 drives the lower transistor of the s1
+gate. The holding PMOS xmp1b, xmp3c and xmp4a and the clocked reset NMOS
+xmn3a are smaller, MIM capacitors sit on s1, n4, qb and the feedback and
+modulus nodes, and xmps is 1.7 um to keep the clock-to-div delay (Divider
+chain device stress, attempt 3). The worst device is then 1.314 V at ff,
+1.265 V at tt and 1.274 V at ss (the converter's), every count is exact at
+N = 16, 20 and 24, and the delay moves by 1.3, 1.2 and 4.0 ps. (divider chain
+start bench and divider chain bench at tt, ss and ff, schematic)

@@ -9,37 +9,53 @@
 * output stage, with no node left floating for a clock phase. The block keeps
 * the name tspc, which the netlists and benches use.
 *
-* The clock drives the top transistor of each NMOS stack, so a falling clock
-* never leaves a stack node at ground under an output at vdd. The MIM
-* capacitors on n2, n3 and n4 take the channel charge of the lower transistor
-* as it turns off. Without them these nodes fell to -0.23 V at ff, which put
-* 1.49 V across the transistor above (divider chain start bench, schematic).
+* At ff vdd is 1.26 V, so a node may move only about 50 mV past a rail before
+* some device sees more than 1.32 V. The clock drives the top transistor of
+* each clocked NMOS stack, so a falling clock never leaves a stack node at
+* ground under an output at vdd. A stack node that would still be cut off at
+* ground (n1, n2, n4) is held at vdd instead by a small PMOS on the gate of the
+* transistor below it. The channel charge of that transistor drew these nodes
+* 40 to 80 mV below ground at ff (divider chain start bench, schematic). The
+* MIM capacitors on n2, n3 and n4 take the rest of that charge. Without them
+* these nodes fell to -0.23 V at ff, which put 1.49 V across the transistor
+* above (divider chain start bench, schematic).
+*
+* Pull-ups that only hold a node which is already high (xmp1b, xmp3c, xmp4a)
+* are kept small, because their gate-drain charge carried the s2 and s3 edges
+* into s1 and s4.
 .subckt count_ff d clk q vdd vss
 
 * input latch
+* s4 drives the top transistor of the s1 gate and s2 the lower one. The
+* s2-gated channel then stays at ground while s1 rises in the low clock
+* phase, and no longer lifts s2 above vdd through its gate.
 XMp1a s1  s4  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ slow s1 rise, which lifts s2 through xmp2b
-XMp1b s1  s2  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ holds s1 against the s2 edges
-XMn1a s1  s2  n1  vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ setup path only, lower power
-XMn1b n1  s4  vss vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u
-XMp4a s4  s3  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ holds s4 against the s3 edges
+XMp1b s1  s2  vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u  $ holder only, lifts s1 less on the rising s2
+XMn1a s1  s4  n1  vss sg13_lv_nmos w=0.4u  l=0.13u ad=0.14p as=0.14p pd=1.5u ps=1.5u  $ setup path only, small overlap from n1 into s4
+XMn1b n1  s2  vss vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u
+XMp1c n1  s2  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u  $ holds n1 at vdd while s2 is low
+XMp4a s4  s3  vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u  $ holder only, as xmp1b
 XMp4b s4  d   vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMn4a s4  s3  n5  vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ as the s1 gate
 XMn4b n5  d   vss vss sg13_lv_nmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u
+XCs1  s1  vss               cap_cmim w=1.5u l=1.5u                                      $ 3.4 fF, slows the s1 edges that reach s2
 
 * clocked set and reset gates
 XMp2a s2  clk vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ restores s2 within the low phase, small clock load
 XMp2b s2  s1  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ holds s2 against the rising clock
 XMn2a s2  clk n2  vss sg13_lv_nmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ set path, clock to q1 rise
 XMn2b n2  s1  vss vss sg13_lv_nmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMp2c n2  s1  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u  $ holds n2 at vdd while s1 is low
 XMp3a s3  clk vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ad=0.2p  as=0.2p  pd=1.9u ps=1.9u  $ as xmp2a
 XMp3b s3  s2  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMp3c s3  s4  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMn3a s3  clk n3  vss sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u  $ three in series, holds s3 low against the clock edge
+XMp3c s3  s4  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u  $ holder only, as xmp1b
+XMn3a s3  clk n3  vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u  $ small, its channel drew s3 below ground on the falling clock
 XMn3b n3  s2  n4  vss sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u
 XMn3c n4  s4  vss vss sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p as=0.51p pd=3.7u ps=3.7u
-XCn2  n2  vss               cap_cmim w=2u l=2u                                          $ 6 fF, dips of 80 mV at most at ff
+XMp3d n4  s4  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u  $ holds n4 at vdd while s4 is low
+XCn2  n2  vss               cap_cmim w=2u l=2u                                          $ 6 fF
 XCn3  n3  vss               cap_cmim w=2u l=2u
-XCn4  n4  vss               cap_cmim w=2u l=2u
+XCn4  n4  vss               cap_cmim w=3u l=3u                                          $ 13.5 fF, holds n4 near vdd as s2 rises
 
 * set-reset output stage
 * s2 and s3 are never low together, so the set PMOS and the reset NMOS never
@@ -49,14 +65,14 @@ XCn4  n4  vss               cap_cmim w=2u l=2u
 * node under it rose with the falling output.
 XMpr  r   s3  vdd vdd sg13_lv_pmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ one gate and the r capacitor
 XMnr  r   s3  vss vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XMps  q   s2  vdd vdd sg13_lv_pmos w=1.8u  l=0.13u ad=0.61p as=0.61p pd=4.3u ps=4.3u  $ keeps the clock-to-div delay of the TSPC counter
+XMps  q   s2  vdd vdd sg13_lv_pmos w=1.7u  l=0.13u ad=0.58p as=0.58p pd=4.1u ps=4.1u  $ sized for the clock-to-div delay of the counter before
 XMnc  q   r   vss vss sg13_lv_nmos w=1u    l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u  $ q1 fall sets the duty, not the delay
 XMpb  qb  q   vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u  $ keeper sense
 XMnb  qb  q   vss vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u
-XMpk  q   qb  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u  $ keeper, a seventh of the set PMOS
+XMpk  q   qb  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.1p  as=0.1p  pd=1.3u ps=1.3u  $ keeper, a sixth of the set PMOS
 XMnk  q   qb  vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=1u   ps=1u
-XCqb  qb  vss               cap_cmim w=1.5u l=1.5u                                      $ 3.4 fF, holds qb within the rails as q switches
-XCr   r   vss               cap_cmim w=1.5u l=1.5u                                      $ the same for r, and delays q1 fall to keep the duty
+XCqb  qb  vss               cap_cmim w=2u l=2u                                          $ 6 fF, holds qb within the rails as q switches
+XCr   r   vss               cap_cmim w=1.5u l=1.5u                                      $ 3.4 fF, the same for r, and delays q1 fall to keep the duty
 Cwq   q   vss {cw_tspc_state}
 .ends count_ff
 
@@ -97,14 +113,26 @@ XMna1 d1  q2  na1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7
 XMna2 na1 x   vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMna3 d1  q3  na2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMna4 na2 e3  vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMpn1 na1 x   vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u  $ holds na1 at vdd while x is low, as in the flip-flop
 
 * stack node and output capacitors
-* Without these the stack nodes of the aoi22 fell to -0.22 V and rose to
-* 1.40 V at ff, and d1 rose to 1.34 V, each carried by the edges of q2, q3
-* and x (divider chain start bench, schematic).
+* pa is cut off above vdd whenever q2, x, q3 and e3 are all high, and it keeps
+* what the last rising gate pushed into it. With 6 fF it stood at 1.35 V for a
+* whole output period while d1 was at ground (divider chain start bench, ff,
+* schematic). These nodes move at the output rate, so the capacitors cost
+* little power.
 XCna1 na1 vss cap_cmim w=2u l=2u      $ 6 fF, as in the flip-flop
-XCpa  pa  vss cap_cmim w=2u l=2u
-XCd1  d1  vss cap_cmim w=1.5u l=1.5u  $ 3.4 fF, slows the d1 edges into the first flip-flop
+XCpa  pa  vss cap_cmim w=3.6u l=3.6u  $ 19.4 fF
+XCd1  d1  vss cap_cmim w=3u l=3u      $ 13.5 fF, slows the d1 edges into the first flip-flop
+XCx   x   vss cap_cmim w=2u l=2u      $ 6 fF, slows the x edges into pa and na1
+
+* modulus node capacitors
+* These nodes move only when a new modulus is loaded. Their capacitors slow
+* the e3 edge, which lifted d1 and pa through xmpa4, and hold m0rb and m1rb
+* against the edges of e3 and of the kit flip-flops.
+XCe3  e3   vss cap_cmim w=2u l=2u     $ 6 fF
+XCm0  m0rb vss cap_cmim w=2u l=2u
+XCm1  m1rb vss cap_cmim w=2u l=2u
 
 * ------------------------------------------------------------------------------
 * Output phase splitter
