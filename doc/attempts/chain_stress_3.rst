@@ -177,10 +177,10 @@ divider chain bench at the corner named.
    * - xmp3c at 0.3 um
      - 1.318 (xcnt.xf3.xmp4b)
      - counter 1.243 at ss
-   * - 6 fF on n1 in place of its PMOS, not kept
+   * - 6 fF on n1 in place of its PMOS, 13.5 fF on d1, not kept
      - 1.329 (xcnt.xf3.xmn1a)
      - n1 at -0.063 V
-   * - 3.4 fF on n1 beside its PMOS, not kept
+   * - 3.4 fF on n1 beside its PMOS, 13.5 fF on d1, not kept
      - 1.326 (xcnt.xf2.xmn2b)
      - s1 at 1.326 V
    * - xmn1a at 0.4 um
