@@ -29,14 +29,13 @@ set min_error_ps 30.0
 # Edges 0 to run_in - 1 let the ring take the injection. The delay line loads
 # its code register behind each edge that passes the injection gate, so the
 # first injection runs at the register's power-up code and moved the divided
-# edge by 64 ps at tt (failure note 64). Four edges let the ring settle from
-# it, where two left 14 ps in the settled window. The settled cycles
-# follow at the gains that TRACK chose, then the phase window with one kick
-# and Kp at one code, then the frequency window with a fine-code offset, Ki
-# raised and Kp off. A mismatch sample runs its first edges and the settled cycles
-# only. Every edge adds 8 ns to the transistor deck, the longest run
-# of the sign-off, so the windows hold no more edges than their responses
-# need.
+# edge by 64 ps at tt (failure note 65). Four edges let the ring settle from
+# it, where two left 14 ps in the settled window. Ten settled cycles follow
+# at the gains that TRACK chose, then the phase window with one kick and Kp
+# at one code, then the frequency window with a fine-code offset, Ki raised
+# and Kp off. A mismatch sample runs its first edges and the settled cycles
+# only. Every edge adds 8 ns to the transistor deck, the longest run of the
+# sign-off, so the windows hold no more edges than their responses need.
 set run_in           4
 set settled          10
 set kick_ps          30.0
@@ -67,11 +66,12 @@ set probe_time      10e-9
 set correction_from 36e-9
 set start_bound     80e-9
 
-# The frequency window's offset is sized for this timing error at the TDC,
-# three times the largest settled spread of the sign-off run at f114ea0
-# (4.8 ps at ff, schematic, loop bench), so its response clears the floor
-# of three detrended settled spreads.
-set frequency_error_ps 15.0
+# The frequency window's offset is sized for this timing error at the TDC.
+# Its response came out at 0.69 to 0.77 of it at tt and ff, and the floor of
+# three detrended settled spreads reached 11.7 ps at tt and 14.7 ps at ff
+# (loop bench at fb06861 and the sign-off run at 6244d92, schematic), where
+# 15 ps left the response under the floor at both.
+set frequency_error_ps 30.0
 
 # Edge times come from waveforms at tring/50 steps, interpolated, and the
 # TDC decides within a fraction of a picosecond of its threshold.
