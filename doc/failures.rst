@@ -926,7 +926,12 @@ buffers, pulse generator into the ring's injection pair) at the transistor
 run's step and at the code of a first settling run. The difference from the
 gate and the line tables, -7.53 ps at tt, -19.04 ps at ss and -6.30 ps at
 ff, joins the model's injection path, and the settling run is repeated with
-it. (loop bench at tt, ss and ff at fb06861, schematic)
+it. At tt the settled edge then lay 0.71 ps from the model's threshold and
+the loop locked. At ss the difference changed by 6.4 ps from coarse tap 13
+to 14, so the bench now repeats the round at each new code, at most three
+settling runs. The rest of the path at ss still runs about 9.5 ps late
+against the model, which is not mended (doc/attempts/loop_6.rst). (loop
+bench at tt and ss at fb06861 and 7ca7a8d and at ff at 1ffba02, schematic)
 
 71. Calibration failed with its target next to a coarse tap
 -----------------------------------------------------------
