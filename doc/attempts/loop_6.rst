@@ -133,10 +133,41 @@ next, which the rounds now follow. The rest of the path then runs about 9.5
 ps later in place than in the model, against 0.7 ps at tt, so the settled
 edge lands after the threshold
 and four decisions between them go against the mean. The segment that
-differs is not yet found: the divider at the transistor run's step moved by
+differs is not yet found. The divider at the transistor run's step moved by
 only -1.3 ps at ss (divider bench in the loop mode at a 6.7 ps step,
-schematic), and a transistor run at ss with the path's nodes saved is
-running for the next record.
+schematic). A transistor run at ss with three rounds and the path's nodes
+saved (loop bench at ss at 7ca7a8d, schematic) settled at code (14, 7) with
+a residual of -0.11 ps on the line, and its divided edge still settled 6.82
+ps after ref_d, 10.7 ps after the model's threshold, with 2 of 12 judged
+decisions wrong. The following table gives its segments over the ten
+settled cycles against the figures that the model takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment at ss
+     - Transistor run (ps)
+     - Model or block bench (ps)
+   * - injection gate, ref_d to ref_g
+     - 142.7
+     - 144.9 (pulse_gate_ps)
+   * - delay line at (14, 7), ref_g to dly
+     - 1602.4
+     - 1601.4 (table and in-place difference)
+   * - dly to the inj_p pulse start
+     - 209.1
+     - 209.7 (pulse bench), 202.0 (ring bench, osc_pulse_delay_ps)
+   * - ring crossing to div
+     - 857.3
+     - 856.6 (div_delay_ps)
+
+The ring bench starts its pulse generator from an ideal 30 ps edge on dly,
+and the pulse starts 7.1 ps later from the line's own output. The same
+comparison at tt gives 152.3 ps from the reference path bench against 145.3
+ps, yet the edge there settled within 0.7 ps of the threshold, so the ring
+bench's landing and pulse delay are taken together, and the remaining 10 ps
+at ss lies in the landing or in the TDC's threshold in place. The next step
+is to time the landing and the TDC decision in the same run.
 
 At ff the mean lies 2.8 ps from the threshold and every decision is right,
 but the spread of 11.0 ps misses the 10 ps limit. The detrended spread is

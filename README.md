@@ -33,9 +33,8 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The figures come from the sign-off run of CI at commit 6244d92 (`signoff
-run signoff/maglock.toml` on a clean clone), which gave the same figure for
-every row as the run at da3c55c before it.
+The figures come from the sign-off run of CI at commit b173c94 (`signoff
+run signoff/maglock.toml` on a clean clone).
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -44,50 +43,55 @@ every row as the run at da3c55c before it.
 | band_overlap (bands) | at least 2 | 4 | 2 | 2 | blocks bench, ring | schematic |
 | fine_step, own row (ppm) | at most 150 | 98.7 | 80.0 | 109.8 | blocks bench, ring | schematic |
 | fine_delay_step (ps) | at most 2.0 | 1.19 | 1.87 | 0.82 | blocks bench, delay line | schematic |
-| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 20.46 | 18.70 | 19.39 | blocks bench, model cold starts | model |
+| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 20.59 | 18.70 | 19.43 | blocks bench, model cold starts | model |
 | tdc_offset (ps), 20 mismatch samples | within 5 | 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
-| lock_typical, lock_corners | 1 | 0, unmet (edge 8.2 ps before the threshold) | 0, unmet (6.9 ps before) | 0, unmet (4.2 ps before, spread 10.7 ps) | loop bench | model and schematic |
+| lock_typical (tt), lock_corners | 1 | 1 | 0, unmet (edge 8.5 ps after the threshold, spread 10.01 ps) | 0, unmet (spread 10.46 ps) | loop bench | model and schematic |
 | power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
-| inj_offset (ps) | within 5 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
-| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | 12.31, 7.51, unmet | | | loop bench, transistor run | schematic |
-| ref_spur (dBc) | at most -35 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
-| track_bandwidth (MHz) | 0.5 to 2 | 1.166 | 0.934 | 0.972 | loop bench, TRACK's loop gain in the settling run | model |
+| inj_offset (ps) | within 5 | 6.26, unmet | not printed (lock 0) | not printed (lock 0) | loop bench, transistor run | schematic |
+| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (sample 1: divider bench stopped; sample 2: lock 0) | | | loop bench, transistor run | schematic |
+| ref_spur (dBc) | at most -35 | -34.06, unmet | not printed | not printed | loop bench, transistor run | schematic |
+| track_bandwidth (MHz) | 0.5 to 2 | 0.914 | 1.013 | 0.888 | loop bench, TRACK's loop gain in the settling run | model |
 | track_peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | loop bench, TRACK's loop gain in the settling run | model |
-| model_agreement (%) | at most 20 | not printed (lock 0) | not printed | not printed | loop bench, transistor run and model repeat | model and schematic |
-| beta_agreement, own row (kick to ring bench) | 0.8 to 1.2 | not printed (lock 0) | not printed | not printed | loop bench, transistor run | schematic |
+| model_agreement (%) | at most 20 | 30.5, unmet (phase 30.5, frequency 25.4) | not printed (lock 0) | not printed (lock 0) | loop bench, transistor run and model repeat | model and schematic |
+| beta_agreement, own row (kick to ring bench) | 0.8 to 1.2 | 0.711, unmet | not printed | not printed | loop bench, transistor run | schematic |
 | start_match, own row (%) | within 0.1 | +0.058 | -0.064 | +0.023 | ringstart bench | schematic |
 | plate_stress, own row (V) | at most 1.32 | 1.21 | 1.15 | 1.27 | ringstart bench | schematic |
-| chain_stress, own row (V) | at most 1.32 | 1.292 | 1.274 | 1.358, unmet | divider chain start bench | schematic |
+| chain_stress, own row (V) | at most 1.32 | 1.265 | 1.274 | 1.314 | divider chain start bench | schematic |
 | jitter, flow rows | | not built | | | | |
 
-The transistor run of every corner now settles its divided edge 4 to 8 ps
-before the model's TDC threshold, against 18 to 32 ps before, once the ring's
-frequency is corrected at any size and the divider's settled delay is used
-(failure notes 65 and 66, `doc/attempts/loop_5.rst`). Lock is still 0: at
-tt the mean lies 0.64 ps outside the 10 ps window and one decision of nine
-judged is wrong, at ss the mean lies 0.77 ps outside, and at ff the spread
-is 10.7 ps. The rest of the error is the delay line, which runs 8.3 ps
-shorter in place than its table says at the preset code at tt. Both mismatch
-samples lock, and their offset reads the ring's frequency error left after
-the correction. The tracking rows come from the loop gain that TRACK
-measured in the settling run (section 4.1) and are met at every corner. The
-following table gives the other figures of the loop bench from the same run.
+The loop bench now times the reference path in place at the settling run's
+delay code and repeats the settling run with the difference (section 5.1,
+failure note 70). At tt the settled divided edge lies 0.11 ps from the
+model's TDC threshold, every judged decision is right and the loop locks.
+The injection step there is the ring's own frequency error after the
+correction at the first edge, which took the fine gain from the law between
+codes 1024 and 2047 and removed about half of it (`doc/attempts/loop_6.rst`).
+At ss the rest of the path runs about 8.5 ps later in place than in the
+model, and at ff the mean lies 3.3 ps from the threshold with every judged
+decision right but a spread of 10.46 ps from the seeded ring noise, which is
+not yet sized from .noise. The tracking rows come from the loop gain that
+TRACK measured in the settling run (section 4.1) and are met at every
+corner. The following table gives the other figures of the loop bench from
+the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| preset band and fine code from the settling run | 21, 1284 | 31, 1782 | 11, 1032 |
-| TRACK's mean-sign change and Ki shift | 28, 3 | 31, 3 | 24, 3 |
+| preset band and fine code from the settling run | 21, 1285 | 31, 1784 | 11, 1032 |
+| TRACK's mean-sign change and Ki shift | 31, 3 | 12, 2 | 22, 3 |
 | fine gain at the settled codes (ppm a code) | 68.1 | 62.2 | 73.3 |
-| fine-code correction at the first edge (codes) | -21 | -31 | -35 |
-| first reference edge (ns) and first error (ps) | 46.08, -4.9 | 49.53, 31.7 | 42.80, -23.3 |
-| settled divided edge against ref_d (ps) and spread (ps) | -10.6, 3.3 | -10.8, 9.4 | -5.6, 10.7 |
-| model TDC threshold, in place (ps) | -2.47 | -3.85 | -1.40 |
-| wrong decisions of those judged | 1 of 9 | 0 of 11 | 0 of 13 |
-| settled slope (ps a cycle) and detrended spread (ps) | -0.25, 2.46 | -0.76, 4.21 | -0.55, 4.89 |
-| phase and frequency window response against the floor (ps) | 23.6, 15.4 against 7.4 | 17.4, 14.2 against 12.6 | 20.0, 11.6 against 14.7 |
-| beta from the ring bench (loop mode) | 0.838 | 0.607 | 1.181 |
+| delay code of the first and the last settling run, and runs | (19, 7), (19, 13), 2 | (13, 24), (14, 8), 3 | (16, 35), (17, 7), 3 |
+| reference path in place against the gate and tables (ps), residual at the last code (ps) | -7.47, 0.04 | -12.64, 0.01 | -8.33, 0.04 |
+| fine-code correction at the first edge (codes) | -23 | -27 | -35 |
+| first reference edge (ns) and first error (ps) | 46.07, -4.8 | 49.52, 31.9 | 42.80, -23.4 |
+| settled divided edge against ref_d (ps) and spread (ps) | -3.56, 9.02 | 3.38, 10.01 | 1.24, 10.46 |
+| model TDC threshold, in place (ps) | -3.45 | -5.08 | -2.06 |
+| wrong decisions of those judged | 0 of 10 | 2 of 12 | 0 of 15 |
+| settled slope (ps a cycle) and detrended spread (ps) | -0.49, 3.88 | -0.39, 4.26 | 0.08, 5.73 |
+| phase and frequency window response against the floor (ps) | 19.9, 22.5 against 11.6 | 23.6, 32.5 against 12.8 | 19.3, 22.4 against 17.2 |
+| injection step (ps) and the spur it gives (dBc) | 5.24, -36.07 | | |
+| beta from the ring bench (loop mode) and from the kick | 0.838, 0.596 | 0.607 | 1.181 |
 
 Other figures of the blocks bench at tt, ss and ff (schematic):
 
@@ -96,10 +100,10 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 | beta, one injection at the locked point, through the pulse generator | 0.84 | 0.64 | 1.18 |
 | largest band step within 2.0 to 3.0 GHz (%) | 4.07 | 3.56 | 4.42 |
 | divider test frequencies (GHz), all counts exact | 4.34, 1.42 | 3.36, 1.08 | 5.81, 1.89 |
-| divider delay into the TDC (ps), its start-up excess (ps) and duty at N = 20 | 606.3, 3.3, 0.40 | 858.9, 0.0, 0.40 | 420.9, 0.1, 0.40 |
+| divider delay into the TDC (ps), its start-up excess (ps) and duty at N = 20 | 605.0, 4.1, 0.40 | 857.7, 0.0, 0.40 | 416.9, 1.0, 0.40 |
 | delay line range (ps) and fine range (coarse steps) | 1158, 1.57 | 1641, 1.82 | 841, 1.52 |
-| TDC threshold driven by the counter and reference buffer (ps) | -2.47 | -3.85 | -1.40 |
-| model cold start at N = 16, 20, 24 (us) | 20.46, 18.73, 18.42 | 18.22, 18.05, 18.70 | 19.39, 18.62, 18.86 |
+| TDC threshold driven by the counter and reference buffer (ps) | -3.45 | -5.08 | -2.06 |
+| model cold start at N = 16, 20, 24 (us) | 20.59, 18.76, 19.50 | 18.22, 18.01, 18.70 | 19.26, 18.54, 19.43 |
 
 ### 2.1 Simulation time
 
@@ -108,40 +112,38 @@ budget, from the sign-off run named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 14.7 | 15.5 | 16.0 |
-| ringstart, the ring from a ramp and from an operating point | | 3.8 | 3.8 | 4.5 |
-| loop | 35 | 44.8 | 42.0 | 51.6 |
-| loop, mismatch samples 1 and 2 | 20 | 33.4, 33.3 | | |
-| model, one cold start of up to 26 us (three in the blocks bench) | 1 | 0.95 | 0.90 | 0.91 |
-| logic (no corners) | 10 | 6.8 | | |
+| blocks, with three cold starts | 8 | 14.0 | 15.4 | 15.4 |
+| ringstart, the ring from a ramp and from an operating point | | 4.6 | 4.9 | 5.6 |
+| loop | 35 | 52.2 | 49.0 | 60.4 |
+| loop, mismatch samples 1 and 2 | 20 | stopped in its divider run, 40.4 | | |
+| model, one cold start of up to 26 us (three in the blocks bench) | 1 | 1.0 to 1.2 | 1.0 | 1.0 to 1.2 |
+| logic (no corners) | 10 | 7.8 | | |
 
-Inside the loop bench the block measurements took 6.1 to 6.6 CPU-min (ring
-in its loop mode 2.3 to 2.9, delay line 2.2 to 2.4, divider 0.5 to 0.8), the
-settling run 0.4, and the transistor run 35 to 45 (2098 to 2683 CPU-s). The
-blocks bench spends 5.6 to 7.4 CPU-min in the ring bench, whose sweep of 32
-bands at three fine codes and ten carry runs set its cost, 2.4 to 2.5 in
-the delay-line bench and 2.3 to 3.2 in the divider bench. The ring bench
-keeps only the vectors that its measures read, which saves 2 to 13% of its
-time with every figure unchanged (old and new ring bench run alone side by
-side at tt, ss and ff at ed1f190, schematic). The CPU minutes of a bench
-vary by about 10% with the load of the machine: the run at da3c55c, which
-shared the machine with other runs for its first hour, gave 16.2 to 17.9 for
-the blocks bench and 45.7 to 58.2 for the loop bench. The blocks and loop
-benches are over their budgets and stand in `signoff/pending` (bench_time).
+Inside the loop bench the block measurements took 5.3 to 5.6 CPU-min (ring
+in its loop mode 1.7 to 2.1, delay line 1.7 to 1.9, divider 0.6 to 1.2),
+the settling runs and the reference path runs 2.1 to 3.0 together (two or
+three of each, each reference path run 0.6 to 0.7), and the transistor run
+41 to 52 (2440 to 3105 CPU-s), which now holds ten settled cycles where it
+held eight and a larger frequency window. The blocks bench spends most of
+its time in the ring bench, whose sweep of 32 bands at three fine codes and
+ten carry runs set its cost, the delay-line bench and the divider bench. The
+CPU minutes of a bench vary by about 10% with the load of the machine. The
+blocks and loop benches are over their budgets and stand in
+`signoff/pending` (bench_time).
 
 ### 2.2 CI
 
-The sign-off run of CI at 6244d92 (`.ci/run` on a clean clone with an empty
-HOME, 8 cores) took 88 minutes: 3113 s for the specification rows, which the
-loop bench at ff sets, and 2091 s for the three planted faults, over the 60
-minutes planned and under the 120-minute cap. Its benches took about 360
-CPU-min in all (loop bench 205, blocks bench 46 and the band-slip fault's
-reruns of it 51, ringstart 12, logic bench with its fault 14, the TDC and
-divider start decks about 27), so a machine of 2 cores would need about 180
-minutes, over the 120-minute cap. The unit tests gave 432 passed and 0
-failed, the three faults were caught, and the run ended in SIGNOFF OPEN,
-with every failed item in `signoff/pending`. The run at da3c55c before it
-took 97 minutes.
+The sign-off run of CI at b173c94 (`.ci/run` on a clean clone with an empty
+HOME, 8 cores) took about 95 minutes: 3643 s for the specification rows,
+which the loop bench at ff sets, and 1885 s for the three planted faults,
+over the 60 minutes planned and under the 120-minute cap. Its benches took
+about 365 CPU-min in all (loop bench about 207, blocks bench 45 and the
+band-slip fault's reruns of it 47, ringstart 15, logic bench with its fault
+14, the TDC and divider start decks about 27), so a machine of 2 cores would
+need about 183 minutes, over the 120-minute cap. The unit tests gave 434
+passed and 0 failed (435 with the sign-off verdict), the three faults were
+caught, and the run ended in SIGNOFF OPEN, with every failed item in
+`signoff/pending`.
 
 ## 3. Start-up sequence
 
@@ -155,7 +157,7 @@ and delay codes with injection off.
 | RESET | off | codes mid-range, bias settles | 128 cycles |
 | BAND | off | 5-step binary search of the band from the count of div over 64 cycles (Gray crossing), the nearer of the last two bands kept | 6 counts done |
 | ACQUIRE | off | frequency loop on the count difference of div and reference, then the bang-bang PI on tdc_q in three gears (Kp 64, 8 and 1 codes), which aligns the divider's phase | count within one for 32 cycles and the lock detector agrees; BAND on a time-out or a fine code at its limit |
-| CALIBRATE | on | fine code frozen at its mean; coarse delay walk, fine successive approximation, average of 64 signs; coarse-to-fine ratio and ring period measured | done, or cal_fail at a delay code limit |
+| CALIBRATE | on | fine code frozen at its mean; coarse delay walk, fine successive approximation (searched once more from the next tap if it ends on a rail), average of 64 signs; coarse-to-fine ratio and ring period measured | done, or cal_fail at a delay code limit |
 | TRACK | on | loop gain measured from a ±k fine step sets Ki; PI with fractional bits; background delay trim | lock lost (ACQUIRE), or fine code at a limit (BAND) |
 
 The bang-bang loop of ACQUIRE starts with a Kp of 64 codes, above the 61
@@ -168,7 +170,10 @@ of the coarse walk, the fine searches and the period scan ends as soon as
 the rest of its window (16 decisions, 8 in the scan) can no longer change
 its majority, while the final average always takes its 64 signs. The period
 scan starts at a jump of two coarse codes and jumps by two up to the first
-turn of the sign, then one back.
+turn of the sign, then one back. A target within the TDC's noise of a coarse
+tap can turn the walk one tap late, so a fine search that ends on code 0 or
+63 is repeated once from the neighbouring tap before cal_fail is set
+(failure note 71).
 
 In TRACK one injection is skipped at pseudo-random cycles never closer than
 120 cycles apart (mean 184 in the logic bench), and the decision after a skip
@@ -283,9 +288,12 @@ counted ring edge after the delay line and a fixed path: the reference gate
 of the pulse generator (pulse bench), the pulse into the ring's injection
 pair and the ring's landing after the pulse, both from the ring bench, which
 injects through the pulse generator itself. One injection leaves (1 - beta)
-of the ring's timing error. The three cold starts of a corner, each run to 26 us, took 161 to 171 CPU
-seconds together in the blocks bench (sign-off run of CI at 6244d92), under
-one CPU minute each against the budget of one. The blocks bench runs the cold start at N = 16, 20 and 24 at
+of the ring's timing error. In the loop bench the path also takes the
+difference between the reference path timed in place and the gate and
+line tables (section 5.1). The three cold starts of a corner, each run to
+26 us, took 182 to 200 CPU seconds together in the blocks bench (57 to 73 s
+each, sign-off run of CI at b173c94), against the budget of one CPU minute
+each. The blocks bench runs the cold start at N = 16, 20 and 24 at
 every corner. A reference shift input moves the reference edge, the
 injection and the TDC's sampling instant together, so that the model can
 repeat the phase kicks of the transistor run (`scripts/coldstart.tcl --mode
@@ -311,7 +319,16 @@ and N = 24, and the TDC threshold with the counter and the reference buffer
 driving it. It fits the model to them and makes two runs. The settling run
 on the model is a forced CALIBRATE from the fitted presets with the divided
 edge 30 ps late, through the delay search and TRACK's loop-gain measurement
-into TRACK. The transistor run (`benches/loop.sp`, every block as
+into TRACK. The delay line's tables come from a bench at a looser time step
+than the transistor run's, and the line ran 8 ps shorter in place at tt
+(failure note 70). The reference path bench (`benches/refpath.sp`: the
+reference buffer from its 50 ohm source with the TDC clock load, the gate,
+the line from the IP's code buffers and the pulse generator into the ring's
+injection pair, at the transistor run's step) therefore times the path at
+the settling run's delay code. Its difference from the gate and the tables
+joins the model's path, and the settling run is repeated until the path in
+place at its code lies within one fine step of the model's, at most three
+settling runs. The transistor run (`benches/loop.sp`, every block as
 transistors, the RTL under d_cosim) starts in a forced TRACK from the codes
 and the Ki that the settling run ended with. The deck counts divided edges
 from 10 ns, takes the divided period between the second and the third, and
@@ -322,11 +339,11 @@ run are used as the following table gives.
 | Reference edges | Window | Gains | Disturbance |
 |---|---|---|---|
 | 0 to 3 | run-in | Ki of TRACK, Kp off | none |
-| 4 to 12 | settled | Ki of TRACK, Kp off, as after a cold start | none |
-| 13 to 15 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 13 |
-| 16 to 20 | frequency | Ki 1, Kp off | the fine code loaded high by 15 ps of timing error |
+| 4 to 14 | settled, the last ten judged | Ki of TRACK, Kp off, as after a cold start | none |
+| 15 to 17 | phase | Ki of TRACK, Kp one code | the reference moved 30 ps late at 15 |
+| 18 to 22 | frequency | Ki 1, Kp off | the fine code loaded high by 30 ps of timing error |
 
-A mismatch sample runs edges 0 to 12 only. The run-in holds four edges,
+A mismatch sample runs edges 0 to 14 only. The run-in holds four edges,
 because the delay line loads its code register behind an edge that has
 passed it, so the first injection runs at the register's power-up code
 (failure note 65). Before the first reference edge the ring runs free, and
