@@ -50,7 +50,7 @@ xpleaf probe_l probe_r vdd 0 sg13g2_inv_8
 * ------------------------------------------------------------------------------
 * IP
 * ------------------------------------------------------------------------------
-xchip ref_in op on clk_logic tdc_q
+xchip ref_in op on clk_logic tdc_q div
 + b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10
 + c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 inj_en m0 m1 vcc vdd 0 maglock
 
@@ -83,7 +83,9 @@ inoise xchip.xring.p1 xchip.xring.n1 dc 0 trrandom(2 {tnoise} 0 {inoise_sigma} 0
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
 .model logic_model d_cosim simulation="ivlng" sim_args=["maglock_cosim.vvp"] delay=1e-12
 
-aclk  [clk_logic tdc_q xchip.ref_d xchip.div] [dclk dq dref ddiv] to_digital
+* The logic takes clk_logic, tdc_q and div from the IP's pins. The wrapper
+* counts reference edges on ref_d, which the logic itself never sees.
+aclk  [clk_logic tdc_q xchip.ref_d div] [dclk dq dref ddiv] to_digital
 aout  [%vd(adc_p adc_n)] [dout] to_digital_diff
 alog  [dclk dq dref ddiv dout]
 + [db4 db3 db2 db1 db0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
