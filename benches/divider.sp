@@ -63,6 +63,12 @@ X4      ck m0 m1 div divb vdd 0                     tspc
 * 14 ps to the divided edge against one bare gate (TDC delay bench, schematic).
 Xtdc    0 div divb tdc_hold vdd 0                  tdc
 
+* div buffer and its dummy on divb, as in the top netlist
+xbdv  div_logic div  vdd 0 sg13g2_buf_1
+xbdvb divb_load divb vdd 0 sg13g2_buf_1
+cwdv  div_logic 0 {cw_div_logic}
+cwdvb divb_load 0 {cw_div_logic}
+
 * The counter has no DC state while its clock sits at mid-rail, so the clock
 * is held low for the operating point and released at time zero. The counter
 * starts from 000, so the first output edge comes within two clock cycles.

@@ -60,6 +60,12 @@ cwm1  bm1  vss {cw_code}
 xmld  vss div  vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xmldb vss divb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
+* div buffer and its dummy on divb, as in the top netlist
+xbdv  div_logic div  vdd vss sg13g2_buf_1
+xbdvb divb_load divb vdd vss sg13g2_buf_1
+cwdv  div_logic vss {cw_div_logic}
+cwdvb divb_load vss {cw_div_logic}
+
 .control
 option method=trap
 

@@ -84,7 +84,8 @@ inoise xchip.xring.p1 xchip.xring.n1 dc 0 trrandom(2 {tnoise} 0 {inoise_sigma} 0
 .model logic_model d_cosim simulation="ivlng" sim_args=["maglock_cosim.vvp"] delay=1e-12
 
 * The logic takes clk_logic, tdc_q and div from the IP's pins. The wrapper
-* counts reference edges on ref_d, which the logic itself never sees.
+* counts reference edges on ref_d, which the logic itself never sees. The
+* lock and spur measurements read ref_d and div_tdc, the TDC's own inputs.
 aclk  [clk_logic tdc_q xchip.ref_d div] [dclk dq dref ddiv] to_digital
 aout  [%vd(adc_p adc_n)] [dout] to_digital_diff
 alog  [dclk dq dref ddiv dout]
@@ -98,7 +99,7 @@ abit  [db4 db3 db2 db1 db0 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
 acal  [dcal] [cal_fail] to_analog
 
 .control
-save xchip.ref_d xchip.div adc_p adc_n i(vcc) i(vdd) probe_s probe_d
+save xchip.ref_d xchip.div_tdc adc_p adc_n i(vcc) i(vdd) probe_s probe_d
 let half = $&vdd_volts / 2
 
 * The run stops at the third rising divided edge. The divider's first
@@ -114,10 +115,10 @@ tran $&tstep_max $&tstop 0 $&tstep_max uic
 let rises = 0
 while rises < 3
   delete all
-  stop when v(xchip.div) lt $&half
+  stop when v(xchip.div_tdc) lt $&half
   resume
   delete all
-  stop when v(xchip.div) gt $&half
+  stop when v(xchip.div_tdc) gt $&half
   resume
   let rises = rises + 1
 end
@@ -125,8 +126,8 @@ delete all
 
 meas tran probe_source when v(probe_s)=$&half rise=1
 meas tran probe_buffer when v(probe_d)=$&half rise=1
-meas tran div_second when v(xchip.div)=$&half rise=2 from=$&tcount
-meas tran div_third when v(xchip.div)=$&half rise=3 from=$&tcount
+meas tran div_second when v(xchip.div_tdc)=$&half rise=2 from=$&tcount
+meas tran div_third when v(xchip.div_tdc)=$&half rise=3 from=$&tcount
 let div_period = div_third - div_second
 let div_period_ns = div_period * 1e9
 let div_third_ns = div_third * 1e9
@@ -177,7 +178,7 @@ resume
 * edge tables for the lock and spur measurements
 let adc = v(adc_p) - v(adc_n)
 wrdata ref_wave.txt v(xchip.ref_d)
-wrdata div_wave.txt v(xchip.div)
+wrdata div_wave.txt v(xchip.div_tdc)
 wrdata out_wave.txt adc
 
 * power over the last 8 reference cycles

@@ -87,6 +87,12 @@ xbq   tdc_q tdc_out vdd 0 sg13g2_buf_1
 cwq   tdc_q 0 {cw_tdc_q}
 xflop qf qf_n clk_logic tdc_q vdd vdd 0 sg13g2_dfrbp_1
 
+* div buffer and its dummy on divb, as in the top netlist
+xbdv  div_logic div  vdd 0 sg13g2_buf_1
+xbdvb divb_load divb vdd 0 sg13g2_buf_1
+cwdv  div_logic 0 {cw_div_logic}
+cwdvb divb_load 0 {cw_div_logic}
+
 * Neither the counter nor the self-biased input inverters of the level
 * converter have a DC state that matches a running clock. The inverter gates
 * start a half swing either side of mid-rail with count_clk low, as after

@@ -18,6 +18,7 @@
 .param cw_div_chain   = 5f     $ between divider stages, 25 um each
 .param cw_div_out     = 6f     $ counter to TDC inputs, 30 um each
 .param cw_tdc_q       = 10f    $ TDC to the logic, 50 um
+.param cw_div_logic   = 12f    $ counter to the logic's div input, 60 um
 .param cw_clk_logic   = 20f    $ refbuf to the logic clock tree root, 100 um
 .param cw_code        = 6f     $ each code bit from the logic to its block, 30 um
 .param cw_vtail       = 40f    $ bias line to every tail, 200 um
@@ -40,8 +41,8 @@
 * Top level
 * ------------------------------------------------------------------------------
 * The logic drives every code through a kit buffer, as its output cells will,
-* and takes tdc_q and clk_logic through kit buffers.
-.subckt maglock ref_in op on clk_logic tdc_q
+* and takes clk_logic, tdc_q and div through kit buffers.
+.subckt maglock ref_in op on clk_logic tdc_q div
 + b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10
 + c0 c1 c2 c3 c4 d0 d1 d2 d3 d4 d5 inj_en m0 m1 vcc vdd vss
 
@@ -116,11 +117,20 @@ xout  ring_p ring_n op on vtail vcc vss outbuf
 xdv1  ring_p ring_n half_p half_n vtail vcc vss div2
 xdv2  half_p half_n quarter_p quarter_n vtail vcc vss div2
 xc2c  quarter_p quarter_n count_clk vtail vcc vdd vss cml2cmos
-xcnt  count_clk bm0 bm1 div divb vdd vss tspc
+xcnt  count_clk bm0 bm1 div_tdc divb_tdc vdd vss tspc
 
 * TDC and the signals to the logic
-xtdc  ref_d div divb tdc_out vdd vss tdc
+xtdc  ref_d div_tdc divb_tdc tdc_out vdd vss tdc
 xbq   tdc_q tdc_out vdd vss sg13g2_buf_1
 xbclk clk_logic clk_ref vdd vss sg13g2_buf_4
 cwq   tdc_q vss {cw_tdc_q}
+
+* div buffer at the counter, with a dummy on divb
+* The dummy and its route load divb as the buffer loads div, so the TDC's
+* input pair stays balanced. A buffer tapped inside the counter would load
+* one side of its output splitter instead.
+xbdv  div       div_tdc  vdd vss sg13g2_buf_1   $ 12 fF of route and the logic's input
+xbdvb divb_load divb_tdc vdd vss sg13g2_buf_1   $ dummy, matches xbdv
+cwdv  div       vss {cw_div_logic}
+cwdvb divb_load vss {cw_div_logic}
 .ends maglock
