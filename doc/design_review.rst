@@ -457,3 +457,25 @@ table lists them with their fixes and the test or run that covers each.
        three times above the detrended settled spread.
      - The loop bench prints the slope of the divided edge over the settled
        cycles and each window's response against its floor.
+
+5. Findings on the top level
+----------------------------
+
+One finding came from comparing the ports of the logic with the pins of the
+top netlist. The following table lists it with its fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR38
+     - The top netlist had no div pin, so the IP could not be wired to its
+       own logic.
+     - serious
+     - Kit buffer to a div pin, dummy on divb.
+     - Test pins-1.1, and the loop bench takes div from the pin.

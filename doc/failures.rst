@@ -1014,3 +1014,33 @@ thirteen cases on the plant gave the same figures with the bench before and
 after the two cases were added. (logic bench through `signoff sim` at
 ba62e54 and `scripts/logic.tcl` with the RTL of fb06861, RTL and model, and
 the plant cases at seed 1 with both benches on the RTL of 1ffba02)
+
+72. The top level had no pin for the divided clock
+--------------------------------------------------
+
+The logic counts div in the band search, the count loop of ACQUIRE, the lock
+detector and the count check of TRACK, but the top subcircuit brought out
+only clk_logic and tdc_q. div stayed a net between the counter and the TDC,
+so the IP could not be wired to its own logic, at any corner or setting. The
+loop bench read the internal node through an adc_bridge, which has no load
+and needs no pin, and no test compared the logic's ports with the pins of
+the top level. With the loop bench taking div from a pin, its transistor run
+stopped with "Too many parameters for subcircuit type maglock", and the pin
+check printed "pin div missing" (loop bench through `signoff sim` at tt and
+`tclsh tests/run.tcl`, both at 938261f).
+
+A kit buffer (sg13g2_buf_1) at the counter now drives a div pin, with its
+route to the logic in the wire table (12 fF). divb carries a dummy buffer
+with the same route, so the TDC's two inputs keep equal loads. The TDC
+delay, divider chain and divider start benches carry the same pair, and the
+pin check (`scripts/pins.tcl`, test pins-1.1) fails whenever an input of the
+logic that an analog block drives is not a pin of the top level driven by a
+kit cell. The load moved the TDC threshold in place from -3.45, -5.08 and
+-2.06 ps to -4.52, -6.66 and -2.77 ps at tt, ss and ff, and the divider
+delay into the TDC by 2.5, 3.3 and 1.9 ps. At tt the loop still locked, with
+the settled divided edge 0.66 ps from the model's threshold, an injection
+offset of 6.99 ps and a spur of -33.39 dBc. At ss the edge settled 9.5 ps
+after the threshold and at ff the spread was 10.86 ps, so neither locks, as
+before. (blocks and loop benches through `signoff sim` at tt, ss and ff on
+the tree of 58c12c3, schematic; the earlier figures are from the sign-off
+run of CI at b173c94)
