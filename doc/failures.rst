@@ -1042,5 +1042,8 @@ the settled divided edge 0.66 ps from the model's threshold, an injection
 offset of 6.99 ps and a spur of -33.39 dBc. At ss the edge settled 9.5 ps
 after the threshold and at ff the spread was 10.86 ps, so neither locks, as
 before. (blocks and loop benches through `signoff sim` at tt, ss and ff on
-the tree of 58c12c3, schematic; the earlier figures are from the sign-off
-run of CI at b173c94)
+the tree of 58c12c3, and the sign-off run of CI at 24550bb with the same
+figures, schematic; the earlier figures are from the sign-off run of CI at
+b173c94) In that run mismatch sample 1 ran through its divider run, which
+had stopped at 24.3 ns with a time step too small in the two sign-off runs
+before, and settled 18.8 ps after ref_d with lock 0.

@@ -33,7 +33,7 @@ comes from the schematic with estimated wire loads; no block is drawn yet, so
 no figure comes from an extracted layout. Rows that are not met or not built
 stand in `signoff/pending` with their reasons, and CI prints that list.
 
-The figures come from the sign-off run of CI at commit b173c94 (`signoff
+The figures come from the sign-off run of CI at commit 24550bb (`signoff
 run signoff/maglock.toml` on a clean clone).
 
 | Row | Limit | tt | ss | ff | Run | Source |
@@ -43,55 +43,58 @@ run signoff/maglock.toml` on a clean clone).
 | band_overlap (bands) | at least 2 | 4 | 2 | 2 | blocks bench, ring | schematic |
 | fine_step, own row (ppm) | at most 150 | 98.7 | 80.0 | 109.8 | blocks bench, ring | schematic |
 | fine_delay_step (ps) | at most 2.0 | 1.19 | 1.87 | 0.82 | blocks bench, delay line | schematic |
-| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 20.59 | 18.70 | 19.43 | blocks bench, model cold starts | model |
+| cold_start (us), worst of N = 16, 20, 24 | at most 25 | 20.62 | 18.25 | 19.37 | blocks bench, model cold starts | model |
 | tdc_offset (ps), 20 mismatch samples | within 5 | 3 sigma band -2.37 to 2.96 | | | tdc deck | schematic |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | RTL and model |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic bench, Icarus reset test | RTL |
-| lock_typical (tt), lock_corners | 1 | 1 | 0, unmet (edge 8.5 ps after the threshold, spread 10.01 ps) | 0, unmet (spread 10.46 ps) | loop bench | model and schematic |
+| lock_typical (tt), lock_corners | 1 | 1 | 0, unmet (edge 9.5 ps after the threshold, spread 9.80 ps) | 0, unmet (spread 10.86 ps) | loop bench | model and schematic |
 | power (mW) | at most 40 | 16.7 | 14.7 | 19.1 | loop bench, transistor run | schematic |
-| inj_offset (ps) | within 5 | 6.26, unmet | not printed (lock 0) | not printed (lock 0) | loop bench, transistor run | schematic |
-| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (sample 1: divider bench stopped; sample 2: lock 0) | | | loop bench, transistor run | schematic |
-| ref_spur (dBc) | at most -35 | -34.06, unmet | not printed | not printed | loop bench, transistor run | schematic |
-| track_bandwidth (MHz) | 0.5 to 2 | 0.914 | 1.013 | 0.888 | loop bench, TRACK's loop gain in the settling run | model |
+| inj_offset (ps) | within 5 | 6.99, unmet | not printed (lock 0) | not printed (lock 0) | loop bench, transistor run | schematic |
+| inj_offset_mismatch (ps), samples 1 and 2 at tt | within 5 | not printed (lock 0 in both samples) | | | loop bench, transistor run | schematic |
+| ref_spur (dBc) | at most -35 | -33.39, unmet | not printed | not printed | loop bench, transistor run | schematic |
+| track_bandwidth (MHz) | 0.5 to 2 | 1.033 | 1.033 | 1.100 | loop bench, TRACK's loop gain in the settling run | model |
 | track_peaking (dB) | at most 2 | 0.0 | 0.0 | 0.0 | loop bench, TRACK's loop gain in the settling run | model |
-| model_agreement (%) | at most 20 | 30.5, unmet (phase 30.5, frequency 25.4) | not printed (lock 0) | not printed (lock 0) | loop bench, transistor run and model repeat | model and schematic |
-| beta_agreement, own row (kick to ring bench) | 0.8 to 1.2 | 0.711, unmet | not printed | not printed | loop bench, transistor run | schematic |
+| model_agreement (%) | at most 20 | 29.9, unmet (phase 29.9, frequency 24.7) | not printed (lock 0) | not printed (lock 0) | loop bench, transistor run and model repeat | model and schematic |
+| beta_agreement, own row (kick to ring bench) | 0.8 to 1.2 | 0.697, unmet | not printed | not printed | loop bench, transistor run | schematic |
 | start_match, own row (%) | within 0.1 | +0.058 | -0.064 | +0.023 | ringstart bench | schematic |
 | plate_stress, own row (V) | at most 1.32 | 1.21 | 1.15 | 1.27 | ringstart bench | schematic |
 | chain_stress, own row (V) | at most 1.32 | 1.265 | 1.274 | 1.314 | divider chain start bench | schematic |
 | jitter, flow rows | | not built | | | | |
 
-The loop bench now times the reference path in place at the settling run's
-delay code and repeats the settling run with the difference (section 5.1,
-failure note 70). At tt the settled divided edge lies 0.11 ps from the
-model's TDC threshold, every judged decision is right and the loop locks.
-The injection step there is the ring's own frequency error after the
-correction at the first edge, which took the fine gain from the law between
-codes 1024 and 2047 and removed about half of it (`doc/attempts/loop_6.rst`).
-At ss the rest of the path runs about 8.5 ps later in place than in the
-model, and at ff the mean lies 3.3 ps from the threshold with every judged
-decision right but a spread of 10.46 ps from the seeded ring noise, which is
-not yet sized from .noise. The tracking rows come from the loop gain that
-TRACK measured in the settling run (section 4.1) and are met at every
-corner. The following table gives the other figures of the loop bench from
-the same run.
+The loop bench times the reference path in place
+at the settling run's delay code and repeats the settling run with the
+difference (section 5.1, failure note 70). At tt the settled divided edge
+lies 0.66 ps from the model's TDC threshold, every judged decision is right
+and the loop locks. The injection step there is the ring's own frequency
+error after the correction at the first edge, which took the fine gain from
+the law between codes 1024 and 2047 (`doc/attempts/loop_6.rst`). At ss the
+edge settles 9.5 ps after the model's threshold with 4 of 12 judged
+decisions wrong, because the rest of the path runs later in place than in
+the model. At ff the mean lies 2.6 ps from the threshold with every judged
+decision right, but the spread of 10.86 ps from the seeded ring noise, which
+is not yet sized from .noise, passes the 10 ps of the lock rule. Both
+mismatch samples settle 18.8 and 19.8 ps after ref_d and do not lock. The
+tracking rows come from the loop gain that TRACK measured in the settling
+run (section 4.1) and are met at every corner. The following table gives the
+other figures of the loop bench from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| preset band and fine code from the settling run | 21, 1285 | 31, 1784 | 11, 1032 |
-| TRACK's mean-sign change and Ki shift | 31, 3 | 12, 2 | 22, 3 |
+| preset band and fine code from the settling run | 21, 1285 | 31, 1783 | 11, 1032 |
+| TRACK's mean-sign change and Ki shift | 25, 3 | 17, 2 (half step) | 27, 3 |
 | fine gain at the settled codes (ppm a code) | 68.1 | 62.2 | 73.3 |
-| delay code of the first and the last settling run, and runs | (19, 7), (19, 13), 2 | (13, 24), (14, 8), 3 | (16, 35), (17, 7), 3 |
-| reference path in place against the gate and tables (ps), residual at the last code (ps) | -7.47, 0.04 | -12.64, 0.01 | -8.33, 0.04 |
-| fine-code correction at the first edge (codes) | -23 | -27 | -35 |
-| first reference edge (ns) and first error (ps) | 46.07, -4.8 | 49.52, 31.9 | 42.80, -23.4 |
-| settled divided edge against ref_d (ps) and spread (ps) | -3.56, 9.02 | 3.38, 10.01 | 1.24, 10.46 |
-| model TDC threshold, in place (ps) | -3.45 | -5.08 | -2.06 |
-| wrong decisions of those judged | 0 of 10 | 2 of 12 | 0 of 15 |
-| settled slope (ps a cycle) and detrended spread (ps) | -0.49, 3.88 | -0.39, 4.26 | 0.08, 5.73 |
-| phase and frequency window response against the floor (ps) | 19.9, 22.5 against 11.6 | 23.6, 32.5 against 12.8 | 19.3, 22.4 against 17.2 |
-| injection step (ps) and the spur it gives (dBc) | 5.24, -36.07 | | |
-| beta from the ring bench (loop mode) and from the kick | 0.838, 0.596 | 0.607 | 1.181 |
+| delay code of the first and the last settling run, and runs | (19, 3), (19, 10), 2 | (13, 21), (14, 5), 3 | (16, 31), (16, 40), 2 |
+| reference path in place against the gate and tables (ps), residual at the last code (ps) | -7.59, 0.17 | -12.63, -0.10 | -6.32, -0.11 |
+| fine-code correction at the first edge (codes) | -22 | -28 | -35 |
+| first reference edge (ns) and first error (ps) | 46.07, -4.6 | 49.52, 31.8 | 42.80, -23.4 |
+| settled divided edge against ref_d (ps) and spread (ps) | -5.18, 8.79 | 2.87, 9.80 | -0.21, 10.86 |
+| model TDC threshold, in place (ps) | -4.52 | -6.66 | -2.77 |
+| wrong decisions of those judged | 0 of 9 | 4 of 12 | 0 of 14 |
+| settled slope (ps a cycle) and detrended spread (ps) | -0.45, 3.76 | -0.31, 4.19 | 0.20, 5.89 |
+| phase and frequency window response against the floor (ps) | 19.9, 22.5 against 11.3 | 23.0, 33.3 against 12.6 | 19.0, 20.8 against 17.7 |
+| injection step (ps) and the spur it gives (dBc) | 5.85, -35.11 | | |
+| beta from the ring bench (loop mode) and from the kick | 0.838, 0.584 | 0.607 | 1.181 |
+| mismatch samples 1 and 2: settled edge against ref_d (ps) and correction (codes) | 18.78, +77 and 19.79, +44 | | |
 
 Other figures of the blocks bench at tt, ss and ff (schematic):
 
@@ -100,10 +103,10 @@ Other figures of the blocks bench at tt, ss and ff (schematic):
 | beta, one injection at the locked point, through the pulse generator | 0.84 | 0.64 | 1.18 |
 | largest band step within 2.0 to 3.0 GHz (%) | 4.07 | 3.56 | 4.42 |
 | divider test frequencies (GHz), all counts exact | 4.34, 1.42 | 3.36, 1.08 | 5.81, 1.89 |
-| divider delay into the TDC (ps), its start-up excess (ps) and duty at N = 20 | 605.0, 4.1, 0.40 | 857.7, 0.0, 0.40 | 416.9, 1.0, 0.40 |
+| divider delay into the TDC (ps), its start-up excess (ps) and duty at N = 20 | 607.5, 4.1, 0.40 | 861.0, 0.0, 0.40 | 418.8, 1.0, 0.40 |
 | delay line range (ps) and fine range (coarse steps) | 1158, 1.57 | 1641, 1.82 | 841, 1.52 |
-| TDC threshold driven by the counter and reference buffer (ps) | -3.45 | -5.08 | -2.06 |
-| model cold start at N = 16, 20, 24 (us) | 20.59, 18.76, 19.50 | 18.22, 18.01, 18.70 | 19.26, 18.54, 19.43 |
+| TDC threshold driven by the counter and reference buffer (ps) | -4.52 | -6.66 | -2.77 |
+| model cold start at N = 16, 20, 24 (us) | 20.62, 18.68, 18.43 | 18.25, 17.99, 18.22 | 19.37, 18.56, 18.92 |
 
 ### 2.1 Simulation time
 
@@ -112,38 +115,36 @@ budget, from the sign-off run named above.
 
 | Bench | Budget (CPU-min) | tt | ss | ff |
 |---|---|---|---|---|
-| blocks, with three cold starts | 8 | 14.0 | 15.4 | 15.4 |
-| ringstart, the ring from a ramp and from an operating point | | 4.6 | 4.9 | 5.6 |
-| loop | 35 | 52.2 | 49.0 | 60.4 |
-| loop, mismatch samples 1 and 2 | 20 | stopped in its divider run, 40.4 | | |
-| model, one cold start of up to 26 us (three in the blocks bench) | 1 | 1.0 to 1.2 | 1.0 | 1.0 to 1.2 |
-| logic (no corners) | 10 | 7.8 | | |
+| blocks, with three cold starts | 8 | 6.7 | 7.2 | 7.5 |
+| ringstart, the ring from a ramp and from an operating point | | 1.7 | 1.7 | 2.3 |
+| loop | 35 | 24.4 | 22.8 | 29.0 |
+| loop, mismatch samples 1 and 2 | 20 | 18.8, 18.6 | | |
+| model, one cold start of up to 26 us (three in the blocks bench) | 1 | 0.5 | 0.4 to 0.5 | 0.5 to 0.6 |
+| logic (no corners) | 10 | 3.4 | | |
 
-Inside the loop bench the block measurements took 5.3 to 5.6 CPU-min (ring
-in its loop mode 1.7 to 2.1, delay line 1.7 to 1.9, divider 0.6 to 1.2),
-the settling runs and the reference path runs 2.1 to 3.0 together (two or
-three of each, each reference path run 0.6 to 0.7), and the transistor run
-41 to 52 (2440 to 3105 CPU-s), which now holds ten settled cycles where it
-held eight and a larger frequency window. The blocks bench spends most of
-its time in the ring bench, whose sweep of 32 bands at three fine codes and
-ten carry runs set its cost, the delay-line bench and the divider bench. The
-CPU minutes of a bench vary by about 10% with the load of the machine. The
-blocks and loop benches are over their budgets and stand in
-`signoff/pending` (bench_time).
+Inside the loop bench the block measurements took 2.9 to 3.0 CPU-min (ring
+in its loop mode 0.9 to 1.1, delay line 1.1, divider 0.3 to 0.5), the
+settling runs and the reference path runs 1.1 to 1.6 together (two or three
+of each), and the transistor run 18 to 25 (1095 to 1496 CPU-s) with ten
+settled cycles. The blocks bench spends most of its time in the ring bench,
+whose sweep of 32 bands at three fine codes and ten carry runs set its cost,
+the delay-line bench and the divider bench. Every bench of this run stayed
+within its budget. The sign-off run of CI at b173c94 took about twice the
+CPU time for each bench (loop bench 49.0 to 60.4 CPU-min against 22.8 to
+29.0 here) on a netlist that differs from this one only by the div buffer
+pair, so the budgets are not yet shown to hold on a slower machine and stand
+in `signoff/pending` (bench_time).
 
 ### 2.2 CI
 
-The sign-off run of CI at b173c94 (`.ci/run` on a clean clone with an empty
-HOME, 8 cores) took about 95 minutes: 3643 s for the specification rows,
-which the loop bench at ff sets, and 1885 s for the three planted faults,
-over the 60 minutes planned and under the 120-minute cap. Its benches took
-about 365 CPU-min in all (loop bench about 207, blocks bench 45 and the
-band-slip fault's reruns of it 47, ringstart 15, logic bench with its fault
-14, the TDC and divider start decks about 27), so a machine of 2 cores would
-need about 183 minutes, over the 120-minute cap. The unit tests gave 434
-passed and 0 failed (435 with the sign-off verdict), the three faults were
-caught, and the run ended in SIGNOFF OPEN, with every failed item in
-`signoff/pending`.
+The sign-off run of CI at 24550bb (`.ci/run` on a clean clone with an empty
+HOME, 8 cores) took 46 minutes: 1746 s for the specification rows, which the
+loop bench at ff sets, and 971 s for the three planted faults, within the 70
+minutes of the architecture and under the 120-minute cap. Its processes took
+about 195 CPU-min in all, so a machine of 2 cores would need about 98
+minutes. The unit tests gave 449 passed and 0 failed (450 with the sign-off
+verdict), the three faults were caught, and the run ended in SIGNOFF OPEN,
+with every failed item in `signoff/pending`.
 
 ## 3. Start-up sequence
 
@@ -291,8 +292,8 @@ injects through the pulse generator itself. One injection leaves (1 - beta)
 of the ring's timing error. In the loop bench the path also takes the
 difference between the reference path timed in place and the gate and
 line tables (section 5.1). The three cold starts of a corner, each run to
-26 us, took 182 to 200 CPU seconds together in the blocks bench (57 to 73 s
-each, sign-off run of CI at b173c94), against the budget of one CPU minute
+26 us, took 85 to 94 CPU seconds together in the blocks bench (26 to 34 s
+each, sign-off run of CI at 24550bb), against the budget of one CPU minute
 each. The blocks bench runs the cold start at N = 16, 20 and 24 at
 every corner. A reference shift input moves the reference edge, the
 injection and the TDC's sampling instant together, so that the model can
@@ -330,7 +331,10 @@ joins the model's path, and the settling run is repeated until the path in
 place at its code lies within one fine step of the model's, at most three
 settling runs. The transistor run (`benches/loop.sp`, every block as
 transistors, the RTL under d_cosim) starts in a forced TRACK from the codes
-and the Ki that the settling run ended with. The deck counts divided edges
+and the Ki that the settling run ended with. Its logic takes clk_logic,
+tdc_q and div from pins of the IP, each behind a kit buffer, and divb
+carries a dummy of the div buffer, so the TDC's two inputs see equal loads.
+The deck counts divided edges
 from 10 ns, takes the divided period between the second and the third, and
 places the first reference edge one period after the third, because the
 divider's first period after start-up is short. The reference edges of the
@@ -405,9 +409,9 @@ limit. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 |---|---|
 | `spice/` | One hand-written subcircuit a block, and `maglock.sp` with the top level and the table of estimated wire loads |
 | `benches/` | Plain ngspice decks, one a block, and the loop deck |
-| `scripts/` | Tcl bench drivers, measurements, the model fit and the logic bench |
+| `scripts/` | Tcl bench drivers, measurements, the model fit, the logic bench and the pin check of the top level |
 | `rtl/` | SystemVerilog logic |
 | `model/` | Phase-domain model: Verilog-A ring under OpenVAF, logic under d_cosim |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurements and the logic, own cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurements, the logic and the top level's pins, own cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures and the records of design attempts |
