@@ -129,7 +129,9 @@ of each), and the transistor run 18 to 25 (1095 to 1496 CPU-s) with ten
 settled cycles. The blocks bench spends most of its time in the ring bench,
 whose sweep of 32 bands at three fine codes and ten carry runs set its cost,
 the delay-line bench and the divider bench. Every bench of this run stayed
-within its budget. The sign-off run of CI at b173c94 took about twice the
+within its budget. A second sign-off run of CI at a2cd784 gave the same
+figures in 46 minutes, with the loop bench at 25.6 to 31.4 CPU-min and the
+mismatch samples at 21.0 and 20.8, over their budget of 20. The sign-off run of CI at b173c94 took about twice the
 CPU time for each bench (loop bench 49.0 to 60.4 CPU-min against 22.8 to
 29.0 here) on a netlist that differs from this one only by the div buffer
 pair, so the budgets are not yet shown to hold on a slower machine and stand
