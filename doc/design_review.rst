@@ -479,3 +479,26 @@ top netlist. The following table lists it with its fix and cover.
      - serious
      - Kit buffer to a div pin, dummy on divb.
      - Test pins-1.1, and the loop bench takes div from the pin.
+
+6. Findings on the documents
+----------------------------
+
+One finding came from reading the README against the state changes of the
+logic. The following table lists it with its fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR39
+     - The README omitted that a temperature change taking the ring's
+       fine code to a limit restarts the sequence; a user could expect lock
+       from -40 to 105 C.
+     - moderate
+     - README section 3 says it.
+     - None: documents only.

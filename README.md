@@ -195,6 +195,13 @@ coarse codes towards the ring's base position and then to the base code,
 because a jump that lands near half a ring period could otherwise leave the
 ring one whole cycle off the divider.
 
+Lock is held through a temperature change only while the ring's fine code
+stays within its range at the band that BAND chose. A change that takes the
+fine code to a limit restarts the sequence at BAND with injection off: locked
+in STATUS clears, and the output is not injection-locked again until the
+sequence has run through ACQUIRE and CALIBRATE back to TRACK, as after a cold
+start (cold_start in section 2).
+
 ## 4. Registers
 
 The registers sit in the clk_logic domain. Addresses 0 to 7 are read and
