@@ -134,7 +134,9 @@ figures in 46 minutes, with the loop bench at 25.6 to 31.4 CPU-min and the
 mismatch samples at 21.0 and 20.8, over their budget of 20. A third, at 7c4a6c7, on the same
 netlist, gave the same figures in 45 minutes, with the blocks bench at 7.8,
 8.0 and 8.3 CPU-min (over its budget of 8 at ff), the loop bench at 25.0 to
-30.5 and the mismatch samples at 20.4 and 19.9. The sign-off run of CI at b173c94 took about twice the
+30.5 and the mismatch samples at 20.4 and 19.9. A fourth, at 200bef9, gave the same
+figures in 46 minutes with every bench within its budget: blocks 6.9 to 7.6
+CPU-min, loop 23.8 to 29.1, mismatch samples 18.8 and 19.2, logic 3.2. The sign-off run of CI at b173c94 took about twice the
 CPU time for each bench (loop bench 49.0 to 60.4 CPU-min against 22.8 to
 29.0 here) on a netlist that differs from this one only by the div buffer
 pair, so the budgets are not yet shown to hold on a slower machine and stand
@@ -151,9 +153,9 @@ minutes. The unit tests gave 449 passed and 0 failed (450 with the sign-off
 verdict), the three faults were caught, and the run ended in SIGNOFF OPEN,
 with every failed item in `signoff/pending`.
 
-The sign-off run of CI at 7c4a6c7, on the same netlist, took 45 minutes:
-1836 s for the rows and 838 s for the faults, with 450 unit tests passed, the
-three faults caught and the same verdict.
+The sign-off runs of CI at 7c4a6c7 and 200bef9, on the same netlist, took 45
+and 46 minutes (1836 and 1752 s for the rows, 838 and 1010 s for the faults),
+each with 450 unit tests passed, the three faults caught and the same verdict.
 
 ## 3. Start-up sequence
 
